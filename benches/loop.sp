@@ -1,0 +1,101 @@
+* PICTIL whole loop on transistors, pump held for the first 10 ns
+
+.include header.spice
+.include stdcells.spice
+.include cells.spice
+.include coils.spice
+.include pictil.spice
+
+.param band = 16
+.param array = 3
+.param icp = 3
+.param vc0 = 0.6
+.param refphase = 0
+.param refamp = 0.4
+.param hold = 10n
+.param tstop = 218n
+
+* SUPPLY
+vsup vdd 0 {vdd}
+
+* REFERENCE
+* 0.8 Vpp open-circuit sine behind 50 ohm
+vref ref_src 0 sin(0 {refamp} 200e6 0 0 {refphase})
+rref ref_src ref_in 50
+
+* CODES
+* static register levels, each behind 1 kohm
+.param b4 = {floor(band/16) - 2*floor(band/32)}
+.param b3 = {floor(band/8) - 2*floor(band/16)}
+.param b2 = {floor(band/4) - 2*floor(band/8)}
+.param b1 = {floor(band/2) - 2*floor(band/4)}
+.param b0 = {band - 2*floor(band/2)}
+.param a2 = {floor(array/4) - 2*floor(array/8)}
+.param a1 = {floor(array/2) - 2*floor(array/4)}
+.param a0 = {array - 2*floor(array/2)}
+.param i2 = {floor(icp/4) - 2*floor(icp/8)}
+.param i1 = {floor(icp/2) - 2*floor(icp/4)}
+.param i0 = {icp - 2*floor(icp/2)}
+vb4 sb4 0 {vdd*b4}
+vb3 sb3 0 {vdd*b3}
+vb2 sb2 0 {vdd*b2}
+vb1 sb1 0 {vdd*b1}
+vb0 sb0 0 {vdd*b0}
+va2 sa2 0 {vdd*a2}
+va1 sa1 0 {vdd*a1}
+va0 sa0 0 {vdd*a0}
+vi2 si2 0 {vdd*i2}
+vi1 si1 0 {vdd*i1}
+vi0 si0 0 {vdd*i0}
+ven sen 0 {vdd}
+vpre spre 0 0
+rb4 sb4 band4 1k
+rb3 sb3 band3 1k
+rb2 sb2 band2 1k
+rb1 sb1 band1 1k
+rb0 sb0 band0 1k
+ra2 sa2 array2 1k
+ra1 sa1 array1 1k
+ra0 sa0 array0 1k
+ri2 si2 icp2 1k
+ri1 si1 icp1 1k
+ri0 si0 icp0 1k
+ren sen en 1k
+rpre spre pre 1k
+
+* PUMP HOLD
+* released at 10 ns through a kit inverter, as the logic's register would drive it
+vholdn sholdn 0 pwl(0 0 {hold} 0 {hold+50p} {vdd})
+xhold cp_hold sholdn vdd 0 sg13g2_inv_1
+
+* PICTIL
+xdut ref_in lo_p lo_n fbclk en band4 band3 band2 band1 band0 array2 array1 array0
++ icp2 icp1 icp0 cp_hold pre vdd 0 pictil
+
+* LOADS
+* mixer input, 200 fF a side; logic clock pin
+xclp lo_p 0 cap_cmim w=11.5u l=11.5u
+xcln lo_n 0 cap_cmim w=11.5u l=11.5u
+xlogic fbclk_b fbclk vdd 0 sg13g2_inv_1
+xcw_fbclk_b fbclk_b 0 cparasitic c=2f
+
+* START
+* filter preset, and a small imbalance to start the VCO
+.ic v(xdut.vctrl)={vc0} v(xdut.xlpf.n1)={vc0} v(xdut.lp)={vdd+0.02} v(xdut.ln)={vdd-0.02}
+
+.csparam hold = {hold}
+.csparam tstop = {tstop}
+
+.options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6
+.tran 2p {tstop} 0 3p
+
+.control
+run
+let vco = v(xdut.vco_p) - v(xdut.vco_n)
+let psup = -v(vdd) * i(vsup)
+meas tran pavg avg psup from=$&hold to=$&tstop
+let power_mw = pavg * 1000
+print power_mw
+wrdata loop.txt vco v(xdut.ref) v(xdut.fb) v(xdut.vctrl)
+.endc
+.end

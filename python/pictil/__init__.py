@@ -1,0 +1,1 @@
+"""PICTIL design scripts: kit tables, block benches and measurements."""
