@@ -82,6 +82,15 @@ def test_count_error_is_independent_of_alignment():
         assert measure.count_error(vco, ref, fb) == 0
 
 
+def test_count_error_with_feedback_just_ahead_of_reference():
+    vco, ref, fb = loop_edges(skew=-3e-12)
+    assert measure.count_error(vco, ref, fb) == 0
+    # ahead at the first edge and behind at the last: still no slip
+    ref = ref.copy()
+    ref[40:] += 6e-12
+    assert measure.count_error(vco, ref, fb) == 0
+
+
 def test_count_error_needs_enough_edges():
     vco, ref, fb = loop_edges()
     with pytest.raises(MeasureError):

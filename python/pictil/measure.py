@@ -76,15 +76,19 @@ def following(edges, after):
     return float(later[0])
 
 
-def count_error(vco_edges, ref_edges, fb_edges, first=0, last=40, ratio=32):
+def count_error(vco_edges, ref_edges, fb_edges, first=0, last=40, ratio=32, period=5e-9):
     """VCO cycles between the feedback edges that follow reference edges `first` and `last`,
-    less (last - first) x ratio."""
+    less (last - first) x ratio.
+
+    In lock a feedback edge can fall a few picoseconds ahead of its reference edge, so the edge
+    that follows a reference edge is taken as the first one after that edge less half a period.
+    Otherwise an undershoot through zero phase error would read as 32 slipped cycles."""
     ref_edges = np.asarray(ref_edges, dtype=float)
     vco_edges = np.asarray(vco_edges, dtype=float)
     if ref_edges.size <= last:
         raise MeasureError(f"{ref_edges.size} reference edges, {last + 1} needed")
-    start = following(fb_edges, ref_edges[first])
-    stop = following(fb_edges, ref_edges[last])
+    start = following(fb_edges, ref_edges[first] - period / 2)
+    stop = following(fb_edges, ref_edges[last] - period / 2)
     if vco_edges.size == 0 or vco_edges[0] > start or vco_edges[-1] < stop:
         raise MeasureError("VCO edges do not span the counting window")
     cycles = np.count_nonzero((vco_edges > start) & (vco_edges <= stop))
