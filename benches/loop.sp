@@ -80,8 +80,9 @@ xlogic fbclk_b fbclk vdd 0 sg13g2_inv_1
 xcw_fbclk_b fbclk_b 0 cparasitic c=2f
 
 * START
-* filter preset, and a small imbalance to start the VCO
-.ic v(xdut.vctrl)={vc0} v(xdut.xlpf.n1)={vc0} v(xdut.lp)={vdd+0.02} v(xdut.ln)={vdd-0.02}
+* filter preset, and small imbalances to start the VCO and the ILFD
+.ic v(xdut.vctrl)={vc0} v(xdut.xlpf.zero)={vc0} v(xdut.lp)={vdd+0.02} v(xdut.ln)={vdd-0.02}
++ v(xdut.div_p)={vdd+0.02} v(xdut.div_n)={vdd-0.02}
 
 .csparam hold = {hold}
 .csparam tstop = {tstop}

@@ -270,7 +270,7 @@ def mode_loop(bench):
     band = lock_band(bench)
     vctrl, _ = find_vctrl(bench, band)
     out["lock_band"], out["preset_vctrl_v"] = band, vctrl
-    params = {"band": band, "vc0": f"{vctrl:.4f}", "refphase": 0, "tstop": "14n"}
+    params = {"band": band, "vc0": f"{vctrl:.4f}", "refphase": 0, "tstop": "12n"}
 
     # pump held: VCO start frequency and where the feedback edges fall
     bench.figures("loop.sp", params, (), "loop_hold")
