@@ -1,0 +1,146 @@
+PICTIL charge pump testbench
+.include header.spice
+.include cells.spice
+.include stdcells.spice
+
+.param vc = 0.6
+.param code = 3
+.param sweep = 0
+.param upon = 0
+.param dnon = 0
+.param holdon = 0
+.csparam vddv = {vdd}
+.csparam sweepon = {sweep}
+
+* SUPPLY
+vsup vdd 0 {vdd}
+vcell vdd vddcp 0
+
+* BIAS MIRROR
+iref pref 0 75u
+xpm1 pref pref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
+xpm2 ibiasm pref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
+vib ibiasm ibias 0
+
+* LOGIC DRIVE
+vupc upc 0 {vdd*upon}
+rupc upc upi 1k
+xbup up upi vdd 0 sg13g2_buf_2
+xiup upb upi vdd 0 sg13g2_inv_2
+vdnc dnc 0 {vdd*dnon}
+rdnc dnc dni 1k
+xbdn dn dni vdd 0 sg13g2_buf_2
+xidn dnb dni vdd 0 sg13g2_inv_2
+vholdc holdc 0 {vdd*holdon}
+rholdc holdc holdi 1k
+xbhold hold holdi vdd 0 sg13g2_buf_1
+
+* CODES AND PRECHARGE
+vb2 b2 0 {vdd*floor(code/4)}
+vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vb0 b0 0 {vdd*(code - 2*floor(code/2))}
+rb2 b2 icp2 1k
+rb1 b1 icp1 1k
+rb0 b0 icp0 1k
+rcph cp_hold 0 1k
+rpre pre 0 1k
+vvmid vmidc 0 {vdd/2}
+rvmid vmidc vmid 10k
+
+* CONTROL VOLTAGE
+vvc vcs 0 {vc}
+rsense vcs vctrl 10
+
+xcp up upb dn dnb hold ibias icp2 icp1 icp0 cp_hold pre vmid vctrl vddcp 0 cp
+
+.control
+set noaskquit
+
+* IDLE AND POWER
+op
+let value = 1e6 * i(vib)
+set ibias_ua = $&value
+let value = 1e6 * i(vcell) * vddv
+set power_uw = $&value
+
+* CURRENTS AT VC
+alterparam upon = 1
+reset
+op
+let value = 1e6 * i(vvc)
+set iup_ua = $&value
+alterparam upon = 0
+alterparam dnon = 1
+reset
+op
+let value = -1e6 * i(vvc)
+set idn_ua = $&value
+
+* LEAKAGE WITH HOLD
+alterparam holdon = 1
+reset
+op
+let value = 1e9 * abs(i(vvc))
+set leak_dn = $&value
+alterparam dnon = 0
+alterparam upon = 1
+reset
+op
+let leak_up = 1e9 * abs(i(vvc))
+let ileak_na = $leak_dn
+if leak_up > ileak_na
+  let ileak_na = leak_up
+end
+let iup_ua = $iup_ua
+let idn_ua = $idn_ua
+let ibias_ua = $ibias_ua
+let power_uw = $power_uw
+let mismatch_pct = 200 * (iup_ua - idn_ua) / (iup_ua + idn_ua)
+alterparam holdon = 0
+alterparam upon = 0
+
+if iup_ua < 10 or idn_ua < 10
+  echo error: pump current missing
+  quit 1
+end
+if ibias_ua < 50
+  echo error: bias current missing
+  quit 1
+end
+
+echo ibias_ua = $&ibias_ua
+echo iup_ua = $&iup_ua
+echo idn_ua = $&idn_ua
+echo mismatch_pct = $&mismatch_pct
+echo ileak_na = $&ileak_na
+echo power_uw = $&power_uw
+
+* SWEEP OF VCTRL
+if sweepon > 0
+  let value = vddv - 0.3
+  set vtop = $&value
+  alterparam upon = 1
+  reset
+  dc vvc 0.3 $vtop 0.01
+  let sweep_up = i(vvc)
+  set upplot = $curplot
+  alterparam upon = 0
+  alterparam dnon = 1
+  reset
+  dc vvc 0.3 $vtop 0.01
+  let sweep_dn = -i(vvc)
+  let sweep_mis = 200 * ({$upplot}.sweep_up - sweep_dn) / ({$upplot}.sweep_up + sweep_dn)
+  if length(sweep_mis) < 50
+    echo error: vctrl sweep incomplete
+    quit 1
+  end
+  let worst_mismatch_pct = vecmax(abs(sweep_mis))
+  let iup_min_ua = 1e6 * vecmin({$upplot}.sweep_up)
+  let idn_min_ua = 1e6 * vecmin(sweep_dn)
+  echo worst_mismatch_pct = $&worst_mismatch_pct
+  echo iup_min_ua = $&iup_min_ua
+  echo idn_min_ua = $&idn_min_ua
+end
+quit 0
+.endc
+.end
