@@ -101,9 +101,21 @@ def nearest_band(bands):
     return min(range(len(bands)), key=lambda b: abs(bands[b][1] - TARGET_GHZ))
 
 
-def vco_curve(bench, band, temp=None):
+def vco_band(bench, band, temp=None):
+    """One band at vctrl 0.3 V, vdd/2 and vdd - 0.3 V: (low, mid, high) in GHz."""
+    need = [f"freq_b{band}_{p}" for p in ("lo", "mid", "hi")]
+    found = bench.figures("vco.sp", {"sweep": 3, "near": band}, need, "vco_band", temp)
+    return tuple(found[key] for key in need)
+
+
+def vco_curves(bench, band, width):
+    """Bands band - width to band + width from 0 V to vdd in 0.1 V steps."""
+    return bench.figures("vco.sp", {"sweep": 2, "near": band, "width": width}, (), "vco_curve")
+
+
+def vco_curve(bench, band, found=None):
     """Frequency of one band from 0 V to vdd in 0.1 V steps: list of (vctrl, GHz)."""
-    found = bench.figures("vco.sp", {"sweep": 2, "near": band}, (), "vco_curve", temp)
+    found = found if found is not None else vco_curves(bench, band, 0)
     prefix = f"freq_b{band}_v"
     curve = sorted((int(key[len(prefix):]) / 1000, value) for key, value in found.items()
                    if key.startswith(prefix))
@@ -136,7 +148,12 @@ def mode_vco(bench):
     # bands near lock, 0 V to vdd
     band = nearest_band(bands)
     out["lock_band"] = band
-    curve = vco_curve(bench, band)
+    curves = vco_curves(bench, band, 1)
+    for near in (band - 1, band + 1):
+        if 0 <= near < BANDS:
+            points = vco_curve(bench, near, curves)
+            out[f"band{near}_span_mhz"] = 1000 * (points[-1][1] - points[0][1])
+    curve = vco_curve(bench, band, curves)
     volts = np.array([v for v, _ in curve])
     freqs = np.array([f for _, f in curve])
     if np.any(np.diff(freqs) < 0):
@@ -152,7 +169,7 @@ def mode_vco(bench):
     for other in TEMP_ENDS:
         if abs(other - bench.temp) < 1:
             continue
-        there = vco_sweep(bench, other)[band]
+        there = vco_band(bench, band, other)
         reserve = min(reserve, measure.drift_reserve(bands[band][1], *there, error))
         out[f"drift_mhz_at_{'cold' if other < 0 else 'hot'}"] = 1000 * (there[1] - bands[band][1])
     out["drift_reserve_mhz"] = 1000 * reserve
@@ -245,8 +262,8 @@ def mode_spur(bench):
     out["lock_band"], out["vctrl_v"], out["kvco_mhz_per_v"] = band, vctrl, kvco / 1e6
 
     def charge(skew):
-        found = bench.figures("spur.sp", {"tskew": f"{skew:.4e}", "vc0": f"{vctrl:.4f}"},
-                              ["qnet_fc", "ripple_mv"], "spur")
+        found = bench.figures("spur.sp", {"tskew": f"{skew:.4e}", "vc0": f"{vctrl:.4f}",
+                                          "withvco": 0}, ["qnet_fc", "ripple_mv"], "spur")
         charge.last = found
         return found["qnet_fc"]
 

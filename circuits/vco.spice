@@ -1,0 +1,92 @@
+.subckt vco outp outn vctrl band4 band3 band2 band1 band0 ibias lp ln vdd vss
+
+* FEED LINES
+* The coil ends and the tank nodes are separate ports, so they are joined by the
+* route resistance rather than a short.
+xfeed_p lp outp Rparasitic r=0.3
+xfeed_n ln outn Rparasitic r=0.3
+
+* CROSS-COUPLED PAIR
+xcore_p outp outn tail vss sg13_lv_nmos w=40u l=0.13u ng=20 ; gm/ID 8, L 0.13: 38 uA/um, 1.4 mA a side
+xcore_n outn outp tail vss sg13_lv_nmos w=40u l=0.13u ng=20
+
+* TAIL MIRROR
+xref ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1         ; gm/ID 7, L 0.5: 25 uA/um, 50 uA in
+xtail tail ibias vss vss sg13_lv_nmos w=112u l=0.5u ng=56      ; ratio 56, 2.8 mA within the 3.6 mW budget
+xctail tail vss cap_cmim w=25u l=25u                           ; 0.94 pF, shorts the tail at 2f
+
+* FIXED TANK CAPACITANCE
+xcfix outp outn cap_cmim w=14.9u l=14.9u                       ; places band 0 near 6.95 GHz at tt
+
+* VARACTOR
+* Each rfmode instance carries its own fixed gate resistance, which does not fall
+* with ng. The varactor is therefore m=36 single-finger devices, whose Q stays above
+* 38 at 6.4 GHz, where a multi-finger device had a Q near 4.
+xvar_p vctrl outp vctrl vss sg13_lv_nmos w=1u l=0.13u ng=1 m=36 rfmode=1 ; 220 MHz/V at vmid near 6.4 GHz
+xvar_n vctrl outn vctrl vss sg13_lv_nmos w=1u l=0.13u ng=1 m=36 rfmode=1
+
+* BAND DRIVERS
+* bandb pulls the switch drain and source to vss when the bit is set and to vdd
+* when it is clear, which turns the switch off hard and reverse-biases its junctions.
+xinv_b0 bandb0 band0 vdd vss sg13g2_inv_1
+xinv_b1 bandb1 band1 vdd vss sg13g2_inv_1
+xinv_b2 bandb2 band2 vdd vss sg13g2_inv_1
+xinv_b3 bandb3 band3 vdd vss sg13g2_inv_1
+xinv_b4 bandb4 band4 vdd vss sg13g2_inv_1
+
+* BANK BIT 0
+xcb0_p outp bp0 cap_cmim w=3.35u l=3.35u                       ; 17 fF, one step of about 33 MHz
+xcb0_n outn bn0 cap_cmim w=3.35u l=3.35u
+xsw0 bp0 band0 bn0 vss sg13_lv_nmos w=15u l=0.13u ng=8          ; 0.9 um per fF of bank, see bit 4
+xrb0_p bp0 bandb0 vss rppd w=0.5u l=20u                         ; 10 kohm
+xrb0_n bn0 bandb0 vss rppd w=0.5u l=20u
+
+* BANK BIT 1
+xcb1_p outp bp1 cap_cmim w=3.35u l=6.7u
+xcb1_n outn bn1 cap_cmim w=3.35u l=6.7u
+xsw1 bp1 band1 bn1 vss sg13_lv_nmos w=30u l=0.13u ng=15
+xrb1_p bp1 bandb1 vss rppd w=0.5u l=20u
+xrb1_n bn1 bandb1 vss rppd w=0.5u l=20u
+
+* BANK BIT 2
+xcb2_p outp bp2 cap_cmim w=6.7u l=6.7u
+xcb2_n outn bn2 cap_cmim w=6.7u l=6.7u
+xsw2 bp2 band2 bn2 vss sg13_lv_nmos w=60u l=0.13u ng=30
+xrb2_p bp2 bandb2 vss rppd w=0.5u l=20u
+xrb2_n bn2 bandb2 vss rppd w=0.5u l=20u
+
+* BANK BIT 3
+xcb3_p outp bp3 cap_cmim w=6.7u l=13.4u
+xcb3_n outn bn3 cap_cmim w=6.7u l=13.4u
+xsw3 bp3 band3 bn3 vss sg13_lv_nmos w=120u l=0.13u ng=60
+xrb3_p bp3 bandb3 vss rppd w=0.5u l=20u
+xrb3_n bn3 bandb3 vss rppd w=0.5u l=20u
+
+* BANK BIT 4
+* The switches set the swing at ss in the high bands. Widening them past this size
+* (3.75 times the first cut) gave little more amplitude for the extra off capacitance.
+xcb4_p outp bp4 cap_cmim w=13.4u l=13.4u
+xcb4_n outn bn4 cap_cmim w=13.4u l=13.4u
+xsw4 bp4 band4 bn4 vss sg13_lv_nmos w=240u l=0.13u ng=120
+xrb4_p bp4 bandb4 vss rppd w=0.5u l=20u
+xrb4_n bn4 bandb4 vss rppd w=0.5u l=20u
+
+* WIRE LOADS
+xcw_tail tail vss cparasitic c=5f
+xcw_bandb0 bandb0 vss cparasitic c=2f
+xcw_bandb1 bandb1 vss cparasitic c=2f
+xcw_bandb2 bandb2 vss cparasitic c=2f
+xcw_bandb3 bandb3 vss cparasitic c=2f
+xcw_bandb4 bandb4 vss cparasitic c=2f
+xcw_bp0 bp0 vss cparasitic c=1f
+xcw_bn0 bn0 vss cparasitic c=1f
+xcw_bp1 bp1 vss cparasitic c=1f
+xcw_bn1 bn1 vss cparasitic c=1f
+xcw_bp2 bp2 vss cparasitic c=1f
+xcw_bn2 bn2 vss cparasitic c=1f
+xcw_bp3 bp3 vss cparasitic c=1.5f
+xcw_bn3 bn3 vss cparasitic c=1.5f
+xcw_bp4 bp4 vss cparasitic c=2f
+xcw_bn4 bn4 vss cparasitic c=2f
+
+.ends vco
