@@ -2,9 +2,10 @@
 
 * FEED LINES
 * The coil ends and the tank nodes are separate ports, so they are joined by the
-* route resistance rather than a short.
-xfeed_p lp outp Rparasitic r=0.3
-xfeed_n ln outn Rparasitic r=0.3
+* route resistance rather than a short. A wide silicided strap stands for it,
+* because signoff does not take the kit's Rparasitic.
+xfeed_p lp outp vss rsil w=40u l=0.5u                          ; 0.31 ohm: 0.09 body, 2 x 0.11 contacts
+xfeed_n ln outn vss rsil w=40u l=0.5u
 
 * CROSS-COUPLED PAIR
 xcore_p outp outn tail vss sg13_lv_nmos w=40u l=0.13u ng=20 ; gm/ID 8, L 0.13: 38 uA/um, 1.4 mA a side
