@@ -10,7 +10,7 @@
 .param array = 3
 .param icp = 3
 .param vc0 = 0.6
-.param refphase = 0
+.param refdelay = 0
 .param refamp = 0.4
 .param hold = 10n
 .param tstop = 218n
@@ -19,8 +19,9 @@
 vsup vdd 0 {vdd}
 
 * REFERENCE
-* 0.8 Vpp open-circuit sine behind 50 ohm
-vref ref_src 0 sin(0 {refamp} 200e6 0 0 {refphase})
+* 0.8 Vpp open-circuit sine behind 50 ohm. It is moved by a delay, never a phase, so
+* that it starts from 0 V and the AC-coupled refbuf starts at its own bias.
+vref ref_src 0 sin(0 {refamp} 200e6 {refdelay} 0 0)
 rref ref_src ref_in 50
 
 * CODES

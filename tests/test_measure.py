@@ -217,3 +217,24 @@ def test_secant_finds_root_and_fails_on_flat():
     assert measure.secant_zero(lambda x: 3 * x - 1.5, 0.0, 1.0, 1e-9) == pytest.approx(0.5)
     with pytest.raises(MeasureError):
         measure.secant_zero(lambda x: 1.0, 0.0, 1.0, 1e-9)
+
+
+def test_bracket_and_bisect_a_step_with_a_flat_part():
+    # flat near zero, then the pump's slope: the shape the spur search meets
+    def charge(skew):
+        return -4.0 if skew < 20e-12 else 0.3e12 * (skew - 24e-12)
+    low, high = measure.bracket_zero(charge, 0.0, 25e-12, 200e-12)
+    assert charge(low) < 0 < charge(high)
+    assert measure.bisect_zero(charge, low, high, 0.1e-12) == pytest.approx(24e-12, abs=0.1e-12)
+
+
+def test_bracket_finds_a_root_on_the_negative_side():
+    low, high = measure.bracket_zero(lambda x: x + 60e-12, 0.0, 25e-12, 200e-12)
+    assert low <= -60e-12 <= high
+
+
+def test_bracket_and_bisect_fail_without_a_sign_change():
+    with pytest.raises(MeasureError):
+        measure.bracket_zero(lambda x: 1.0, 0.0, 25e-12, 100e-12)
+    with pytest.raises(MeasureError):
+        measure.bisect_zero(lambda x: 1.0, 0.0, 1.0, 1e-3)

@@ -245,31 +245,60 @@ def mode_ilfd(bench):
     curve = vco_curve(bench, band)
     fmin = min(f for _, f in curve)
     fmax = max(f for _, f in curve)
+    out["lock_band"], out["lock_band_min_ghz"], out["lock_band_max_ghz"] = band, fmin, fmax
     margin = -math.inf
     for code, points in per_code.items():
         for lo, hi in measure.lock_ranges(points):
+            if hi < fmin or lo > fmax:
+                continue
+            lo = refine_edge(bench, code, swing, lo, lo - ILFD_STEP_GHZ)
+            hi = refine_edge(bench, code, swing, hi, hi + ILFD_STEP_GHZ)
             margin = max(margin, min(fmin - lo, hi - fmax))
     out["band_lock_margin_mhz"] = 1000 * margin
     return out
 
 
+ILFD_STEP_GHZ = 0.05
+
+
+def refine_edge(bench, code, swing, inside, outside, steps=3):
+    """Move a lock edge found on the sweep's grid outward by bisection, to 1/8 of a grid step."""
+    for _ in range(steps):
+        middle = (inside + outside) / 2
+        found = bench.figures("ilfd.sp", {"sweep": 0, "array": code, "fin": f"{middle:.5f}e9",
+                                          "vin": f"{swing:.4f}"}, ["locked"], "ilfd_edge")
+        if found["locked"] > 0.5:
+            inside = middle
+        else:
+            outside = middle
+    return inside
+
+
 # SPUR
 
 def mode_spur(bench):
+    """The pump drives the filter and the VCO's varactor load. The lock point is the
+    reference-to-feedback skew at which the pump's net charge per cycle is zero, and the
+    ripple there is turned into the spur with the VCO gain measured at the same corner."""
     out = {}
     band = lock_band(bench)
     vctrl, kvco = find_vctrl(bench, band)
     out["lock_band"], out["vctrl_v"], out["kvco_mhz_per_v"] = band, vctrl, kvco / 1e6
+    runs = {}
 
     def charge(skew):
-        found = bench.figures("spur.sp", {"tskew": f"{skew:.4e}", "vc0": f"{vctrl:.4f}",
-                                          "withvco": 0}, ["qnet_fc", "ripple_mv"], "spur")
-        charge.last = found
-        return found["qnet_fc"]
+        skew = round(skew, 15)
+        if skew not in runs:
+            runs[skew] = bench.figures("spur.sp", {"tskew": f"{skew:.4e}", "vc0": f"{vctrl:.4f}",
+                                                   "withvco": 0}, ["qnet_fc", "ripple_mv"], "spur")
+        return runs[skew]["qnet_fc"]
 
-    skew = measure.secant_zero(charge, 0.0, 20e-12, 0.2e-12)
-    ripple = charge.last["ripple_mv"] / 1000
+    low, high = measure.bracket_zero(charge, 0.0, 25e-12, 250e-12)
+    measure.bisect_zero(charge, low, high, 0.5e-12)
+    skew = min(runs, key=lambda key: abs(runs[key]["qnet_fc"]))
+    ripple = runs[skew]["ripple_mv"] / 1000
     out["offset_ps"] = skew * 1e12
+    out["qnet_fc"] = runs[skew]["qnet_fc"]
     out["ripple_mv"] = ripple * 1000
     out["spur_dbc"] = measure.spur_dbc(ripple, kvco, FREF)
     return out
@@ -282,12 +311,36 @@ STEP = 200e-12
 CYCLES = 40
 
 
+def lock_array(bench, swing):
+    """Array code for the loop: the first, from the middle out, that locks 6.3 to 6.5 GHz,
+    else the first that locks at 6.4 GHz."""
+    fallback = None
+    for code in (3, 2, 4, 1, 5, 0, 6, 7):
+        locked = []
+        for fin in (TARGET_GHZ, TARGET_GHZ - 0.1, TARGET_GHZ + 0.1):
+            found = bench.figures("ilfd.sp", {"sweep": 0, "array": code, "fin": f"{fin}e9",
+                                              "vin": f"{swing:.4f}"}, ["locked"], "ilfd_point")
+            locked.append(found["locked"] > 0.5)
+            if not locked[-1]:
+                break
+        if all(locked) and len(locked) == 3:
+            return code
+        if locked[0] and fallback is None:
+            fallback = code
+    if fallback is None:
+        raise MeasureError(f"no array code locks the ILFD at {TARGET_GHZ} GHz")
+    return fallback
+
+
 def mode_loop(bench):
     out = {}
     band = lock_band(bench)
     vctrl, _ = find_vctrl(bench, band)
-    out["lock_band"], out["preset_vctrl_v"] = band, vctrl
-    params = {"band": band, "vc0": f"{vctrl:.4f}", "refphase": 0, "tstop": "12n"}
+    swing = bench.figures("vco.sp", {"sweep": 0, "band": band, "vctrl": f"{vctrl:.4f}"},
+                          ["amp_v"], "vco_swing")["amp_v"]
+    array = lock_array(bench, swing)
+    out["lock_band"], out["lock_array"], out["preset_vctrl_v"] = band, array, vctrl
+    params = {"band": band, "array": array, "vc0": f"{vctrl:.4f}", "refdelay": 0, "tstop": "16n"}
 
     # pump held: VCO start frequency and where the feedback edges fall
     bench.figures("loop.sp", params, (), "loop_hold")
@@ -296,18 +349,17 @@ def mode_loop(bench):
     half = bench.vdd / 2
     out["start_freq_ghz"] = measure.frequency(t, vco, 0.0, start=HOLD / 2, stop=HOLD) / 1e9
     period = 1 / FREF
-    fb_next = measure.following(measure.crossings(t, fb, half, "rise"), HOLD)
+    fb_next = measure.following(measure.crossings(t, fb, half, "rise"), HOLD + STEP + 50e-12)
     ref_edges = measure.crossings(t, ref, half, "rise")
     ref_next = measure.following(ref_edges, HOLD - period)
-    shift = (fb_next - STEP - ref_next) % period
-    if shift > period - 0.5e-9:
-        shift -= period
-    params.update(refphase=f"{360 * shift / period:.4f}", tstop=f"{HOLD + (CYCLES + 2) * period:.4e}")
+    # the reference only moves later, so its first edge after the hold can be set exactly
+    delay = (fb_next - STEP - ref_next) % period
+    params.update(refdelay=f"{delay:.6e}", tstop=f"{HOLD + (CYCLES + 2) * period:.4e}")
 
     # closed loop from the step
     started = time.time()
     found = bench.figures("loop.sp", params, ["power_mw"], "loop_run")
-    out["loop_run_s"] = time.time() - started
+    out["loop_run_minutes"] = (time.time() - started) / 60
     data = bench.wave("loop.txt")
     t, vco, ref, fb = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     vco_edges = measure.crossings(t, vco, 0.0, "rise")

@@ -248,6 +248,47 @@ def spur_dbc(ripple, kvco, fref):
     return 20 * math.log10(kvco * ripple / (2 * fref))
 
 
+def bracket_zero(func, start, step, reach):
+    """Walk out from start in both directions by step until func changes sign; returns the
+    bracketing pair (low, high) with func(low) < 0 < func(high) or the reverse order of x."""
+    if step <= 0 or reach <= 0:
+        raise MeasureError("step and reach must be positive")
+    first = func(start)
+    if first == 0:
+        return start, start
+    offset = step
+    while offset <= reach + 1e-18:
+        for x in (start + offset, start - offset):
+            value = func(x)
+            if value == 0 or (value > 0) != (first > 0):
+                return (start, x) if x > start else (x, start)
+        offset += step
+    raise MeasureError(f"no sign change within {reach:g} of {start:g}")
+
+
+def bisect_zero(func, low, high, tol, tries=20):
+    """Root of func between low and high, whose values differ in sign, by bisection."""
+    f_low, f_high = func(low), func(high)
+    if f_low == 0:
+        return low
+    if f_high == 0:
+        return high
+    if (f_low > 0) == (f_high > 0):
+        raise MeasureError("the ends of the bracket have the same sign")
+    for _ in range(tries):
+        if high - low < tol:
+            return (low + high) / 2
+        middle = (low + high) / 2
+        f_mid = func(middle)
+        if f_mid == 0:
+            return middle
+        if (f_mid > 0) == (f_low > 0):
+            low, f_low = middle, f_mid
+        else:
+            high, f_high = middle, f_mid
+    raise MeasureError(f"bisection did not reach {tol:g} in {tries} tries")
+
+
 def secant_zero(func, x0, x1, tol, tries=8):
     """Root of func by the secant method; raises when it does not settle within tries."""
     f0, f1 = func(x0), func(x1)

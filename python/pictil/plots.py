@@ -1,0 +1,89 @@
+"""Tuning-curve and lock-transient plots from the vco and loop bench runs."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from pictil import measure, spice  # noqa: E402
+
+ROOT = spice.ROOT
+
+
+def latest(folder, pattern):
+    paths = sorted(folder.glob(pattern), key=lambda p: int(re.findall(r"_(\d+)\.log$", p.name)[0]))
+    if not paths:
+        raise SystemExit(f"no {pattern} in {folder}: run the bench first")
+    return paths
+
+
+def tuning(corner, work, out):
+    sweep = spice.figures(latest(work, "vco_sweep_*.log")[0].read_text())
+    curve = spice.figures(latest(work, "vco_curve_*.log")[0].read_text())
+    vdd = spice.CORNERS[corner]["vdd"]
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
+    for band in range(32):
+        points = [sweep.get(f"freq_b{band}_{p}") for p in ("lo", "mid", "hi")]
+        if None in points:
+            raise SystemExit(f"band {band} is missing from the sweep log")
+        ax.plot([0.3, vdd / 2, vdd - 0.3], points, color="tab:blue", lw=0.8)
+    for key in sorted({k.split("_v")[0] for k in curve if re.match(r"freq_b\d+_v\d+$", k)}):
+        volts = sorted(int(k.split("_v")[1]) for k in curve if k.startswith(key + "_v"))
+        ax.plot([v / 1000 for v in volts], [curve[f"{key}_v{v}"] for v in volts],
+                color="tab:red", lw=1.2)
+    ax.axhspan(6.25, 6.55, color="0.9", zorder=0)
+    ax.set_xlabel("vctrl (V)")
+    ax.set_ylabel("frequency (GHz)")
+    ax.set_title(f"VCO bands, schematic, {corner} (bench.py vco --corner {corner})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def lock(corner, work, out):
+    data = np.loadtxt(work / "loop.txt")
+    t, ref, fb, vctrl = data[:, 0], data[:, 3], data[:, 5], data[:, 7]
+    half = spice.CORNERS[corner]["vdd"] / 2
+    ref_edges = measure.crossings(t, ref, half, "rise", start=10e-9)
+    fb_edges = measure.crossings(t, fb, half, "rise")
+    errors = measure.phase_errors(ref_edges, fb_edges, 5e-9)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=90, sharex=True)
+    top.plot(1e9 * ref_edges[:errors.size], 1e12 * errors, "o-", ms=3)
+    top.axhline(0, color="0.6", lw=0.8)
+    top.set_ylabel("fb - ref (ps)")
+    bottom.plot(1e9 * t, vctrl, lw=0.8)
+    bottom.axvline(10, color="0.6", lw=0.8)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title(f"Transistor loop, 200 ps step, schematic, {corner} "
+                  f"(bench.py loop --corner {corner})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vco", help="work folder of a vco bench run (default build/bench/vco/CORNER/work)")
+    parser.add_argument("--loop", help="work folder of a loop bench run (default build/bench/loop/CORNER/work)")
+    parser.add_argument("--out", default=str(ROOT / "doc/plots"))
+    args = parser.parse_args(argv)
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    vco = pathlib.Path(args.vco or ROOT / "build/bench/vco" / args.corner / "work")
+    loop = pathlib.Path(args.loop or ROOT / "build/bench/loop" / args.corner / "work")
+    tuning(args.corner, vco, out / f"tuning_{args.corner}.png")
+    lock(args.corner, loop, out / f"lock_{args.corner}.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
