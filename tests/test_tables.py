@@ -1,4 +1,3 @@
-import shutil
 
 import pytest
 
@@ -71,7 +70,6 @@ def test_ragged_simulation_output_fails(tmp_path):
         tables.read_columns(path)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_operating_point_matches_finite_differences(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "WORK", tmp_path)
     monkeypatch.setattr(tables, "_prepared", set())
