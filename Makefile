@@ -18,12 +18,15 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run signoff/pictil.toml
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
 
 # the test command of the README
-check: all test signoff
-	@echo "== signoff/pending"
-	@cat signoff/pending
+check: all test
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # main job: the whole transistor loop at one corner
 loop:
