@@ -97,7 +97,9 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - Every mode refitting 32 bands and a shared cold-start bench put CI far past its aim.
      - Low
      - The loop bench measures only the lock band. The cold start gets a bench of its own.
-     - CI time and the loop bench's time per corner are recorded with each run.
+     - The loop bench prints loop_run_minutes and bench_minutes at each corner. The closed-loop
+       run took 29 to 35 minutes a corner on one core, above the plan's 25 minutes, so the loop
+       bench alone sets the length of a signoff run.
    * - R12
      - An array code that locks only 6.30 to 6.45 GHz lets the loop latch with vctrl at vdd and the
        VCO 120 MHz high. The unlocked ILFD's average output stays within 0.064 % of lock, so

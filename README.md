@@ -33,7 +33,44 @@ Every figure below is from the schematic (transistors with junction areas and es
 from the run named beside it. `bench.py MODE --corner C` is `python3 python/pictil/bench.py`, the
 script that signoff runs for each bench. Figures that are not met are listed in `signoff/pending`.
 
-RESULTS_TABLE
+Every figure is from one `signoff run signoff/pictil.toml`, which runs `bench.py MODE` at each
+corner. Power is of the whole IP in the loop run.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| VCO covered span, low end (GHz) | at most 6.25 | 5.888 | 5.655 | 6.129 | bench.py vco |
+| VCO covered span, high end (GHz) | at least 6.55 | 6.944 | 6.726 | 7.165 | bench.py vco |
+| Least band overlap (steps) | at least 0.333 | 2.13 | 1.61 | 2.74 | bench.py vco |
+| Least reach below / above vmid (MHz) | at least 40 (own row) | 43.9 / 52.3 | 40.4 / 41.3 | 45.2 / 62.0 | bench.py vco |
+| Drift reserve, band kept from the other temperature end (MHz) | at least 0 (own row) | 22.4 | 10.6 | 25.3 | bench.py vco |
+| KVCO at vmid on the lock band (MHz/V) | 200 ± 15 % (plan) | 219 | 230 | 209 | bench.py vco |
+| ILFD covered span (GHz) | 6.25 to 6.55 | 5.90 to 6.90 | 5.95 to 6.70 | 5.95 to 6.90 | bench.py ilfd |
+| ILFD lock margin over the lock band, 0 V to vdd (MHz) | at least 0 (own row) | 35.1 | 17.6 | 55.4 | bench.py ilfd |
+| Reference spur (dBc) | at most -40 | -68.7 | -71.1 | -72.2 | bench.py spur |
+| Reference spur, worst of 10 mismatch samples (dBc) | at most -40 | -62.4 | | | bench.py spur |
+| Loop count error (cycles) | 0 | 0 | 0 | 0 | bench.py loop |
+| Loop correction sign | 1 | 1 | 1 | 1 | bench.py loop |
+| Phase error after 40 cycles from a 200 ps step (ps) | | 15.4 | 7.3 | 8.1 | bench.py loop |
+| Power in the loop run (mW) | at most 35 at tt | 17.5 | 13.8 | 21.5 | bench.py loop |
+| Closed-loop run time on one core (minutes) | 25 (plan's budget) | 35.1 | 29.5 | 34.4 | bench.py loop |
+
+The loop runs start from the band and vctrl that a short VCO run finds at the same corner, hold the
+pump for 10 ns to measure the VCO's own start frequency, step the reference 200 ps ahead of the
+feedback and run 40 reference cycles of the whole transistor loop with the TF-ILFD in it. The
+closed-loop run took longer than the plan's 25 minutes at every corner, on a machine that was
+running other simulations at the same time. The stand-in loop of `model/` gives 4.00 MHz of
+bandwidth and 61.7 degrees of phase margin at the nominal values (model, not fitted to the
+corners yet). The ILFD coverage ends lie on the 50 MHz grid of its sweep, while the lock edges
+that bound the lock band are refined to 6.25 MHz by bisection.
+
+In the tt loop run, vctrl carries a 2.9 mV tone at 200 MHz over its last 20 cycles, while the phase
+error is still settling from 25 ps to 15 ps. At the spur bench's lock point, where the pump's net
+charge is zero, the tone is 0.67 mV. The spur figure is the latter, so it holds only for a settled
+loop.
+
+![Tuning curves](doc/plots/tuning_tt.png)
+
+![Lock transient](doc/plots/lock_tt.png)
 
 ## Using it
 
