@@ -29,12 +29,10 @@ the logic flow and the ILFD layout are not built yet, and are listed in `signoff
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads),
-from the run named beside it. `bench.py MODE --corner C` is `python3 python/pictil/bench.py`, the
-script that signoff runs for each bench. Figures that are not met are listed in `signoff/pending`.
-
-Every figure is from one `signoff run signoff/pictil.toml`, which runs `bench.py MODE` at each
-corner. Power is of the whole IP in the loop run.
+Every figure below is from the schematic (transistors with junction areas and estimated wire
+loads), from one `signoff run signoff/pictil.toml`, which runs `python3 python/pictil/bench.py MODE`
+at each corner; the Run column names the mode. Power is of the whole IP in the loop run. Rows that
+are not met, or whose bench is not built yet, are listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
