@@ -213,12 +213,6 @@ def test_spur_of_known_ripple():
         measure.spur_dbc(1e-3, -200e6, 200e6)
 
 
-def test_secant_finds_root_and_fails_on_flat():
-    assert measure.secant_zero(lambda x: 3 * x - 1.5, 0.0, 1.0, 1e-9) == pytest.approx(0.5)
-    with pytest.raises(MeasureError):
-        measure.secant_zero(lambda x: 1.0, 0.0, 1.0, 1e-9)
-
-
 def test_bracket_and_bisect_a_step_with_a_flat_part():
     # flat near zero, then the pump's slope: the shape the spur search meets
     def charge(skew):

@@ -1,9 +1,4 @@
-"""PICTIL benches for signoff: vco, ilfd, spur and loop.
-
-Run by signoff as `python3 python/pictil/bench.py MODE` with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
-$SIGNOFF_DIR set, or by hand with --corner NAME. Figures are printed as `name = number` only when
-every simulation and measurement of the mode has succeeded.
-"""
+"""PICTIL benches for signoff: vco, ilfd, spur and loop."""
 
 import argparse
 import math

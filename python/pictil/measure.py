@@ -287,17 +287,3 @@ def bisect_zero(func, low, high, tol, tries=20):
         else:
             high, f_high = middle, f_mid
     raise MeasureError(f"bisection did not reach {tol:g} in {tries} tries")
-
-
-def secant_zero(func, x0, x1, tol, tries=8):
-    """Root of func by the secant method; raises when it does not settle within tries."""
-    f0, f1 = func(x0), func(x1)
-    for _ in range(tries):
-        if f1 == f0:
-            raise MeasureError("secant search met two equal values")
-        x2 = x1 - f1 * (x1 - x0) / (f1 - f0)
-        x0, f0 = x1, f1
-        x1, f1 = x2, func(x2)
-        if abs(x1 - x0) < tol:
-            return x1
-    raise MeasureError(f"secant search did not settle in {tries} tries")
