@@ -61,6 +61,10 @@ bandwidth and 61.7 degrees of phase margin at the nominal values (model, not fit
 corners yet). The ILFD coverage ends lie on the 50 MHz grid of its sweep, while the lock edges
 that bound the lock band are refined to 6.25 MHz by bisection.
 
+The first cut misses some of the plan's own budgets (varactor stress at ff with vctrl near 0 V,
+KVCO at ss, the PFD's reset pulse, the loop run's time). They are listed at the end of
+`signoff/pending`.
+
 In the tt loop run, vctrl carries a 2.9 mV tone at 200 MHz over its last 20 cycles, while the phase
 error is still settling from 25 ps to 15 ps. At the spur bench's lock point, where the pump's net
 charge is zero, the tone is 0.67 mV. The spur figure is the latter, so it holds only for a settled
