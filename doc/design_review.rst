@@ -37,7 +37,8 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
        in temperature and tracks the resistor corner.
      - bias block testbench prints Icp x R1 at each corner (run outside CI). The bandwidth and
        phase-margin rows are not yet covered (model bench not built). The stand-in loop's linear
-       deck gives 4.00 MHz and 61.7 degrees at the nominal values.
+       deck (model/phase_ac.sp, model at nominal values, not fitted) gives 4.00 MHz and 61.7
+       degrees.
    * - R3
      - An outbuf hung on vcobuf dropped the ILFD's injection by 30 %, and resistor-biased quad
        gates sat 0.2 V below vdd with almost no current.
