@@ -21,6 +21,7 @@ TARGET_GHZ = 6.4
 FREF = 200e6
 BANDS = 32
 ARRAYS = 8
+ILFD_STEP_GHZ = 0.05       # grid of the ILFD bench's sweep
 SEARCH_COUNT_MHZ = 12.5      # one count of the 512-cycle search tries
 TEMP_ENDS = (-40.0, 125.0)
 
@@ -252,8 +253,6 @@ def mode_ilfd(bench):
     out["band_lock_margin_mhz"] = 1000 * margin
     return out
 
-
-ILFD_STEP_GHZ = 0.05
 
 
 def refine_edge(bench, code, swing, inside, outside, steps=3):
