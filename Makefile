@@ -8,13 +8,19 @@ CORNER ?= tt
 
 all: tables model rtl
 
-tables:
-	$(PYTHON) -m pictil.tables build
+TABLE_CORNERS := tt ss ff
+
+.PHONY: $(addprefix tables-,$(TABLE_CORNERS))
+tables: $(addprefix tables-,$(TABLE_CORNERS))
+
+$(addprefix tables-,$(TABLE_CORNERS)): tables-%:
+	$(PYTHON) -m pictil.tables build --corner $*
 
 model:
 	$(MAKE) -C model
 
-rtl:
+# after model, since both build the co-simulation library
+rtl: model
 	$(MAKE) -C rtl
 
 test:
@@ -32,7 +38,8 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%:
 # The suite (one core) runs beside the ILFD core's signoff (three), each log printed whole when it
 # ends. The whole IP's signoff fills every core, so it runs alone after them; a run with all three
 # together took 163 CPU-minutes against 129 and 150 with it alone.
-check: all
+check:
+	$(MAKE) --no-print-directory -j4 --output-sync=target all
 	@status=0; \
 	$(MAKE) --no-print-directory -k -j2 --output-sync=target test signoff-ilfd || status=$$?; \
 	$(MAKE) --no-print-directory signoff-pictil || status=$$?; \

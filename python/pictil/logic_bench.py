@@ -1,10 +1,12 @@
 """Logic bench: pictil_ctrl on the behavioural loop, with its phase sweep and reset test."""
 
 import bisect
+import concurrent.futures
 import copy
 import re
 import shutil
 import subprocess
+import threading
 
 from pictil import spice
 from pictil.measure import MeasureError
@@ -225,6 +227,9 @@ def link_models(run_dir):
         target.symlink_to(source)
 
 
+RUN_COUNT = threading.Lock()
+
+
 def loop_run(bench, case):
     """Run one closed-loop case and return its trace."""
     run_dir = bench.dir / case["name"]
@@ -237,7 +242,8 @@ def loop_run(bench, case):
     params["ref_delay"] = f"{case['scenario'].ref_delay:.9g}"
     spice.write_deck(run_dir, DECK, params, "logic.sp")
     (run_dir / "trace.vcd").unlink(missing_ok=True)
-    bench.runs += 1
+    with RUN_COUNT:
+        bench.runs += 1
     spice.run(run_dir, "logic.sp")
     trace_file = run_dir / "trace.vcd"
     if not trace_file.is_file():
@@ -649,14 +655,22 @@ def no_lock_run():
 
 
 RUNS = [leading_run, lagging_run, no_reference_run, no_lock_run]
+WORKERS = 2     # no_lock alone takes about as long as the other three runs together
 
 
 def loop_cases(bench):
-    results = []
-    for make in RUNS:
-        run_case = make()
+    cases = [make() for make in RUNS]
+    for run_case in cases:
         run_case.setdefault("params", {})["tmax"] = TMAX
-        trace = loop_run(bench, run_case)
+
+    # the longest run first, so that the two workers end together
+    order = sorted(cases, key=lambda run_case: -run_case["tstop"])
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = {run_case["name"]: pool.submit(loop_run, bench, run_case) for run_case in order}
+
+    results = []
+    for run_case in cases:
+        trace = futures[run_case["name"]].result()
         for name, judge, facts in run_case["cases"]:
             facts = dict(facts, release=run_case["scenario"].slot(RELEASE))
             view = trace if "until" not in facts else trace.window(facts["until"])
