@@ -71,6 +71,56 @@ xcp up upb dn dnb hold ibias icp2 icp1 icp0 cp_hold pre vmid vctrl vddcp 0 cp
 .control
 set noaskquit
 
+* MODEL FIT
+* With fit = 1 the deck runs only what the model takes: the up and down currents of the loaded
+* code from 0 V to vdd, the signed leakage into vctrl with hold, and the precharge resistance to
+* vmid. The sources are altered in place, because every reset parses the kit's models again.
+* Each analysis starts a plot of its own, so values that cross analyses are kept in shell
+* variables.
+if fiton > 0
+  let value = vddv / 2 + 0.05
+  set above = $&value
+  let value = vddv / 2 - 0.05
+  set below = $&value
+  let value = vddv / 2
+  set middle = $&value
+  alter vholdc dc = 0
+  alter vpre dc = 0
+  foreach side up dn
+    alter vupc dc = 0
+    alter vdnc dc = 0
+    alter v{$side}c dc = $&vddv
+    dc vvc 0 $&vddv 0.05
+    let shape = abs(i(vvc))
+    let volts = v(vcs)
+    let k = 0
+    while k < length(shape)
+      let millivolt = floor(volts[k] * 1000 + 0.5)
+      let value = 1e6 * shape[k]
+      echo fit_{$side}_v{$&millivolt}_ua = $&value
+      let k = k + 1
+    end
+  end
+
+  alter vupc dc = 0
+  alter vdnc dc = 0
+  alter vholdc dc = $&vddv
+  alter vvc dc = $middle
+  op
+  let value = 1e9 * i(vvc)
+  echo fit_leak_na = $&value
+
+  alter vholdc dc = 0
+  alter vpre dc = $&vddv
+  dc vvc $below $above 0.1
+  let current = i(vvc)
+  let volts = v(vcs)
+  let last = length(current) - 1
+  let value = -(volts[last] - volts[0]) / (current[last] - current[0])
+  echo fit_rpre_ohm = $&value
+  quit 0
+end
+
 * IDLE AND POWER
 op
 let value = 1e6 * i(vib)
@@ -168,61 +218,6 @@ if sweepon > 0
   let criterion_met = (icp_min_ua ge 3.8 * $ibias_ua) * (icp_max_ua le 4.2 * $ibias_ua)
   echo icp_max_ua = $&icp_max_ua
   echo criterion_met = $&criterion_met
-end
-* MODEL FIT
-* The up and down currents of code 3 from 0 V to vdd, the signed leakage into vctrl with hold,
-* and the precharge resistance to vmid. Each analysis starts a plot of its own, so values that
-* cross analyses are kept in shell variables.
-if fiton > 0
-  let value = vddv / 2 + 0.05
-  set above = $&value
-  let value = vddv / 2 - 0.05
-  set below = $&value
-  let value = vddv / 2
-  alterparam vc = $&value
-  alterparam holdon = 0
-  alterparam code = 3
-  foreach side up dn
-    if $side eq up
-      alterparam upon = 1
-      alterparam dnon = 0
-    else
-      alterparam upon = 0
-      alterparam dnon = 1
-    end
-    reset
-    dc vvc 0 $&vddv 0.05
-    let shape = abs(i(vvc))
-    let volts = v(vcs)
-    let k = 0
-    while k < length(shape)
-      let millivolt = floor(volts[k] * 1000 + 0.5)
-      let value = 1e6 * shape[k]
-      echo fit_{$side}_v{$&millivolt}_ua = $&value
-      let k = k + 1
-    end
-  end
-
-  alterparam upon = 0
-  alterparam dnon = 0
-  alterparam holdon = 1
-  reset
-  op
-  let value = 1e9 * i(vvc)
-  echo fit_leak_na = $&value
-
-  alterparam holdon = 0
-  alterparam preon = 1
-  alterparam vc = $above
-  reset
-  op
-  let value = i(vvc)
-  set current_above = $&value
-  alterparam vc = $below
-  reset
-  op
-  let value = -0.1 / ($current_above - i(vvc))
-  echo fit_rpre_ohm = $&value
 end
 quit 0
 .endc

@@ -11,8 +11,8 @@ pfd testbench
 .param icp_ref = 300u
 .param ibias_cp = 75u
 .param code = 3
-.param tstart = 1n
-.param tstop = {case == 0 ? 40n : (case == 1 ? 70n : 8.5n)}
+.param tstart = {case == 2 ? 0.2n : 1n}
+.param tstop = {case == 0 ? 40n : (case == 1 ? 70n : tstart + 1/fref + 1.5n)}
 .param tstep = {case == 1 ? 10p : 5p}
 .csparam case = {case}
 .csparam vhalf = {vdd/2}
@@ -28,7 +28,9 @@ vsup0 vdd0 0 {vdd}
 vaux vaux 0 {vdd}
 
 * REFERENCE AND FEEDBACK CLOCKS
-* Case 2 is one short run for the model's fit, with the skew set to zero from outside.
+* Case 2 is one short run for the model's fit, with the skew set to zero from outside. It reads
+* the second reference cycle, since the first leaves the flip-flops' power-up state, and
+* stops 1.5 ns after that cycle starts.
 * In case 1 the reference is gated off after five cycles and back on for the
 * eleventh, with the gate edges placed half a cycle away from the clock edges.
 vclk clk 0 pulse(0 {vdd} {tstart} 100p 100p {0.5/fref-100p} {1/fref})

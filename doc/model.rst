@@ -227,7 +227,8 @@ themselves, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and share nothing with
        code keeps the measured width and its pull below the centre. The model bench moves it
        by the plan's step of four bands a code instead.
    * - Pump currents
-     - cp.sp with ``fit = 1``, the pump fed by the bias cell as in the loop
+     - cp.sp with ``fit = 1``, the pump fed by the bias cell as in the loop, which runs only the
+       sweeps and operating points below
      - Up and down currents of code 3 from 0 V to vdd in 50 mV steps. Other codes are scaled by
        (code + 1)/4, as the binary sources are.
    * - Leakage and precharge
@@ -235,12 +236,14 @@ themselves, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and share nothing with
      - Signed current into vctrl with hold at vdd/2, and the resistance to vmid with
        ``pre`` on, from ±50 mV about vdd/2.
    * - Detector
-     - pfd.sp ``case = 2``, zero skew, the pump as load
-     - Clock-to-output delay and width of the up and dn pulses.
+     - pfd.sp ``case = 2``, zero skew, the pump as load, two reference cycles
+     - Clock-to-output delay and width of the up and dn pulses of the second cycle, since the
+       first clears the flip-flops' power-up state.
    * - Prescaler delay
-     - prescaler.sp ``sweep = 2``
-     - From the last rising output edge back through each stage's clocking edge to the input
-       edge that started it.
+     - prescaler.sp ``sweep = 2``, up to the first output edge
+     - From that edge back through each stage's clocking edge to the input edge that started it.
+       The first edge finds div2 in the same state as the third, whose delay it gives within
+       0.2 ps at tt, ss and ff.
    * - div2 delay
      - div2.sp
      - From the fb edge taken to the output edge.

@@ -19,7 +19,8 @@ ARRAY_STEP_GHZ = -4 * (6.95 - 5.90) / 31     # four bands of the plan per array 
 def pump(bench):
     """Up and down currents with the loop's bias: levels per icp code at vmid, shapes over
     vctrl, signed hold leakage and precharge resistance."""
-    found = bench.figures("cp.sp", {"fit": 1}, ["fit_leak_na", "fit_rpre_ohm"], "cp_fit")
+    found = bench.figures("cp.sp", {"fit": 1, "code": 3}, ["fit_leak_na", "fit_rpre_ohm"],
+                          "cp_fit")
     shapes = {}
     for side in ("up", "dn"):
         prefix = f"fit_{side}_v"
