@@ -15,7 +15,10 @@ PICTIL reference spur testbench
 .param settle = 5
 .param approach = 4
 .param count = 2
+.param extra = 3
 .param miss = 1p
+.param before = 1.5n
+.param after = 3.5n
 
 * TIME STEP
 .param edgetol = 1
@@ -26,7 +29,7 @@ PICTIL reference spur testbench
 .param tmax = 50p
 
 .param tfb0 = 2.7n
-.param tstop = {(hold + seek + settle + 2*approach + 4*count)*5n + 1.5n}
+.param tstop = {(hold + seek + settle + (1 + extra)*approach + (3 + extra)*count)*5n + 1.5n}
 
 .csparam vddv = {vdd}
 .csparam skewv = {skew}
@@ -37,7 +40,10 @@ PICTIL reference spur testbench
 .csparam settlec = {settle}
 .csparam approachc = {approach}
 .csparam countc = {count}
+.csparam extrac = {extra}
 .csparam missv = {miss}
+.csparam beforev = {before}
+.csparam afterv = {after}
 .csparam edgetolv = {edgetol}
 .csparam edgechgv = {edgechg}
 .csparam settletolv = {settletol}
@@ -127,32 +133,37 @@ let half = vddv / 2
 * runs a few cycles at the skew asked for, which place a second skew a little
 * off the zero. The pump settles there and the last cycles are measured, then
 * it moves to the zero estimated from them, settles again and the last cycles
-* are measured. When those miss the zero of the line through both by more than
-* miss, the pump moves once more to that zero.
+* are measured. While those miss the zero of the line through every measured
+* skew by more than miss, the pump moves on to that zero, at most extra times.
 let second = 1 + seekc + countc
 let third = second + settlec + countc
-let fourth = third + approachc + countc
-let fifth = fourth + approachc + countc
+let stage = approachc + countc
+let fourth = third + stage
+let final = fourth + extrac * stage
 let last = fourth
-let measured = vector(fifth) * 0
-let tight = vector(fifth) * 0
+let measured = vector(final + 1) * 0
+let tight = vector(final + 1) * 0
 let k = second - countc
 while k < second
   let measured[k] = 1
   let k = k + 1
 end
-foreach finish $&third $&fourth $&fifth
-  let k = $finish - countc
-  while k < $finish
+let finish = third
+while finish <= final
+  let k = finish - countc
+  while k < finish
     let measured[k] = 1
     let tight[k] = 1
     let k = k + 1
   end
+  let finish = finish + stage
 end
+let skews = 1
 let value = holdc - 1 + third - countc
-echo cycle_second = $&value
+echo cycle_$&skews = $&value
+let skews = 2
 let value = holdc - 1 + fourth - countc
-echo cycle_third = $&value
+echo cycle_$&skews = $&value
 
 * HOLD
 let ahead = (holdc - 1) * period
@@ -170,8 +181,16 @@ let delay = tfb0v + skewv
 let target = skewv
 let skewsum = 0
 let chargesum = 0
+let fitn = 0
+let fitskew = 0
+let fitcharge = 0
+let fitsquare = 0
+let fitproduct = 0
 let refmoved = tref
 let moved = 0
+let refprev = tref
+let skewprev = 0
+let split = windowv - 100p
 
 * PUMP CYCLES
 * The edges of each cycle run at tighter truncation limits, from just ahead of
@@ -224,12 +243,68 @@ while k < last
   let fbpath = tfb - (cycle * period + delay)
   let refnext = tref + period
   let skewnow = tfb - tref
+
+  * NET CHARGE
+  * Each cycle's charge is the trapezoid integral from before ahead of its
+  * reference edge to after past it, as the bench takes it. meas integ switches
+  * to Simpson's rule on runs of equal steps and was several tenths of a
+  * femtocoulomb off at the pump's edges, so it is not used. The window of a
+  * skew's last cycle is still open when the pump moves, so the end of it is
+  * taken from the cycle before, which agrees to about 0.002 fC.
   if measured[k] > 0
-    let from = tref - 1.5n
-    meas tran qcycle integ i(vqnet) from=$&from to=$&stop
-    let skewsum = skewsum + skewnow
-    let chargesum = chargesum + qcycle
+    let qsum = integ(i(vqnet))
+    let closed = 0
+    let closedskew = vector(2)
+    let closedcharge = vector(2)
+    let closedtight = vector(2)
+    if measured[k - 1] > 0
+      let from = refprev - beforev
+      let to = refprev + afterv
+      meas tran qfrom find qsum at=$&from
+      meas tran qto find qsum at=$&to
+      let closedskew[closed] = skewprev
+      let closedcharge[closed] = qto - qfrom
+      let closedtight[closed] = tight[k - 1]
+      let closed = closed + 1
+    end
+    if measured[k + 1] = 0
+      let from = tref - beforev
+      let to = tref + split
+      meas tran qfrom find qsum at=$&from
+      meas tran qto find qsum at=$&to
+      let qcycle = qto - qfrom
+      let from = refprev + split
+      let to = refprev + afterv
+      meas tran qfrom find qsum at=$&from
+      meas tran qto find qsum at=$&to
+      let closedskew[closed] = skewnow
+      let closedcharge[closed] = qcycle + qto - qfrom
+      let closedtight[closed] = tight[k]
+      let closed = closed + 1
+    end
+
+    * sums for each skew, and for the line through every tight cycle in ps and fC
+    let j = 0
+    while j < closed
+      let skewcycle = closedskew[j]
+      let qcycle = closedcharge[j]
+      let skewsum = skewsum + skewcycle
+      let chargesum = chargesum + qcycle
+      let x = 1e12 * skewcycle
+      let y = 1e15 * qcycle
+      echo charge at $&x ps: $&y fC
+      if closedtight[j] > 0
+        let fitn = fitn + 1
+        let fitskew = fitskew + x
+        let fitcharge = fitcharge + y
+        let fitsquare = fitsquare + x * x
+        let fitproduct = fitproduct + x * y
+      end
+      let j = j + 1
+    end
   end
+  let refprev = tref
+  let skewprev = skewnow
 
   * NEXT SKEW
   * The second skew lies offset below or above the zero, on the side where the
@@ -254,8 +329,6 @@ while k < last
   if k = third - 1
     let skewnow = skewsum / countc
     let chargenow = chargesum / countc
-    let skewoff = skewnow
-    let chargeoff = chargenow
     let target = skewnow - chargenow / gainv
     if abs(target - skewnow) < offsetv / 2
       let target = skewnow + offsetv
@@ -267,22 +340,31 @@ while k < last
     echo zero_skew_ps = $&value
     let move = 1
   end
-  if k = fourth - 1
-    let skewnow = skewsum / countc
-    let chargenow = chargesum / countc
-    if (chargenow - chargeoff) * (skewnow - skewoff) <= 0
-      echo error: net charge does not rise with skew
-      quit 1
-    end
-    let zero = skewnow - chargenow * (skewnow - skewoff) / (chargenow - chargeoff)
-    if abs(zero - skewnow) > missv
-      let target = zero
-      let last = fifth
-      let value = holdc - 1 + fifth - countc
-      echo cycle_fourth = $&value
-      let value = 1e12 * target
-      echo zero_skew_ps = $&value
-      let move = 1
+
+  * The zero lies the line's slope away from the last skew, as the bench takes
+  * it, and the pump moves there while the last skew misses it.
+  if k = last - 1
+    if k > third - 1
+      let slope = (fitn * fitproduct - fitskew * fitcharge) / (fitn * fitsquare - fitskew * fitskew)
+      if slope <= 0
+        echo error: net charge does not rise with skew
+        quit 1
+      end
+      let skewnow = 1e12 * skewsum / countc
+      let chargenow = 1e15 * chargesum / countc
+      let zero = 1e-12 * (skewnow - chargenow / slope)
+      if abs(chargenow) / slope > 1e12 * missv
+        if last < final
+          let target = zero
+          let last = last + stage
+          let skews = skews + 1
+          let value = holdc - 1 + last - countc
+          echo cycle_$&skews = $&value
+          let value = 1e12 * target
+          echo zero_skew_ps = $&value
+          let move = 1
+        end
+      end
     end
   end
 

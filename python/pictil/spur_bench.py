@@ -12,6 +12,7 @@ SEEK = 2             # pump cycles at the skew asked for before the two that pla
 SETTLE = 5           # pump cycles at the skew off the zero before its measured cycles
 APPROACH = 4         # pump cycles at the estimated zero before its measured cycles
 COUNT = 2            # measured cycles at each skew, an even count for div2's two states
+EXTRA = 3            # further moves to the zero within a run while the last cycles miss it
 OFFSET = 3e-12       # distance of the second skew from the zero
 TRIES = 3            # runs allowed for the last cycles to land on the zero
 MISS = 1e-12         # largest distance of the last cycles from the zero
@@ -21,14 +22,13 @@ EDGES = (-0.3e-9, 1.6e-9)
 
 
 def charge_run(bench, vctrl, centre):
-    """One run of the deck from the skew centre: for the skew a little off the zero, for the
-    estimated zero and for a second estimate when the deck made one, the real skews and net
-    charges of the measured cycles and the ripple over them, and the pump currents."""
+    """One run of the deck from the skew centre: for the skew a little off the zero and for
+    each estimate of the zero that the deck moved to, the real skews and net charges of the
+    measured cycles and the ripple over them, and the pump currents."""
     params = {"vc0": f"{vctrl:.4f}", "skew": f"{centre:.4e}", "offset": OFFSET, "hold": HOLD,
               "seek": SEEK, "settle": SETTLE, "approach": APPROACH, "count": COUNT,
-              "miss": MISS}
-    found = bench.figures("spur.sp", params, ["iup_ua", "idn_ua", "cycle_second", "cycle_third"],
-                          "spur")
+              "extra": EXTRA, "miss": MISS, "before": BEFORE, "after": AFTER}
+    found = bench.figures("spur.sp", params, ["iup_ua", "idn_ua", "cycle_1", "cycle_2"], "spur")
     data = bench.wave("spur.txt")
     if data.shape[1] != 12:
         raise MeasureError(f"spur.txt has {data.shape[1]} columns, 12 expected")
@@ -40,9 +40,11 @@ def charge_run(bench, vctrl, centre):
     fbs = measure.crossings(t, fb, half, "rise")
 
     segments = []
-    firsts = [found["cycle_second"], found["cycle_third"]]
-    if "cycle_fourth" in found:
-        firsts.append(found["cycle_fourth"])
+    firsts = []
+    while f"cycle_{len(firsts) + 1}" in found:
+        firsts.append(found[f"cycle_{len(firsts) + 1}"])
+    if len(firsts) > 2 + EXTRA:
+        raise MeasureError(f"the deck measured {len(firsts)} skews, at most {2 + EXTRA} expected")
     for first in (int(round(cycle)) for cycle in firsts):
         edges = []
         for cycle in range(first, first + COUNT):
