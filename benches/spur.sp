@@ -9,7 +9,7 @@ PICTIL reference spur testbench
 * SEARCH
 .param skew = 0
 .param offset = 3p
-.param gain = 290u
+.param gain = 330u
 .param hold = 10
 .param seek = 2
 .param settle = 5
@@ -131,10 +131,11 @@ let half = vddv / 2
 * CYCLE PLAN
 * Cycle 0 is the last held cycle and places the feedback edge. The pump first
 * runs a few cycles at the skew asked for, which place a second skew a little
-* off the zero. The pump settles there and the last cycles are measured, then
-* it moves to the zero estimated from them, settles again and the last cycles
-* are measured. While those miss the zero of the line through every measured
-* skew by more than miss, the pump moves on to that zero, at most extra times.
+* off the zero. The pump settles there, placed once more after the first of
+* those cycles, and the last cycles are measured. It then moves to the zero
+* estimated from them, settles again and the last cycles are measured. While
+* those miss the zero of the line through every measured skew by more than
+* miss, the pump moves on to that zero, at most extra times.
 let second = 1 + seekc + countc
 let third = second + settlec + countc
 let stage = approachc + countc
@@ -323,6 +324,12 @@ while k < last
     let move = 1
   end
 
+  * The drift of the first cycles after the hold falls too fast to foresee, so
+  * the second skew is placed once more after its first cycle.
+  if k = second
+    let move = 1
+  end
+
   * A second skew that already lies within half the offset of the zero gives
   * too short a line, so the pump then moves the offset away from it instead,
   * and the check below sends it on to the zero.
@@ -368,14 +375,14 @@ while k < last
     end
   end
 
-  * The reference buffer still drifts later by a few tenths of a picosecond a
-  * cycle, and the drift decays, so half of the rate since the last move is
-  * carried over to the middle of the next measured cycles.
+  * The reference buffer still drifts later by a few hundredths of a
+  * picosecond a cycle, and the drift decays, so half of the rate since the
+  * last move is carried over to the middle of the next measured cycles.
   if move > 0
     let skewsum = 0
     let chargesum = 0
     let ahead = 0
-    if k > 0
+    if k > second
       let drift = (tref - refmoved) / (k - moved) - period
       let ahead = drift * (settlec + countc / 2) / 2
     end

@@ -84,7 +84,7 @@ def run(bench):
     band, vctrl, kvco = lock_point(bench)
     out["lock_band"], out["vctrl_v"], out["kvco_mhz_per_v"] = band, vctrl, kvco / 1e6
 
-    # zero-charge skew, a new run about the last zero while the check misses it
+    # zero-charge skew, a new run about the last zero only when the deck's own moves ran out
     centre = 0.0
     for tries in range(1, TRIES + 1):
         result = charge_run(bench, vctrl, centre)
@@ -105,6 +105,7 @@ def run(bench):
                            f"after {TRIES} runs")
 
     out["charge_runs"] = tries
+    out["charge_skews"] = len(segments)
     out["lock_skew_ps"] = zero * 1e12
     out["static_offset_ps"] = abs(zero) * 1e12
     out["check_miss_ps"] = miss * 1e12
