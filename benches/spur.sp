@@ -246,12 +246,12 @@ while k < last
   let skewnow = tfb - tref
 
   * NET CHARGE
-  * Each cycle's charge is the trapezoid integral from before ahead of its
-  * reference edge to after past it, as the bench takes it. meas integ switches
-  * to Simpson's rule on runs of equal steps and was several tenths of a
-  * femtocoulomb off at the pump's edges, so it is not used. The window of a
-  * skew's last cycle is still open when the pump moves, so the end of it is
-  * taken from the cycle before, which agrees to about 0.002 fC.
+  * Each cycle's charge is the trapezoid integral over the bench's own window
+  * about the reference edge (before and after). meas integ is not used,
+  * because it switches to Simpson's rule on runs of equal steps and was up to
+  * 0.35 fC off at the pump's edges. The window of a skew's last cycle is still
+  * open when the pump moves, so its end is taken from the cycle before, which
+  * agrees to about 0.002 fC.
   if measured[k] > 0
     let qsum = integ(i(vqnet))
     let closed = 0

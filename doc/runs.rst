@@ -300,6 +300,206 @@ three. The loose run saves a quarter of the time but moves the phase error by up
 the step), so it was not taken. The CPU minutes of these runs cover the held and closed runs only,
 on the same shared machine.
 
+Spur bench search
+-----------------
+
+The spur bench finds the zero-charge skew within one run of its deck. After the ten held cycles
+the pump runs at the skew asked for, then at a second skew 3 ps off the zero estimated from those
+cycles, and then at the zero of the line through the skews measured so far. While the last two
+cycles miss the zero of the least-squares line through every measured cycle by more than 1 ps,
+the deck moves on to that zero, at most three times more. A new deck run is made only when those
+moves run out. The deck takes each cycle's charge as the bench does, as the trapezoid integral
+from 1.5 ns before to 3.5 ns after the reference edge, so its check and the bench's agree to
+about 0.01 fC.
+
+The earlier deck moved on once at most, and its own charges were up to 0.35 fC a cycle (about 1 ps
+of skew) away from the bench's, because meas integ switches to Simpson's rule on runs of equal
+steps. Its second skew also landed 1.0 to 1.6 ps above the skew asked for, because the drift rate
+of the first cycles after the hold was carried over, and where that put it within 1.5 ps of the
+zero the deck needed a further skew. The second skew is now placed once more after its first cycle,
+and the search starts from a charge gain of 0.33 fC/ps, close to the pump's.
+
+The runs below are from the schematic, made with ``signoff sim signoff/pictil.toml spur --corner
+CORNER --samples 0 -j 1`` for each corner and ``signoff sim signoff/pictil.toml spur --corner tt
+-j 2`` for the ten mismatch samples, before (commit f5fb500) and after the change (9a63229).
+Deck runs is charge_runs, skews are those measured in the last deck run (the second skew and
+each zero it moved to), and CPU seconds are user and system time of the whole command, lock
+point included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Deck runs
+     - Skews
+     - Static offset (ps)
+     - Charge gain
+     - Spur (dBc)
+     - CPU seconds
+   * - tt, before
+     - 1
+     - 2
+     - 0.096
+     - 1.024
+     - -72.20
+     - 85.4
+   * - tt, after
+     - 1
+     - 2
+     - 0.087
+     - 1.039
+     - -72.14
+     - 86.8
+   * - ss, before
+     - 1
+     - 2
+     - 1.406
+     - 1.030
+     - -68.02
+     - 79.3
+   * - ss, after
+     - 1
+     - 2
+     - 1.432
+     - 1.035
+     - -67.84
+     - 75.7
+   * - ff, before
+     - 2
+     - 3
+     - 3.443
+     - 1.067
+     - -72.44
+     - 119.8
+   * - ff, after
+     - 1
+     - 2
+     - 3.467
+     - 1.041
+     - -73.04
+     - 83.0
+
+Every mismatch sample took one deck run before and after. Before, six of the ten took a third
+skew. After, none did. The offsets below are the signed zero-charge skews (lock_skew_ps), whose
+size is static_offset_ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Skews before
+     - Zero before (ps)
+     - Zero after (ps)
+     - Gain before
+     - Gain after
+     - Spur before (dBc)
+     - Spur after (dBc)
+   * - 1
+     - 3
+     - 16.255
+     - 16.243
+     - 1.037
+     - 0.977
+     - -76.66
+     - -76.58
+   * - 2
+     - 3
+     - 9.729
+     - 9.665
+     - 1.034
+     - 1.025
+     - -71.13
+     - -71.04
+   * - 3
+     - 2
+     - -7.841
+     - -7.868
+     - 1.010
+     - 1.002
+     - -71.61
+     - -71.68
+   * - 4
+     - 3
+     - 8.659
+     - 8.659
+     - 1.050
+     - 1.018
+     - -76.66
+     - -76.68
+   * - 5
+     - 3
+     - 2.481
+     - 2.441
+     - 1.034
+     - 1.049
+     - -73.03
+     - -73.08
+   * - 6
+     - 3
+     - -0.585
+     - -0.625
+     - 1.045
+     - 1.059
+     - -74.78
+     - -74.85
+   * - 7
+     - 2
+     - 0.129
+     - 0.108
+     - 1.030
+     - 1.038
+     - -75.23
+     - -75.21
+   * - 8
+     - 2
+     - 0.690
+     - 0.720
+     - 1.035
+     - 1.025
+     - -71.84
+     - -71.80
+   * - 9
+     - 3
+     - -0.537
+     - -0.627
+     - 1.047
+     - 1.055
+     - -69.92
+     - -69.95
+   * - 10
+     - 2
+     - -10.072
+     - -10.074
+     - 1.056
+     - 1.050
+     - -70.20
+     - -70.27
+
+The samples command (the nominal tt run and the ten samples) took 909 CPU seconds (479 s real)
+before and 850 (449 s real) after. Before, every deck run simulated 136 ns, or 166 ns with a third
+skew, and the ff corner ran its deck twice. After, every deck run simulated 136 ns. Over the
+thirteen runs of CI (three corners and ten samples) that is 1768 ns of deck against 2144 ns, 18 %
+less. The machine was shared, and its load moves the CPU seconds a good deal: the same ff run
+before the change took 119.8 CPU seconds once and 177.7 another time, and the tt runs made side by
+side before and after the change took 76.7 and 79.0.
+
+The figures depend on the path of the search. The net charge of a cycle depends on the skews
+visited before it, and the last skew may lie anywhere within 1 ps of the zero. At ff the spur read
+-72.44, -72.55 and -73.04 dBc with the last skew 0.69, 0.57 and 0.05 ps from the zero (the earlier
+deck, the deck at 2f119a7 with its own moves alone, and the present deck), so the 1 ps allowance
+alone is worth nearly 1 dB there. Across these three searches at the three corners and the ten
+samples, the static offset stayed within 0.1 ps, the spur within 0.6 dB and the charge gain within
+0.035, except in sample 1, whose gain ran from 0.977 to 1.084. In sample 1 the pump gives about
+0.35 fC/ps above the zero and 0.31 fC/ps below it, and the gain follows the side of the zero on
+which the second skew lies. That is the side the pump comes from, below for sample 1, but the
+earlier deck's second skew overshot past the zero there, so its line spanned both sides.
+
+The ten held cycles take about 10 s of the 58 s deck run at tt. Starting the reference at the
+phase that leaves refbuf nothing to settle, as the loop bench does, would let the hold end after
+four cycles and save about 7 s. The phase needs a short run of refbuf and the detector first,
+which took 2.7 s at a 50 ps step (0.6 degrees from a 5 ps run) and 4.3 s at 20 ps, so the net
+saving is 3 to 4 s a run. The hold was left at ten cycles.
+
 CI time
 -------
 
