@@ -327,7 +327,7 @@ Results
 -------
 
 Every figure below comes from the model fitted to the schematic at its corner, in the clean-clone
-CI run of commit 57551e4 (``signoff run signoff/pictil.toml``, the model and coldstart benches).
+CI run of commit 22242cd (``signoff run signoff/pictil.toml``, the model and coldstart benches).
 The rows are the specification's, except the stress row, whose limit is the plan's reliability
 rule.
 
@@ -382,9 +382,9 @@ rule.
      - 0
    * - ``settle_residual_ps``
      - at most 10
-     - 0.25
-     - 0.14
-     - 0.03
+     - 0.45
+     - 0.33
+     - 0.09
    * - ``lock_time_us``, worse of lead and lag
      - at most 60
      - 36.58

@@ -347,7 +347,9 @@ The logic bench run below is on the model, at tt, through
 ``signoff sim signoff/pictil.toml logic -j 1 --out build/sim/logic``. It then took 8.9 CPU minutes
 (user and system) on a machine with a load of 6 to 7 on 8 cores. Since the model writes bands of
 one shape as one table plus offsets, the same bench took 3.7 CPU minutes in the clean-clone CI
-run of commit 57551e4, with all ten cases passing.
+run of commit 57551e4, with all ten cases passing. Its four closed-loop runs now go on two
+workers, the no-lock run beside the other three, and in the CI run of commit 22242cd the bench
+took 1.9 minutes of real time, again with all ten cases passing.
 
 .. list-table::
    :header-rows: 1

@@ -504,8 +504,9 @@ CI time
 -------
 
 The whole of CI was run with ``time bash .ci/run`` on a clean clone with an empty HOME, on this
-8-core machine with nothing else running. Every run ended ``SIGNOFF OPEN`` for both
-configurations, with every open item on the pending list.
+8-core machine. Every run ended ``SIGNOFF OPEN`` for both configurations, with every open item on
+the pending list. Nothing else ran beside the first four. During the fifth, a layout job of the
+ILFD core used one or two cores at times.
 
 =======  ============================================  ===========  =========================
 Commit   Check target                                  Real         CPU minutes (user + sys)
@@ -514,39 +515,54 @@ Commit   Check target                                  Real         CPU minutes 
 3606bd6  suite, then each configuration in turn        32 min 7 s   149.5
 7a20b4c  suite and both configurations side by side    29 min 3 s   163.1
 dc3b9a1  suite beside the ILFD core, then the IP       31 min 24 s  154.7
+22242cd  as dc3b9a1, with the build run side by side   18 min 49 s  96.0
 =======  ============================================  ===========  =========================
 
 The first two runs did the same work, yet the second took 16 % more CPU time, spread over every
-bench. The cause is not known. The third run, with 12 jobs on 8 cores for its first minutes, went
-over the 150 CPU-minutes of the budget, so the check target went back to running the whole IP's
-signoff alone. The fourth run, on that target, still took 154.7 CPU-minutes and 31 minutes, so
-three of the four runs missed the budget's 150 CPU-minutes or its 30 minutes of real time. The
-largest benches to cut next are the spur bench's mismatch samples (about 2 minutes each) and
-the loop bench (about 10 a corner).
+bench. The third run, with 12 jobs on 8 cores for its first minutes, went over the 150
+CPU-minutes of the budget, so the check target went back to running the whole IP's signoff alone.
+Three of the first four runs missed the budget's 150 CPU-minutes or its 30 minutes of real time.
 
-The table gives each bench's own elapsed minutes (bench_minutes) in the first run, where eight
-jobs shared eight cores, so they stand close to its CPU minutes (the loop bench's cpu_minutes
-read 9.33 at tt against 9.34 elapsed). The build of the tables, the model and the logic, and the
-pytest suite (about 3.2 minutes on one core) make up the rest.
+Before the fifth run four changes went in:
+
+- the kit tables are built for the three corners side by side, with the model and the logic,
+  which takes the build from 1 min 54 s to 34 s of real time at the same CPU time;
+- the logic bench runs its four closed-loop runs on two workers, the no-lock run beside the other
+  three, so its fault run no longer forms a 4.5-minute tail on one core;
+- the spur bench finds the zero-charge skew within one deck run (see above), which saves about
+  40 CPU-seconds at ff and 60 over the ten samples;
+- the model's fit runs only what it reads of the pump, detector and prescaler benches, 11 to 15
+  CPU-seconds a fit and about 3 CPU-minutes a CI run.
+
+These account for about 6 CPU-minutes and 4 minutes of real time. The rest of the drop came from
+the machine. The loop bench, which did not change, reports its own CPU time, and that read 7.51,
+7.28 and 7.89 minutes at tt, ss and ff in the fifth run against 9.33 and about 9.8 in the first.
+At the first run's speed the fifth run's work would take about 120 CPU-minutes and 24 minutes of
+real time, an estimate from that ratio and not a run.
+
+The table gives each bench's own elapsed minutes (bench_minutes) in the fifth run. More than eight
+jobs ran at times, so elapsed time stands above CPU time there (the loop bench's 9.33, 8.94 and
+9.56 elapsed minutes against the CPU minutes above). The build and the pytest suite (2.6 minutes
+on one core) make up the rest.
 
 ==================================  =====  =====  =====
 Bench                               tt     ss     ff
 ==================================  =====  =====  =====
-vco                                 2.53   2.37   2.37
-vco, fault bank_bit4_half           2.32   2.16   2.15
-ilfd                                5.63   4.79   6.02
-ilfd_core (signoff/ilfd.toml)       2.60   2.53   2.69
-spur                                1.44   1.63   3.38
-spur, ten mismatch samples at tt    17.94
-loop                                9.34   9.78   9.83
-model                               1.94   1.78   2.21
-model, fault pump_mirror_third      1.87   1.83   1.73
-coldstart                           3.63   3.72   3.79
-logic (no corners)                  3.68
-logic, fault array_cal_no_count     4.45
+vco                                 2.22   2.03   2.19
+vco, fault bank_bit4_half           1.95   1.88   1.75
+ilfd                                5.06   4.25   5.28
+ilfd_core (signoff/ilfd.toml)       2.05   1.93   2.11
+spur                                1.79   1.62   1.81
+spur, ten mismatch samples at tt    14.47
+loop                                9.33   8.94   9.56
+model                               1.59   1.57   1.50
+model, fault pump_mirror_third      1.20   1.15   1.27
+coldstart                           3.35   3.13   3.57
+logic (no corners)                  1.92
+logic, fault array_cal_no_count     2.01
 ==================================  =====  =====  =====
 
-The faults run after the rows, so the logic fault's 4.5 minutes on one core form the run's last
-stretch. On a 2-core machine the same CPU minutes come to about 65 minutes of real time, an
-estimate that was not run, inside the 120 minutes at which CI stops there.
+The spec check took 717 s and the faults after it 221 s. On a 2-core machine the same CPU minutes
+come to about 50 minutes of real time, an estimate that was not run, inside the 120 minutes at
+which CI stops there.
 

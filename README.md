@@ -41,10 +41,10 @@ place-and-route flow, the ILFD core layout, and the datasheet.
 | Reach left at the other temperature end for a band chosen at this corner's temperature with the worst search error (MHz) | at least 0 | 22.83 | 10.61 | 30.74 |  | bench.py vco | schematic |
 | Margin by which one array code locks the whole range of the band nearest 6.4 GHz, vctrl 0 V to vdd (MHz) | at least 0 | 26.93 | 13.12 | 55.87 |  | bench.py ilfd | schematic |
 | Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in vco, vcobuf and ilfd_core, vctrl 0 V to vdd on the lock band and bands 0 and 31 (V) | at most 1.65 | 1.503 | 1.392 | 1.587 |  | bench.py vco | schematic |
-| Static phase offset, the size of the real reference-to-feedback skew at zero net pump charge (ps) | at most 10 | 0.09612 | 1.406 | 3.443 |  | bench.py spur | schematic |
-| Static phase offset under mismatch, every sample (ps) | at most 10 |  |  |  | 16.26 of 10 | bench.py spur | schematic |
-| Pump charge per unit skew about the zero-charge skew, over Icp measured in the same run | 0.8 to 1.2 | 1.024 | 1.03 | 1.067 |  | bench.py spur | schematic |
-| Pump charge gain over Icp under mismatch, every sample | 0.8 to 1.2 |  |  |  | 1.056 of 10 | bench.py spur | schematic |
+| Static phase offset, the size of the real reference-to-feedback skew at zero net pump charge (ps) | at most 10 | 0.0874 | 1.432 | 3.467 |  | bench.py spur | schematic |
+| Static phase offset under mismatch, every sample (ps) | at most 10 |  |  |  | 16.24 of 10 | bench.py spur | schematic |
+| Pump charge per unit skew about the zero-charge skew, over Icp measured in the same run | 0.8 to 1.2 | 1.039 | 1.034 | 1.041 |  | bench.py spur | schematic |
+| Pump charge gain over Icp under mismatch, every sample | 0.8 to 1.2 |  |  |  | 1.059 of 10 | bench.py spur | schematic |
 | Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any device in vcobuf and ilfd_core at the ILFD bench's drive (V) | at most 1.65 | 1.261 | 1.206 | 1.31 |  | bench.py ilfd | schematic |
 | Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in vco, vcobuf and ilfd_core over the transistor loop run (V) | at most 1.65 | 1.459 | 1.338 | 1.552 |  | bench.py loop | schematic |
 | VCO range covered by its bands, lower end of the contiguous span holding 6.4 GHz (GHz) | at most 6.25 | 5.865 | 5.641 | 6.106 |  | bench.py vco | schematic |
@@ -57,14 +57,14 @@ place-and-route flow, the ILFD core layout, and the datasheet.
 | Transistor loop, VCO cycles between the feedback edges after the first and last reference edges of the run, less 32 for each reference cycle (cycles) | 0 | 0 | 0 | 0 |  | bench.py loop | schematic |
 | Transistor loop, sign of the first correction (1 is right) | at least 1 | 1 | 1 | 1 |  | bench.py loop | schematic |
 | Model settling run, VCO cycles between the feedback edges after the first and last of its final 40 reference edges, less 1280 (cycles) | 0 | 0 | 0 | 0 |  | bench.py model | model |
-| Model settling run, peak phase error about its final value over the last 20 reference cycles (ps) | at most 10 | 0.2468 | 0.1422 | 0.03076 |  | bench.py model | model |
-| Model against transistors on the 200 ps phase-step response, peak difference as a share of the step (%) | at most 20 | 1.586 | 4.546 | 2.055 |  | bench.py loop | model against schematic |
+| Model settling run, peak phase error about its final value over the last 20 reference cycles (ps) | at most 10 | 0.4546 | 0.3347 | 0.08519 |  | bench.py model | model |
+| Model against transistors on the 200 ps phase-step response, peak difference as a share of the step (%) | at most 20 | 1.581 | 4.553 | 2.047 |  | bench.py loop | model against schematic |
 | Loop bandwidth (open-loop unity-gain frequency) (MHz) | 2.8 to 5.2 | 4.228 | 4.242 | 4.825 |  | bench.py model | model |
 | Phase margin (deg) | at least 55 | 61.55 | 60.5 | 60.22 |  | bench.py model | model |
 | Power-on to lock, with band search and array calibration, read from the phase error (us) | at most 60 | 36.58 | 36.58 | 36.58 |  | bench.py coldstart | model |
-| Reference spur from the detector and pump bench with the VCO gain (dBc) | at most -40 | -72.2 | -68.02 | -72.44 |  | bench.py spur | schematic |
-| Reference spur under mismatch, every sample (dBc) | at most -40 |  |  |  | -69.92 of 10 | bench.py spur | schematic |
-| Reference spur at typical, stretch (dBc) | at most -45 (stretch) | -72.2 |  |  |  | bench.py spur | schematic |
+| Reference spur from the detector and pump bench with the VCO gain (dBc) | at most -40 | -72.14 | -67.84 | -73.04 |  | bench.py spur | schematic |
+| Reference spur under mismatch, every sample (dBc) | at most -40 |  |  |  | -69.95 of 10 | bench.py spur | schematic |
+| Reference spur at typical, stretch (dBc) | at most -45 (stretch) | -72.14 |  |  |  | bench.py spur | schematic |
 | Power of the analog blocks in the transistor loop run (mW) | at most 35 | 17.82 |  |  |  | bench.py loop | schematic |
 | Failed checks of the self-checking logic bench, calibration-failure case included | at most 0 | 0 |  |  |  | bench.py logic | model |
 | Scenarios run by the logic bench | at least 6 | 10 |  |  |  | bench.py logic | model |
@@ -74,8 +74,9 @@ place-and-route flow, the ILFD core layout, and the datasheet.
 
 The table is written by `make results` from `build/signoff/*/spec/values.csv`, which the last
 `signoff run` of each configuration leaves, so every figure equals that run. It now holds the
-clean-clone CI run of commit dc3b9a1, which took 31 min real and 154.7 CPU-minutes on 8 cores.
-Four such runs took 128.5 to 163.1 CPU-minutes, at or over the budget of 150 (`doc/runs.rst`). The Run column names
+clean-clone CI run of commit 22242cd, which took 18 min 49 s real and 96.0 CPU-minutes on 8 cores,
+inside the budget of 30 minutes and 150 CPU-minutes. Earlier runs took up to 163 CPU-minutes, partly
+because the machine ran slower on those days (`doc/runs.rst`). The Run column names
 the bench and the Source column says whether the figure comes from the schematic (transistors with
 junction areas and estimated wire loads) or from the behavioural model fitted at that corner.
 Mismatch rows give the sample nearest its limit. Rows that are not met, or whose bench or layout
