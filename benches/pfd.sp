@@ -153,7 +153,11 @@ if case = 2
   let dn_delay_ps = 1e12 * (dn_on - fb_at)
   let up_width_ps = 1e12 * (up_off - up_on)
   let dn_width_ps = 1e12 * (dn_off - dn_on)
-  print up_delay_ps dn_delay_ps up_width_ps dn_width_ps
+  * Time with both pulses high, over which both pump sources reach vctrl
+  let both_on = max(up_on, dn_on)
+  let both_off = min(up_off, dn_off)
+  let overlap_ps = 1e12 * (both_off - both_on)
+  print up_delay_ps dn_delay_ps up_width_ps dn_width_ps overlap_ps
 end
 if case = 1
   meas tran fb_second when v(fb)=$&vhalf rise=7
