@@ -21,6 +21,7 @@ MODES = {
     "logic": "pictil.logic_bench",
     "model": "pictil.model_bench",
     "coldstart": "pictil.coldstart_bench",
+    "noise": "pictil.noise_bench",
 }
 
 
