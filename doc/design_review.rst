@@ -177,9 +177,13 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - The noise budget takes the pump's noise with the measured overlap, and the reset path is
        shortened where the pump's share exceeds 0.5 ps. The detector's reset path already lost
        two of its four inverters, which gives 233, 329 and 165 ps at tt, ss and ff. Without the
-       last two the later flop's pulse is cut short.
-     - Not yet covered (the noise bench is not built). The spur bench's offset and charge gain rows
-       show the overlap's effect under mismatch.
+       last two the later flop's pulse is cut short. The noise bench passes the pump's on-state
+       noise through a window of the overlap (231.5 ps at tt), which gives the pump 0.17 ps of
+       the 0.24 ps estimate, so the reset path stays as it is. The overlap's share alone gives
+       0.53 ps, printed as a bound.
+     - noise bench at tt (pump_ps, pump_fraction_ps, pump_overlap_ps; doc/noise.rst),
+       tests/test_noise.py for the window. The spur bench's offset and charge gain rows show the
+       overlap's effect under mismatch.
    * - R20
      - The ilfd bench loads vcobuf and the core with copies of outbuf's and the prescaler's input
        stages, which could overstate the lock range.

@@ -28,8 +28,8 @@ is R1 = 12.35 kOhm, C1 = 16.1 pF and C2 = 0.30 pF. The control logic is `rtl/pic
 (design note `doc/pictil_ctrl.rst`), and `model/` holds the behavioural loop that is fitted to the
 transistor blocks at each corner (`doc/model.rst`).
 
-Not built yet, and listed in `signoff/pending`: the noise bench and jitter estimate, the logic's
-place-and-route flow, the ILFD core layout, and the datasheet.
+Not built yet, and listed in `signoff/pending`: the logic's place-and-route flow, the ILFD core
+layout, and the datasheet.
 
 ## Results
 
@@ -87,9 +87,15 @@ and the reasons for two lengths are in `doc/runs.rst`. Every block's shortest be
 the corner crossings (cold and hot ends with the other process and passive corners), and
 `doc/crossings.rst` records the figures with the commands that made them.
 
+Jitter and phase noise are estimates, because ngspice has no periodic noise analysis. The noise
+bench takes each block's `.noise` at its operating point and the VCO's impulse sensitivity from a
+kicked transient, and shapes them by the model's loop at the same corner (`doc/noise.rst`).
+
 ![Tuning curves](doc/plots/tuning_tt.png)
 
 ![Lock transient](doc/plots/lock_tt.png)
+
+![Phase noise by source, estimate](doc/plots/phase_noise_tt.png)
 
 ## Using it
 
@@ -127,4 +133,4 @@ rows stand in `signoff/pending` it ends `SIGNOFF OPEN`.
 | model/ | behavioural loop (Verilog-A oscillator, XSPICE dividers and detector, the logic through d_cosim) and the phase-domain deck |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | pytest suite, test cases and the planted faults |
-| doc/ | design review, logic and model notes, long runs, corner crossings, design failures, plots |
+| doc/ | design review, logic, model and noise notes, long runs, corner crossings, design failures, plots |
