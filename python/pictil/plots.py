@@ -1,4 +1,4 @@
-"""Tuning-curve and lock-transient plots from the vco and loop bench runs."""
+"""Tuning-curve, lock-transient and phase-noise plots from the vco, loop and noise bench runs."""
 
 import argparse
 import json
@@ -15,7 +15,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from pictil import spice  # noqa: E402
+from pictil import noise, spice  # noqa: E402
 
 ROOT = spice.ROOT
 
@@ -85,22 +85,56 @@ def lock(corner, work, out):
     fig.savefig(out)
 
 
+NOISE_SOURCES = [("vco", "VCO"), ("pump", "pump, overlap only"), ("ref", "refbuf"),
+                 ("lpf", "filter resistor"), ("bias", "bias"), ("divider", "ILFD and prescaler")]
+
+
+def phase_noise(corner, work, out):
+    path = work / "noise_budget.csv"
+    if not path.is_file():
+        raise SystemExit(f"no noise_budget.csv in {work}: run the noise bench first")
+    data = read_table(path)
+    offset = data["offset_hz"]
+    total = 2 * 10 ** (data["total"] / 10)
+    ps = 1e12 * noise.jitter(offset, total, 6.4e9)
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
+    for name, label in NOISE_SOURCES:
+        ax.semilogx(offset, data[name], lw=1, label=label)
+    ax.semilogx(offset, data["total"], color="k", lw=1.8, label=f"total, {ps:.2f} ps rms")
+    ax.semilogx(offset, data["vco_free"], color="0.6", lw=0.8, ls="--", label="VCO free-running")
+    ax.set_xlim(offset[0], offset[-1])
+    ax.set_ylim(-190, -70)
+    ax.grid(True, which="both", color="0.9", lw=0.5)
+    ax.legend(fontsize=7, loc="upper right")
+    ax.set_xlabel("offset from 6.4 GHz (Hz)")
+    ax.set_ylabel("phase noise (dBc/Hz)")
+    ax.set_title(f"Phase noise by source, estimate from schematic .noise, ISF and model loop, "
+                 f"{corner}\nsignoff sim signoff/pictil.toml noise --corner {corner}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vco", help="work folder of a vco bench run (default build/bench/vco/CORNER/work)")
     parser.add_argument("--loop", help="work folder of a loop-long run (default build/loop_long/CORNER/work)")
+    parser.add_argument("--noise", help="work folder of a noise bench run "
+                        "(default build/sim/noise/spec/noise/CORNER/work)")
     parser.add_argument("--out", default=str(ROOT / "doc/plots"))
-    parser.add_argument("--only", choices=("tuning", "lock"), help="make one of the two plots")
+    parser.add_argument("--only", choices=("tuning", "lock", "noise"), help="make one plot")
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     vco = pathlib.Path(args.vco or ROOT / "build/bench/vco" / args.corner / "work")
     loop = pathlib.Path(args.loop or ROOT / "build/loop_long" / args.corner / "work")
-    if args.only != "lock":
+    spectra = pathlib.Path(args.noise or ROOT / "build/sim/noise/spec/noise" / args.corner / "work")
+    if args.only in (None, "tuning"):
         tuning(args.corner, vco, out / f"tuning_{args.corner}.png")
-    if args.only != "tuning":
+    if args.only in (None, "lock"):
         lock(args.corner, loop, out / f"lock_{args.corner}.png")
+    if args.only in (None, "noise"):
+        phase_noise(args.corner, spectra, out / f"phase_noise_{args.corner}.png")
     return 0
 
 
