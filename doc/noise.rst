@@ -12,7 +12,8 @@ comes from a noisy simulation, and the jitter of a noiseless run is never read a
 The noise bench (``bench.py noise``, python/pictil/noise_bench.py) makes all its runs itself,
 including the model's block runs and fit, and python/pictil/noise.py does the sums. It prints
 ``noise.jitter_estimate_ps``, which the specification holds to 1.5 ps rms at typical, and the
-share of each source. One run at tt takes about 3 CPU-minutes.
+share of each source. One run at tt takes 3 to 4.3 CPU-minutes, depending on what else shares
+the machine.
 
 Loop shaping
 ------------
@@ -194,8 +195,9 @@ Estimate at tt
 
 Run: ``signoff sim signoff/pictil.toml noise --corner tt -j 1 --out build/sim/noise``, on the
 schematic with the model's loop fitted at tt (band 13, array code 3, lock vctrl 0.562 V,
-Icp 302 µA, KVCO 233 MHz/V, bandwidth 4.23 MHz, phase margin 61.6 degrees). It took 3.0
-CPU-minutes. All figures are estimates.
+Icp 302 µA, KVCO 233 MHz/V, bandwidth 4.23 MHz, phase margin 61.6 degrees). Two runs of the
+same tree gave the same figures in 3.0 and 4.3 CPU-minutes on a shared machine. All figures are
+estimates.
 
 .. list-table::
    :header-rows: 1
