@@ -4,9 +4,9 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 CORNER ?= tt
 
-.PHONY: all tables model rtl test signoff check results loop bench-% plots clean
+.PHONY: all tables model rtl layout test signoff check results loop bench-% plots clean
 
-all: tables model rtl
+all: tables model rtl layout
 
 tables:
 	$(PYTHON) -m pictil.tables build
@@ -16,6 +16,10 @@ model:
 
 rtl:
 	$(MAKE) -C rtl
+
+# drawn cells, written to build/gds (never committed)
+layout:
+	$(PYTHON) layout/ilfd_core.py --out build/gds/ilfd_core.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
