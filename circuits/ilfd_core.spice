@@ -1,8 +1,11 @@
 .subckt ilfd_core inp inn dp dn sp sn tail array2 array1 array0 ibias vdd vss
 
 * INJECTION COUPLING
-xcip inp gp cap_cmim w=10u l=10u                              $ 150 fF, about four times the quad gate load
-xcin inn gn cap_cmim w=10u l=10u
+* The top plates face the gates, so that the bottom plates' load falls on the driven inputs.
+* At 150 fF the drawn gate wiring (9 to 11 fF, 3 fF of it to the drains) narrowed each
+* code's lock range by 9 %; 216 fF gives it back.
+xcip gp inp cap_cmim w=12u l=12u                              $ 216 fF, about five times the quad gate load
+xcin gn inn cap_cmim w=12u l=12u
 xrgp vdd gp vss rppd w=0.5u l=20u b=0                          $ 10 kohm, gates held at vdd
 xrgn vdd gn vss rppd w=0.5u l=20u b=0
 
@@ -33,8 +36,8 @@ xmtail tail ibias vss vss sg13_lv_nmos w=34u l=0.5u ng=8       $ 1.8 mA into the
 * and the array capacitors are sized on the extracted layout, whose wiring adds about
 * 32 fF across the primary. Every code then runs free within 5 MHz of where it ran on
 * the schematic with estimated wire loads, at tt.
-xcfixp dp dn cap_cmim w=9.56u l=9.56u                          $ 137 fF, half of 274 fF across the primary
-xcfixn dn dp cap_cmim w=9.56u l=9.56u
+xcfixp dp dn cap_cmim w=9.55u l=9.55u                          $ 137 fF, half of 274 fF across the primary
+xcfixn dn dp cap_cmim w=9.55u l=9.55u
 
 * ARRAY
 * Code 0 leaves every branch off and gives the highest frequency. The bottom

@@ -28,8 +28,8 @@ TAIL_FINGERS = 8
 REFERENCE_W = 1.0
 SWITCH = {0: (4, 3.75), 1: (6, 5.0), 2: (8, 7.5)}         # fingers, finger width
 ARRAY_CAP = {0: 6.1, 1: 8.7, 2: 12.42}
-FIXED_CAP = 9.56                            # each of two halves
-INJECTION_CAP = 10.0
+FIXED_CAP = 9.55                            # each of two halves
+INJECTION_CAP = 12.0
 BIAS_RES = 20.0
 PLATE_RES = 190.0
 
@@ -208,7 +208,7 @@ def core(cell):
     right_gates = [MIRROR[net] for net in reversed(left_gates)]
     step, width = pitch(CORE_L), CORE_W
     left = {"dp": width + 0.75, "dn": width + 1.65, "sp": width + 2.65, "sn": width + 3.75,
-            "gp": -0.99, "gn": -1.99, "gdn": -3.29, "gdp": -3.99}
+            "gp": -0.99, "gn": -2.29, "gdn": -3.79, "gdp": -4.49}
     right = {MIRROR[net]: y for net, y in left.items()}
     first = -0.5 - len(devices) * step
     mos_row(cell, first, 0.0, CORE_L, width, left_diffusions, left_gates, left)
@@ -220,8 +220,8 @@ def core(cell):
     twist(cell, left["dp"], left["dn"], outer, 0.6, "low")
     twist(cell, left["sp"], left["sn"], outer, 0.8, "low")
     twist(cell, left["gdp"], left["gdn"], outer, 0.38, "high")
-    bar(cell, left["gp"], -outer, outer, 0.38)
-    bar(cell, left["gn"], -outer, outer, 0.38)
+    bar(cell, left["gp"], -outer, outer, 0.3)
+    bar(cell, left["gn"], -outer, outer, 0.3)
 
     # drains out to the top metal columns, pair gates to the opposite drains, sources out as ports
     for side, drain, gate, source in ((-1, "dp", "gdp", "sp"), (1, "dn", "gdn", "sn")):
@@ -289,31 +289,33 @@ def build(folder):
     tail_bars, tail_ring = tail(top, tail_y)
 
     # INJECTION COUPLING
-    # inp couples to gp on the left, inn to gn on the right; each gate node has its bias
-    # resistor to vdd beside its capacitor.
+    # inp couples to gp on the left, inn to gn on the right. The top plate is on the gate, so
+    # that the bottom plate's load falls on the driven input; a tab of it reaches up past the
+    # bottom plate to the gate bar. Each gate node has its bias resistor to vdd beside it.
     mim = INJECTION_CAP
     vdd_y = tail_ring[1] - 0.8
-    for side, top_net, gate in ((-1, "inp", "gp"), (1, "inn", "gn")):
+    landing = plate_top + 0.6
+    for side, bottom_net, gate in ((-1, "inp", "gp"), (1, "inn", "gn")):
         x_left = 1.4 if side > 0 else -1.4 - mim
         top.place(kit[f"cmim_{mim:g}"], x_left, plate_bottom + 0.6)
-        top.label("tm1", top_net, x_left + mim / 2, plate_bottom + 0.6 + mim / 2)
+        top.label("m5", bottom_net, x_left + mim / 2, plate_bottom + 0.6 + mim / 2)
 
-        # gate bar down to the plate
         x = side * 6.0
-        top.rect("m3", x - 0.2, plate_top + 0.25, x + 0.2, core_bars[gate])
-        top.stack(x, core_bars[gate], "m2", "m3")
-        top.rect("m5", x - 0.4, plate_top - 0.1, x + 0.4, plate_top + 0.55)
-        top.stack(x, plate_top + 0.25, "m3", "m5")
+        top.rect("tm1", x - 0.82, plate_top - 1.6, x + 0.82, landing)
+        top.stack(x, landing, "m3", "tm1")
+        top.rect("m3", x - 0.2, landing, x + 0.2, core_bars[gate])
+        top.stack(x, core_bars[gate], "m2", "m3", 2, 1)
 
         # bias resistor, gate end at the top, vdd end joined below the tail
-        x_res = side * 13.5
+        x_res = side * 15.0
         y_res = plate_top - 0.3 - 0.28 - BIAS_RES
         top.place(kit[f"rppd_{BIAS_RES:g}"], x_res - 0.25, y_res)
-        top.rect("m5", side * 11.9, plate_top - 0.6, x_res + side * 0.3, plate_top)
-        top.stack(x_res, plate_top - 0.3, "m1", "m5", 1, 1)
+        top.rect("m4", x, landing - 0.2, x_res + side * 0.2, landing + 0.2)
+        top.rect("m4", x_res - 0.2, plate_top - 0.3, x_res + 0.2, landing + 0.2)
+        top.stack(x_res, plate_top - 0.3, "m1", "m4", 1, 1)
         top.rect("m1", x_res - 0.23, vdd_y - 0.25, x_res + 0.23, y_res - 0.13)
         top.vias("via1", x_res, vdd_y)
-    top.rect("m2", -13.8, vdd_y - 0.3, 13.8, vdd_y + 0.3)
+    top.rect("m2", -15.3, vdd_y - 0.3, 15.3, vdd_y + 0.3)
     top.label("m2", "vdd", 0.0, vdd_y)
 
     # FIXED CAPACITOR

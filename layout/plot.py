@@ -60,7 +60,7 @@ def plot(gds, cell_name, out):
     axes.set_title(f"{cell_name}, drawn by layout/ilfd_core.py at {commit()}\n"
                    f"{x1 - x0:.1f} um by {y1 - y0:.1f} um", fontsize=9)
     figure.tight_layout()
-    figure.savefig(out)
+    figure.savefig(out, bbox_inches="tight")
 
 
 def main(argv=None):
