@@ -3,7 +3,7 @@
 * INJECTION COUPLING
 * The top plates face the gates, so that the bottom plates' load falls on the driven inputs.
 * At 150 fF the drawn gate wiring (9 to 11 fF, 3 fF of it to the drains) narrowed each
-* code's lock range by 9 %; 216 fF gives it back.
+* code's lock range by 9 %, and 216 fF gives it back.
 xcip gp inp cap_cmim w=12u l=12u                              $ 216 fF, about five times the quad gate load
 xcin gn inn cap_cmim w=12u l=12u
 xrgp vdd gp vss rppd w=0.5u l=20u b=0                          $ 10 kohm, gates held at vdd
@@ -32,12 +32,14 @@ xmref ibias ibias vss vss sg13_lv_nmos w=1u l=0.5u ng=1        $ gm/ID 5, L 0.5:
 xmtail tail ibias vss vss sg13_lv_nmos w=34u l=0.5u ng=8       $ 1.8 mA into the secondary tap
 
 * FIXED TANK CAPACITANCE
-* Two halves with opposite plates, so that dp and dn each carry one bottom plate. These
-* and the array capacitors are sized on the extracted layout, whose wiring adds about
-* 32 fF across the primary. Every code then runs free within 5 MHz of where it ran on
-* the schematic with estimated wire loads, at tt.
-xcfixp dp dn cap_cmim w=9.55u l=9.55u                          $ 137 fF, half of 274 fF across the primary
-xcfixn dn dp cap_cmim w=9.55u l=9.55u
+* Two halves with opposite plates, so that dp and dn each carry one bottom plate. The
+* halves and the array capacitors are sized on the extracted layout, whose wiring adds
+* about 32 fF across the primary. At 9.55 um every code ran free within 4 MHz of the
+* schematic with estimated wire loads, at tt. The drawn wiring does not follow the
+* capacitor corner, so against the VCO bands the codes moved up at ss and down at ff.
+* 9.6 um moves every code 20 MHz lower, which balances the band lock margins.
+xcfixp dp dn cap_cmim w=9.6u l=9.6u                            $ 138 fF, half of 276 fF across the primary
+xcfixn dn dp cap_cmim w=9.6u l=9.6u
 
 * ARRAY
 * Code 0 leaves every branch off and gives the highest frequency. The bottom

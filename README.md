@@ -28,8 +28,15 @@ is R1 = 12.35 kOhm, C1 = 16.1 pF and C2 = 0.30 pF. The control logic is `rtl/pic
 (design note `doc/pictil_ctrl.rst`), and `model/` holds the behavioural loop that is fitted to the
 transistor blocks at each corner (`doc/model.rst`).
 
+The ILFD core and its capacitor array are drawn by `layout/ilfd_core.py` with gdstk and the kit's
+own capacitor and resistor PCells (`make layout` writes `build/gds/ilfd_core.gds`). The quad and
+the cross-coupled pair share one interdigitated row whose halves mirror each other, and the
+transformer stays a coupled pi model outside the cell. `signoff/ilfd.toml` holds the drawn core to
+the kit's DRC deck and to LVS, and every bench that holds the divider simulates its extraction
+(capacitance only).
+
 Not built yet, and listed in `signoff/pending`: the noise bench and jitter estimate, the logic's
-place-and-route flow, the ILFD core layout, and the datasheet.
+place-and-route flow, and the datasheet.
 
 ## Results
 
@@ -91,6 +98,8 @@ the corner crossings (cold and hot ends with the other process and passive corne
 
 ![Lock transient](doc/plots/lock_tt.png)
 
+![ILFD core layout](doc/plots/ilfd_core_layout.png)
+
 ## Using it
 
 On a fresh machine with the tools of this workplace (ngspice 45, the IHP SG13G2 kit in
@@ -102,9 +111,9 @@ bash .ci/run                            # the tests and signoff on every configu
 ```
 
 `make check` is the test command that `.ci/run` calls after `.ci/setup`. It builds the kit tables,
-the model's compiled oscillator and the logic (lint, synthesis, co-simulation library), runs the
-pytest suite, runs `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`. Block testbenches run alone with `make bench-NAME CORNER=tt` (for example
+the model's compiled oscillator, the logic (lint, synthesis, co-simulation library) and the ILFD
+core's GDS, runs the pytest suite, runs `signoff run` on every configuration in `signoff/`, and
+prints `signoff/pending`. Block testbenches run alone with `make bench-NAME CORNER=tt` (for example
 `make bench-pfd`), and one signoff bench at one corner with
 `signoff sim signoff/pictil.toml NAME --corner tt`.
 
@@ -124,6 +133,7 @@ rows stand in `signoff/pending` it ends `SIGNOFF OPEN`.
 | benches/ | plain ngspice testbenches, one for each block, and the loop deck |
 | python/pictil/ | kit tables, the bench script for signoff, measurements, plots |
 | rtl/ | control logic (SystemVerilog) and its lint and synthesis |
+| layout/ | gdstk script of the ILFD core, its kit PCells through KLayout, and its plot |
 | model/ | behavioural loop (Verilog-A oscillator, XSPICE dividers and detector, the logic through d_cosim) and the phase-domain deck |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | pytest suite, test cases and the planted faults |
