@@ -58,8 +58,9 @@ loop-long: model rtl
 bench-%:
 	$(PYTHON) -m pictil.spice benches/$*.sp --corner $(CORNER)
 
-plots:
+plots: layout
 	$(PYTHON) python/pictil/plots.py
+	$(PYTHON) layout/plot.py
 
 clean:
 	rm -rf build

@@ -46,13 +46,19 @@ def plot(gds, cell_name, out):
         if shapes:
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                                alpha=alpha, label=name))
-    for label in flat.labels:
-        if label.texttype == 25:
-            axes.annotate(label.text, label.origin, fontsize=6, ha="center", va="center",
-                          bbox={"boxstyle": "round,pad=0.15", "fc": "white", "ec": "none", "alpha": 0.8})
+    # port names, raised a line where they would cover a neighbour's
+    placed = []
+    for label in sorted((label for label in flat.labels if label.texttype == 25), key=lambda one: one.origin):
+        x, y = label.origin
+        while any(abs(x - other_x) < 5.0 and abs(y - other_y) < 2.0 for other_x, other_y in placed):
+            y += 2.2
+        placed.append((x, y))
+        axes.annotate(label.text, label.origin, (x, y), fontsize=6, ha="center", va="center",
+                      arrowprops={"arrowstyle": "-", "lw": 0.4} if y != label.origin[1] else None,
+                      bbox={"boxstyle": "round,pad=0.15", "fc": "white", "ec": "none", "alpha": 0.8})
     (x0, y0), (x1, y1) = flat.bounding_box()
     axes.set_xlim(x0 - 1, x1 + 1)
-    axes.set_ylim(y0 - 1, y1 + 1)
+    axes.set_ylim(y0 - 1, y1 + 6)
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
