@@ -8,6 +8,7 @@ Cause: Full-width bars put a different neighbour beside each net of a pair, and 
 had its bottom plate on dn alone.
 
 Fix: The drain, source and pair gate bars exchange heights at the axis, so each half of the core row
-is the mirror of the other. The gate bars are spread to 0.6 and 0.9 um gaps. The fixed capacitor is
-two halves with opposite plates. dp and dn now load within 0.1 fF of each other, and sp and sn too.
-gn keeps 1.9 fF more than gp (11.3 against 9.4 fF), from the cross gate bar beside it.
+is the mirror of the other, and the gate bars are spread to gaps of 1.0 and 1.2 um. The fixed
+capacitor is two halves with opposite plates. dp and dn now load within 0.1 fF of each other, and
+sp and sn too. gn keeps about 2 fF more than gp (11.5 against 9.4 fF), mostly from its gate fingers
+and stubs, which run beside the pair gates.
