@@ -33,7 +33,9 @@ own capacitor and resistor PCells (`make layout` writes `build/gds/ilfd_core.gds
 the cross-coupled pair share one interdigitated row whose halves mirror each other, and the
 transformer stays a coupled pi model outside the cell. `signoff/ilfd.toml` holds the drawn core to
 the kit's DRC deck and to LVS, and every bench that holds the divider simulates its extraction
-(capacitance only).
+(capacitance only). The cell is 73.3 um by 91.4 um (6,700 um2) and carries 320 fF of wiring
+capacitance, 45 fF of it on each primary end, in the clean-clone CI run of commit c374776. The
+ILFD figures in the table below come from benches that hold that extracted core.
 
 Not built yet, and listed in `signoff/pending`: the logic's place-and-route flow and the
 datasheet.
@@ -97,7 +99,19 @@ the corner crossings (cold and hot ends with the other process and passive corne
 
 Jitter and phase noise are estimates, because ngspice has no periodic noise analysis. The noise
 bench takes each block's `.noise` at its operating point and the VCO's impulse sensitivity from a
-kicked transient, and shapes them by the model's loop at the same corner (`doc/noise.rst`).
+kicked transient, and shapes them by the model's loop at the same corner (`doc/noise.rst`). In
+the clean-clone CI run of commit c374776 the estimate at tt is 0.24 ps rms from 10 kHz to 100 MHz,
+against the specification's 1.5 ps, with the extracted ILFD core and the rest on the schematic.
+
+| Source (estimate, tt) | Jitter (ps rms) |
+|---|---|
+| pump, through the overlap of up and dn (232 ps) | 0.167 |
+| reference buffer | 0.142 |
+| loop filter resistor | 0.055 |
+| VCO | 0.048 |
+| bias | 0.045 |
+| ILFD and prescaler | 0.030 |
+| total, root sum of squares | 0.237 |
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 
