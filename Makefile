@@ -4,7 +4,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 CORNER ?= tt
 
-.PHONY: all tables model rtl test signoff check results loop bench-% plots clean
+.PHONY: all tables model rtl test signoff check results loop flow bench-% plots clean
 
 all: tables model rtl
 
@@ -57,6 +57,10 @@ loop: model rtl
 .PHONY: loop-long
 loop-long: model rtl
 	$(PYTHON) python/pictil/loop_bench.py --corner $(CORNER) --cycles 40 --out build/loop_long/$(CORNER)
+
+# the logic through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) python/pictil/flow_bench.py
 
 bench-%:
 	$(PYTHON) -m pictil.spice benches/$*.sp --corner $(CORNER)
