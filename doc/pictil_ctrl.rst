@@ -278,6 +278,142 @@ Yosys on the typical sg13g2_stdcell Liberty and builds the co-simulation library
 gives 1023 cells, 152 of them flops, in 15,731 um2 (``make -C rtl synth``, Yosys 0.69, cell area
 only, before placement).
 
+Place and route
+~~~~~~~~~~~~~~~
+
+The block goes through the stock OpenROAD-flow-scripts in ``$FLOW_HOME`` on ihp-sg13g2.
+``make flow`` runs python/pictil/flow_bench.py, which is also the signoff bench ``flow``. It
+calls the flow's own Makefile with flow/config.mk as far as the routed database (target
+``route``), on two cores, with its work in build/flow/. The GDS and the flow's final report are
+left out, since nothing reads them. The routed block is then timed and powered in three OpenROAD
+sessions of its own (flow/corner.tcl), and the bench fails if the flow fails, a report is missing
+or a line can't be read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Setting
+     - Value
+     - Reason
+   * - SYNTH_HDL_FRONTEND, ABC_AREA
+     - slang, 1
+     - SystemVerilog; the paths have ns to spare at 100 MHz
+   * - CORNERS
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+     - The flow repairs the corners that it has loaded
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+     -
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 40 %, 0.60
+     -
+   * - PLACE_PINS_ARGS
+     - Pins on the top and bottom edges only
+     - The ring's via stacks crowd the side edges (note flow-pin-beside-ring-vias)
+   * - MAKE_TRACKS, FASTROUTE_TCL
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3
+     - The platform's tracks miss the cells' grid (note flow-platform-tracks)
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - Liberty's fanout limit of 8 holds on clock nets too
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - Decap cells are clean only when placed before detailed routing
+
+Each corner gets a session with only its own Liberty, because a generated clock's latency mixes
+corners when several are loaded together. A session extracts the routed wires with the platform's
+OpenRCX rules, reads flow/constraint.sdc and stops if ``check_setup -verbose`` reports anything
+(an unclocked register, an unconstrained endpoint, a loop). The platform has one set of rules, so
+slow and fast both use nominal wire RC, and only the derate widens it.
+
+Clocks and crossings
+~~~~~~~~~~~~~~~~~~~~
+
+Every clock is propagated, with 0.2 ns of setup and 0.05 ns of hold uncertainty. The derate is
+``set_timing_derate -early 0.95`` and ``-late 1.05``, on every cell and net delay, clock paths
+included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 55 15
+
+   * - Clock
+     - Source
+     - Period
+   * - ref_clk
+     - Port
+     - 5 ns
+   * - clk
+     - Generated from ref_clk, divided by 2, on the Q of the flop that drives the clk net
+     - 10 ns
+   * - fbclk
+     - Port
+     - 10 ns
+
+clk and fbclk have no phase relation. Between them, both ways, hold is false and setup is
+replaced by ``set_max_delay -ignore_clock_latency 5.0``. Every such path ends on a synchroniser's
+first flop (gray_meta, lost_meta, toggle_meta) or on cp_hold, which the pump takes asynchronously.
+We keep a bound rather than ``set_clock_groups -asynchronous``, because a clock group removes the
+max-delay with the checks, and nothing would then keep a first flop near its source. Half a
+period keeps the skew across the five Gray bits far below one fbclk period, so clk never samples
+two changing bits. In the run below the Gray bits reach gray_meta 0.31 to 0.34 ns after their
+fbclk edge at the slow corner, so they differ by 0.03 ns. No bus-skew check is needed beyond that.
+
+rst_n is asserted asynchronously and released through two flops in each domain. It has an input
+delay of 0 against clk, the same 5 ns max-delay and no hold or removal check.
+
+The register inputs (sel, write, addr, wdata) have input delays of 2.0 ns (max) and 0 (min)
+against clk and are driven by sg13g2_buf_4. The outputs have output delays of 2.0 ns and 0 against
+clk (ref_lost against fbclk) and a load of 10 fF.
+
+Results
+~~~~~~~
+
+The figures below come from the routed and extracted layout, from the run
+``signoff sim signoff/pictil.toml flow -j 1 --out build/sim/flow`` of commit COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25
+
+   * - Figure
+     - Value
+   * - Cells, fill left out
+     - 1403
+   * - Cell area
+     - 18,917 um2
+   * - Core area, die area
+     - 40,677 um2, 56,947 um2
+   * - Violations after detailed routing (DRC markers and antenna nets)
+     - 0
+   * - Worst setup slack, slow
+     - 2.466 ns (ref_lost to cp_hold, 5 ns max-delay)
+   * - Worst hold slack, slow
+     - 0.305 ns
+   * - Worst setup slack, fast
+     - 2.778 ns
+   * - Worst hold slack, fast
+     - 0.100 ns (gray_sync to fb_last)
+   * - Slew, capacitance and fanout violations, slow and fast
+     - 0, 0
+   * - Power at typical (1.20 V, 25 C)
+     - 1.64 mW
+   * - CPU time of the bench (user and system), real time
+     - 5.4 min, 3.9 min
+
+The power is taken with the typical Liberty and nominal wire RC, from a switching activity
+recorded on the routed netlist itself. flow/tb_activity.sv runs that netlist in Icarus with the
+kit's cell models, from reset through a cold start to lock (36.58 us) and then 10 us in lock. Its
+loop is ideal: open, each band sits 33 MHz below the one before with 6.4 GHz between bands 15 and
+16, and closed, the VCO sits on 6.4 GHz. The VCD annotates every pin of the netlist. The gate-level
+run has no delays, so glitches are not counted, which matters little here because 97 % of the
+power is in the flops and the clock tree (0.93 mW in the flops, 0.68 mW in the clock tree and
+0.04 mW in the other cells). With the timer's default activity instead (0.1 transitions per cycle on
+the inputs) the same netlist gave 2.45 mW in an earlier run. Together with the 17.8 mW of the
+analog blocks in the transistor loop run at tt, the IP takes 19.5 mW against the specification's
+35 mW.
+
 Co-simulation
 ~~~~~~~~~~~~~
 

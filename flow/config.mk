@@ -8,6 +8,9 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/pictil_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
+# The block runs at 100 MHz with ns to spare, so synthesis maps for area.
+export ABC_AREA = 1
+
 # CORNERS
 # The flow repairs every corner that it has loaded, so both ends go in.
 export CORNERS = slow fast
@@ -19,7 +22,12 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
-# The platform's tracks miss the cells' grid, which slows detailed routing by a factor of three.
+# Pins go on the top and bottom edges. On the left and right, the ring's via stacks to the cell rows
+# sit closer to the pins' tracks than Metal3 spacing, which cost eight more router iterations.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
+# The platform's tracks miss the cells' grid. On them the flow took twice the CPU time, most of it
+# in detailed routing.
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

@@ -37,11 +37,12 @@ set_max_delay -ignore_clock_latency 5.0 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # CROSSINGS
-# fbclk has no phase relation to ref_clk and clk. Every path between them ends on a synchroniser's
-# first flop (or on cp_hold, which the pump takes asynchronously), so hold is not checked and setup
-# becomes a datapath bound of half a period. That bound keeps the skew across the Gray count's five
-# bits far below one fbclk period, so clk never samples two of them in motion.
-set_false_path -hold -from [get_clocks fbclk] -to [get_clocks {ref_clk clk}]
-set_false_path -hold -from [get_clocks {ref_clk clk}] -to [get_clocks fbclk]
-set_max_delay -ignore_clock_latency 5.0 -from [get_clocks fbclk] -to [get_clocks {ref_clk clk}]
-set_max_delay -ignore_clock_latency 5.0 -from [get_clocks {ref_clk clk}] -to [get_clocks fbclk]
+# fbclk has no phase relation to clk. Every path between them ends on a synchroniser's first flop
+# (or on cp_hold, which the pump takes asynchronously), so hold is not checked and setup becomes a
+# datapath bound of half a period. The bound keeps the skew across the Gray count's five bits far
+# below one fbclk period, so clk never samples two of them in motion. Clock groups would drop the
+# bound with the checks.
+set_false_path -hold -from [get_clocks fbclk] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks clk] -to [get_clocks fbclk]
+set_max_delay -ignore_clock_latency 5.0 -from [get_clocks fbclk] -to [get_clocks clk]
+set_max_delay -ignore_clock_latency 5.0 -from [get_clocks clk] -to [get_clocks fbclk]

@@ -31,6 +31,13 @@ def test_model_rows_name_the_model():
     assert cells[7] == "model"
 
 
+def test_flow_rows_name_the_routed_layout():
+    row = {"name": "setup_slack_slow", "figure": "flow.setup_slack_slow_ns"}
+    benches = {"flow": {"command": "python3 python/pictil/flow_bench.py"}}
+    assert results.source_of(row, benches) == "routed layout, extracted"
+    assert results.run_of(row, benches) == "flow_bench.py"
+
+
 def test_worst_sample_is_nearest_the_limit():
     cells = row_cells(demo_table(), "Reference spur")
     assert cells[5] == "-60.7 of 3"

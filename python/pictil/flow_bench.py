@@ -1,6 +1,7 @@
 """Flow bench: pictil_ctrl through the stock OpenROAD flow, timed at slow and fast, powered at typical."""
 
 import json
+import math
 import os
 import pathlib
 import re
@@ -25,6 +26,7 @@ LIBERTY = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
     "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
+NO_PATH_NS = 1e3             # OpenSTA gives an infinite slack where nothing is timed
 TIMING_KEYS = ("cells", "cell_area_um2", "setup_slack_ns", "hold_slack_ns", "electrical_violations")
 ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 
@@ -48,12 +50,17 @@ def corner_figures(text, corner, keys):
             value = float(parts[3])
         except ValueError:
             raise FlowError(f"{corner}: cannot read '{line}'") from None
+        if not math.isfinite(value):
+            raise FlowError(f"{corner}: cannot read '{line}'")
         if parts[2] in found:
             raise FlowError(f"{corner}: {parts[2]} printed twice")
         found[parts[2]] = value
     missing = [key for key in keys if key not in found]
     if missing:
         raise FlowError(f"{corner}: no {', '.join(missing)}")
+    for key in ("setup_slack_ns", "hold_slack_ns"):
+        if key in found and abs(found[key]) >= NO_PATH_NS:
+            raise FlowError(f"{corner}: {key} is {found[key]:g}, so no path was timed")
     return found
 
 
@@ -89,10 +96,15 @@ def command(args, log, env=None, cwd=None):
     return text
 
 
-def run_flow(work):
+def flow_home():
     home = os.environ.get("FLOW_HOME")
     if not home or not (pathlib.Path(home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not name an OpenROAD-flow-scripts flow folder")
+    return pathlib.Path(home)
+
+
+def run_flow(work):
+    home = flow_home()
     command(["make", "-C", home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
              f"NUM_CORES={CORES}", "route"], work / "flow.log")
     results = work / "results" / PLATFORM / DESIGN / "base"
@@ -105,7 +117,7 @@ def run_flow(work):
 
 
 def run_corner(work, results, corner, **extra):
-    platform = pathlib.Path(os.environ["FLOW_HOME"]) / "platforms" / PLATFORM
+    platform = flow_home() / "platforms" / PLATFORM
     env = dict(os.environ, FLOW_RESULTS=str(results), FLOW_CORNER=corner,
                FLOW_REPORT=str(work / "sta" / corner), FLOW_SDC=str(FLOW / "constraint.sdc"),
                FLOW_LIBERTY=str(platform / "lib" / LIBERTY[corner]),
@@ -127,6 +139,7 @@ def run_activity(work, netlist):
 
 
 def run(work=WORK):
+    flow_home()
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)

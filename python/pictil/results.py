@@ -17,6 +17,7 @@ END = "<!-- end of results table -->"
 # Benches whose figures come from the behavioural model rather than from transistors
 MODEL_BENCHES = {"model", "coldstart", "logic"}
 MIXED_FIGURES = {"loop.model_error_pct": "model against schematic"}
+LAYOUT_BENCHES = {"flow": "routed layout, extracted"}
 
 
 class ResultsError(RuntimeError):
@@ -51,6 +52,8 @@ def source_of(row, benches, layout_cells=()):
     bench = figure.split(".")[0]
     if bench in MODEL_BENCHES:
         return "model"
+    if bench in LAYOUT_BENCHES:
+        return LAYOUT_BENCHES[bench]
     if row.get("cell") in layout_cells:
         return "extracted layout"
     if bench not in benches:

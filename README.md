@@ -28,8 +28,9 @@ is R1 = 12.35 kOhm, C1 = 16.1 pF and C2 = 0.30 pF. The control logic is `rtl/pic
 (design note `doc/pictil_ctrl.rst`), and `model/` holds the behavioural loop that is fitted to the
 transistor blocks at each corner (`doc/model.rst`).
 
-Not built yet, and listed in `signoff/pending`: the logic's place-and-route flow, the ILFD core
-layout, and the datasheet.
+The logic goes through the stock OpenROAD flow on ihp-sg13g2 (`make flow`, settings in `flow/`),
+routed with no violation and with positive slack at the slow and fast corners under a 5 % derate.
+Not built yet, and listed in `signoff/pending`: the ILFD core layout and the datasheet.
 
 ## Results
 
@@ -101,7 +102,8 @@ kicked transient, and shapes them by the model's loop at the same corner (`doc/n
 ## Using it
 
 On a fresh machine with the tools of this workplace (ngspice 45, the IHP SG13G2 kit in
-`$PDK_ROOT`, OpenVAF, Verilator, Icarus, Yosys, Python 3 with pip), from the repository's root:
+`$PDK_ROOT`, OpenVAF, Verilator, Icarus, Yosys, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`, Python 3 with pip), from the repository's root:
 
 ```
 bash .ci/setup && make loop CORNER=tt   # installs what is missing, then the main job: the whole transistor loop at typical
@@ -131,6 +133,7 @@ rows stand in `signoff/pending` it ends `SIGNOFF OPEN`.
 | benches/ | plain ngspice testbenches, one for each block, and the loop deck |
 | python/pictil/ | kit tables, the bench script for signoff, measurements, plots |
 | rtl/ | control logic (SystemVerilog) and its lint and synthesis |
+| flow/ | the logic's OpenROAD flow settings, constraints, per-corner timing script and activity testbench |
 | model/ | behavioural loop (Verilog-A oscillator, XSPICE dividers and detector, the logic through d_cosim) and the phase-domain deck |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | pytest suite, test cases and the planted faults |
