@@ -298,7 +298,7 @@ or a line can't be read.
      - Reason
    * - SYNTH_HDL_FRONTEND, ABC_AREA
      - slang, 1
-     - SystemVerilog; the paths have ns to spare at 100 MHz
+     - SystemVerilog source, and the paths have ns to spare at 100 MHz
    * - CORNERS
      - slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
      - The flow repairs the corners that it has loaded
@@ -357,8 +357,9 @@ first flop (gray_meta, lost_meta, toggle_meta) or on cp_hold, which the pump tak
 We keep a bound rather than ``set_clock_groups -asynchronous``, because a clock group removes the
 max-delay with the checks, and nothing would then keep a first flop near its source. Half a
 period keeps the skew across the five Gray bits far below one fbclk period, so clk never samples
-two changing bits. In the run below the Gray bits reach gray_meta 0.31 to 0.34 ns after their
-fbclk edge at the slow corner, so they differ by 0.03 ns. No bus-skew check is needed beyond that.
+two changing bits. In the run below the Gray bits reach gray_meta 0.31 to 0.34 ns after fbclk
+reaches their flops at the slow corner, so they differ by 0.03 ns and need no bus-skew check of
+their own.
 
 rst_n is asserted asynchronously and released through two flops in each domain. It has an input
 delay of 0 against clk, the same 5 ns max-delay and no hold or removal check.
@@ -371,7 +372,7 @@ Results
 ~~~~~~~
 
 The figures below come from the routed and extracted layout, from the run
-``signoff sim signoff/pictil.toml flow -j 1 --out build/sim/flow`` of commit COMMIT.
+``signoff sim signoff/pictil.toml flow -j 1 --out build/sim/flow`` of commit c77644c.
 
 .. list-table::
    :header-rows: 1
@@ -400,19 +401,21 @@ The figures below come from the routed and extracted layout, from the run
    * - Power at typical (1.20 V, 25 C)
      - 1.64 mW
    * - CPU time of the bench (user and system), real time
-     - 5.4 min, 3.9 min
+     - 5.9 min, 4.1 min
 
 The power is taken with the typical Liberty and nominal wire RC, from a switching activity
 recorded on the routed netlist itself. flow/tb_activity.sv runs that netlist in Icarus with the
 kit's cell models, from reset through a cold start to lock (36.58 us) and then 10 us in lock. Its
-loop is ideal: open, each band sits 33 MHz below the one before with 6.4 GHz between bands 15 and
-16, and closed, the VCO sits on 6.4 GHz. The VCD annotates every pin of the netlist. The gate-level
-run has no delays, so glitches are not counted, which matters little here because 97 % of the
-power is in the flops and the clock tree (0.93 mW in the flops, 0.68 mW in the clock tree and
-0.04 mW in the other cells). With the timer's default activity instead (0.1 transitions per cycle on
-the inputs) the same netlist gave 2.45 mW in an earlier run. Together with the 17.8 mW of the
-analog blocks in the transistor loop run at tt, the IP takes 19.5 mW against the specification's
-35 mW.
+loop is ideal. With the loop open each band sits 33 MHz below the one before, with 6.4 GHz between
+bands 15 and 16, and with the loop closed the VCO sits on 6.4 GHz. The VCD annotates every pin of
+the netlist. The gate-level run has no delays, so glitches are not counted. That matters little
+here, because 97 % of the power is in the flops and the clock tree (0.93 mW in the flops, 0.68 mW
+in the clock tree and 0.04 mW in the other cells). OpenSTA's default activity (0.1 transitions a
+cycle at the inputs, carried through the logic) gives 2.58 mW on the same netlist, most of the
+difference in logic cells that the cold start hardly moves.
+
+Together with the 17.8 mW of the analog blocks in the transistor loop run at tt, the IP takes
+19.5 mW against the specification's 35 mW.
 
 Co-simulation
 ~~~~~~~~~~~~~
