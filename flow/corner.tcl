@@ -1,11 +1,11 @@
-# The routed block at one corner. Each corner gets its own session, because a generated clock's
-# latency mixes corners when several are loaded together.
-
 set results $::env(FLOW_RESULTS)
 set corner $::env(FLOW_CORNER)
 set report $::env(FLOW_REPORT)
 
 read_db $results/5_route.odb
+
+# One Liberty view a session, because a generated clock's latency mixes corners when several are
+# loaded together.
 read_liberty $::env(FLOW_LIBERTY)
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
