@@ -37,8 +37,9 @@ the kit's DRC deck and to LVS, and every bench that holds the divider simulates 
 capacitance, 45 fF of it on each primary end, in the clean-clone CI run of commit c374776. The
 ILFD figures in the table below come from benches that hold that extracted core.
 
-Not built yet, and listed in `signoff/pending`: the logic's place-and-route flow and the
-datasheet.
+The logic goes through the stock OpenROAD flow on ihp-sg13g2 (`make flow`, settings in `flow/`),
+routed with no violation and with positive slack at the slow and fast corners under a 5 % derate.
+Not built yet, and listed in `signoff/pending`: the datasheet.
 
 ## Results
 
@@ -124,7 +125,8 @@ against the specification's 1.5 ps, with the extracted ILFD core and the rest on
 ## Using it
 
 On a fresh machine with the tools of this workplace (ngspice 45, the IHP SG13G2 kit in
-`$PDK_ROOT`, OpenVAF, Verilator, Icarus, Yosys, Python 3 with pip), from the repository's root:
+`$PDK_ROOT`, OpenVAF, Verilator, Icarus, Yosys, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`, Python 3 with pip), from the repository's root:
 
 ```
 bash .ci/setup && make loop CORNER=tt   # installs what is missing, then the main job: the whole transistor loop at typical
@@ -155,6 +157,7 @@ rows stand in `signoff/pending` it ends `SIGNOFF OPEN`.
 | python/pictil/ | kit tables, the bench script for signoff, measurements, plots |
 | rtl/ | control logic (SystemVerilog) and its lint and synthesis |
 | layout/ | gdstk script of the ILFD core, its kit PCells through KLayout, and its plot |
+| flow/ | the logic's OpenROAD flow settings, constraints, per-corner timing script and activity testbench |
 | model/ | behavioural loop (Verilog-A oscillator, XSPICE dividers and detector, the logic through d_cosim) and the phase-domain deck |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | pytest suite, test cases and the planted faults |
