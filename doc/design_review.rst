@@ -46,8 +46,8 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - High
      - outbuf has its own pre-driver. vcobuf is AC-coupled into the quad, whose gates are biased
        at vdd.
-     - ilfd bench: vcobuf loaded by the extracted ilfd_core and outbuf as in the loop, driven at
-       the VCO swing measured at the same corner.
+     - ilfd bench: vcobuf loaded by ilfd_core and outbuf as in the loop, driven at the VCO swing
+       measured at the same corner.
    * - R4
      - Two array codes locking 6.20 to 6.38 and 6.42 to 6.60 GHz pass both coverage extremes while
        nothing locks at 6.4 GHz.
@@ -115,9 +115,8 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - One array code must lock the ILFD over the whole range of the band nearest 6.4 GHz, with
        vctrl from 0 V to vdd, at every corner. The cold start runs with the reference leading and
        lagging.
-     - ilfd bench row ilfd_band_locked, on the extracted core since the core was drawn. coldstart
-       bench with the reference leading and lagging at every corner, and the logic bench's two
-       cold-start cases. The crossing record, made on the schematic before the core was drawn,
+     - ilfd bench row ilfd_band_locked. coldstart bench with the reference leading and
+       lagging at every corner, and the logic bench's two cold-start cases. The crossing record
        shows the case still open at ss_bcs, where no code holds band 23 (best margin -31.6 MHz,
        listed as ilfd_ss_bcs).
    * - R13
