@@ -1,6 +1,9 @@
 """Model bench: block runs, fit, loop gain over the search error, and the settling run."""
 
+import sys
+
 from pictil import model_blocks, model_fit, model_run
+from pictil.measure import MeasureError
 
 STEP = 200e-12
 CENTRE_MHZ = 4.0            # the specification's bandwidth
@@ -53,14 +56,20 @@ def run(bench):
     out["phase_margin_deg"] = min(margins)
 
     # settling from a phase step at the lock point
-    start = model_fit.frequency(fit, band, lock) * 1e9
-    settle = model_run.step_run(bench, fit, band, array, lock, start, STEP,
-                                model_run.SETTLE_CYCLES, tag="model_settle")
-    out["settle_count_error"] = model_run.settle_count_error(settle)
-    out["settle_residual_ps"] = model_run.settle_residual(settle.errors) * 1e12
-    out["settle_final_ps"] = settle.errors[-1] * 1e12
-    out["settle_peak_ps"] = float(abs(settle.errors).max()) * 1e12
+    # A loop that loses a feedback edge has no settling figures, so their rows fail for want of
+    # a value while the loop gain above is still printed.
     out["stress_v"] = bands.stress
+    start = model_fit.frequency(fit, band, lock) * 1e9
+    try:
+        settle = model_run.step_run(bench, fit, band, array, lock, start, STEP,
+                                    model_run.SETTLE_CYCLES, tag="model_settle")
+    except MeasureError as exc:
+        print(f"error: settling run: {exc}; no settling figure is printed", file=sys.stderr)
+    else:
+        out["settle_count_error"] = model_run.settle_count_error(settle)
+        out["settle_residual_ps"] = model_run.settle_residual(settle.errors) * 1e12
+        out["settle_final_ps"] = settle.errors[-1] * 1e12
+        out["settle_peak_ps"] = float(abs(settle.errors).max()) * 1e12
     for note in fit.notes:
         print(f"note: {note}")
     return out

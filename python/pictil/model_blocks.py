@@ -331,8 +331,12 @@ def comparison_fit(bench, band, array, vctrl, swing=None):
     if swing is None:
         bands.mid(band)
         swing = bands.swing[band]
-    pair = Divider(bench, swing).edges(array, model_fit.frequency(fit, band, vctrl))
+    # The probe starts at 6.4 GHz, where the loop's start is checked and where calibration has
+    # just seen the code acquire lock. The vco bench's frequency at the loop's vctrl can lie
+    # 30 MHz from it, near a lock edge where the divider holds lock but does not acquire it.
+    pair = Divider(bench, swing).edges(array, TARGET_GHZ)
     if pair is None:
-        raise MeasureError(f"array code {array} does not lock near band {band} at {vctrl} V")
+        raise MeasureError(f"array code {array} does not lock at {TARGET_GHZ} GHz near band "
+                           f"{band}")
     fit.ilfd = ilfd_table({array: pair})
     return common(bench, fit, vctrl)
