@@ -64,7 +64,7 @@ def run(bench):
         settle = model_run.step_run(bench, fit, band, array, lock, start, STEP,
                                     model_run.SETTLE_CYCLES, tag="model_settle")
     except MeasureError as exc:
-        print(f"error: settling run: {exc}; no settling figure is printed", file=sys.stderr)
+        print(f"note: settling run: {exc}; no settling figure is printed", file=sys.stderr)
     else:
         out["settle_count_error"] = model_run.settle_count_error(settle)
         out["settle_residual_ps"] = model_run.settle_residual(settle.errors) * 1e12
