@@ -506,7 +506,7 @@ CI time
 The whole of CI was run with ``time bash .ci/run`` on a clean clone with an empty HOME, on this
 8-core machine. Every run ended ``SIGNOFF OPEN`` for both configurations, with every open item on
 the pending list. Nothing else ran beside the first four. During the fifth, a layout job of the
-ILFD core used one or two cores at times.
+ILFD core used one or two cores at times, and during the sixth two other one-core jobs did.
 
 =======  ============================================  ===========  =========================
 Commit   Check target                                  Real         CPU minutes (user + sys)
@@ -516,6 +516,7 @@ Commit   Check target                                  Real         CPU minutes 
 7a20b4c  suite and both configurations side by side    29 min 3 s   163.1
 dc3b9a1  suite beside the ILFD core, then the IP       31 min 24 s  154.7
 22242cd  as dc3b9a1, with the build run side by side   18 min 49 s  96.0
+1631e07  as 22242cd, with the noise and flow benches    22 min 47 s  107.1
 =======  ============================================  ===========  =========================
 
 The first two runs did the same work, yet the second took 16 % more CPU time, spread over every
@@ -562,7 +563,13 @@ logic (no corners)                  1.92
 logic, fault array_cal_no_count     2.01
 ==================================  =====  =====  =====
 
-The spec check took 717 s and the faults after it 221 s. On a 2-core machine the same CPU minutes
+The spec check took 717 s and the faults after it 221 s.
+
+The sixth run added the noise bench at tt (5.39 elapsed minutes) and the flow bench (4.49
+elapsed, 6.22 CPU minutes, the flow's own processes included), and took 107.1 CPU-minutes and
+22 min 47 s. Two other jobs, each of one core, ran beside it at times. Its spec check took 939 s
+and its faults 218 s, and the loop bench's own CPU time read 7.75, 7.79 and 7.96 minutes at tt,
+ss and ff. On a 2-core machine the same CPU minutes
 come to about 50 minutes of real time, an estimate that was not run, inside the 120 minutes at
 which CI stops there.
 

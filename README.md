@@ -59,23 +59,30 @@ Not built yet, and listed in `signoff/pending`: the ILFD core layout and the dat
 | Transistor loop, sign of the first correction (1 is right) | at least 1 | 1 | 1 | 1 |  | bench.py loop | schematic |
 | Model settling run, VCO cycles between the feedback edges after the first and last of its final 40 reference edges, less 1280 (cycles) | 0 | 0 | 0 | 0 |  | bench.py model | model |
 | Model settling run, peak phase error about its final value over the last 20 reference cycles (ps) | at most 10 | 0.4546 | 0.3347 | 0.08519 |  | bench.py model | model |
-| Model against transistors on the 200 ps phase-step response, peak difference as a share of the step (%) | at most 20 | 1.581 | 4.553 | 2.047 |  | bench.py loop | model against schematic |
+| Model against transistors on the 200 ps phase-step response, peak difference as a share of the step (%) | at most 20 | 1.541 | 4.569 | 2.041 |  | bench.py loop | model against schematic |
 | Loop bandwidth (open-loop unity-gain frequency) (MHz) | 2.8 to 5.2 | 4.228 | 4.242 | 4.825 |  | bench.py model | model |
 | Phase margin (deg) | at least 55 | 61.55 | 60.5 | 60.22 |  | bench.py model | model |
+| Integrated jitter 10 kHz to 100 MHz, estimated from device noise and sensitivities (ps) | at most 1.5 | 0.2366 |  |  |  | bench.py noise | schematic |
 | Power-on to lock, with band search and array calibration, read from the phase error (us) | at most 60 | 36.58 | 36.58 | 36.58 |  | bench.py coldstart | model |
 | Reference spur from the detector and pump bench with the VCO gain (dBc) | at most -40 | -72.14 | -67.84 | -73.04 |  | bench.py spur | schematic |
 | Reference spur under mismatch, every sample (dBc) | at most -40 |  |  |  | -69.95 of 10 | bench.py spur | schematic |
 | Reference spur at typical, stretch (dBc) | at most -45 (stretch) | -72.14 |  |  |  | bench.py spur | schematic |
 | Power of the analog blocks in the transistor loop run (mW) | at most 35 | 17.82 |  |  |  | bench.py loop | schematic |
+| Power of the routed logic at 100 MHz (mW) | at most 35 | 1.641 |  |  |  | flow_bench.py | routed layout, extracted |
 | Failed checks of the self-checking logic bench, calibration-failure case included | at most 0 | 0 |  |  |  | bench.py logic | model |
 | Scenarios run by the logic bench | at least 6 | 10 |  |  |  | bench.py logic | model |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  |  |  | bench.py logic | model |
+| Violations left after detailed routing | at most 0 | 0 |  |  |  | flow_bench.py | routed layout, extracted |
+| Worst setup slack, slow corner, 5 % derate (ns) | at least 0 | 2.466 |  |  |  | flow_bench.py | routed layout, extracted |
+| Worst hold slack, slow corner, 5 % derate (ns) | at least 0 | 0.3052 |  |  |  | flow_bench.py | routed layout, extracted |
+| Worst setup slack, fast corner, 5 % derate (ns) | at least 0 | 2.778 |  |  |  | flow_bench.py | routed layout, extracted |
+| Worst hold slack, fast corner, 5 % derate (ns) | at least 0 | 0.0997 |  |  |  | flow_bench.py | routed layout, extracted |
 | Least distance by which the contiguous input span that holds 6.4 GHz, locked by some array code, reaches beyond 6.25 GHz below and 6.55 GHz above (MHz) | at least 0 | 378.2 | 118 | 373.8 |  | bench.py ilfd_core | schematic |
 <!-- end of results table -->
 
 The table is written by `make results` from `build/signoff/*/spec/values.csv`, which the last
 `signoff run` of each configuration leaves, so every figure equals that run. It now holds the
-clean-clone CI run of commit 22242cd, which took 18 min 49 s real and 96.0 CPU-minutes on 8 cores,
+clean-clone CI run of commit 1631e07, which took 22 min 47 s real and 107.1 CPU-minutes on 8 cores,
 inside the budget of 30 minutes and 150 CPU-minutes. Earlier runs took up to 163 CPU-minutes, partly
 because the machine ran slower on those days (`doc/runs.rst`). The Run column names
 the bench and the Source column says whether the figure comes from the schematic (transistors with
@@ -92,17 +99,17 @@ the corner crossings (cold and hot ends with the other process and passive corne
 Jitter and phase noise are estimates, because ngspice has no periodic noise analysis. The noise
 bench takes each block's `.noise` at its operating point and the VCO's impulse sensitivity from a
 kicked transient, and shapes them by the model's loop at the same corner (`doc/noise.rst`). In
-the clean-clone CI run of commit c374776 the estimate at tt is 0.24 ps rms from 10 kHz to 100 MHz,
-against the specification's 1.5 ps, with the extracted ILFD core and the rest on the schematic.
+the clean-clone CI run of commit 1631e07 the estimate at tt is 0.24 ps rms from 10 kHz to 100 MHz,
+against the specification's 1.5 ps, from the schematic and the model's loop.
 
 | Source (estimate, tt) | Jitter (ps rms) |
 |---|---|
 | pump, through the overlap of up and dn (232 ps) | 0.167 |
-| reference buffer | 0.142 |
+| reference buffer | 0.141 |
 | loop filter resistor | 0.055 |
 | VCO | 0.048 |
-| bias | 0.045 |
-| ILFD and prescaler | 0.030 |
+| bias | 0.044 |
+| ILFD and prescaler | 0.031 |
 | total, root sum of squares | 0.237 |
 
 ![Tuning curves](doc/plots/tuning_tt.png)
