@@ -19,6 +19,7 @@ PICTIL vco: LC VCO with its coil, loaded by vcobuf and its loads as in the loop
 .param calibrate = 1
 .param target = 6.4            ; GHz, aim of a band search
 .param array = {floor(band/4)}
+.param ivco = 50u              ; reference into the bias mirror
 
 .csparam vdd_bench = {vdd}
 .csparam sweep_bench = {sweep}
@@ -43,7 +44,7 @@ xvco outp outn vctrl band4 band3 band2 band1 band0 ibias lp ln vdd 0 vco
 xcoil lp ln vdd 0 vco_coil
 
 * BIAS MIRROR
-iref pref 0 50u
+iref pref 0 {ivco}
 xpref pref pref aux aux sg13_lv_pmos w=4u l=0.5u ng=2
 xpout ibias pref aux aux sg13_lv_pmos w=4u l=0.5u ng=2
 

@@ -22,6 +22,7 @@ MODES = {
     "model": "pictil.model_bench",
     "coldstart": "pictil.coldstart_bench",
     "noise": "pictil.noise_bench",
+    "outbuf": "pictil.outbuf_bench",
 }
 
 

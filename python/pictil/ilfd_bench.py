@@ -98,16 +98,19 @@ def input_frequency(segments, t):
 
 
 def drive_text(segments, vin, level="{vdd}"):
-    """ngspice lines for the tank sources and the array bits of a drive, about `level`."""
+    """ngspice lines for the tank sources and the array bits of a drive, about `level`. The
+    amplitude `vin` is in volts, or an expression of time."""
     edges = boundaries(segments)
+    if not isinstance(vin, str):
+        vin = f"{vin:.5f}"
     terms = [f"seg({begin:.6e}, {end:.6e}, {seg.start * 1e9:.7e}, {seg.stop * 1e9:.7e})"
              for seg, begin, end in zip(segments, edges[:-1], edges[1:])]
     phase = "\n+ + ".join(terms)
     lines = [".func seg(ts, te, fa, fb) = {fa*min(max(time-ts,0),te-ts)"
              " + 0.5*(fb-fa)/(te-ts)*min(max(time-ts,0),te-ts)^2}",
-             f"btp tankp_s 0 v = {level} + {vin:.5f}*sin(6.283185307179586*(",
+             f"btp tankp_s 0 v = {level} + {vin}*sin(6.283185307179586*(",
              f"+ {phase}))",
-             f"btn tankn_s 0 v = {level} - {vin:.5f}*sin(6.283185307179586*(",
+             f"btn tankn_s 0 v = {level} - {vin}*sin(6.283185307179586*(",
              f"+ {phase}))"]
     for bit in (2, 1, 0):
         levels = [(code >> bit) & 1 for code in (seg.code for seg in segments)]
@@ -563,17 +566,18 @@ def chain_walk(bench, swing, centres, home, loads=LOADS, runs=None, source=None,
     return found
 
 
-def vco_point(bench, band, vctrl, seen):
-    """Frequency (GHz) and swing (V) of one VCO band at one vctrl, from the vco deck."""
+def vco_point(bench, band, vctrl, seen, extra=None):
+    """Frequency (GHz) and swing (V) of one VCO band at one vctrl, from the vco deck with
+    its other parameters in `extra`."""
     key = (band, round(vctrl, 4))
     if key not in seen:
-        found = bench.figures("vco.sp", {"sweep": 0, "band": band, "vctrl": f"{vctrl:.4f}"},
-                              ["freq_ghz", "amp_v"], "vco_point")
+        params = dict(extra or {}, sweep=0, band=band, vctrl=f"{vctrl:.4f}")
+        found = bench.figures("vco.sp", params, ["freq_ghz", "amp_v"], "vco_point")
         seen[key] = (found["freq_ghz"], found["amp_v"])
     return seen[key]
 
 
-def nearest_band(bench, seen, target=TARGET_GHZ):
+def nearest_band(bench, seen, target=TARGET_GHZ, extra=None):
     """Band whose frequency at vctrl vdd/2 is nearest the target, by a secant search from the
     nearest band already run (else the middle code). Frequency falls with the code."""
     mid = round(bench.vdd / 2, 4)
@@ -581,7 +585,7 @@ def nearest_band(bench, seen, target=TARGET_GHZ):
     band = min(known, key=lambda b: abs(known[b] - target)) if known else BANDS // 2
     slope = BAND_STEP_GHZ
     for _ in range(BANDS):
-        freq = vco_point(bench, band, mid, seen)[0]
+        freq = vco_point(bench, band, mid, seen, extra)[0]
         other = band + (1 if freq > target else -1)
         if not 0 <= other < BANDS:
             return band
@@ -594,7 +598,7 @@ def nearest_band(bench, seen, target=TARGET_GHZ):
             guess = other
         guess = min(max(guess, 0), BANDS - 1)
         if guess != band:
-            slope = (vco_point(bench, guess, mid, seen)[0] - freq) / (guess - band) or slope
+            slope = (vco_point(bench, guess, mid, seen, extra)[0] - freq) / (guess - band) or slope
         band = guess
     raise MeasureError(f"no VCO band brackets {target} GHz")
 

@@ -1,0 +1,57 @@
+import math
+
+import numpy as np
+import pytest
+
+from pictil import outbuf_bench as outbuf
+from pictil.measure import MeasureError
+
+
+class Table:
+    """Stand-in for a bench whose vco deck gives a straight band table."""
+
+    def __init__(self):
+        self.vdd, self.params = 1.2, []
+
+    def figures(self, deck, params, need, tag):
+        self.params.append(params)
+        band = int(params["band"])
+        return {"freq_ghz": 7.0 - 0.033 * band, "amp_v": 0.3 + 0.001 * band}
+
+
+def test_vco_points_run_at_the_bias_current():
+    bench = Table()
+    bands, swings = outbuf.vco_points(bench, 44.7)
+    assert bands == {6.4: 18, 6.25: 23, 6.55: 14}
+    assert swings[6.25] == pytest.approx(0.323)
+    assert all(params["ivco"] == "44.7000u" for params in bench.params)
+
+
+def test_segments_end_on_the_points_and_the_drive_runs_past():
+    segments = outbuf.segments_for({6.4: 13, 6.25: 18, 6.55: 9})
+    assert [segment.code for segment in segments] == [3, 4, 2]
+    assert outbuf.point_ends(segments) == pytest.approx([8e-9, 11e-9, 14e-9])
+    assert sum(segment.length for segment in segments) == pytest.approx(14 + outbuf.PAST_NS)
+
+
+def test_amplitude_steps_at_each_segment_and_holds_after_the_last():
+    segments = outbuf.segments_for({6.4: 13, 6.25: 18, 6.55: 9})
+    text = outbuf.amplitude(segments, {6.4: 0.3, 6.25: 0.25, 6.55: 0.35})
+    assert text.startswith("pwl(time, 0, 0.30000, 8.000000e-09, 0.30000, 8.050000e-09, 0.25000")
+    assert text.endswith("1, 0.35000)")
+
+
+def test_cycle_swings_and_average_of_a_sine():
+    ghz = 6.4
+    t = np.arange(0, 4e-9, 1e-12)
+    v = 0.2 + 0.45 * np.sin(2 * math.pi * ghz * 1e9 * t)
+    swings = outbuf.cycle_swings(t, v, ghz, 4e-9)
+    assert len(swings) == outbuf.WINDOW_CYCLES
+    assert swings == pytest.approx(0.9, rel=1e-3)
+    assert outbuf.average(t, v, ghz, 4e-9) == pytest.approx(0.2, abs=1e-3)
+
+
+def test_a_coarse_wave_gives_no_swing():
+    t = np.arange(0, 4e-9, 50e-12)
+    with pytest.raises(MeasureError):
+        outbuf.cycle_swings(t, np.sin(t * 4e10), 6.4, 4e-9)
