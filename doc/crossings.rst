@@ -241,7 +241,9 @@ Met                     yes    yes    yes    yes      yes         yes     yes   
 Output buffer
 -------------
 
-The buffer must give at least 0.8 Vpp differential at every point of its sweep.
+The buffer must give at least 0.8 Vpp differential at every point of its sweep. These runs were
+made on the buffer before its pre-driver was widened (Output buffer, Design) and were not
+repeated.
 
 ======================  ====  ====  ====  =======  ==========  ======  ======  ======  ======
 Figure                  tt    ss    ff    ss_cold  ff_hot_low  tt_wcs  tt_bcs  ss_bcs  ff_wcs
