@@ -52,9 +52,9 @@ does. It runs in three steps:
   6.55 GHz at vctrl vdd/2 and gives its swing.
 - One transient drives vcobuf from a sine about vdd behind 100 ohm of kit rppd a side, at 6.4 GHz
   for 8 ns, then 6.25 GHz for 3 ns and 6.55 GHz for 3 ns. The frequency steps keep the phase, and
-  the amplitude steps to the VCO swing of each point within 50 ps. vcobuf carries the extracted
-  ILFD core with its transformer and the prescaler, and the core's array code follows the band
-  map of the logic (band / 4).
+  the amplitude steps to the VCO swing of each point within 50 ps. vcobuf carries the ILFD core
+  with its transformer and the prescaler, and the core's array code follows the band map of the
+  logic (band / 4).
 
 The mixer load is a kit cap_cmim of 11.5 um by 11.5 um on each output, the same as in the loop
 deck. It is 200 fF at tt and follows the capacitor corner to 220 fF at ss and 180 fF at ff, so
@@ -81,45 +81,47 @@ mode is printed but has no row, since the mixer's input level is not specified.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/pictil.toml outbuf --corner CORNER -j 1 --out
-build/sim/outbuf`` on commit 35de8ac, one run at each corner. They are schematic figures: outbuf,
-vcobuf, the VCO, the bias cell and the prescaler are transistors with estimated wire loads, and
-the ILFD core is its extracted layout (capacitance only). Every row is met.
+The figures below come from the clean-clone CI run of commit e8edfa6 (``signoff run
+signoff/pictil.toml``, the outbuf bench at each corner). They are schematic figures: outbuf,
+vcobuf, the VCO, the ILFD core, the bias cell and the prescaler are transistors with estimated
+wire loads. Every row is met.
 
 ================================  =========  ========  ==========
 Figure                            tt         ss        ff
 ================================  =========  ========  ==========
-Swing at 6.25 GHz (Vpp)           1.795      0.875     2.422
-Swing at 6.4 GHz (Vpp)            1.749      0.862     2.394
-Swing at 6.55 GHz (Vpp)           1.680      0.836     2.354
-Common mode at 6.25 GHz (V)       0.661      0.691     0.651
-Common mode at 6.4 GHz (V)        0.663      0.690     0.652
-Common mode at 6.55 GHz (V)       0.667      0.687     0.655
-Supply at 6.25 GHz (mA)           6.75       5.26      7.98
-Supply at 6.4 GHz (mA)            6.78       5.28      8.07
-Supply at 6.55 GHz (mA)           6.74       5.27      8.10
-Highest power (mW)                8.14       6.02      10.21
-Stress (V)                        1.106      0.964     1.247
+Swing at 6.25 GHz (Vpp)           1.836      0.918     2.442
+Swing at 6.4 GHz (Vpp)            1.796      0.907     2.417
+Swing at 6.55 GHz (Vpp)           1.730      0.882     2.383
+Common mode at 6.25 GHz (V)       0.658      0.688     0.649
+Common mode at 6.4 GHz (V)        0.660      0.688     0.651
+Common mode at 6.55 GHz (V)       0.664      0.686     0.653
+Supply at 6.25 GHz (mA)           6.80       5.29      7.99
+Supply at 6.4 GHz (mA)            6.83       5.31      8.09
+Supply at 6.55 GHz (mA)           6.79       5.30      8.12
+Highest power (mW)                8.20       6.06      10.24
+Stress (V)                        1.113      0.964     1.250
 VCO swing a side at 6.25 GHz (V)  0.341      0.249     0.417
 VCO swing a side at 6.4 GHz (V)   0.365      0.268     0.433
 VCO swing a side at 6.55 GHz (V)  0.378      0.285     0.442
-vcobuf output at 6.25 GHz (Vpp)   0.884      0.635     1.018
-vcobuf output at 6.4 GHz (Vpp)    0.896      0.661     1.020
-vcobuf output at 6.55 GHz (Vpp)   0.898      0.679     1.016
+vcobuf output at 6.25 GHz (Vpp)   0.932      0.676     1.062
+vcobuf output at 6.4 GHz (Vpp)    0.944      0.706     1.064
+vcobuf output at 6.55 GHz (Vpp)   0.947      0.727     1.063
 Bands for 6.25, 6.4, 6.55 GHz     18, 13, 9  11, 7, 3  27, 21, 16
 Array codes, same order           4, 3, 2    2, 1, 0   6, 5, 4
 Bias cell to outbuf (uA)          50.0       44.7      56.0
-CPU minutes                       1.10       1.16      1.24
+Elapsed minutes                   0.66       0.59      0.64
 ================================  =========  ========  ==========
 
-The least swing is at 6.55 GHz at every corner, and at ss it is 4.5 % above the limit. The power
-row is judged at tt only. CPU minutes are user plus system time of the whole command.
+The least swing is at 6.55 GHz at every corner, and at ss it is 10 % above the limit. The power
+row is judged at tt only. A run of the same bench with the drawn ILFD core's extraction in place
+of the schematic core, which is not yet returned to the loop's benches, gave 0.836 Vpp at ss and
+6.55 GHz (``signoff sim`` on commit 35de8ac), 4.5 % above the limit, because the extraction loads
+vcobuf more.
 
 What was not run
 ----------------
 
-- The loop, VCO, ILFD, spur, noise, model and cold-start benches hang outbuf on vcobuf and were
-  not rerun with this circuit. A run of this bench at ss with the earlier circuit gave a vcobuf
-  output 0.5 % higher at each point.
+- The loop, VCO, ILFD, spur, noise, model and cold-start benches, which hang outbuf on vcobuf,
+  ran with this circuit in the same CI run, and every row they hold is met there.
 - The block deck benches/outbuf.sp and the output buffer table of the corner crossing record were
   made on the earlier circuit and were not rerun.
