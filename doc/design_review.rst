@@ -118,10 +118,10 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - ilfd bench row ilfd_band_locked. coldstart bench with the reference leading and
        lagging at every corner, and the logic bench's two cold-start cases. The crossing record
        shows the case still open at ss_bcs, where no code holds band 23 (best margin -31.6 MHz,
-       listed as ilfd_ss_bcs). Still open at ff: the row is met by code 4, but calibration keeps
-       code 5, whose upper edge lies 24 MHz below the band's top on the schematic and 59 MHz on
-       the drawn core's extraction, where the ten-cycle transistor loop slips after the step
-       (listed as ilfd_calibration_code).
+       listed as ilfd_ss_bcs). Still open at tt and ff: the row is met by codes 2 and 4, but
+       calibration keeps codes 3 and 5, whose upper edges lie 52 and 103 MHz below their bands'
+       tops on the drawn core's extraction, where the ten-cycle transistor loop at ff slips after
+       the step (listed as ilfd_calibration_code).
    * - R13
      - A reference loss detector that samples a clk toggle at 50 MHz with fbclk can catch the same
        level every cycle at some temperature, because rising and falling data differ in setup
