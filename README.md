@@ -28,6 +28,9 @@ is R1 = 12.35 kOhm, C1 = 16.1 pF and C2 = 0.30 pF. The control logic is `rtl/pic
 (design note `doc/pictil_ctrl.rst`), and `model/` holds the behavioural loop that is fitted to the
 transistor blocks at each corner (`doc/model.rst`).
 
+The output buffer drives a mixer input of 200 fF on each side with at least 0.88 Vpp differential
+at every corner from 6.25 to 6.55 GHz (`doc/outbuf.rst`).
+
 The logic goes through the stock OpenROAD flow on ihp-sg13g2 (`make flow`, settings in `flow/`),
 routed with no violation and with positive slack at the slow and fast corners under a 5 % derate.
 Not built yet, and listed in `signoff/pending`: the ILFD core layout and the datasheet.
