@@ -518,6 +518,7 @@ dc3b9a1  suite beside the ILFD core, then the IP       31 min 24 s  154.7
 22242cd  as dc3b9a1, with the build run side by side   18 min 49 s  96.0
 1631e07  as 22242cd, with the noise and flow benches    22 min 47 s  107.1
 e8edfa6  as 1631e07, with the outbuf bench              22 min 55 s  111.4
+c3c409e  as e8edfa6 (notes changed), alone              15 min 58 s  86.9
 =======  ============================================  ===========  =========================
 
 The first two runs did the same work, yet the second took 16 % more CPU time, spread over every
@@ -571,7 +572,9 @@ elapsed, 6.22 CPU minutes, the flow's own processes included), and took 107.1 CP
 22 min 47 s. Two other jobs, each of one core, ran beside it at times. Its spec check took 939 s
 and its faults 218 s, and the loop bench's own CPU time read 7.75, 7.79 and 7.96 minutes at tt,
 ss and ff. The seventh run added the outbuf bench (0.59 to 0.66 elapsed minutes a corner) and
-took 111.4 CPU-minutes and 22 min 55 s, with one other one-core job beside it at times. On a 2-core machine the same CPU minutes
+took 111.4 CPU-minutes and 22 min 55 s, with one other one-core job beside it at times. The
+eighth run did the same work with nothing else on the machine, in 86.9 CPU-minutes and 15 min
+58 s, so the one-core jobs beside the runs before it cost them about a fifth more. On a 2-core machine the same CPU minutes
 come to about 50 minutes of real time, an estimate that was not run, inside the 120 minutes at
 which CI stops there.
 
