@@ -574,7 +574,8 @@ and its faults 218 s, and the loop bench's own CPU time read 7.75, 7.79 and 7.96
 ss and ff. The seventh run added the outbuf bench (0.59 to 0.66 elapsed minutes a corner) and
 took 111.4 CPU-minutes and 22 min 55 s, with one other one-core job beside it at times. The
 eighth run did the same work with nothing else on the machine, in 86.9 CPU-minutes and 15 min
-58 s, so the one-core jobs beside the runs before it cost them about a fifth more. On a 2-core machine the same CPU minutes
+58 s. The run before it, with another job beside it at times, took about a fifth more CPU time
+for the same work. On a 2-core machine the same CPU minutes
 come to about 50 minutes of real time, an estimate that was not run, inside the 120 minutes at
 which CI stops there.
 
