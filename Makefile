@@ -4,9 +4,9 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 CORNER ?= tt
 
-.PHONY: all tables model rtl test signoff check results loop flow bench-% plots clean
+.PHONY: all tables model rtl layout test signoff check results loop flow bench-% plots clean
 
-all: tables model rtl
+all: tables model rtl layout
 
 TABLE_CORNERS := tt ss ff
 
@@ -22,6 +22,10 @@ model:
 # after model, since both build the co-simulation library
 rtl: model
 	$(MAKE) -C rtl
+
+# drawn cells, written to build/gds (never committed)
+layout:
+	$(PYTHON) layout/ilfd_core.py --out build/gds/ilfd_core.gds
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -65,8 +69,9 @@ flow:
 bench-%:
 	$(PYTHON) -m pictil.spice benches/$*.sp --corner $(CORNER)
 
-plots:
+plots: layout
 	$(PYTHON) python/pictil/plots.py
+	$(PYTHON) layout/plot.py
 
 clean:
 	rm -rf build

@@ -101,6 +101,9 @@ xcw_tail tail vss cparasitic c=3f
 
 .control
 set noaskquit
+* Twelve digits in wrdata: near a code change the step can fall below 1e-13 s, and
+* six digits then print equal times.
+set numdgt=12
 option method=trap
 save v(dp) v(dn) i(vsup)
 * STRESS NODES

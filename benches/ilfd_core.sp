@@ -92,6 +92,9 @@ ikick dp 0 pulse(0 1m 20p 20p 20p 100p 1)
 
 .control
 set noaskquit
+* Twelve digits in wrdata: near a code change the step can fall below 1e-13 s, and
+* six digits then print equal times.
+set numdgt=12
 option method=trap
 op
 let rprobe = 0.1/abs(i(vprobe))

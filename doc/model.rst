@@ -300,13 +300,18 @@ Cold start
 
 model/coldstart.sp runs the fitted model with pictil_ctrl through d_cosim from power-on: vctrl
 and the filter at 0 V, reset released at 200 ns, the register port idle, a 50 ps maximum step.
-A run goes to 47 µs, and again to 62 µs when it has not held lock for 5 µs by then.
+A run goes to 43 µs, and again to 62 µs when it has not held lock for 5 µs by then.
 
-The second run starts the resonator at another angle, which moves every feedback edge and nothing
-else, so that the loop first closes after the search with the reference a quarter period on the
-other side of the first run's error. A first run that closes within an eighth of a period of zero
-is run again a quarter period out on its own side, and a second run that misses its side aims
-again from its own error. The bench prints both runs' figures under ``lead_`` and ``lag_``.
+The second run starts the resonator at another angle, so that the loop first closes after the
+search with the reference a quarter period on the other side of the first run's error. The angle
+moves every feedback edge, and with them the count windows of the search. Where two bands are
+near a tie, it can change the band that the search keeps, or when it keeps it, and a run that
+takes another path through the search closes elsewhere. A second run that misses its side is
+therefore aimed again from the first run, a sixteenth and then a thirty-second of a period past
+zero, where the search more often takes the first run's path. A first run that closes within an
+eighth of a period of zero is run again a quarter period out on its own side, and a run already
+made on the other side of the one kept serves as the second. The bench prints a note for every
+run and both kept runs' figures under ``lead_`` and ``lag_``.
 
 ``lock_time_us`` is the worse of the two runs, each from the release of reset to the later of the
 lock flag's last rise and the reference edge after which every phase error stays within 10 ps

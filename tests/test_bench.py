@@ -3,9 +3,10 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
-from pictil import spice
+from pictil import runner, spice
 from pictil.spice import SimError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -58,3 +59,21 @@ def test_figures_parse_and_reject_garbage():
     text = "freq_ghz = 6.4012\nnoise line\namp_v = 5.1e-01\nbad = 1.2.3x\n"
     found = spice.figures(text)
     assert found == {"freq_ghz": 6.4012, "amp_v": 0.51}
+
+
+def test_repeated_breakpoint_rows_keep_the_last(tmp_path):
+    rows = [(k * 1e-12, 0.1 * k) for k in range(12)]
+    rows.insert(6, (5e-12, 9.0))
+    (tmp_path / "wave.txt").write_text("\n".join(f"{t:.12e} {v}" for t, v in rows))
+    data = runner.read_wave(tmp_path / "wave.txt")
+    assert data.shape == (12, 2)
+    assert np.all(np.diff(data[:, 0]) > 0)
+    assert data[5, 1] == 9.0
+
+
+def test_time_that_falls_back_fails(tmp_path):
+    rows = [(k * 1e-12, 0.0) for k in range(12)]
+    rows[6] = (2e-12, 0.0)
+    (tmp_path / "wave.txt").write_text("\n".join(f"{t:.12e} {v}" for t, v in rows))
+    with pytest.raises(SimError):
+        runner.read_wave(tmp_path / "wave.txt")

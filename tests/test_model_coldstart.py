@@ -49,3 +49,61 @@ def test_port_file_releases_reset_alone():
     assert float(first[0]) == 0 and first[1:] == ["0s"] * 14
     assert float(second[0]) == pytest.approx(200.006e-9)
     assert second[1:] == ["1s"] + ["0s"] * 13
+
+
+def closure_runs(error_at):
+    """A fake power-on run from a closure error in ps per start angle, and the tags it ran."""
+    tags = []
+
+    def run_at(phase, tag):
+        tags.append(tag)
+        error = (error_at(phase) + 2500.0) % 5000.0 - 2500.0
+        return {"closure_error_ps": error, "lock_time_us": 36.6}
+
+    return run_at, tags
+
+
+SLOPE_PS = 5000.0 / (2 * math.pi)      # closure error per radian of start angle
+
+
+def test_one_search_path_takes_two_runs():
+    run_at, tags = closure_runs(lambda phase: 1378.7 - (phase - math.pi / 2) * SLOPE_PS)
+    runs = coldstart_bench.lead_and_lag(run_at)
+    assert tags == ["coldstart_a", "coldstart_b"]
+    assert runs["lead"]["closure_error_ps"] == pytest.approx(1229.1, abs=1.0)
+    assert runs["lag"]["closure_error_ps"] == pytest.approx(-1250.0, abs=0.5)
+
+
+def test_another_search_path_is_aimed_nearer_zero():
+    # The search keeps another band from an angle of 3.9 up, where every run leads.
+    def error_at(phase):
+        if phase >= 3.9:
+            return 1303.7 - (phase - 3 * math.pi / 2) * SLOPE_PS
+        return 1378.7 - (phase - math.pi / 2) * SLOPE_PS
+
+    run_at, tags = closure_runs(error_at)
+    runs = coldstart_bench.lead_and_lag(run_at)
+    assert tags == ["coldstart_a", "coldstart_b", "coldstart_b_nearer"]
+    assert runs["lag"]["closure_error_ps"] == pytest.approx(-312.5, abs=0.5)
+    assert runs["lead"]["closure_error_ps"] > 1000
+
+
+def test_a_rerun_on_the_other_side_keeps_the_first_run():
+    # The first run closes near zero, and its rerun takes another path across zero.
+    def error_at(phase):
+        if phase < 1.2:
+            return -860.3 - (phase - 0.7378) * SLOPE_PS
+        return 437.1 - (phase - coldstart_bench.START_ANGLE) * SLOPE_PS
+
+    run_at, tags = closure_runs(error_at)
+    runs = coldstart_bench.lead_and_lag(run_at)
+    assert tags == ["coldstart_a", "coldstart_a_again"]
+    assert runs["lead"]["closure_error_ps"] == pytest.approx(437.1)
+    assert runs["lag"]["closure_error_ps"] == pytest.approx(-860.3, abs=1.0)
+
+
+def test_no_run_on_the_other_side_fails():
+    run_at, tags = closure_runs(lambda phase: 800.0 + 100.0 * math.sin(phase))
+    with pytest.raises(MeasureError):
+        coldstart_bench.lead_and_lag(run_at)
+    assert len(tags) == 4

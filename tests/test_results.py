@@ -25,6 +25,16 @@ def test_corners_land_in_their_columns():
     assert cells[7] == "schematic"
 
 
+def test_a_bench_holding_a_drawn_cell_names_it():
+    benches = {"ilfd": {"cell": ["vcobuf", "ilfd_core", "prescaler"]}, "vco": {"cell": "vco"}}
+    row = {"name": "cover", "figure": "ilfd.cover_low_ghz"}
+    assert results.source_of(row, benches, {"ilfd_core"}) == "schematic, ilfd_core extracted"
+    assert results.source_of({"name": "reach", "figure": "vco.reach_low_mhz"}, benches,
+                             {"ilfd_core"}) == "schematic"
+    assert results.source_of({"name": "core", "figure": "ilfd_core.cover_margin_mhz",
+                              "cell": "ilfd_core"}, {}, {"ilfd_core"}) == "extracted layout"
+
+
 def test_model_rows_name_the_model():
     cells = row_cells(demo_table(), "Loop bandwidth")
     assert cells[1] == "2.8 to 5.2"

@@ -2,6 +2,7 @@
 
 import math
 import shutil
+import sys
 
 import numpy as np
 
@@ -26,6 +27,8 @@ START_ANGLE = 0.56 * math.pi
 TMAX = 50e-12
 REF_CROSSING = 0.5e-12    # the reference source crosses vdd/2 halfway up its 1 ps rise
 PERIOD = 1 / FREF
+REACHES = [(PERIOD / 4, "coldstart_b"), (PERIOD / 16, "coldstart_b_nearer"),
+           (PERIOD / 32, "coldstart_b_nearest")]
 
 
 def cold_run(bench, fit, phase, tag):
@@ -69,6 +72,8 @@ def cold_run_to(bench, fit, phase, stop, tag):
     else:
         # not locked in the run, whose length is then the best figure it gives
         out["lock_time_us"] = (stop - RESET) * 1e6
+    print(f"note: {tag}: start angle {phase:.4f}, "
+          + ", ".join(f"{key} {value:.6g}" for key, value in out.items()), file=sys.stderr)
     return out
 
 
@@ -92,23 +97,7 @@ def run(bench):
     (bench.dir / "port.txt").write_text(port_text(RESET))
     out = {"fit_band": band, "fit_array": array, "fit_vctrl_v": lock, "stress_v": bands.stress}
 
-    # The second run starts the resonator at another angle, which moves every feedback edge and
-    # nothing else, so that the loop closes with the reference a quarter period on the other
-    # side of the first run's error. A first run that closed within an eighth of a period of
-    # zero is run again a quarter period out on its own side, and a second run that missed its
-    # side aims again from its own error.
-    start = START_ANGLE
-    first = cold_run(bench, fit, start, "coldstart_a")
-    if abs(first["closure_error_ps"]) * 1e-12 < PERIOD / 8:
-        start = aim(start, first, sign(first))
-        first = cold_run(bench, fit, start, "coldstart_a_again")
-    phase = aim(start, first)
-    second = cold_run(bench, fit, phase, "coldstart_b")
-    if sign(first) == sign(second):
-        second = cold_run(bench, fit, aim(phase, second, -sign(first)), "coldstart_b_again")
-    if sign(first) == sign(second):
-        raise MeasureError("no run closed the loop with the reference on the other side")
-    runs = {"lead": first, "lag": second} if sign(first) > 0 else {"lead": second, "lag": first}
+    runs = lead_and_lag(lambda phase, tag: cold_run(bench, fit, phase, tag))
     for name, figures in runs.items():
         for key, value in figures.items():
             out[f"{name}_{key}"] = value
@@ -116,11 +105,39 @@ def run(bench):
     return out
 
 
-def aim(phase, figures, side=None):
-    """Resonator start angle that moves a run's error at closing to a quarter period on the
-    given side (the other side by default). A larger angle brings the feedback edges earlier."""
+def lead_and_lag(run_at):
+    """The runs that closed the loop with the reference leading and lagging, from run_at(start
+    angle, tag), which makes one power-on run and returns its figures."""
+    # The start angle moves the search's count windows against the feedback edges as well, so
+    # near a tie between two bands it can change the band kept or when it is kept, and a run on
+    # another search path does not close where the angle says. A second run that misses its
+    # side is aimed again from the first run, nearer zero, where the search more often takes
+    # the first run's path. A run already made on the other side serves as the second.
+    start = START_ANGLE
+    first = run_at(start, "coldstart_a")
+    made = [first]
+    if abs(first["closure_error_ps"]) * 1e-12 < PERIOD / 8:
+        start = aim(start, first, sign(first))
+        first = run_at(start, "coldstart_a_again")
+        made.append(first)
+    side = -sign(first)
+    second = next((figures for figures in made if sign(figures) == side), None)
+    for reach, tag in REACHES:
+        if second is not None:
+            break
+        figures = run_at(aim(start, first, side, reach), tag)
+        if sign(figures) == side:
+            second = figures
+    if second is None:
+        raise MeasureError("no run closed the loop with the reference on the other side")
+    return {"lead": first, "lag": second} if sign(first) > 0 else {"lead": second, "lag": first}
+
+
+def aim(phase, figures, side=None, reach=PERIOD / 4):
+    """Resonator start angle that moves a run's error at closing to reach on the given side
+    (the other side by default). A larger angle brings the feedback edges earlier."""
     side = -sign(figures) if side is None else side
-    shift = side * PERIOD / 4 - figures["closure_error_ps"] * 1e-12
+    shift = side * reach - figures["closure_error_ps"] * 1e-12
     return (phase - 2 * math.pi * shift / PERIOD) % (2 * math.pi)
 
 

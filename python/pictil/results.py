@@ -58,6 +58,10 @@ def source_of(row, benches, layout_cells=()):
         return "extracted layout"
     if bench not in benches:
         raise ResultsError(f"row {row['name']}: no bench {bench}")
+    held = benches[bench].get("cell", [])
+    drawn = sorted(set([held] if isinstance(held, str) else held) & set(layout_cells))
+    if drawn:
+        return f"schematic, {' and '.join(drawn)} extracted"
     return "schematic"
 
 

@@ -67,10 +67,18 @@ class Bench:
 
     def wave(self, name):
         """Columns of a wrdata file written by a deck: time, then one value per vector."""
-        path = self.dir / name
-        if not path.is_file():
-            raise SimError(f"{path} was not written")
-        data = np.loadtxt(path)
-        if data.ndim != 2 or data.shape[0] < 10:
-            raise SimError(f"{path} holds too few points")
-        return data
+        return read_wave(self.dir / name)
+
+
+def read_wave(path):
+    """A wrdata file as columns. ngspice can write a breakpoint's time more than once; the last
+    row at that time stands. Time that falls back is an error."""
+    if not path.is_file():
+        raise SimError(f"{path} was not written")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[0] < 10:
+        raise SimError(f"{path} holds too few points")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise SimError(f"{path}: time falls back")
+    return data[np.append(steps > 0, True)]

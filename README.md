@@ -31,9 +31,18 @@ transistor blocks at each corner (`doc/model.rst`).
 The output buffer drives a mixer input of 200 fF on each side with at least 0.88 Vpp differential
 at every corner from 6.25 to 6.55 GHz (`doc/outbuf.rst`).
 
+The ILFD core and its capacitor array are drawn by `layout/ilfd_core.py` with gdstk and the kit's
+own capacitor and resistor PCells (`make layout` writes `build/gds/ilfd_core.gds`). The quad and
+the cross-coupled pair share one interdigitated row whose halves mirror each other, and the
+transformer stays a coupled pi model outside the cell. `signoff/ilfd.toml` holds the drawn core to
+the kit's DRC deck and to LVS, and every bench that holds the divider simulates its extraction
+(capacitance only). The cell is 73.3 um by 91.4 um (6,700 um2) and carries 320 fF of wiring
+capacitance, 45 fF of it on each primary end, in the clean-clone CI run of commit c374776. The
+ILFD figures in the table below come from benches that hold that extracted core.
+
 The logic goes through the stock OpenROAD flow on ihp-sg13g2 (`make flow`, settings in `flow/`),
 routed with no violation and with positive slack at the slow and fast corners under a 5 % derate.
-Not built yet, and listed in `signoff/pending`: the ILFD core layout and the datasheet.
+Not built yet, and listed in `signoff/pending`: the datasheet.
 
 ## Results
 
@@ -124,6 +133,8 @@ against the specification's 1.5 ps, from the schematic and the model's loop.
 
 ![Phase noise by source, estimate](doc/plots/phase_noise_tt.png)
 
+![ILFD core layout](doc/plots/ilfd_core_layout.png)
+
 ## Using it
 
 On a fresh machine with the tools of this workplace (ngspice 45, the IHP SG13G2 kit in
@@ -136,9 +147,9 @@ bash .ci/run                            # the tests and signoff on every configu
 ```
 
 `make check` is the test command that `.ci/run` calls after `.ci/setup`. It builds the kit tables,
-the model's compiled oscillator and the logic (lint, synthesis, co-simulation library), runs the
-pytest suite, runs `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`. Block testbenches run alone with `make bench-NAME CORNER=tt` (for example
+the model's compiled oscillator, the logic (lint, synthesis, co-simulation library) and the ILFD
+core's GDS, runs the pytest suite, runs `signoff run` on every configuration in `signoff/`, and
+prints `signoff/pending`. Block testbenches run alone with `make bench-NAME CORNER=tt` (for example
 `make bench-pfd`), and one signoff bench at one corner with
 `signoff sim signoff/pictil.toml NAME --corner tt`.
 
@@ -158,6 +169,7 @@ rows stand in `signoff/pending` it ends `SIGNOFF OPEN`.
 | benches/ | plain ngspice testbenches, one for each block, and the loop deck |
 | python/pictil/ | kit tables, the bench script for signoff, measurements, plots |
 | rtl/ | control logic (SystemVerilog) and its lint and synthesis |
+| layout/ | gdstk script of the ILFD core, its kit PCells through KLayout, and its plot |
 | flow/ | the logic's OpenROAD flow settings, constraints, per-corner timing script and activity testbench |
 | model/ | behavioural loop (Verilog-A oscillator, XSPICE dividers and detector, the logic through d_cosim) and the phase-domain deck |
 | signoff/ | configuration, locked limits and the pending list |
