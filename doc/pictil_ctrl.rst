@@ -88,7 +88,8 @@ After reset the sequencer walks through the states below. Times are clk cycles a
      - 2528 (5 x 288, 2 x 544)
    * - ARRAY_CAL
      - 2
-     - Loop closed on the mapped array code, then its neighbours.
+     - Loop closed on the array code below the mapped one, then the mapped code, then the one
+       above.
      - 488 a try, up to 3 tries
    * - LOCKING
      - 3
@@ -122,7 +123,14 @@ to 7, so that the divider locks on every band that is tried.
 Array calibration
 ~~~~~~~~~~~~~~~~~
 
-Calibration tries the mapped code m, then m - 1, then m + 1, and skips a code outside 0 to 7.
+Calibration tries m - 1, then the mapped code m, then m + 1, and skips a code outside 0 to 7.
+A lower code has a higher lock range. The order is taken from the extracted core's lock ranges
+(the ilfd bench's dwell tests, in the design failure note on the calibration code): at tt and ff
+the mapped code locks at 6.4 GHz but its range ends 52 and 103 MHz below the top of the band
+nearest 6.4 GHz, while m - 1 holds the whole band; at ss m - 1 does not acquire lock at 6.4 GHz,
+its count fails and m, which holds the band, is kept. The check is still made at 6.4 GHz alone,
+so a code that passes it is not shown to hold the band's ends; the design review's entry R12
+says what covers that.
 Each try precharges vctrl for 32 cycles, closes the loop for 200 cycles without judging it, and
 then passes when the count error stays within +-1 for 256 cycles. The first code that passes is
 kept and the loop stays closed into LOCKING. When no code passes, cal_fail is set and the

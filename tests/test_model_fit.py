@@ -110,10 +110,10 @@ def test_search_error_uses_the_larger_step():
 
 
 def test_calibration_order_home_then_below_then_above():
-    assert model_fit.calibration_codes(13) == [3, 2, 4]
+    assert model_fit.calibration_codes(13) == [2, 3, 4]
     assert model_fit.calibration_codes(2) == [0, 1]
-    assert model_fit.calibration_codes(31) == [7, 6]
-    assert model_fit.calibration_codes(13, offset=-1) == [2, 1, 3]
+    assert model_fit.calibration_codes(31) == [6, 7]
+    assert model_fit.calibration_codes(13, offset=-1) == [1, 2, 3]
 
 
 def test_ilfd_pole_known_answer_and_edge():

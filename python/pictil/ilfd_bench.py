@@ -380,10 +380,12 @@ def held(trace, end, window=WINDOW_NS, limit=HOLD_CYCLES):
     return phase.size >= 3 and float(phase.max() - phase.min()) < limit
 
 
-def probe_segments(code, centre, limits=(None, None)):
-    """Start at centre, ramp up until the phase slips, relock at centre and ramp down."""
+def probe_segments(code, centre, limits=(None, None), ramps_from=(RAMP_UP_GHZ, RAMP_DOWN_GHZ)):
+    """Start at centre, ramp up until the phase slips, relock at centre and ramp down. Each
+    ramp runs from and to the distances of ramps_from above and below centre."""
     segments, ramps = [Segment(START_NS, centre, centre, code)], []
-    for side, (near, far), limit in ((1, RAMP_UP_GHZ, limits[1]), (-1, RAMP_DOWN_GHZ, limits[0])):
+    for side, (near, far), limit in ((1, ramps_from[0], limits[1]),
+                                     (-1, ramps_from[1], limits[0])):
         first, last = centre + side * near, centre + side * far
         if limit is not None:
             first = centre + side * min(near, max(side * (limit - centre), 0.0) / 2)

@@ -12,6 +12,9 @@ from pictil.runner import ARRAYS, TARGET_GHZ
 from pictil.spice import SimError
 
 ARRAY_STEP_GHZ = -4 * (6.95 - 5.90) / 31     # four bands of the plan per array code
+# The probe locks a code at 6.4 GHz, which can lie within tens of MHz of either edge, so its
+# ramps start 5 MHz out, inside every edge that a code kept by calibration has.
+PROBE_RAMPS_GHZ = ((0.005, 0.22), (0.005, 0.32))   # up and down: from and to, about 6.4 GHz
 
 
 # PUMP
@@ -214,7 +217,7 @@ class Divider:
         """Lower and upper lock edge (GHz of VCO) of a code, or None where it does not lock at
         inside. One run ramps out to both sides. precise closes each edge to 6.25 MHz by
         decision runs, and otherwise the ramps' own estimates are taken."""
-        segments, ramps = ilfd_bench.probe_segments(code, inside)
+        segments, ramps = ilfd_bench.probe_segments(code, inside, ramps_from=PROBE_RAMPS_GHZ)
         trace = ilfd_bench.simulate(self.bench, segments, self.swing, ilfd_bench.LOADS,
                                     ilfd_bench.COARSE_STEP, f"ilfd_probe{code}")
         stops = ilfd_bench.ends(segments)

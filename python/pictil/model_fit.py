@@ -224,10 +224,10 @@ def array_home(band, offset=0):
 
 
 def calibration_codes(band, offset=0):
-    """Array codes in the order calibration tries them: the mapped code, one below, one
-    above."""
+    """Array codes in the order calibration tries them: one below the mapped code (a higher
+    lock range), the mapped code, one above."""
     home = array_home(band, offset)
-    return [code for code in (home, home - 1, home + 1) if 0 <= code < ARRAYS]
+    return [code for code in (home - 1, home, home + 1) if 0 <= code < ARRAYS]
 
 
 def ilfd_pole(fit, code, ghz):
