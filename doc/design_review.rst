@@ -47,7 +47,9 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - outbuf has its own pre-driver. vcobuf is AC-coupled into the quad, whose gates are biased
        at vdd.
      - ilfd bench: vcobuf loaded by ilfd_core and outbuf as in the loop, driven at the VCO swing
-       measured at the same corner.
+       measured at the same corner. ilfd_core is the capacitance-only extraction of the drawn
+       cell (6,700 um2, 320 fF of wiring, 45 fF on each primary end), in every bench that holds
+       the divider.
    * - R4
      - Two array codes locking 6.20 to 6.38 and 6.42 to 6.60 GHz pass both coverage extremes while
        nothing locks at 6.4 GHz.
@@ -118,10 +120,10 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - ilfd bench row ilfd_band_locked. coldstart bench with the reference leading and
        lagging at every corner, and the logic bench's two cold-start cases. The crossing record
        shows the case still open at ss_bcs, where no code holds band 23 (best margin -31.6 MHz,
-       listed as ilfd_ss_bcs). Still open at tt and ff: the row is met by codes 2 and 4, but
-       calibration keeps codes 3 and 5, whose upper edges lie 52 and 103 MHz below their bands'
-       tops on the drawn core's extraction, where the ten-cycle transistor loop at ff slips after
-       the step (listed as ilfd_calibration_code).
+       listed as ilfd_ss_bcs). On the extracted core the mapped code held only part of the
+       band at tt and ff, so calibration now tries the code below it first and keeps codes 2,
+       1 and 4, which hold the band at tt, ss and ff. The check is made at 6.4 GHz alone, and a
+       check at both ends of the band is not built.
    * - R13
      - A reference loss detector that samples a clk toggle at 50 MHz with fbclk can catch the same
        level every cycle at some temperature, because rising and falling data differ in setup

@@ -44,11 +44,18 @@ because its upward ramp starts 40 MHz above 6.4 GHz, beyond the edge. On the sch
 puts the edge 24 MHz below the band's top, and the ten-cycle loop held lock (clean-clone CI run of
 commit 22242cd).
 
-Fix: Not made yet. Trying the mapped code less one first keeps codes 2, 1 and 4 at tt, ss and
-ff, which hold their bands by 36.7, 8.6 and 15.3 MHz on the extraction, in at most two tries, but
-it still keeps the first code that locks at 6.4 GHz. Checking lock at both ends of the band
-before a code is kept needs a precharge to either rail and two more counts a try. A wider lock
-range alone would need about 1.65 times the injection. The model's probe must also start its
-ramps inside the code's range. The drawn core
-stays out of the loop's benches until one of them is in, and ilfd_core_layout and
-ilfd_calibration_code stay in signoff/pending.
+Fix: Calibration now tries the code below the mapped one first, then the mapped code, then the
+one above (rtl/pictil_ctrl.sv, and the same order in the model's fit and the loop bench). It keeps
+codes 2, 1 and 4 at tt, ss and ff, which hold their bands by 36.7, 8.6 and 15.3 MHz on the
+extraction. At ss code 0 fails its count first, which costs one try. The model's probe now starts
+its ramps 5 MHz either side of 6.4 GHz, and on the extraction it gives code 4 at ff 6.218 to
+6.522 GHz (``signoff sim signoff/pictil.toml model --corner ff``). With both in, the ten-cycle
+transistor loop on the extracted core counted 0 cycles wrong with correction_sign 1 at ss and ff
+(``signoff sim signoff/pictil.toml loop --corner ss`` and ``--corner ff``), and the model's cold
+start locked within 39.9 us at tt, ss and ff with the reference leading and lagging.
+
+The check is still made at 6.4 GHz alone. Which code it keeps depends on where the codes' ranges
+lie against the band at each corner, and a code whose range ends inside the band would still be
+kept if it came first. Checking lock at both ends of the band before a code is kept (a precharge
+to either rail and two more counts a try, about 56 us cold start at worst) is the complete fix,
+and it is not built.
