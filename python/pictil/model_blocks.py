@@ -13,8 +13,9 @@ from pictil.spice import SimError
 
 ARRAY_STEP_GHZ = -4 * (6.95 - 5.90) / 31     # four bands of the plan per array code
 # The probe locks a code at 6.4 GHz, which can lie within tens of MHz of either edge, so its
-# ramps start 5 MHz out, inside every edge that a code kept by calibration has.
-PROBE_RAMPS_GHZ = ((0.005, 0.22), (0.005, 0.32))   # up and down: from and to, about 6.4 GHz
+# ramps start 5 MHz out. The upward ramp runs to 6.75 GHz, because a ramp that ends locked
+# leaves only a lower bound (code 2 at tt slips near 6.62 GHz on the extracted core).
+PROBE_RAMPS_GHZ = ((0.005, 0.35), (0.005, 0.32))   # up and down: from and to, about 6.4 GHz
 
 
 # PUMP

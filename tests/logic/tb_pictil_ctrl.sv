@@ -158,7 +158,7 @@ module tb_pictil_ctrl;
       power_on(lag ? 7300 : 0, 1'b1);
       wait_for(LOCKED, 60.0, took);
       ok = state == LOCKED && lock && !cp_hold && !vctrl_pre && (band == 16 || band == 17) &&
-           array == 3'd4 && !cal_fail && !no_lock;
+           array == 3'd3 && !cal_fail && !no_lock;
       report(lag ? "cold_start_lagging" : "cold_start_leading", ok,
              $sformatf("lock %.2f us band %0d array %0d", took, band, array));
     end
