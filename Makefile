@@ -3,6 +3,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 CORNER ?= tt
+SIGNOFF_BUILD ?= build/signoff
 
 .PHONY: all tables model rtl layout test signoff check results loop flow bench-% plots clean
 
@@ -69,8 +70,13 @@ flow:
 bench-%:
 	$(PYTHON) -m pictil.spice benches/$*.sp --corner $(CORNER)
 
+# tuning, phase noise and cold start from a signoff run, which RUN names in the titles, and the
+# lock transient from make loop-long
+PLOT_SPEC = $(SIGNOFF_BUILD)/pictil/spec
 plots: layout
-	$(PYTHON) python/pictil/plots.py
+	$(PYTHON) python/pictil/plots.py --corner $(CORNER) --vco $(PLOT_SPEC)/vco/$(CORNER)/work \
+	  --noise $(PLOT_SPEC)/noise/$(CORNER)/work --coldstart $(PLOT_SPEC)/coldstart/$(CORNER)/work \
+	  $(if $(RUN),--run "$(RUN)")
 	$(PYTHON) layout/plot.py
 
 clean:

@@ -1,4 +1,5 @@
-"""Tuning-curve, lock-transient and phase-noise plots from the vco, loop and noise bench runs."""
+"""Tuning-curve, lock-transient, phase-noise and cold-start plots from the vco, loop, noise and
+coldstart bench runs."""
 
 import argparse
 import json
@@ -15,7 +16,9 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from pictil import noise, spice  # noqa: E402
+from pictil import model_run, noise, spice  # noqa: E402
+from pictil.measure import MeasureError  # noqa: E402
+from pictil.spice import SimError  # noqa: E402
 
 ROOT = spice.ROOT
 
@@ -36,7 +39,7 @@ def read_table(path):
     return np.atleast_1d(data)
 
 
-def tuning(corner, work, out):
+def tuning(corner, work, out, run=None):
     bands = read_table(work / "vco_bands.csv")
     curves = read_table(work / "vco_curves.csv")
     vdd = spice.CORNERS[corner]["vdd"]
@@ -54,7 +57,8 @@ def tuning(corner, work, out):
     ax.axhspan(6.25, 6.55, color="0.9", zorder=0)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title(f"VCO bands, schematic, {corner} (bench.py vco --corner {corner})", fontsize=9)
+    made = f"\nbench.py vco --corner {corner}, {run}" if run else f" (bench.py vco --corner {corner})"
+    ax.set_title(f"VCO bands, schematic, {corner}{made}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 
@@ -89,7 +93,7 @@ NOISE_SOURCES = [("vco", "VCO"), ("pump", "pump, overlap only"), ("ref", "refbuf
                  ("lpf", "filter resistor"), ("bias", "bias"), ("divider", "ILFD and prescaler")]
 
 
-def phase_noise(corner, work, out):
+def phase_noise(corner, work, out, run=None):
     path = work / "noise_budget.csv"
     if not path.is_file():
         raise SystemExit(f"no noise_budget.csv in {work}: run the noise bench first")
@@ -108,8 +112,119 @@ def phase_noise(corner, work, out):
     ax.legend(fontsize=7, loc="upper right")
     ax.set_xlabel("offset from 6.4 GHz (Hz)")
     ax.set_ylabel("phase noise (dBc/Hz)")
+    made = (f"bench.py noise --corner {corner}, {run}" if run
+            else f"signoff sim signoff/pictil.toml noise --corner {corner}")
     ax.set_title(f"Phase noise by source, estimate from schematic .noise, ISF and model loop, "
-                 f"{corner}\nsignoff sim signoff/pictil.toml noise --corner {corner}", fontsize=9)
+                 f"{corner}\n{made}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+COLD_NODES = ("ref_clk", "fb", "lock", "cp_hold", "band4", "band3", "band2", "band1", "band0",
+              "array2", "array1", "array0")
+FEEDBACK_RATIO = 32        # VCO cycles a feedback cycle
+AVERAGED = 16              # feedback cycles in each point of the frequency trace
+
+
+def code_steps(changes, bits):
+    """A code from its bits, most significant first: change times and the code from each on."""
+    levels, steps, codes = dict.fromkeys(bits, "0"), [], []
+    for time, bit, value in sorted((time, bit, value) for bit in bits for time, value in changes[bit]):
+        if value not in "01":
+            raise SystemExit(f"{bit} is {value} at {time * 1e6:.3f} us")
+        levels[bit] = value
+        if not steps or steps[-1] != time:
+            steps.append(time)
+            codes.append(0)
+        codes[-1] = int("".join(levels[name] for name in bits), 2)
+    return np.array(steps), np.array(codes)
+
+
+def read_coldstart(work):
+    """The logic's record of a coldstart bench run: edges, codes and flags, with times from the
+    release of power-on reset, and the tag of the run that wrote it."""
+    work = pathlib.Path(work)
+    try:
+        changes = model_run.read_vcd(work / "coldstart.vcd")
+        release = float((work / "port.txt").read_text().splitlines()[1].split()[0])
+    except (SimError, MeasureError, OSError, IndexError, ValueError) as exc:
+        raise SystemExit(f"{work} holds no readable coldstart.vcd and port.txt: {exc}") from exc
+    missing = [name for name in COLD_NODES if name not in changes]
+    if missing:
+        raise SystemExit(f"coldstart.vcd in {work} lacks {', '.join(missing)}")
+    tag = re.sub(r"_\d+\.log$", "", latest(work, "coldstart_*.log")[-1].name)
+    ref = model_run.rises(changes, "ref_clk") - release
+    fb = model_run.rises(changes, "fb") - release
+    if len(ref) < 2 or len(fb) <= AVERAGED:
+        raise SystemExit(f"coldstart.vcd in {work} holds too few reference or feedback edges")
+    closed = [time - release for time, value in changes["cp_hold"] if value == "0" and time > release]
+    locks = model_run.rises(changes, "lock") - release
+    locked = locks.size and model_run.final_value(changes, "lock") == "1"
+    band_steps, bands = code_steps(changes, COLD_NODES[4:9])
+    array_steps, arrays = code_steps(changes, COLD_NODES[9:])
+    return {"tag": tag, "ref": ref, "fb": fb, "band": (band_steps - release, bands),
+            "array": (array_steps - release, arrays), "closed": closed[0] if closed else None,
+            "lock": float(locks[-1]) if locked else None}
+
+
+def feedback_ghz(fb):
+    """32 times the feedback rate, over groups of AVERAGED cycles: (middle times, GHz)."""
+    count = (len(fb) - 1) // AVERAGED
+    starts, ends = fb[:count * AVERAGED:AVERAGED], fb[AVERAGED:count * AVERAGED + 1:AVERAGED]
+    return (starts + ends) / 2, FEEDBACK_RATIO * AVERAGED / (ends - starts) / 1e9
+
+
+def phase_errors(ref, fb, start):
+    """Each feedback edge after start less its nearest reference edge."""
+    edges = fb[fb > start]
+    index = np.clip(np.searchsorted(ref, edges), 1, len(ref) - 1)
+    before, after = ref[index - 1], ref[index]
+    nearest = np.where(edges - before < after - edges, before, after)
+    return edges, edges - nearest
+
+
+def coldstart(corner, work, out, run=None):
+    record = read_coldstart(work)
+    fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5.6), dpi=90, sharex=True,
+                                              gridspec_kw={"height_ratios": [3, 2, 2]})
+    times, ghz = feedback_ghz(record["fb"])
+    top.plot(1e6 * times, ghz, lw=0.8, color="tab:blue")
+    top.axhline(6.4, color="0.6", lw=0.8, ls="--")
+    top.set_ylabel("32 x fb rate (GHz)")
+
+    end = record["fb"][-1]
+    # band in the upper half of the panel, array in the lower
+    for name, colour, axis, limits, ticks in (
+            ("band", "tab:red", middle, (-34, 33), [0, 8, 16, 24, 31]),
+            ("array", "tab:green", middle.twinx(), (-0.5, 15), [0, 2, 4, 6])):
+        steps, codes = record[name]
+        axis.step(1e6 * np.append(steps, end), np.append(codes, codes[-1]), where="post",
+                  color=colour, lw=1.1)
+        axis.set_ylim(*limits)
+        axis.set_yticks(ticks)
+        axis.set_ylabel(name, color=colour)
+
+    if record["closed"] is not None:
+        edges, errors = phase_errors(record["ref"], record["fb"], record["closed"])
+        bottom.plot(1e6 * edges, 1e9 * errors, lw=0.6, color="tab:purple")
+    bottom.axhline(0, color="0.6", lw=0.8)
+    bottom.set_ylabel("fb - ref (ns)")
+    bottom.set_xlabel("time from the release of power-on reset (us)")
+
+    # phases of the start, between the loop's closing and the lock flag
+    marks = [(0.0, "band search"), (record["closed"], "calibration, locking"),
+             (record["lock"], "locked")]
+    marks = [(time, words) for time, words in marks if time is not None]
+    for (time, words), (after, _) in zip(marks, marks[1:] + [(end, "")]):
+        top.text(1e6 * (time + after) / 2, 0.04, words, transform=top.get_xaxis_transform(),
+                 ha="center", fontsize=7, color="0.3")
+        for axis in (top, middle, bottom):
+            if time > 0:
+                axis.axvline(1e6 * time, color="0.4", lw=0.8, ls=":")
+    lock = f"lock at {1e6 * record['lock']:.2f} us" if record["lock"] is not None else "no lock"
+    made = f"bench.py coldstart --corner {corner}" + (f", {run}" if run else "")
+    top.set_title(f"Cold start, model with the logic through d_cosim, {corner}, run {record['tag']}, "
+                  f"{lock}\n{made}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 
@@ -121,20 +236,29 @@ def main(argv=None):
     parser.add_argument("--loop", help="work folder of a loop-long run (default build/loop_long/CORNER/work)")
     parser.add_argument("--noise", help="work folder of a noise bench run "
                         "(default build/sim/noise/spec/noise/CORNER/work)")
+    parser.add_argument("--coldstart", help="work folder of a coldstart bench run "
+                        "(default build/signoff/pictil/spec/coldstart/CORNER/work)")
+    parser.add_argument("--run", help="the run that made the inputs, added to the titles of the "
+                        "tuning, noise and cold-start plots")
     parser.add_argument("--out", default=str(ROOT / "doc/plots"))
-    parser.add_argument("--only", choices=("tuning", "lock", "noise"), help="make one plot")
+    parser.add_argument("--only", choices=("tuning", "lock", "noise", "coldstart"),
+                        help="make one plot")
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     vco = pathlib.Path(args.vco or ROOT / "build/bench/vco" / args.corner / "work")
     loop = pathlib.Path(args.loop or ROOT / "build/loop_long" / args.corner / "work")
     spectra = pathlib.Path(args.noise or ROOT / "build/sim/noise/spec/noise" / args.corner / "work")
+    cold = pathlib.Path(args.coldstart
+                        or ROOT / "build/signoff/pictil/spec/coldstart" / args.corner / "work")
     if args.only in (None, "tuning"):
-        tuning(args.corner, vco, out / f"tuning_{args.corner}.png")
+        tuning(args.corner, vco, out / f"tuning_{args.corner}.png", args.run)
     if args.only in (None, "lock"):
         lock(args.corner, loop, out / f"lock_{args.corner}.png")
     if args.only in (None, "noise"):
-        phase_noise(args.corner, spectra, out / f"phase_noise_{args.corner}.png")
+        phase_noise(args.corner, spectra, out / f"phase_noise_{args.corner}.png", args.run)
+    if args.only in (None, "coldstart"):
+        coldstart(args.corner, cold, out / f"coldstart_{args.corner}.png", args.run)
     return 0
 
 
