@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)/python
 CORNER ?= tt
 SIGNOFF_BUILD ?= build/signoff
 
-.PHONY: all tables model rtl layout test signoff check results loop flow bench-% plots clean
+.PHONY: all tables model rtl layout test signoff check results datasheet loop flow bench-% plots clean
 
 all: tables model rtl layout
 
@@ -53,6 +53,10 @@ check:
 # README results table from the last signoff run
 results:
 	$(PYTHON) -m pictil.results
+
+# datasheet tables from a signoff run, named by RUN or else by the commit of its checkout
+datasheet:
+	$(PYTHON) -m pictil.datasheet --build $(SIGNOFF_BUILD) $(if $(RUN),--run "$(RUN)")
 
 # main job: the whole transistor loop at one corner
 loop: model rtl

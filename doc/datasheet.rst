@@ -1,0 +1,1150 @@
+PICTIL datasheet
+================
+
+PICTIL is a 6.4 GHz local-oscillator synthesizer for the 6 GHz band of a wireless transceiver, on
+IHP SG13G2 at 1.2 V. It is an integer-N charge-pump PLL with a 200 MHz reference and a fixed
+divide of 32. The VCO is an NMOS cross-coupled LC oscillator with a 5-bit capacitor bank (32
+bands). Its first divider is a transformer-feedback injection-locked divide-by-2 (TF-ILFD) with
+its own 3-bit capacitor array. The primary tank and the secondary source coil of the divider are
+coupled, so its drains and sources swing beyond the rails at low current. The control logic
+starts the loop, searches the band, calibrates the divider's array and watches the lock.
+
+Every analog block is a hand-written SPICE subcircuit of kit devices. The coils are coupled pi
+models outside every cell, because the kit has no inductor model. The ILFD core and its array are
+drawn by a gdstk script, signoff holds the drawing to the kit's KLayout DRC deck and to LVS, and
+the benches that hold the divider are configured to simulate its extraction (capacitance only).
+The other blocks are simulated from their schematics with junction areas and estimated wire
+loads. The logic is synthesisable SystemVerilog on sg13g2_stdcell and goes through the stock
+OpenROAD flow. Which netlist each figure comes from is given beside it in the performance
+tables.
+
+Block diagram
+-------------
+
+::
+
+    ref_in 200 MHz                                    vctrl
+    ---->[refbuf]--ref-->[pfd]--up/dn, hold-->[cp]--+-->[lpf]
+             |            ^                         |
+             |            | fb 200 MHz              +-->[vco]-->[vcobuf]--+-->[outbuf]--> lo_p/lo_n 6.4 GHz
+             |            |                             ^ band<4:0>       |
+             |      [prescaler /16]<--3.2 GHz--[ilfd_core + xfmr]<--------+
+             |            |                          ^ array<2:0>
+             |         [div2]--fbclk 100 MHz--+
+             |                                |
+             +--ref_clk------------------>[pictil_ctrl]--> band, array, icp, cp_hold, vctrl_pre, en, status
+
+    [bias] feeds every analog block (ibias_*, vmid). vco_coil and ilfd_xfmr are pi models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Cell
+     - Function
+   * - refbuf
+     - AC-coupled self-biased inverter and a gain stage, which rests at a rail when the reference
+       is removed
+   * - pfd
+     - Tri-state detector of two kit flip-flops with a reset delay and a guard that holds the pump
+       after two fb edges without a reference edge
+   * - cp
+     - Cascoded current-steering pump, Icp = 75 uA x (icp + 1), with a buffer that holds the
+       dump node at vctrl, cp_hold to turn it off and pre to tie vctrl to vmid
+   * - lpf
+     - Passive second-order filter, R1 = 12.35 kohm (rppd), C1 = 16.1 pF and C2 = 0.30 pF
+       (cap_cmim)
+   * - vco
+     - NMOS cross-coupled pair with a tail source, an sg13_lv_nmos varactor (rfmode=1) and a
+       5-bit binary bank of cap_cmim, on a 1.0 nH coil
+   * - vcobuf
+     - Differential pair with rppd loads, driving the ILFD's quad and outbuf
+   * - ilfd_core
+     - TF-ILFD with a switching quad driven by vcobuf, a cross-coupled pair, a 3-bit binary
+       array on the primary and a tail source at the secondary's centre tap
+   * - prescaler
+     - AC-coupled self-biased input inverter, then four TSPC divide-by-2 stages (divide by 16)
+   * - div2
+     - One TSPC divide-by-2 that gives fbclk for the counters
+   * - bias
+     - Bandgap with npn13G2 and a start-up circuit. Icp is the bandgap voltage across an rppd of
+       R1's width, and the other currents come from mirrors.
+   * - outbuf
+     - Pre-driver and two push-pull stages into the mixer's 200 fF a side
+   * - pictil_ctrl
+     - Power-on sequencer, band search, array calibration, lock and loss-of-lock detection,
+       reference-loss detection and eight registers
+
+.. list-table:: Frequency plan
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - Signal
+     - Frequency
+     - Source
+   * - lo_p, lo_n
+     - 6.4 GHz, lock window 6.25 to 6.55 GHz
+     - vco through vcobuf and outbuf
+   * - ILFD output
+     - 3.2 GHz
+     - ilfd_core
+   * - fb
+     - 200 MHz
+     - prescaler, compared with ref in the pfd
+   * - fbclk
+     - 100 MHz (VCO / 64)
+     - div2, counted by the logic
+   * - clk
+     - 100 MHz (ref_clk / 2)
+     - divided inside pictil_ctrl, clocks the logic
+
+Pins
+----
+
+The analog top level is the subcircuit ``pictil`` in circuits/pictil.spice, which joins the
+leaf cells, the two coils and the wire loads between them.
+
+.. list-table:: Analog top level
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Pin
+     - Dir
+     - Function
+   * - ref_in
+     - in
+     - Reference, a 200 MHz sine of 0.4 to 1.2 Vpp from 50 ohm, AC-coupled inside refbuf
+   * - lo_p, lo_n
+     - out
+     - LO to the mixer, 200 fF to vss on each side
+   * - fbclk
+     - out
+     - VCO / 64 from div2, to pictil_ctrl
+   * - en
+     - in
+     - Analog enable into bias, from pictil_ctrl
+   * - band4 to band0
+     - in
+     - VCO band code, a higher code adds capacitance and lowers the frequency
+   * - array2 to array0
+     - in
+     - ILFD array code, a higher code adds capacitance and lowers the divider's lock range
+   * - icp2 to icp0
+     - in
+     - Pump current code
+   * - cp_hold
+     - in
+     - Both pump sources off
+   * - pre
+     - in
+     - Ties vctrl to vmid (from vctrl_pre)
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+
+Note that the top level does not bring out the buffered reference (refbuf's ``ref``), which is
+pictil_ctrl's ref_clk. The two are joined in the behavioural model only, whose subcircuit
+``pictil_model`` has a ref_clk output.
+
+.. list-table:: Control logic, pictil_ctrl
+   :header-rows: 1
+   :widths: 30 8 12 50
+
+   * - Pin
+     - Dir
+     - Width
+     - Function
+   * - ref_clk
+     - in
+     - 1
+     - Buffered 200 MHz reference, divided by 2 inside to give clk
+   * - fbclk
+     - in
+     - 1
+     - VCO / 64 from div2
+   * - rst_n
+     - in
+     - 1
+     - Power-on reset, active low, asserted asynchronously and released through two flops in
+       each clock domain
+   * - sel, write, addr, wdata
+     - in
+     - 1, 1, 3, 8
+     - Register write, taken on a rising clk edge while sel and write are high
+   * - rdata
+     - out
+     - 8
+     - Register addressed by addr, combinational
+   * - band, array, icp
+     - out
+     - 5, 3, 3
+     - Codes for vco, ilfd_core and cp
+   * - cp_hold
+     - out
+     - 1
+     - Pump off, the OR of a clk register and ref_lost
+   * - vctrl_pre
+     - out
+     - 1
+     - Precharge of vctrl to vmid
+   * - en
+     - out
+     - 1
+     - Analog enable, follows CTRL.run once clk runs
+   * - lock, cal_fail, no_lock, ref_lost
+     - out
+     - 1 each
+     - Status, also in STATUS
+
+Registers
+---------
+
+Writes are taken on a rising clk edge while sel and write are high, and rdata shows the addressed
+register at all times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 40 10 32
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+   * - 0
+     - CTRL
+     - 0 run, 1 restart, 2 manual, 3 icp_override
+     - 0x01
+     - Read and write. restart reads 0 and acts once.
+   * - 1
+     - BAND
+     - 4:0 band code
+     - 16
+     - Write sets the manual code. Read gives the code in use.
+   * - 2
+     - ARRAY
+     - 2:0 array code
+     - 4
+     - As BAND
+   * - 3
+     - ICP
+     - 2:0 pump code
+     - 3
+     - Write sets the override code. Read gives the code in use.
+   * - 4
+     - STATUS
+     - 0 lock, 1 lol, 2 cal_fail, 3 no_lock, 4 ref_lost, 7:5 state
+     - 0x00
+     - Read. Writing 1 clears the sticky bits 1 and 4.
+   * - 5
+     - MAP
+     - 3:0 signed array offset
+     - 0
+     - Read and write, read back sign extended
+   * - 6
+     - COUNT
+     - 7:0 low byte of the last search count
+     - 0
+     - Read
+   * - 7
+     - ID
+     - 0x64
+     -
+     - Read
+
+With CTRL.manual set, band and array come from BAND and ARRAY, and the next start goes from
+STARTUP straight to LOCKING. With CTRL.icp_override set, icp comes from ICP, otherwise it is 3
+(300 uA).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.2 V within 5 % (1.14 to 1.26 V)
+   * - Temperature
+     - -40 to 125 C
+   * - Reference
+     - 200 MHz sine, 0.4 to 1.2 Vpp from 50 ohm
+   * - LO load
+     - 200 fF from each of lo_p and lo_n to vss
+   * - Logic clock
+     - 100 MHz, ref_clk divided by 2
+
+Every lv device must keep its peak VGS, VGD and VDS within 1.65 V, the limit that the SG13G2
+process specification (section 2.1) gives for VGS at 125 C. Signoff runs every bench at the three
+corners below, each pairing the process with a supply, a temperature and a passive corner
+(resistors, capacitors and the HBT library together).
+
+.. list-table:: Corners of signoff
+   :header-rows: 1
+   :widths: 15 15 15 20 35
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Passives
+   * - tt
+     - tt
+     - 1.20
+     - 27
+     - typical
+   * - ss
+     - ss
+     - 1.14
+     - 125
+     - wcs
+   * - ff
+     - ff
+     - 1.26
+     - -40
+     - bcs
+
+Start-up and calibration
+------------------------
+
+After reset the sequencer in pictil_ctrl runs on clk (100 MHz):
+
+- STARTUP (128 cycles) raises en, holds the pump, precharges vctrl and sets band 16. It leaves
+  only once ref_lost is low.
+- BAND_SEARCH (2528 cycles) opens the loop and searches the band from 16, one bit a try over 256
+  cycles, then counts the two bands that bracket 6.4 GHz again over 512 cycles and keeps the
+  nearer. array follows band as band / 4 plus the signed MAP offset.
+- ARRAY_CAL (488 cycles a try, up to three tries) closes the loop on the array code below the
+  mapped one, then the mapped code, then the one above. A code passes when the cumulative count
+  error stays within +-1 over 256 cycles, and the first that passes is kept. No pass sets
+  cal_fail and parks in FAIL with the pump held.
+- LOCKING (512 to 2048 cycles) sets lock once the count error has stayed within +-1 for 512
+  cycles. A time-out restarts the search, and the third sets no_lock and parks in FAIL.
+- LOCKED keeps watching the count error. Beyond +-2 it drops lock, sets the sticky lol bit and
+  restarts the search.
+
+A cold start therefore takes 3656 cycles with one calibration try and 4632 with three, against
+the specification's 60 us. The reference-loss detector runs on fbclk and raises ref_lost and
+cp_hold after 16 fbclk cycles without a toggle from the clk domain. A loss in LOCKING or LOCKED
+resumes LOCKING with the parked codes, and a loss in any other state restarts the search.
+
+.. figure:: plots/coldstart_tt.png
+
+   Cold start at tt, from the behavioural model with the logic through d_cosim (model, fitted to
+   the schematic blocks and the extracted ilfd_core at tt). Run:
+   ``signoff sim signoff/pictil.toml coldstart --corner tt -j 1 --out build/sim/cold`` at commit
+   3c5823a, its last power-on run (coldstart_b_long), drawn by
+   ``python/pictil/plots.py --only coldstart``. The top trace is 32 times the feedback rate over
+   16 feedback cycles, which is the VCO frequency only while the divider is locked. In this run
+   the search keeps band 11, the first calibration try (code 1) slips cycles and code 2 is kept,
+   and lock is flagged 39.85 us after the release of reset. The lock time in the performance
+   table comes from the run that table names.
+
+Performance
+-----------
+
+Every row of the specification and every row of the project's own is listed below with its
+figure at tt, ss and ff. The Run column names the bench, and the Source column says whether the
+figure comes from the behavioural model fitted at that corner, from the schematic (transistors
+with junction areas and estimated wire loads), from an extracted layout, or from the routed
+logic. The transistor loop runs ten reference cycles after a 200 ps step from a start in lock,
+and the settling figures come from the model (Long runs note). Jitter is an estimate, because
+ngspice has no periodic noise analysis. The noise bench takes each block's .noise at its
+operating point and the VCO's impulse sensitivity from a kicked transient, and shapes them by
+the model's loop at the same corner.
+
+.. specification table: written by python/pictil/datasheet.py from a signoff run
+
+Generated by ``python/pictil/datasheet.py`` (``make datasheet``) from the clean-clone CI run of
+commit c3c409e, whose folders build/signoff/pictil and build/signoff/ilfd hold values.csv and
+report.json. signoff ended OPEN on pictil and OPEN on ilfd. Mismatch rows give the sample nearest
+the limit and the number of samples, at tt.
+
+.. list-table:: Checks, configuration pictil
+   :header-rows: 1
+   :widths: 14 10 12 64
+
+   * - Check
+     - Status
+     - Items passed
+     - Reason
+   * - lock
+     - pass
+     - 2 of 2
+     -
+   * - logic
+     - n/a
+     - no items
+     - no Liberty is given, and [[spec]] rows judge the model: the IP is an analog PLL judged by its specification rows on transistor benches and on its behavioural model, not by Liberty timing
+   * - liberty
+     - n/a
+     - no items
+     - no Liberty is given, and [[spec]] rows judge the model: the IP is an analog PLL judged by its specification rows on transistor benches and on its behavioural model, not by Liberty timing
+   * - arcs
+     - n/a
+     - no items
+     - no Liberty is given, and [[spec]] rows judge the model: the IP is an analog PLL judged by its specification rows on transistor benches and on its behavioural model, not by Liberty timing
+   * - reference
+     - n/a
+     - no items
+     - no Liberty is given, and [[spec]] rows judge the model: the IP is an analog PLL judged by its specification rows on transistor benches and on its behavioural model, not by Liberty timing
+   * - spec
+     - open
+     - 41 of 42
+     -
+   * - rebuilt
+     - n/a
+     - no items
+     - no [[rebuilt]] view is listed
+   * - goals
+     - pass
+     - 1 of 1
+     -
+   * - faults
+     - pass
+     - 3 of 3
+     -
+
+.. list-table:: Specification rows, configuration pictil
+   :header-rows: 1
+   :widths: 34 9 6 6 6 7 10 11 11
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Samples, worst
+     - Run
+     - Source
+     - Status
+   * - VCO range covered by its bands, lower end of the contiguous span holding 6.4 GHz (GHz)
+     - at most 6.25
+     - 5.865
+     - 5.641
+     - 6.106
+     -
+     - bench.py vco
+     - schematic
+     - met
+   * - VCO range covered by its bands, upper end of the contiguous span holding 6.4 GHz (GHz)
+     - at least 6.55
+     - 6.921
+     - 6.702
+     - 7.149
+     -
+     - bench.py vco
+     - schematic
+     - met
+   * - Least overlap of adjacent bands, in band steps (steps)
+     - at least 0.3334
+     - 2.431
+     - 1.805
+     - 3.128
+     -
+     - bench.py vco
+     - schematic
+     - met
+   * - ILFD input range locked by some array code, lower end of the contiguous span holding 6.4 GHz (GHz)
+     - at most 6.25
+     - 5.648
+     - 5.47
+     - 5.886
+     -
+     - bench.py ilfd
+     - schematic
+     - met
+   * - ILFD input range locked by some array code, upper end of the contiguous span holding 6.4 GHz (GHz)
+     - at least 6.55
+     - 6.923
+     - 6.67
+     - 7.174
+     -
+     - bench.py ilfd
+     - schematic
+     - met
+   * - Transistor loop at typical, VCO cycles between the feedback edges after the first and last reference edges of the run, less 32 for each reference cycle (cycles)
+     - 0
+     - 0
+     - not run
+     - not run
+     -
+     - bench.py loop
+     - schematic
+     - met
+   * - Transistor loop at typical, sign of the first correction (1 is right)
+     - at least 1
+     - 1
+     - not run
+     - not run
+     -
+     - bench.py loop
+     - schematic
+     - met
+   * - Transistor loop, VCO cycles between the feedback edges after the first and last reference edges of the run, less 32 for each reference cycle (cycles)
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - bench.py loop
+     - schematic
+     - met
+   * - Transistor loop, sign of the first correction (1 is right)
+     - at least 1
+     - 1
+     - 1
+     - 1
+     -
+     - bench.py loop
+     - schematic
+     - met
+   * - Model settling run, VCO cycles between the feedback edges after the first and last of its final 40 reference edges, less 1280 (cycles)
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - bench.py model
+     - model
+     - met
+   * - Model settling run, peak phase error about its final value over the last 20 reference cycles (ps)
+     - at most 10
+     - 0.3285
+     - 0.2082
+     - 0.05222
+     -
+     - bench.py model
+     - model
+     - met
+   * - Model against transistors on the 200 ps phase-step response, peak difference as a share of the step (%)
+     - at most 20
+     - 1.557
+     - 4.583
+     - 2.006
+     -
+     - bench.py loop
+     - model against schematic
+     - met
+   * - Loop bandwidth (open-loop unity-gain frequency) (MHz)
+     - 2.8 to 5.2
+     - 4.227
+     - 4.242
+     - 4.826
+     -
+     - bench.py model
+     - model
+     - met
+   * - Phase margin (deg)
+     - at least 55
+     - 61.54
+     - 60.48
+     - 60.2
+     -
+     - bench.py model
+     - model
+     - met
+   * - Integrated jitter 10 kHz to 100 MHz, estimated from device noise and sensitivities (ps)
+     - at most 1.5
+     - 0.2366
+     - not run
+     - not run
+     -
+     - bench.py noise
+     - schematic
+     - met
+   * - Power-on to lock, with band search and array calibration, read from the phase error (us)
+     - at most 60
+     - 36.58
+     - 36.58
+     - 36.58
+     -
+     - bench.py coldstart
+     - model
+     - met
+   * - Reference spur from the detector and pump bench with the VCO gain (dBc)
+     - at most -40
+     - -72.18
+     - -67.83
+     - -73.06
+     -
+     - bench.py spur
+     - schematic
+     - met
+   * - Reference spur under mismatch, every sample (dBc)
+     - at most -40
+     - in samples
+     - not run
+     - not run
+     - -69.99 of 10
+     - bench.py spur
+     - schematic
+     - met
+   * - Reference spur at typical, stretch (dBc)
+     - at most -45 (stretch)
+     - -72.18
+     - not run
+     - not run
+     -
+     - bench.py spur
+     - schematic
+     - stretch, met on the schematic
+   * - Power of the analog blocks in the transistor loop run (mW)
+     - at most 35
+     - 18.13
+     - not run
+     - not run
+     -
+     - bench.py loop
+     - schematic
+     - met
+   * - Power of the routed logic at 100 MHz (mW)
+     - at most 35
+     - 1.641
+     - not run
+     - not run
+     -
+     - flow_bench.py
+     - routed layout, extracted
+     - met
+   * - Failed checks of the self-checking logic bench, calibration-failure case included
+     - at most 0
+     - 0
+     - not run
+     - not run
+     -
+     - bench.py logic
+     - model
+     - met
+   * - Scenarios run by the logic bench
+     - at least 6
+     - 10
+     - not run
+     - not run
+     -
+     - bench.py logic
+     - model
+     - met
+   * - Outputs that are unknown after reset in Icarus
+     - at most 0
+     - 0
+     - not run
+     - not run
+     -
+     - bench.py logic
+     - model
+     - met
+   * - Violations left after detailed routing
+     - at most 0
+     - 0
+     - not run
+     - not run
+     -
+     - flow_bench.py
+     - routed layout, extracted
+     - met
+   * - Worst setup slack, slow corner, 5 % derate (ns)
+     - at least 0
+     - 2.466
+     - not run
+     - not run
+     -
+     - flow_bench.py
+     - routed layout, extracted
+     - met
+   * - Worst hold slack, slow corner, 5 % derate (ns)
+     - at least 0
+     - 0.3052
+     - not run
+     - not run
+     -
+     - flow_bench.py
+     - routed layout, extracted
+     - met
+   * - Worst setup slack, fast corner, 5 % derate (ns)
+     - at least 0
+     - 2.778
+     - not run
+     - not run
+     -
+     - flow_bench.py
+     - routed layout, extracted
+     - met
+   * - Worst hold slack, fast corner, 5 % derate (ns)
+     - at least 0
+     - 0.0997
+     - not run
+     - not run
+     -
+     - flow_bench.py
+     - routed layout, extracted
+     - met
+
+.. list-table:: Project rows, configuration pictil
+   :header-rows: 1
+   :widths: 34 9 6 6 6 7 10 11 11
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Samples, worst
+     - Run
+     - Source
+     - Status
+   * - Least reach of any band below its mid-vctrl frequency, at vctrl 0.3 V (MHz)
+     - at least 40
+     - 51.59
+     - 45.4
+     - 50.74
+     -
+     - bench.py vco
+     - schematic
+     - met
+   * - Least reach of any band above its mid-vctrl frequency, at vctrl vdd - 0.3 V (MHz)
+     - at least 40
+     - 55.7
+     - 45.09
+     - 70.92
+     -
+     - bench.py vco
+     - schematic
+     - met
+   * - Reach left at the other temperature end for a band chosen at this corner's temperature with the worst search error (MHz)
+     - at least 0
+     - 22.81
+     - 10.57
+     - 30.77
+     -
+     - bench.py vco
+     - schematic
+     - met
+   * - Margin by which one array code locks the whole range of the band nearest 6.4 GHz, vctrl 0 V to vdd (MHz)
+     - at least 0
+     - 24.7
+     - 12.32
+     - 54.68
+     -
+     - bench.py ilfd
+     - schematic
+     - met
+   * - Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in vco, vcobuf and ilfd_core, vctrl 0 V to vdd on the lock band and bands 0 and 31 (V)
+     - at most 1.65
+     - 1.503
+     - 1.392
+     - 1.587
+     -
+     - bench.py vco
+     - schematic
+     - met
+   * - Static phase offset, the size of the real reference-to-feedback skew at zero net pump charge (ps)
+     - at most 10
+     - 0.1284
+     - 1.449
+     - 3.491
+     -
+     - bench.py spur
+     - schematic
+     - met
+   * - Static phase offset under mismatch, every sample (ps)
+     - at most 10
+     - in samples
+     - not run
+     - not run
+     - 16.26 of 10
+     - bench.py spur
+     - schematic
+     - not met, pending
+   * - Pump charge per unit skew about the zero-charge skew, over Icp measured in the same run
+     - 0.8 to 1.2
+     - 1.026
+     - 1.038
+     - 1.022
+     -
+     - bench.py spur
+     - schematic
+     - met
+   * - Pump charge gain over Icp under mismatch, every sample
+     - 0.8 to 1.2
+     - in samples
+     - not run
+     - not run
+     - 1.058 of 10
+     - bench.py spur
+     - schematic
+     - met
+   * - Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any device in vcobuf and ilfd_core at the ILFD bench's drive (V)
+     - at most 1.65
+     - 1.257
+     - 1.2
+     - 1.314
+     -
+     - bench.py ilfd
+     - schematic
+     - met
+   * - Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in vco, vcobuf and ilfd_core over the transistor loop run (V)
+     - at most 1.65
+     - 1.459
+     - 1.338
+     - 1.552
+     -
+     - bench.py loop
+     - schematic
+     - met
+   * - Least differential peak-to-peak swing into 200 fF a side at 6.25, 6.4 and 6.55 GHz, from vcobuf at the VCO swing (V)
+     - at least 0.8
+     - 1.73
+     - 0.8824
+     - 2.383
+     -
+     - bench.py outbuf
+     - schematic
+     - met
+   * - outbuf's own supply power, the highest of the three points, against its share of the power budget (mW)
+     - at most 8.4
+     - 8.201
+     - not run
+     - not run
+     -
+     - bench.py outbuf
+     - schematic
+     - met
+   * - Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in outbuf at the three points (V)
+     - at most 1.65
+     - 1.113
+     - 0.964
+     - 1.25
+     -
+     - bench.py outbuf
+     - schematic
+     - met
+
+.. list-table:: Checks, configuration ilfd
+   :header-rows: 1
+   :widths: 14 10 12 64
+
+   * - Check
+     - Status
+     - Items passed
+     - Reason
+   * - lock
+     - pass
+     - 2 of 2
+     -
+   * - drc
+     - n/a
+     - no items
+     - no cell has a layout yet, so no row of spec can be met
+   * - lvs
+     - n/a
+     - no items
+     - no cell has a layout yet, so no row of spec can be met
+   * - pex
+     - n/a
+     - no items
+     - no cell has a layout yet, so no row of spec can be met
+   * - lef
+     - n/a
+     - no items
+     - no cell has a layout yet, so no row of spec can be met
+   * - spec
+     - open
+     - 2 of 3
+     -
+   * - rebuilt
+     - n/a
+     - no items
+     - no [[rebuilt]] view is listed
+   * - goals
+     - n/a
+     - no items
+     - no [[goal]] has a bound
+   * - faults
+     - n/a
+     - no items
+     - no [[fault]] is listed for this run
+
+.. list-table:: Specification rows, configuration ilfd
+   :header-rows: 1
+   :widths: 34 9 6 6 6 7 10 11 11
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Samples, worst
+     - Run
+     - Source
+     - Status
+   * - Least distance by which the contiguous input span that holds 6.4 GHz, locked by some array code, reaches beyond 6.25 GHz below and 6.55 GHz above (MHz)
+     - at least 0
+     - 378
+     - 117.8
+     - 372.8
+     -
+     - bench.py ilfd_core
+     - schematic
+     - met on the schematic, no layout in the run
+
+.. end of specification table
+
+.. figure:: plots/tuning_tt.png
+
+   VCO bands at tt from the schematic (vco bench, with vcobuf loaded as in the loop), from the
+   clean-clone CI run of commit c3c409e, drawn by ``python/pictil/plots.py --only tuning``. Blue
+   lines join each band's frequencies at vctrl 0.3 V, vdd/2 and vdd - 0.3 V. The red curve is
+   the lock band (13 in this run) from 0 V to vdd, and the dashed curves are bands 0, 12, 14 and
+   31 at 0 V, vdd/2 and vdd. The grey band is 6.25 to 6.55 GHz.
+
+.. figure:: plots/lock_tt.png
+
+   Whole transistor loop at tt from the schematic, 40 reference cycles after a 200 ps step, from
+   ``make loop-long CORNER=tt`` on the tree of commit 655f770 (Long runs note, Forty-cycle runs),
+   drawn by ``python/pictil/plots.py --only lock``. The top trace is the feedback edge less its
+   reference edge. The vertical line marks the end of the pump hold.
+
+.. figure:: plots/phase_noise_tt.png
+
+   Phase noise at 6.4 GHz by source at tt, an estimate from the schematic blocks' .noise and the
+   VCO's impulse sensitivity, shaped by the model's loop. From the noise bench of the clean-clone
+   CI run of commit c3c409e, drawn by ``python/pictil/plots.py --only noise``. The total in the
+   legend is the estimate's integrated jitter from 10 kHz to 100 MHz.
+
+Power
+-----
+
+The loop bench gives the power of all the analog blocks together in the whole transistor loop.
+Four block decks that the signoff benches run also print their own supply current, and the
+table below takes each from the named bench. No bench of signoff prints the supply of refbuf,
+pfd, cp, vcobuf, the prescaler or bias, so the table gives them together only, as the loop's
+total less the printed blocks. That row also holds any difference between the block decks'
+operating points and the loop's. The lpf draws no supply.
+
+.. power table: written by python/pictil/datasheet.py from a signoff run
+
+Generated by ``python/pictil/datasheet.py`` from the same run. Each block's power is its supply
+current as the named bench printed it, times vdd at the corner (mW).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 7 7 7 53
+
+   * - Block
+     - tt
+     - ss
+     - ff
+     - Printed by
+   * - vco with its coil
+     - 3.44
+     - 3.06
+     - 3.83
+     - loop bench, vco deck on the lock band at the loop's preset vctrl
+   * - ilfd_core with its transformer
+     - 2.36
+     - 2.16
+     - 2.55
+     - loop bench, ilfd deck at the loop's array code
+   * - div2
+     - 0.00496
+     - 0.0047
+     - 0.00561
+     - loop bench, div2 deck
+   * - outbuf with its pre-driver
+     - 8.2
+     - 6.06
+     - 10.2
+     - outbuf bench, 6.4 GHz into 200 fF a side
+   * - refbuf, pfd, cp, vcobuf, prescaler and bias, by difference
+     - 4.12
+     - 2.87
+     - 5.64
+     - loop total less the rows above, taken at the operating points of their own decks, no bench prints these blocks' supply
+   * - Analog blocks together
+     - 18.1
+     - 14.2
+     - 22.2
+     - loop bench, whole transistor loop, power_mw
+   * - pictil_ctrl, routed
+     - 1.64
+     - not run
+     - not run
+     - flow bench, typical Liberty at 100 MHz, from a cold start's activity
+   * - IP
+     - 19.8
+     - not run
+     - not run
+     - goal total_power_mw of the run
+
+.. end of power table
+
+The block testbenches run outside CI print the missing supplies. At tt they gave 50.1 uA for
+refbuf (0.4 Vpp reference), 178 uW for pfd, 1.73 mA for vcobuf, 0.604 mA for the prescaler with
+div2 at its hardest input (3.48 GHz) and 0.518 mW for bias, on the trees that the Corner
+crossings note names. That note records no figure of the pump's supply.
+
+Coils
+-----
+
+Both coils are coupled pi models in circuits/coils.spice, instantiated at the top level so that
+they stay outside every drawn cell. Each winding is two coupled halves with series loss and a
+shunt oxide capacitance at every terminal. Q is set at the coil's own operating frequency from
+the series resistance alone (Q = wL / R).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 22 14 22
+
+   * - Coil
+     - Inductance
+     - Coupling factor
+     - Q
+     - Series R, shunt C
+   * - vco_coil, centre tap at vdd
+     - 1.0 nH differential (halves 0.333 nH)
+     - 0.5 between the halves
+     - 11 at 6.4 GHz
+     - 3.66 ohm in all, 15 fF at each end and 10 fF at the tap
+   * - ilfd_xfmr primary, tap at vdd
+     - 5.0 nH differential (halves 1.667 nH)
+     - 0.5 between the halves
+     - 11 at 3.2 GHz
+     - 9.14 ohm in all, 25 fF at each end and 10 fF at the tap
+   * - ilfd_xfmr secondary, tap at the tail source
+     - 1.25 nH differential (halves 0.417 nH)
+     - 0.5 between the halves
+     - 11 at 3.2 GHz
+     - 2.28 ohm in all, 10 fF at each end and 5 fF at the tap
+   * - ilfd_xfmr, primary to secondary
+     - N = 2
+     - 0.7 differential (0.7 between halves on the same side, 0.35 across)
+     -
+     - Same-dot windings, dp and sp swing in phase
+
+Control logic
+-------------
+
+In the synthesis run of the pictil_ctrl design note (``make -C rtl synth``, Yosys on the typical
+sg13g2_stdcell Liberty) the logic takes 1023 cells, 152 of them flops, in 15,731 um2 of cell area
+before placement. The routed block of the flow run of commit c77644c
+(``signoff sim signoff/pictil.toml flow -j 1 --out build/sim/flow``, pictil_ctrl design note)
+holds 1403 cells in 18,917 um2, on a core of 40,677 um2 and a die of 56,947 um2. Its routing
+violations, slack at the slow and fast corners under a 5 % derate, and power are in the
+performance table.
+
+clk and fbclk have the same frequency in lock and a phase that nothing controls. Every signal
+between them passes through a synchroniser, and the flow bounds each such path with a 5 ns
+max-delay in place of setup and hold.
+
+.. list-table:: Clock-domain crossings
+   :header-rows: 1
+   :widths: 22 16 18 44
+
+   * - Signal
+     - From
+     - To
+     - Scheme
+   * - fb_gray, 5 bits
+     - fbclk
+     - clk
+     - Gray count held in one register, two flops (gray_meta, gray_sync)
+   * - ref_lost
+     - fbclk
+     - clk
+     - Two flops (lost_meta, lost), reset to 1
+   * - ref_toggle
+     - clk
+     - fbclk
+     - Two flops (toggle_meta, toggle_sync), toggling every fourth clk cycle
+   * - rst_n
+     - pin
+     - ref_clk, clk, fbclk
+     - Asynchronous assert, release through two flops in each domain
+   * - cp_hold
+     - clk and fbclk
+     - pump
+     - OR of hold and ref_lost, asynchronous at the pump
+
+In the routed run above the five Gray bits reach gray_meta within 0.03 ns of each other at the
+slow corner, far below one fbclk period. The logic bench's ref_loss_phase_sweep case steps the
+fbclk phase through a whole period with unequal setup windows on the first synchroniser flop,
+and it fails if ref_lost ever rises. It is one of the cases that the logic rows of the
+performance table count.
+
+Corner crossings
+----------------
+
+The three corners of signoff pair slow devices with a hot, low supply and wcs passives, and fast
+devices with a cold, high supply and bcs passives. The shortest bench of each analog block was
+also run once, outside CI, at six crossings that break those pairings: ss at -40 C, ff at 125 C
+and 1.14 V, tt with wcs and with bcs passives, ss with bcs and ff with wcs. Every figure of those
+runs is from the schematic, on the trees that the Corner crossings note names.
+
+Every block meets its own criterion at all nine corners except two:
+
+- ILFD at ss with bcs passives. No array code holds the whole lock band there.
+- Prescaler at ss and -40 C. It does not divide the ILFD's fastest, weakest output (3.36 GHz
+  from 0.22 V a side).
+
+Both stand in the open items below with their best figures.
+
+ILFD layout
+-----------
+
+.. figure:: plots/ilfd_core_layout.png
+
+   ilfd_core and its capacitor array as drawn by layout/ilfd_core.py with gdstk and the kit's
+   capacitor and resistor PCells, from the GDS of commit 5013008 (the drawing is the same at
+   commit 3c5823a), plotted by layout/plot.py. A drawing, not a simulation. The quad and the cross-coupled pair share one interdigitated row,
+   and the transformer stays a pi model outside the cell.
+
+Open items
+----------
+
+What is not met, and what is not built yet, stays listed in the pending list of signoff with its
+best figure.
+
+.. open items table: written by python/pictil/datasheet.py from a signoff run
+
+Generated by ``python/pictil/datasheet.py`` from the pending list of signoff, one row an item, with
+its best figure where it has one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Item
+     - Group
+     - State
+   * - ``ilfd_core_layout``
+     - Parts not built
+     - the drawn ilfd_core is not yet returned to the loop: on its extraction the transistor loop at ff counts 4 VCO cycles wrong after the step, because calibration keeps array code 5, whose upper lock edge (6.404 GHz by the ilfd bench's dwell tests) lies 103 MHz below the lock band's top (6.507 GHz)
+   * - ``datasheet``
+     - Parts not built
+     - the datasheet is not written
+   * - ``fault_missing_contact``
+     - Parts not built
+     - the fault of a missing contact on an array switch gate comes with the ilfd_core layout, not built
+   * - ``ilfd:spec:ilfd_core_cover``
+     - Rows with no bench yet
+     - ilfd_core's layout is not yet part of the design (see ilfd_core_layout); on the schematic the ilfd_core bench gives 378 MHz of margin at tt, 118 at ss and 374 at ff
+   * - ``pfd_reset_width``
+     - Weaknesses against the plan
+     - the shortest up and dn pulses are 233, 329 and 165 ps at tt, ss and ff (pfd bench), not about 150 ps; the reset path keeps two inverters, because without them the later flop is cut short
+   * - ``pictil:spec:spur_offset_mismatch``
+     - Spur bench
+     - static phase offset -10.1 to 16.2 ps over the ten mismatch samples, two of them beyond 10 ps in size, after three recorded attempts
+   * - ``ilfd_calibration_code``
+     - Calibration against the ILFD
+     - at ff calibration keeps array code 5 for band 21 and at tt code 3 for band 13, neither of which holds its whole band on the drawn core (upper edges 103 and 52 MHz below the bands' tops); codes 4 and 2 hold them but are not the ones kept; on the schematic the model's probe puts code 5's edge 24 MHz below band 21's top, and it reads upper edges high
+   * - ``ilfd_ss_bcs``
+     - Corner crossings
+     - at ss_bcs no array code holds the lock band; code 4 locks 6.360 to 6.560 GHz and band 23 runs 6.323 to 6.470 GHz, so band_lock_margin_mhz is -36.7; code 5 locks 6.241 to 6.438 GHz, best -31.6
+   * - ``prescaler_ss_cold``
+     - Corner crossings
+     - at ss_cold the prescaler does not divide by 16 at 3.36 GHz from 0.22 V a side; best, it divides at 3.36 GHz from 0.26 V and from 0.22 V up to 3.0 GHz
+
+.. end of open items table
