@@ -3,8 +3,9 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 CORNER ?= tt
+SIGNOFF_BUILD ?= build/signoff
 
-.PHONY: all tables model rtl layout test signoff check results loop flow bench-% plots clean
+.PHONY: all tables model rtl layout test signoff check results datasheet loop flow bench-% plots clean
 
 all: tables model rtl layout
 
@@ -53,6 +54,10 @@ check:
 results:
 	$(PYTHON) -m pictil.results
 
+# datasheet tables from a signoff run, named by RUN or else by the commit of its checkout
+datasheet:
+	$(PYTHON) -m pictil.datasheet --build $(SIGNOFF_BUILD) $(if $(RUN),--run "$(RUN)")
+
 # main job: the whole transistor loop at one corner
 loop: model rtl
 	$(PYTHON) python/pictil/bench.py loop --corner $(CORNER)
@@ -69,8 +74,13 @@ flow:
 bench-%:
 	$(PYTHON) -m pictil.spice benches/$*.sp --corner $(CORNER)
 
+# tuning, phase noise and cold start from a signoff run, which RUN names in the titles, and the
+# lock transient from make loop-long
+PLOT_SPEC = $(SIGNOFF_BUILD)/pictil/spec
 plots: layout
-	$(PYTHON) python/pictil/plots.py
+	$(PYTHON) python/pictil/plots.py --corner $(CORNER) --vco $(PLOT_SPEC)/vco/$(CORNER)/work \
+	  --noise $(PLOT_SPEC)/noise/$(CORNER)/work --coldstart $(PLOT_SPEC)/coldstart/$(CORNER)/work \
+	  $(if $(RUN),--run "$(RUN)")
 	$(PYTHON) layout/plot.py
 
 clean:
