@@ -216,8 +216,11 @@ themselves, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and share nothing with
    * - ILFD lock range
      - ilfd.sp with its real loads, driven at the lock band's VCO swing at vdd/2, through the
        ilfd bench's ramp and decision runs
-     - The first code in calibration's order (the mapped code, one below, one above) that
-       locks at 6.4 GHz. Its edges are the ramps' estimates. Against edges closed to 6.25 MHz
+     - The first code in calibration's order (one below the mapped code, the mapped code, one
+       above) that locks at 6.4 GHz. Its edges are the estimates of two ramps that start 5 MHz
+       either side of 6.4 GHz and run to 6.75 and 6.08 GHz. On the extracted core at tt they
+       give code 2 6.296 to 6.575 GHz, against 6.296 to 6.576 GHz from the ilfd bench's dwell
+       tests (``signoff sim signoff/pictil.toml model --corner tt``). Against edges closed to 6.25 MHz
        by decision runs they differed by up to about 30 MHz, and at ss the phase margin moved by
        0.24 degrees (60.15 with closed edges, 60.39 with the ramps'). Closing the edges took half
        the model bench's time.
