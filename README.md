@@ -42,7 +42,9 @@ ILFD figures in the table below come from benches that hold that extracted core.
 
 The logic goes through the stock OpenROAD flow on ihp-sg13g2 (`make flow`, settings in `flow/`),
 routed with no violation and with positive slack at the slow and fast corners under a 5 % derate.
-Not built yet, and listed in `signoff/pending`: the datasheet.
+The datasheet, `doc/datasheet.rst`, gives the pins, registers and operating conditions, every
+specification row at tt, ss and ff with the run and netlist that made it, the power by block and
+what is not met. Its tables are written by `make datasheet` from the last signoff run.
 
 ## Results
 
@@ -131,6 +133,8 @@ against the specification's 1.5 ps, from the schematic and the model's loop.
 
 ![Lock transient](doc/plots/lock_tt.png)
 
+![Cold start, model](doc/plots/coldstart_tt.png)
+
 ![Phase noise by source, estimate](doc/plots/phase_noise_tt.png)
 
 ![ILFD core layout](doc/plots/ilfd_core_layout.png)
@@ -139,7 +143,8 @@ against the specification's 1.5 ps, from the schematic and the model's loop.
 
 On a fresh machine with the tools of this workplace (ngspice 45, the IHP SG13G2 kit in
 `$PDK_ROOT`, OpenVAF, Verilator, Icarus, Yosys, OpenROAD with OpenROAD-flow-scripts in
-`$FLOW_HOME`, Python 3 with pip), from the repository's root:
+`$FLOW_HOME`, KLayout with its Python module in `$PYTHON_EXE`, Magic, netgen, Python 3 with pip),
+from the repository's root:
 
 ```
 bash .ci/setup && make loop CORNER=tt   # installs what is missing, then the main job: the whole transistor loop at typical
@@ -151,7 +156,26 @@ the model's compiled oscillator, the logic (lint, synthesis, co-simulation libra
 core's GDS, runs the pytest suite, runs `signoff run` on every configuration in `signoff/`, and
 prints `signoff/pending`. Block testbenches run alone with `make bench-NAME CORNER=tt` (for example
 `make bench-pfd`), and one signoff bench at one corner with
-`signoff sim signoff/pictil.toml NAME --corner tt`.
+`signoff sim signoff/pictil.toml NAME --corner tt`. After a signoff run, `make results` rewrites
+the table above, `make datasheet RUN="name of the run"` the datasheet's tables, and
+`make plots RUN="name of the run"` the plots in `doc/plots/`.
+
+The runs recorded here used these versions:
+
+| Tool | Version |
+|---|---|
+| ngspice | 45 (KLU) |
+| IHP SG13G2 kit | as installed in `$PDK_ROOT/ihp-sg13g2` (its own versions.txt lists the tools it was qualified with) |
+| OpenVAF | OpenVAF-reloaded (prints no version number) |
+| Verilator | 5.046 |
+| Icarus Verilog | 13.0 |
+| Yosys | 0.69 |
+| OpenROAD | 26Q2, with the flow scripts in `$FLOW_HOME` |
+| KLayout | 0.30.8 |
+| Magic | 8.3.629 |
+| netgen | 1.5.321 |
+| signoff | 1.6c |
+| Python | 3.11.7 with numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2, gdstk 1.0.2, pytest 9.2.0 |
 
 ## Sign-off
 
@@ -174,4 +198,4 @@ rows stand in `signoff/pending` it ends `SIGNOFF OPEN`.
 | model/ | behavioural loop (Verilog-A oscillator, XSPICE dividers and detector, the logic through d_cosim) and the phase-domain deck |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | pytest suite, test cases and the planted faults |
-| doc/ | design review, logic, model and noise notes, long runs, corner crossings, design failures, plots |
+| doc/ | datasheet, design review, logic, model, noise and output buffer notes, long runs, corner crossings, design failures, plots |
