@@ -12,6 +12,10 @@ converged, and on the schematic core at tt source stepping had finished.
 Cause: The operating point is marginal at tt. The capacitance-only extraction changes the
 matrix enough that source stepping no longer finishes from the deck's initial conditions.
 
-Fix: The loop deck sets ``rshunt=1e12``, 1 Tohm from every node to ground, which draws at most
-1.3 pA a node. Source stepping then finished, a 1 ns copy of the deck ran in about 20 s, and the
-ten-cycle loop at tt counted 0 cycles wrong with correction_sign 1.
+Fix: The loop deck sets ``rshunt=1e11``, 100 Gohm from every node to ground, which draws at
+most 13 pA a node. With 1 Tohm the held run at tt converged and its ten-cycle loop counted 0
+cycles wrong with correction_sign 1, but the held run at ff then crawled in the same way. With
+10 Gohm tt failed again. With 100 Gohm, 1 ns copies of the held and closed decks of tt, ss and
+ff each reached their operating point, by source stepping at tt and ff and by gmin stepping at
+ss, in 10 to 20 s. The stepping is sensitive to such small changes, so a deck that crawls
+again points here first.
