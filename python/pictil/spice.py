@@ -138,10 +138,15 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--out", help="run folder (default build/run/DECK/CORNER)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    parser.add_argument("--cells", help="netlist of the cells in place of circuits/ "
+                        "(such as one with an extracted cell)")
     args = parser.parse_args(argv)
     deck = pathlib.Path(args.deck)
     out = pathlib.Path(args.out or ROOT / "build/run" / deck.stem / args.corner)
-    prepare(out, corner=args.corner)
+    if args.cells and not pathlib.Path(args.cells).is_file():
+        print(f"error: {args.cells} does not exist", file=sys.stderr)
+        return 1
+    prepare(out, netlist=args.cells, corner=args.corner)
     params = dict(item.split("=", 1) for item in args.param)
     write_deck(out, deck, params)
     try:
