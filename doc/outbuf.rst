@@ -123,5 +123,6 @@ What was not run
 
 - The loop, VCO, ILFD, spur, noise, model and cold-start benches, which hang outbuf on vcobuf,
   ran with this circuit in the same CI run, and every row they hold is met there.
-- The block deck benches/outbuf.sp and the output buffer table of the corner crossing record were
-  made on the earlier circuit and were not rerun.
+- The block deck benches/outbuf.sp and this bench ran at the six corner crossings on commit
+  0d4ac40, with the drawn core's extraction in this bench, and both are met at all nine corners
+  (Corner crossings, Output buffer).

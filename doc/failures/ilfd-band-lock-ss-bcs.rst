@@ -20,4 +20,12 @@ the array changes from corner to corner. At tt, ss and ff it falls well inside o
 
 Fix: Not mended. The remedy is a finer array step or a wider lock range at the least swing, in
 ilfd_core, or a narrower band span in the VCO, each of which moves the specification rows at
-tt, ss and ff. The miss is listed in the crossing record and as ilfd_ss_bcs in signoff/pending.
+tt, ss and ff. The miss stood in the crossing record and as ilfd_ss_bcs in signoff/pending
+while the core was schematic.
+
+On the drawn core: With the capacitance-only extraction of the drawn and resized ilfd_core
+(commit 0d4ac40), code 4 locks from 6.322 to 6.514 GHz at ss_bcs and band 23 runs from 6.324 to
+6.471 GHz, so band_lock_margin_mhz is 2.5 and the case is met. Code 4 starts 38 MHz lower than on
+the schematic core, partly because the drawn wiring does not fall with the bcs capacitors. The
+cause above still holds, and at ff_wcs it now gives a miss (ilfd: no array code holds the lock
+band at ff with wcs passives, on the drawn core).

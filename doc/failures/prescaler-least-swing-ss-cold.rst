@@ -16,5 +16,11 @@ Cause: The three inverters ahead of the first TSPC stage sit near their trip poi
 
 Fix: Not mended. A fourth inverter in the clock path gave division at 3.2 GHz from 0.23 V but
 still none at 3.36 GHz from 0.23 V, where the clock of stage 1 had a duty of 63 % and stage 1
-still miscounted, so it was not kept. The miss is listed in the crossing record and as
-prescaler_ss_cold in signoff/pending.
+still miscounted, so it was not kept. The miss stood in the crossing record and as
+prescaler_ss_cold in signoff/pending while the ILFD core was schematic.
+
+On the drawn core: The drawn and resized ilfd_core swings 0.269 V a side at ss_cold in its
+weakest code (code 7, free running, capacitance-only extraction, commit 0d4ac40), so the hardest
+point is now 3.36 GHz from 0.26 V, and the prescaler divides there. It does not divide at
+3.36 GHz from 0.25, 0.24, 0.23 or 0.22 V, so the case is met with less than 20 mV of swing to
+spare. The prescaler itself is unchanged, so an ILFD output weaker by 20 mV would miss again.
