@@ -113,9 +113,10 @@ Elapsed minutes                   0.66       0.59      0.64
 ================================  =========  ========  ==========
 
 The least swing is at 6.55 GHz at every corner, and at ss it is 10 % above the limit. The power
-row is judged at tt only. A run of the same bench with the drawn ILFD core's extraction in place
-of the schematic core, which is not yet returned to the loop's benches, gave 0.836 Vpp at ss and
-6.55 GHz (``signoff sim`` on commit 35de8ac), 4.5 % above the limit, because the extraction loads
+row is judged at tt only. The table holds the schematic core. With the drawn ILFD core's
+extraction, which every bench that holds the divider now simulates, the same bench gave 0.836 Vpp
+at ss and 6.55 GHz (``python3 python/pictil/bench.py outbuf --corner ss`` with the extracted
+netlist, in the corner-crossing record), 4.5 % above the limit, because the extraction loads
 vcobuf more.
 
 What was not run
