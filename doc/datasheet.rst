@@ -1080,16 +1080,15 @@ Corner crossings
 The three corners of signoff pair slow devices with a hot, low supply and wcs passives, and fast
 devices with a cold, high supply and bcs passives. The shortest bench of each analog block was
 also run once, outside CI, at six crossings that break those pairings: ss at -40 C, ff at 125 C
-and 1.14 V, tt with wcs and with bcs passives, ss with bcs and ff with wcs. Every figure of those
-runs is from the schematic, on the trees that the Corner crossings note names.
+and 1.14 V, tt with wcs and with bcs passives, ss with bcs and ff with wcs. The benches that hold
+the ILFD core ran on its extraction, and the others on the schematic, on the trees that the
+Corner crossings note names.
 
-Every block meets its own criterion at all nine corners except two:
-
-- ILFD at ss with bcs passives. No array code holds the whole lock band there.
-- Prescaler at ss and -40 C. It does not divide the ILFD's fastest, weakest output (3.36 GHz
-  from 0.22 V a side).
-
-Both stand in the open items below with their best figures.
+Every block meets its own criterion at all nine corners except one. At ff with wcs passives no
+array code holds the whole lock band (best margin -6.9 MHz), because codes 0 and 1 overlap by
+161 MHz and band 5 spans 179 MHz. It stands in the open items below. The thinnest passes are the
+ILFD at ss with bcs passives (2.5 MHz) and the prescaler at ss and -40 C, which divides the ILFD's
+weakest output (0.269 V a side) but not from 0.25 V.
 
 ILFD layout
 -----------

@@ -118,9 +118,9 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
        vctrl from 0 V to vdd, at every corner. The cold start runs with the reference leading and
        lagging.
      - ilfd bench row ilfd_band_locked. coldstart bench with the reference leading and
-       lagging at every corner, and the logic bench's two cold-start cases. The crossing record
-       shows the case still open at ss_bcs, where no code holds band 23 (best margin -31.6 MHz,
-       listed as ilfd_ss_bcs). On the extracted core the mapped code held only part of the
+       lagging at every corner, and the logic bench's two cold-start cases. On the extracted core
+       the crossing record shows the case open at ff_wcs, where no code holds band 5 (best margin
+       -6.9 MHz, listed as ilfd_ff_wcs), and met at ss_bcs by 2.5 MHz. On the extracted core the mapped code held only part of the
        band at tt and ff, so calibration now tries the code below it first and keeps codes 2,
        1 and 4, which hold the band at tt, ss and ff. The check is made at 6.4 GHz alone, and a
        check at both ends of the band is not built.
@@ -195,9 +195,10 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - Medium
      - The crossing record compares the lock band code's edges with the real cells against the
        copies at every corner. Where they differ by more than 5 MHz the bench uses the real cells.
-     - The corner-crossing record compares the two at tt, ss, ff and the six crossings. The copies
-       move the lock band code's edges by 10.9 to 40.5 MHz, mostly upward, so the ilfd bench
-       loads vcobuf and the core with the real outbuf and prescaler at every corner.
+     - The corner-crossing record compares the two at tt, ss, ff and the six crossings, on the
+       extracted core. The copies move the lock band code's edges by -20.6 to 47.8 MHz, mostly
+       upward, so the ilfd bench loads vcobuf and the core with the real outbuf and prescaler at
+       every corner.
    * - R21
      - At a 50 ps step the detector and pump showed a flat charge region that read as a dead
        zone, and put the lock point at 26.6 ps where the real one is near 1 ps.
