@@ -395,10 +395,13 @@ ILFD at ff_wcs
   --corner ff_wcs --band 5 --codes 1`` with ``SIGNOFF_NETLIST=EXTRACTED``). Codes 0 and 1
   overlap over 161 MHz, and band 5 spans 179 MHz, the widest of the nine lock bands, so no code
   holds a band whose bottom lies between 6.335 and 6.353 GHz. On the schematic core code 0
-  locked from 6.339 GHz and held the band by 5.9 MHz. The cure lies in the array or lock range
-  of ilfd_core, or in the VCO's band span, so no mend was tried. The failure note "ilfd: no
-  array code holds the lock band at ff with wcs passives, on the drawn core" gives the detail,
-  and signoff/pending lists the miss as ilfd_ff_wcs with a best of -6.9 MHz.
+  locked from 6.339 GHz and held the band by 5.9 MHz. Three changes to ilfd_core were tried on
+  the capacitance-only extraction and none was kept. Re-centring by the fixed capacitor gave
+  +3.3 MHz here but +2.8 MHz at ff_hot_low. Larger injection capacitors gave -4.0 MHz and no
+  wider lock range. An array step 1.5 % smaller gave +9.1 MHz here but +3.6 MHz at ss_bcs. Code
+  4's margins at ss_bcs and ff_hot_low pull opposite ways and add up to only 12 to 13 MHz. The
+  failure note "ilfd: no array code holds the lock band at ff with wcs passives, on the drawn
+  core" gives the figures, and signoff/pending lists the miss as ilfd_ff_wcs.
 
 ILFD at ss_bcs (closed on the drawn core)
   On the schematic core no code held band 23, and the best was code 5 at -31.6 MHz (failure
