@@ -8,12 +8,12 @@
 * UP PHASE FLOP
 xpua1 ua1 ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1          $ inv table 1/2, doubled for the series pair
 xpua2 arm_up rst ua1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnua arm_up rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1        $ inv table 2/4
-xpuq qbup arm_up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1       $ inv table 2/4, lifts qbup with its 20 fF
+xnua arm_up rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1        $ inv table 2/4 doubled, for the 8 um pull-up gate
+xpuq qbup arm_up vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1       $ inv table 2/4 doubled, lifts qbup with its 20 fF
 xnuq1 qbup ref uq1 vss sg13_lv_nmos w=3u l=0.13u ng=1         $ 1.5 times the single device for the series pair
 xnuq2 uq1 arm_up vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xnuo qup qbup vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        $ keeper and guard only, inv table 0.5/1
-xpuo qup qbup vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnuo qup qbup vss vss sg13_lv_nmos w=2u l=0.13u ng=1          $ reset gate, guard and keeper, inv table 2/4
+xpuo qup qbup vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * UP KEEPERS
 * arm_up and qbup float for up to half a cycle, and for good with the
@@ -28,12 +28,12 @@ xpuk3 qbup qup vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 * DN PHASE FLOP
 xpda1 da1 fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1          $ same as the up flop
 xpda2 arm_dn rst da1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnda arm_dn rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xpdq qbdn arm_dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xnda arm_dn rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xpdq qbdn arm_dn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 xndq1 qbdn fb dq1 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xndq2 dq1 arm_dn vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xndo qdn qbdn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpdo qdn qbdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xndo qdn qbdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xpdo qdn qbdn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * DN KEEPERS
 xndk1 armb_dn arm_dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -44,17 +44,15 @@ xndk3 qbdn qdn vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 xpdk3 qbdn qdn vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 
 * RESET
-* The shortest up and dn pulses are set by this NOR, two inverters and the two
-* flop stages behind them. The inverters must stay, because without them the
-* reset reaches the later flop before its qb has settled.
-xnr1 both qbup vss vss sg13_lv_nmos w=2u l=0.13u ng=1          $ inv table 2/4
-xnr2 both qbdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xpr1 nr1 qbup vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1          $ series pair, 1.5 times the single device
-xpr2 both qbdn nr1 vdd sg13_lv_pmos w=6u l=0.13u ng=1
-xnrd rdel both vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xprd rdel both vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnrs rst rdel vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xprs rst rdel vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* The reset is the AND of the true outputs qup and qdn, so it starts only once
+* both qb nodes are down and an inverter has restored their edges. A gate on qb
+* itself loads qb and lengthens its tail, and the later flop is then cut short.
+xna1 rstb qup na1 vss sg13_lv_nmos w=3u l=0.13u ng=1          $ series pair, 1.5 times inv table 2/4
+xna2 na1 qdn vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xpa1 rstb qup vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1        $ release only, half of inv table 0.5/1
+xpa2 rstb qdn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xnrs rst rstb vss vss sg13_lv_nmos w=3u l=0.13u ng=1          $ four flop gates, inv table 2/4 times 1.5
+xprs rst rstb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
 
 * UP OUTPUTS
 * The complement leaves qb through two inverters and the true output through
@@ -74,13 +72,16 @@ xnus2 up upb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xpus2 up upb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 
 * DN OUTPUTS
+* The NMOS of the dn output stage is narrower than that of up. Its later fall
+* lengthens dn by about 7 ps at tt and cancels the extra up charge that the
+* pump gives with pulses this short, which puts the static offset near zero.
 xndx dnx qbdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpdx dnx qbdn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xndb dnb dnx vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xpdb dnb dnx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xndt dnt vdd qbdn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpdt dnt vss qbdn vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xndc dn dnt vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xndc dn dnt vss vss sg13_lv_nmos w=1.62u l=0.13u ng=1         $ offset trim, see above
 xpdc dn dnt vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xnds1 dnb dn vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xpds1 dnb dn vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
@@ -95,7 +96,7 @@ xbufref refdummy ref vdd vss sg13g2_buf_1                     $ dummy, same inpu
 
 * MISSING-REFERENCE GUARD
 * Both guard flops are cleared while qup is high and for a delay cell after it
-* falls. The up pulse ends about 230 ps after the fb edge at tt, inside the guard
+* falls. The up pulse ends about 160 ps after the fb edge at tt, inside the guard
 * flops' reset removal time, and the stretch keeps that fb edge from counting.
 xdlyup qupd qup vdd vss sg13g2_dlygate4sd3_1
 xgclr clrn_up qup qupd vdd vss sg13g2_nor2_1
@@ -117,9 +118,8 @@ xcw_armb_dn armb_dn vss cparasitic c=1f
 xcw_dq1 dq1 vss cparasitic c=1f
 xcw_qbdn qbdn vss cparasitic c=3f
 xcw_qdn qdn vss cparasitic c=2f
-xcw_nr1 nr1 vss cparasitic c=1f
-xcw_both both vss cparasitic c=1f
-xcw_rdel rdel vss cparasitic c=1f
+xcw_na1 na1 vss cparasitic c=1f
+xcw_rstb rstb vss cparasitic c=1f
 xcw_rst rst vss cparasitic c=3f
 xcw_upx upx vss cparasitic c=1f
 xcw_upt upt vss cparasitic c=1f
