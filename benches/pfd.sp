@@ -21,6 +21,7 @@ pfd testbench
 .csparam tstop = {tstop}
 .csparam tstep = {tstep}
 .csparam skew = {tskew}
+.csparam icp_on = {0.9 * (use_cp == 1 ? ibias_cp * (code + 1) : icp_ref)}
 
 * SUPPLIES
 vsup vdd 0 {vdd}
@@ -130,6 +131,10 @@ if case = 0
     let reset_ps = 1e12 * (dn0_off - dn0_on)
   end
 
+  * Pump switch turn-on, from the lone up edge to 90 % of Icp into vctrl
+  meas tran up_cp_on when i(vvctrl)=$&icp_on rise=1 td=$&up_on
+  let pump_on_ps = 1e12 * (up_cp_on - up_on)
+
   let t1 = t0 + 4 / fref
   meas tran isup avg i(vsup) from=$&t0 to=$&t1
   let pfd_uw = -1e6 * isup * vhalf * 2
@@ -137,11 +142,12 @@ if case = 0
   if hold_max > 0.1 * vhalf
     echo "error: hold rose with both clocks running"
   end
-  * Reset pulse of at least 150 ps, and the skew passed to up and dn within 20 %
+  * Reset pulse of at least 150 ps and longer than the pump's turn-on, and the skew passed to up
+  * and dn within 20 %
   let gain_error = abs(up_width_ps - dn_width_ps - 1e12 * skew) / (1e12 * skew)
-  let criterion_met = (reset_ps ge 150) * (gain_error le 0.2)
+  let criterion_met = (reset_ps ge 150) * (reset_ps gt pump_on_ps) * (gain_error le 0.2)
   print criterion_met
-  print up_width_ps dn_width_ps reset_ps up_skew_ps dn_skew_ps pfd_uw
+  print up_width_ps dn_width_ps reset_ps pump_on_ps up_skew_ps dn_skew_ps pfd_uw
 end
 if case = 2
   let t0 = tstart + 0.9 / fref
