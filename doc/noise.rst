@@ -222,6 +222,14 @@ estimates.
 The pump by the overlap's share alone (``pump_fraction_ps``) is 0.53 ps, and the total would then
 be 0.56 ps.
 
+With the detector's reset taken from the flops' true outputs (failure note "pfd: reset from the
+flops' true outputs"), the overlap is 158.4 ps, 3.2 % of the period, and the pump's share falls to
+0.128 ps, or 0.44 ps by the overlap's share alone. The estimated total is 0.213 ps. Run:
+``signoff sim signoff/pictil.toml noise --corner tt -j 1 --out build/sim/noise_pfd`` with the cell
+of commit aa59585, on the schematic with the extracted ilfd_core, in 5.3 CPU-minutes. That run
+locks on band 13 with array code 2 at 0.558 V, and its ILFD and prescaler row reads 0.041 ps (129
+fs a prescaler crossing). The table above and the plot below are from the earlier run.
+
 .. list-table::
    :header-rows: 1
 

@@ -5,4 +5,4 @@ With the reset NOR driving the flops directly (no inverters between them), the p
 
 Cause: The loop from the later flop's qb edge through the NOR and back to its own qb is only three stages long, so the reset arrives while the later flop is still switching. Its pulse is cut short by an amount that depends on the skew, and near zero skew both pulses change with it.
 
-Fix: The two inverters stay in the reset path (shortest pulse 234 ps at tt). A shorter reset needs a loop that waits for both qb nodes to settle, which has not been tried.
+Fix: The two inverters stay in the reset path (shortest pulse 234 ps at tt). A shorter reset needs a loop that waits for both qb nodes to settle, which the reset from the flops' true outputs now does (see "pfd: reset from the flops' true outputs").
