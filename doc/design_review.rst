@@ -185,7 +185,9 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
        last two the later flop's pulse is cut short. The noise bench passes the pump's on-state
        noise through a window of the overlap (231.5 ps at tt), which gives the pump 0.17 ps of
        the 0.24 ps estimate, so the reset path stays as it is. The overlap's share alone gives
-       0.53 ps, printed as a bound.
+       0.53 ps, printed as a bound. A reset from the flops' true outputs gave 158, 223 and
+       114 ps and 0.13 ps of pump jitter, but falls below the pfd bench's 150 ps floor at ff and
+       was not taken into the cell (listed as pfd_reset_width).
      - noise bench at tt (pump_ps, pump_fraction_ps, pump_overlap_ps; doc/noise.rst),
        tests/test_noise.py for the window. The spur bench's offset and charge gain rows show the
        overlap's effect under mismatch.

@@ -193,11 +193,11 @@ by 16 to the detector.
 Estimate at tt
 --------------
 
-Run: ``signoff sim signoff/pictil.toml noise --corner tt -j 1 --out build/sim/noise``, on the
-schematic with the model's loop fitted at tt (band 13, array code 3, lock vctrl 0.562 V,
-Icp 302 µA, KVCO 233 MHz/V, bandwidth 4.23 MHz, phase margin 61.6 degrees). Two runs of the
-same tree gave the same figures in 3.0 and 4.3 CPU-minutes on a shared machine. All figures are
-estimates.
+Run: the noise bench at tt in the clean-clone CI run of commit 407fea8, on the schematic with the
+extracted ilfd_core and the model's loop fitted at tt (band 13, array code 2, lock vctrl 0.558 V,
+Icp 302 µA, KVCO 233 MHz/V, bandwidth 4.22 MHz, phase margin 61.1 degrees), in 5.1 minutes. The
+same bench on the schematic core (commit e8edfa6) gave 0.237 ps, with 0.031 ps from the ILFD and
+prescaler. All figures are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -205,26 +205,26 @@ estimates.
    * - Source
      - Jitter, 10 kHz to 100 MHz (ps rms)
    * - pump (window of 231.5 ps, 4.6 % of the period)
-     - 0.167
+     - 0.168
    * - refbuf (450 fs rms a crossing)
-     - 0.141
+     - 0.142
    * - filter resistor
      - 0.055
    * - VCO
      - 0.048
-   * - bias (0.040 through the VCO's tail)
-     - 0.044
-   * - ILFD and prescaler (99 fs a prescaler crossing)
-     - 0.031
+   * - bias (0.042 through the VCO's tail)
+     - 0.045
+   * - ILFD and prescaler (129 fs a prescaler crossing)
+     - 0.041
    * - Total (``noise.jitter_estimate_ps``)
-     - 0.237, against 1.5
+     - 0.239, against 1.5
 
 The pump by the overlap's share alone (``pump_fraction_ps``) is 0.53 ps, and the total would then
 be 0.56 ps.
 
 With the detector's reset taken from the flops' true outputs, which was tried and not taken into
-the cell (failure note "pfd: reset from the flops' true outputs"), the overlap is 158.4 ps, 3.2 % of the period, and the pump's share falls to
-0.128 ps, or 0.44 ps by the overlap's share alone. The estimated total is 0.213 ps. Run:
+the cell (failure note "pfd: reset from the flops' true outputs"), the overlap is 158.4 ps, 3.2 %
+of the period, and the pump's share falls to 0.128 ps, or 0.44 ps by the overlap's share alone. The estimated total is 0.213 ps. Run:
 ``signoff sim signoff/pictil.toml noise --corner tt -j 1 --out build/sim/noise_pfd`` with the cell
 of commit aa59585, on the schematic with the extracted ilfd_core, in 5.3 CPU-minutes. That run
 locks on band 13 with array code 2 at 0.558 V, and its ILFD and prescaler row reads 0.041 ps (129
@@ -240,16 +240,16 @@ fs a prescaler crossing). The table above and the plot below hold the cell as it
    * - Phase noise at 10 MHz
      - -134.6 dBc/Hz
    * - Differential ISF, rms
-     - 0.683
+     - 0.681
    * - One side's ISF, dc
-     - 0.0008
+     - 0.0010
    * - Tail ISF, dc, from the push
-     - 0.0069 (pushing -2.65 MHz/mA)
+     - 0.0071 (pushing -2.73 MHz/mA)
    * - Tank Q at the lock band
      - 7.9
 
 At 1 MHz the tank's loss gives -117.6 dBc/Hz, each half of the pair -120.8 dBc/Hz and the tail
-source -124.3 dBc/Hz. In the loop's band the total phase noise is about -112 dBc/Hz, set by the
+source -124.1 dBc/Hz. In the loop's band the total phase noise is about -112 dBc/Hz, set by the
 pump and refbuf, and towards 100 MHz the VCO's own noise is the largest part.
 
 .. image:: plots/phase_noise_tt.png

@@ -519,6 +519,7 @@ dc3b9a1  suite beside the ILFD core, then the IP       31 min 24 s  154.7
 1631e07  as 22242cd, with the noise and flow benches    22 min 47 s  107.1
 e8edfa6  as 1631e07, with the outbuf bench              22 min 55 s  111.4
 c3c409e  as e8edfa6 (notes changed), alone              15 min 58 s  86.9
+407fea8  as c3c409e, with the drawn ILFD core, alone    23 min 6 s   128.6
 =======  ============================================  ===========  =========================
 
 The first two runs did the same work, yet the second took 16 % more CPU time, spread over every
@@ -578,4 +579,34 @@ eighth run did the same work with nothing else on the machine, in 86.9 CPU-minut
 for the same work. On a 2-core machine the same CPU minutes
 come to about 50 minutes of real time, an estimate that was not run, inside the 120 minutes at
 which CI stops there.
+
+The ninth run holds the drawn ILFD core. signoff/ilfd.toml now runs DRC, LVS and the
+extraction, and every bench of signoff/pictil.toml that holds the divider simulates the
+extraction, in which Magic gives each finger its own device. The run took 128.6 CPU-minutes and
+23 min 6 s with nothing else on the machine, 41.7 CPU-minutes more than the eighth. Its elapsed
+bench minutes (bench_minutes) were:
+
+==================================  =====  =====  =====
+Bench                               tt     ss     ff
+==================================  =====  =====  =====
+vco                                 2.81   2.67   2.81
+vco, fault bank_bit4_half           2.25   1.92   1.95
+ilfd                                5.85   6.72   6.12
+ilfd_core (signoff/ilfd.toml)       3.00   4.02   3.28
+spur                                0.98   1.01   0.99
+spur, ten mismatch samples at tt    12.00
+loop                                7.76   7.80   8.38
+model                               1.74   2.39   1.54
+model, fault pump_mirror_third      1.35   1.84   1.39
+coldstart                           2.73   4.73   3.28
+noise (tt only)                     5.07
+outbuf                              1.02   1.02   1.07
+flow (no corners)                   4.15
+logic (no corners)                  1.81
+logic, fault array_cal_no_count     1.47
+==================================  =====  =====  =====
+
+The spec check of the whole IP took 867 s and its faults 236 s, and the ILFD core's spec check
+242 s. On a 2-core machine the same CPU minutes come to about 65 minutes of real time, an
+estimate that was not run, inside the 120 minutes at which CI stops there.
 

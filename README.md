@@ -37,8 +37,9 @@ the cross-coupled pair share one interdigitated row whose halves mirror each oth
 transformer stays a coupled pi model outside the cell. `signoff/ilfd.toml` holds the drawn core to
 the kit's DRC deck and to LVS, and every bench that holds the divider simulates its extraction
 (capacitance only). The cell is 73.3 um by 91.4 um (6,700 um2) and carries 320 fF of wiring
-capacitance, 45 fF of it on each primary end, in the clean-clone CI run of commit c374776. The
-ILFD figures in the table below come from benches that hold that extracted core.
+capacitance, 45 fF of it on each primary end, in the extraction of the clean-clone CI run of
+commit 407fea8. The ILFD figures in the table below come from benches that hold that extracted
+core.
 
 The logic goes through the stock OpenROAD flow on ihp-sg13g2 (`make flow`, settings in `flow/`),
 routed with no violation and with positive slack at the slow and fast corners under a 5 % derate.
@@ -51,59 +52,60 @@ what is not met. Its tables are written by `make datasheet` from the last signof
 <!-- results table: written by python/pictil/results.py from the last signoff run -->
 | Figure | Limit | tt | ss | ff | Samples, worst | Run | Source |
 |---|---|---|---|---|---|---|---|
-| Least reach of any band below its mid-vctrl frequency, at vctrl 0.3 V (MHz) | at least 40 | 51.59 | 45.4 | 50.74 |  | bench.py vco | schematic |
-| Least reach of any band above its mid-vctrl frequency, at vctrl vdd - 0.3 V (MHz) | at least 40 | 55.7 | 45.09 | 70.92 |  | bench.py vco | schematic |
-| Reach left at the other temperature end for a band chosen at this corner's temperature with the worst search error (MHz) | at least 0 | 22.81 | 10.57 | 30.77 |  | bench.py vco | schematic |
-| Margin by which one array code locks the whole range of the band nearest 6.4 GHz, vctrl 0 V to vdd (MHz) | at least 0 | 24.7 | 12.32 | 54.68 |  | bench.py ilfd | schematic |
-| Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in vco, vcobuf and ilfd_core, vctrl 0 V to vdd on the lock band and bands 0 and 31 (V) | at most 1.65 | 1.503 | 1.392 | 1.587 |  | bench.py vco | schematic |
-| Static phase offset, the size of the real reference-to-feedback skew at zero net pump charge (ps) | at most 10 | 0.1284 | 1.449 | 3.491 |  | bench.py spur | schematic |
-| Static phase offset under mismatch, every sample (ps) | at most 10 |  |  |  | 16.26 of 10 | bench.py spur | schematic |
-| Pump charge per unit skew about the zero-charge skew, over Icp measured in the same run | 0.8 to 1.2 | 1.026 | 1.038 | 1.022 |  | bench.py spur | schematic |
-| Pump charge gain over Icp under mismatch, every sample | 0.8 to 1.2 |  |  |  | 1.058 of 10 | bench.py spur | schematic |
-| Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any device in vcobuf and ilfd_core at the ILFD bench's drive (V) | at most 1.65 | 1.257 | 1.2 | 1.314 |  | bench.py ilfd | schematic |
-| Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in vco, vcobuf and ilfd_core over the transistor loop run (V) | at most 1.65 | 1.459 | 1.338 | 1.552 |  | bench.py loop | schematic |
-| Least differential peak-to-peak swing into 200 fF a side at 6.25, 6.4 and 6.55 GHz, from vcobuf at the VCO swing (V) | at least 0.8 | 1.73 | 0.8824 | 2.383 |  | bench.py outbuf | schematic |
-| outbuf's own supply power, the highest of the three points, against its share of the power budget (mW) | at most 8.4 | 8.201 |  |  |  | bench.py outbuf | schematic |
-| Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in outbuf at the three points (V) | at most 1.65 | 1.113 | 0.964 | 1.25 |  | bench.py outbuf | schematic |
-| VCO range covered by its bands, lower end of the contiguous span holding 6.4 GHz (GHz) | at most 6.25 | 5.865 | 5.641 | 6.106 |  | bench.py vco | schematic |
-| VCO range covered by its bands, upper end of the contiguous span holding 6.4 GHz (GHz) | at least 6.55 | 6.921 | 6.702 | 7.149 |  | bench.py vco | schematic |
-| Least overlap of adjacent bands, in band steps (steps) | at least 0.3334 | 2.431 | 1.805 | 3.128 |  | bench.py vco | schematic |
-| ILFD input range locked by some array code, lower end of the contiguous span holding 6.4 GHz (GHz) | at most 6.25 | 5.648 | 5.47 | 5.886 |  | bench.py ilfd | schematic |
-| ILFD input range locked by some array code, upper end of the contiguous span holding 6.4 GHz (GHz) | at least 6.55 | 6.923 | 6.67 | 7.174 |  | bench.py ilfd | schematic |
-| Transistor loop at typical, VCO cycles between the feedback edges after the first and last reference edges of the run, less 32 for each reference cycle (cycles) | 0 | 0 |  |  |  | bench.py loop | schematic |
-| Transistor loop at typical, sign of the first correction (1 is right) | at least 1 | 1 |  |  |  | bench.py loop | schematic |
-| Transistor loop, VCO cycles between the feedback edges after the first and last reference edges of the run, less 32 for each reference cycle (cycles) | 0 | 0 | 0 | 0 |  | bench.py loop | schematic |
-| Transistor loop, sign of the first correction (1 is right) | at least 1 | 1 | 1 | 1 |  | bench.py loop | schematic |
+| Least reach of any band below its mid-vctrl frequency, at vctrl 0.3 V (MHz) | at least 40 | 51.62 | 45.42 | 50.77 |  | bench.py vco | schematic, ilfd_core extracted |
+| Least reach of any band above its mid-vctrl frequency, at vctrl vdd - 0.3 V (MHz) | at least 40 | 55.72 | 45.12 | 70.93 |  | bench.py vco | schematic, ilfd_core extracted |
+| Reach left at the other temperature end for a band chosen at this corner's temperature with the worst search error (MHz) | at least 0 | 22.75 | 10.47 | 30.88 |  | bench.py vco | schematic, ilfd_core extracted |
+| Margin by which one array code locks the whole range of the band nearest 6.4 GHz, vctrl 0 V to vdd (MHz) | at least 0 | 38.45 | 13.25 | 14.87 |  | bench.py ilfd | schematic, ilfd_core extracted |
+| Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in vco, vcobuf and ilfd_core, vctrl 0 V to vdd on the lock band and bands 0 and 31 (V) | at most 1.65 | 1.503 | 1.392 | 1.587 |  | bench.py vco | schematic, ilfd_core extracted |
+| Static phase offset, the size of the real reference-to-feedback skew at zero net pump charge (ps) | at most 10 | 0.1081 | 1.423 | 3.417 |  | bench.py spur | schematic, ilfd_core extracted |
+| Static phase offset under mismatch, every sample (ps) | at most 10 |  |  |  | 16.3 of 10 | bench.py spur | schematic, ilfd_core extracted |
+| Pump charge per unit skew about the zero-charge skew, over Icp measured in the same run | 0.8 to 1.2 | 1.041 | 1.04 | 1.022 |  | bench.py spur | schematic, ilfd_core extracted |
+| Pump charge gain over Icp under mismatch, every sample | 0.8 to 1.2 |  |  |  | 1.066 of 10 | bench.py spur | schematic, ilfd_core extracted |
+| Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any device in vcobuf and ilfd_core at the ILFD bench's drive (V) | at most 1.65 | 1.26 | 1.216 | 1.305 |  | bench.py ilfd | schematic, ilfd_core extracted |
+| Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in vco, vcobuf and ilfd_core over the transistor loop run (V) | at most 1.65 | 1.459 | 1.338 | 1.552 |  | bench.py loop | schematic, ilfd_core extracted |
+| Least differential peak-to-peak swing into 200 fF a side at 6.25, 6.4 and 6.55 GHz, from vcobuf at the VCO swing (V) | at least 0.8 | 1.68 | 0.8361 | 2.354 |  | bench.py outbuf | schematic, ilfd_core extracted |
+| outbuf's own supply power, the highest of the three points, against its share of the power budget (mW) | at most 8.4 | 8.14 |  |  |  | bench.py outbuf | schematic, ilfd_core extracted |
+| Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in outbuf at the three points (V) | at most 1.65 | 1.106 | 0.9639 | 1.247 |  | bench.py outbuf | schematic, ilfd_core extracted |
+| VCO range covered by its bands, lower end of the contiguous span holding 6.4 GHz (GHz) | at most 6.25 | 5.865 | 5.641 | 6.107 |  | bench.py vco | schematic, ilfd_core extracted |
+| VCO range covered by its bands, upper end of the contiguous span holding 6.4 GHz (GHz) | at least 6.55 | 6.922 | 6.703 | 7.15 |  | bench.py vco | schematic, ilfd_core extracted |
+| Least overlap of adjacent bands, in band steps (steps) | at least 0.3334 | 2.432 | 1.805 | 3.13 |  | bench.py vco | schematic, ilfd_core extracted |
+| ILFD input range locked by some array code, lower end of the contiguous span holding 6.4 GHz (GHz) | at most 6.25 | 5.637 | 5.468 | 5.865 |  | bench.py ilfd | schematic, ilfd_core extracted |
+| ILFD input range locked by some array code, upper end of the contiguous span holding 6.4 GHz (GHz) | at least 6.55 | 6.894 | 6.655 | 7.124 |  | bench.py ilfd | schematic, ilfd_core extracted |
+| Transistor loop at typical, VCO cycles between the feedback edges after the first and last reference edges of the run, less 32 for each reference cycle (cycles) | 0 | 0 |  |  |  | bench.py loop | schematic, ilfd_core extracted |
+| Transistor loop at typical, sign of the first correction (1 is right) | at least 1 | 1 |  |  |  | bench.py loop | schematic, ilfd_core extracted |
+| Transistor loop, VCO cycles between the feedback edges after the first and last reference edges of the run, less 32 for each reference cycle (cycles) | 0 | 0 | 0 | 0 |  | bench.py loop | schematic, ilfd_core extracted |
+| Transistor loop, sign of the first correction (1 is right) | at least 1 | 1 | 1 | 1 |  | bench.py loop | schematic, ilfd_core extracted |
 | Model settling run, VCO cycles between the feedback edges after the first and last of its final 40 reference edges, less 1280 (cycles) | 0 | 0 | 0 | 0 |  | bench.py model | model |
-| Model settling run, peak phase error about its final value over the last 20 reference cycles (ps) | at most 10 | 0.3285 | 0.2082 | 0.05222 |  | bench.py model | model |
-| Model against transistors on the 200 ps phase-step response, peak difference as a share of the step (%) | at most 20 | 1.557 | 4.583 | 2.006 |  | bench.py loop | model against schematic |
-| Loop bandwidth (open-loop unity-gain frequency) (MHz) | 2.8 to 5.2 | 4.227 | 4.242 | 4.826 |  | bench.py model | model |
-| Phase margin (deg) | at least 55 | 61.54 | 60.48 | 60.2 |  | bench.py model | model |
-| Integrated jitter 10 kHz to 100 MHz, estimated from device noise and sensitivities (ps) | at most 1.5 | 0.2366 |  |  |  | bench.py noise | schematic |
-| Power-on to lock, with band search and array calibration, read from the phase error (us) | at most 60 | 36.58 | 36.58 | 36.58 |  | bench.py coldstart | model |
-| Reference spur from the detector and pump bench with the VCO gain (dBc) | at most -40 | -72.18 | -67.83 | -73.06 |  | bench.py spur | schematic |
-| Reference spur under mismatch, every sample (dBc) | at most -40 |  |  |  | -69.99 of 10 | bench.py spur | schematic |
-| Reference spur at typical, stretch (dBc) | at most -45 (stretch) | -72.18 |  |  |  | bench.py spur | schematic |
-| Power of the analog blocks in the transistor loop run (mW) | at most 35 | 18.13 |  |  |  | bench.py loop | schematic |
-| Power of the routed logic at 100 MHz (mW) | at most 35 | 1.641 |  |  |  | flow_bench.py | routed layout, extracted |
+| Model settling run, peak phase error about its final value over the last 20 reference cycles (ps) | at most 10 | 0.1508 | 0.1278 | 0.08528 |  | bench.py model | model |
+| Model against transistors on the 200 ps phase-step response, peak difference as a share of the step (%) | at most 20 | 3.334 | 4.782 | 3.644 |  | bench.py loop | model against schematic |
+| Loop bandwidth (open-loop unity-gain frequency) (MHz) | 2.8 to 5.2 | 4.216 | 4.244 | 4.837 |  | bench.py model | model |
+| Phase margin (deg) | at least 55 | 61.05 | 60.34 | 60.12 |  | bench.py model | model |
+| Integrated jitter 10 kHz to 100 MHz, estimated from device noise and sensitivities (ps) | at most 1.5 | 0.2393 |  |  |  | bench.py noise | schematic, ilfd_core extracted |
+| Power-on to lock, with band search and array calibration, read from the phase error (us) | at most 60 | 36.58 | 39.77 | 36.58 |  | bench.py coldstart | model |
+| Reference spur from the detector and pump bench with the VCO gain (dBc) | at most -40 | -72.3 | -67.94 | -73.18 |  | bench.py spur | schematic, ilfd_core extracted |
+| Reference spur under mismatch, every sample (dBc) | at most -40 |  |  |  | -70.13 of 10 | bench.py spur | schematic, ilfd_core extracted |
+| Reference spur at typical, stretch (dBc) | at most -45 (stretch) | -72.3 |  |  |  | bench.py spur | schematic, ilfd_core extracted |
+| Power of the analog blocks in the transistor loop run (mW) | at most 35 | 18.07 |  |  |  | bench.py loop | schematic, ilfd_core extracted |
+| Power of the routed logic at 100 MHz (mW) | at most 35 | 1.648 |  |  |  | flow_bench.py | routed layout, extracted |
 | Failed checks of the self-checking logic bench, calibration-failure case included | at most 0 | 0 |  |  |  | bench.py logic | model |
 | Scenarios run by the logic bench | at least 6 | 10 |  |  |  | bench.py logic | model |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  |  |  | bench.py logic | model |
 | Violations left after detailed routing | at most 0 | 0 |  |  |  | flow_bench.py | routed layout, extracted |
-| Worst setup slack, slow corner, 5 % derate (ns) | at least 0 | 2.466 |  |  |  | flow_bench.py | routed layout, extracted |
-| Worst hold slack, slow corner, 5 % derate (ns) | at least 0 | 0.3052 |  |  |  | flow_bench.py | routed layout, extracted |
-| Worst setup slack, fast corner, 5 % derate (ns) | at least 0 | 2.778 |  |  |  | flow_bench.py | routed layout, extracted |
-| Worst hold slack, fast corner, 5 % derate (ns) | at least 0 | 0.0997 |  |  |  | flow_bench.py | routed layout, extracted |
-| Least distance by which the contiguous input span that holds 6.4 GHz, locked by some array code, reaches beyond 6.25 GHz below and 6.55 GHz above (MHz) | at least 0 | 378 | 117.8 | 372.8 |  | bench.py ilfd_core | schematic |
+| Worst setup slack, slow corner, 5 % derate (ns) | at least 0 | 2.44 |  |  |  | flow_bench.py | routed layout, extracted |
+| Worst hold slack, slow corner, 5 % derate (ns) | at least 0 | 0.3206 |  |  |  | flow_bench.py | routed layout, extracted |
+| Worst setup slack, fast corner, 5 % derate (ns) | at least 0 | 2.768 |  |  |  | flow_bench.py | routed layout, extracted |
+| Worst hold slack, fast corner, 5 % derate (ns) | at least 0 | 0.0927 |  |  |  | flow_bench.py | routed layout, extracted |
+| Least distance by which the contiguous input span that holds 6.4 GHz, locked by some array code, reaches beyond 6.25 GHz below and 6.55 GHz above (MHz) | at least 0 | 349.3 | 104 | 400.6 |  | bench.py ilfd_core | extracted layout |
 <!-- end of results table -->
 
 The table is written by `make results` from `build/signoff/*/spec/values.csv`, which the last
 `signoff run` of each configuration leaves, so every figure equals that run. It now holds the
-clean-clone CI run of commit e8edfa6, which took 22 min 55 s real and 111.4 CPU-minutes on 8 cores,
-inside the budget of 30 minutes and 150 CPU-minutes. Earlier runs took up to 163 CPU-minutes, partly
-because the machine ran slower on those days (`doc/runs.rst`). The Run column names
-the bench and the Source column says whether the figure comes from the schematic (transistors with
-junction areas and estimated wire loads) or from the behavioural model fitted at that corner.
+clean-clone CI run of commit 407fea8, which took 23 min 6 s real and 128.6 CPU-minutes on 8 cores
+with nothing else running, inside the budget of 30 minutes and 150 CPU-minutes. Earlier runs took
+up to 163 CPU-minutes (`doc/runs.rst`). The Run column names the bench and the Source column says
+whether the figure comes from the schematic (transistors with junction areas and estimated wire
+loads), from the schematic with the ILFD core's extraction in place of its schematic, from a
+drawn and extracted layout, or from the behavioural model fitted at that corner.
 Mismatch rows give the sample nearest its limit. Rows that are not met, or whose bench or layout
 is not built yet, are listed in `signoff/pending` with their best figure.
 
@@ -116,18 +118,19 @@ the corner crossings (cold and hot ends with the other process and passive corne
 Jitter and phase noise are estimates, because ngspice has no periodic noise analysis. The noise
 bench takes each block's `.noise` at its operating point and the VCO's impulse sensitivity from a
 kicked transient, and shapes them by the model's loop at the same corner (`doc/noise.rst`). In
-the clean-clone CI run of commit e8edfa6 the estimate at tt is 0.24 ps rms from 10 kHz to 100 MHz,
-against the specification's 1.5 ps, from the schematic and the model's loop.
+the clean-clone CI run of commit 407fea8 the estimate at tt is 0.24 ps rms from 10 kHz to 100 MHz,
+against the specification's 1.5 ps, from the schematic with the extracted ILFD core and the model's
+loop.
 
 | Source (estimate, tt) | Jitter (ps rms) |
 |---|---|
-| pump, through the overlap of up and dn (232 ps) | 0.167 |
-| reference buffer | 0.141 |
+| pump, through the overlap of up and dn (232 ps) | 0.168 |
+| reference buffer | 0.142 |
 | loop filter resistor | 0.055 |
 | VCO | 0.048 |
-| bias | 0.044 |
-| ILFD and prescaler | 0.031 |
-| total, root sum of squares | 0.237 |
+| bias | 0.045 |
+| ILFD and prescaler | 0.041 |
+| total, root sum of squares | 0.239 |
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 
