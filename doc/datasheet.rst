@@ -1029,9 +1029,9 @@ Control logic
 
 In the synthesis run of the pictil_ctrl design note (``make -C rtl synth``, Yosys on the typical
 sg13g2_stdcell Liberty) the logic takes 1023 cells, 152 of them flops, in 15,731 um2 of cell area
-before placement. The routed block of the flow run of commit c77644c
-(``signoff sim signoff/pictil.toml flow -j 1 --out build/sim/flow``, pictil_ctrl design note)
-holds 1403 cells in 18,917 um2, on a core of 40,677 um2 and a die of 56,947 um2. Its routing
+before placement. The routed block of the flow bench in the clean-clone CI run of commit
+407fea8 holds 1413 cells in 19,019 um2, on the core of 40,677 um2 and the die of 56,947 um2 that
+the flow settings fix. Its routing
 violations, slack at the slow and fast corners under a 5 % derate, and power are in the
 performance table.
 

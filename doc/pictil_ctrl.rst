@@ -379,8 +379,11 @@ clk (ref_lost against fbclk) and a load of 10 fF.
 Results
 ~~~~~~~
 
-The figures below come from the routed and extracted layout, from the run
-``signoff sim signoff/pictil.toml flow -j 1 --out build/sim/flow`` of commit c77644c.
+The figures below come from the routed and extracted layout, from the flow bench in the
+clean-clone CI run of commit 407fea8, which holds the calibration order of that commit. The run
+of commit c77644c (``signoff sim signoff/pictil.toml flow -j 1 --out build/sim/flow``) gave 1403
+cells in 18,917 um2 and slacks within 0.03 ns of these, with the worst setup path from ref_lost
+to cp_hold under its 5 ns max-delay and the worst fast hold path from gray_sync to fb_last.
 
 .. list-table::
    :header-rows: 1
@@ -389,21 +392,21 @@ The figures below come from the routed and extracted layout, from the run
    * - Figure
      - Value
    * - Cells, fill left out
-     - 1403
+     - 1413
    * - Cell area
-     - 18,917 um2
+     - 19,019 um2
    * - Core area, die area
      - 40,677 um2, 56,947 um2
    * - Violations after detailed routing (DRC markers and antenna nets)
      - 0
    * - Worst setup slack, slow
-     - 2.466 ns (ref_lost to cp_hold, 5 ns max-delay)
+     - 2.440 ns
    * - Worst hold slack, slow
-     - 0.305 ns
+     - 0.321 ns
    * - Worst setup slack, fast
-     - 2.778 ns
+     - 2.769 ns
    * - Worst hold slack, fast
-     - 0.100 ns (gray_sync to fb_last)
+     - 0.093 ns
    * - Slew, capacitance and fanout violations, slow and fast
      - 0, 0
    * - Power at typical (1.20 V, 25 C)
@@ -496,7 +499,9 @@ The logic bench run below is on the model, at tt, through
 one shape as one table plus offsets, the same bench took 3.7 CPU minutes in the clean-clone CI
 run of commit 57551e4, with all ten cases passing. Its four closed-loop runs now go on two
 workers, the no-lock run beside the other three, and in the CI run of commit 22242cd the bench
-took 1.9 minutes of real time, again with all ten cases passing.
+took 1.9 minutes of real time, again with all ten cases passing. The table below is from the
+clean-clone CI run of commit 407fea8 (1.8 minutes), in which calibration tries the code below
+the mapped one first.
 
 .. list-table::
    :header-rows: 1
@@ -507,16 +512,16 @@ took 1.9 minutes of real time, again with all ten cases passing.
      - Figures
    * - cold_start_leading
      - pass
-     - Lock 36.58 us after reset on band 16, array 4, reference 1.23 ns ahead at the closing
+     - Lock 36.58 us after reset on band 16, array 3, reference 1.72 ns ahead at the closing
    * - cold_start_lagging
      - pass
-     - Lock 36.58 us after reset on band 16, array 4, reference 1.79 ns behind at the closing
+     - Lock 36.58 us after reset on band 16, array 3, reference 1.20 ns behind at the closing
    * - ref_lost_locked
      - pass
-     - Lock again 7.17 us after the reference returned, on band 16 and array 4
+     - Lock again 7.17 us after the reference returned, on band 16 and array 3
    * - frequency_jump
      - pass
-     - Lock dropped 2.34 us after the jump, new search from band 16
+     - Lock dropped 2.37 us after the jump, new search from band 16
    * - manual_codes
      - pass
      - Lock on band 16, array 4 at pump code 5 with no search
