@@ -334,8 +334,9 @@ of the step that the model error takes at worst.
 Results
 -------
 
-Every figure below comes from the model fitted to the schematic at its corner, in the clean-clone
-CI run of commit 22242cd (``signoff run signoff/pictil.toml``, the model and coldstart benches).
+Every figure below comes from the model fitted at its corner to the schematic with the extracted
+ilfd_core, in the clean-clone CI run of commit 407fea8 (``signoff run signoff/pictil.toml``, the
+model and coldstart benches).
 The rows are the specification's, except the stress row, whose limit is the plan's reliability
 rule.
 
@@ -350,9 +351,9 @@ rule.
      - ff
    * - Lock band, array code, lock vctrl (V)
      -
-     - 13, 3, 0.562
-     - 6, 1, 0.468
-     - 21, 5, 0.594
+     - 13, 2, 0.558
+     - 6, 1, 0.465
+     - 21, 4, 0.591
    * - Icp (uA), R1 (kohm), C1 (pF), C2 with loads (pF)
      -
      - 302, 12.43, 16.13, 0.53
@@ -360,29 +361,29 @@ rule.
      - 339, 11.10, 14.52, 0.50
    * - KVCO at lock, low end, high end (MHz/V)
      -
-     - 233, 225, 218
-     - 237, 237, 211
-     - 225, 200, 265
+     - 233, 225, 217
+     - 237, 236, 211
+     - 225, 200, 266
    * - Bandwidth at lock, low end, high end (MHz)
      -
-     - 4.23, 4.07, 3.97
-     - 4.24, 4.23, 3.83
-     - 4.14, 3.70, 4.83
+     - 4.22, 4.07, 3.96
+     - 4.24, 4.22, 3.83
+     - 4.14, 3.70, 4.84
    * - ``bandwidth_mhz``, farthest from 4 MHz
      - 2.8 to 5.2
-     - 4.23
+     - 4.22
      - 4.24
-     - 4.83
+     - 4.84
    * - Phase margin at lock, low end, high end (deg)
      -
-     - 61.6, 61.8, 62.0
-     - 60.5, 60.5, 61.6
-     - 60.9, 61.1, 60.2
+     - 61.1, 61.3, 61.5
+     - 60.3, 60.4, 61.4
+     - 60.9, 61.0, 60.1
    * - ``phase_margin_deg``, least
      - at least 55
-     - 61.6
-     - 60.5
-     - 60.2
+     - 61.1
+     - 60.3
+     - 60.1
    * - ``settle_count_error`` (cycles)
      - 0
      - 0
@@ -390,13 +391,13 @@ rule.
      - 0
    * - ``settle_residual_ps``
      - at most 10
-     - 0.45
-     - 0.33
+     - 0.15
+     - 0.13
      - 0.09
    * - ``lock_time_us``, worse of lead and lag
      - at most 60
      - 36.58
-     - 36.58
+     - 39.77
      - 36.58
    * - ``stress_v`` of the lock band, 0 V to vdd
      - at most 1.65 (plan)
@@ -404,7 +405,9 @@ rule.
      - 1.37
      - 1.54
 
-Every row is met at every corner. The first cut missed the phase margin at every corner and the
+Every row is met at every corner. The cold start at ss takes one calibration try more than at tt
+and ff, because the code below the mapped one, which calibration tries first, does not hold lock
+at 6.4 GHz there. The first cut missed the phase margin at every corner and the
 bandwidth at ff, and the notes model-phase-margin and model-bandwidth-ff in doc/failures give the
 share of each part of the loop and the filter change that closed them.
 
