@@ -610,3 +610,18 @@ The spec check of the whole IP took 867 s and its faults 236 s, and the ILFD cor
 242 s. On a 2-core machine the same CPU minutes come to about 65 minutes of real time, an
 estimate that was not run, inside the 120 minutes at which CI stops there.
 
+Release runs
+------------
+
+Both configurations were run once with the release bars, on a clean clone of commit 407fea8
+after its CI run, one after the other, with ``signoff run signoff/ilfd.toml --release`` and
+``signoff run signoff/pictil.toml --release``. Their last lines were:
+
+- ``SIGNOFF PASS ilfd: 6 passed; not applicable: lef, rebuilt, goals``
+- ``SIGNOFF FAIL pictil (not signed off): 3 passed; failed: spec; not applicable: logic,
+  liberty, arcs, reference, rebuilt``
+
+The whole IP fails its release because the release bars allow no open item, and the spec check
+still holds spur_offset_mismatch (two of the ten mismatch samples beyond 10 ps), which
+signoff/pending lists.
+
