@@ -91,27 +91,18 @@ def test_a_missing_row_fails(tmp_path):
         demo_table(runs)
 
 
-def test_a_missing_corner_fails(tmp_path):
+@pytest.mark.parametrize("old, new, error, match", [
+    ("cover_high,ss,6.726,GHz,schematic\n", "", DatasheetError, "ss"),
+    ("spur_mismatch,tt sample 3,-66.0,dBc,schematic\n", "", DatasheetError, "2 samples"),
+    ("6.944", "6.94x", ResultsError, None),
+], ids=["missing corner", "missing sample", "unparsed value"])
+def test_a_damaged_values_file_fails(tmp_path, old, new, error, match):
     runs = demo_copy(tmp_path)
     values = runs / "demo/spec/values.csv"
-    values.write_text(values.read_text().replace("cover_high,ss,6.726,GHz,schematic\n", ""))
-    with pytest.raises(DatasheetError, match="ss"):
-        demo_table(runs)
-
-
-def test_a_missing_sample_fails(tmp_path):
-    runs = demo_copy(tmp_path)
-    values = runs / "demo/spec/values.csv"
-    values.write_text(values.read_text().replace("spur_mismatch,tt sample 3,-66.0,dBc,schematic\n", ""))
-    with pytest.raises(DatasheetError, match="2 samples"):
-        demo_table(runs)
-
-
-def test_an_unparsed_value_fails(tmp_path):
-    runs = demo_copy(tmp_path)
-    values = runs / "demo/spec/values.csv"
-    values.write_text(values.read_text().replace("6.944", "6.94x"))
-    with pytest.raises(ResultsError):
+    text = values.read_text()
+    assert old in text
+    values.write_text(text.replace(old, new))
+    with pytest.raises(error, match=match):
         demo_table(runs)
 
 
