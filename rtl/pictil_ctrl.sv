@@ -288,7 +288,7 @@ module pictil_ctrl (
   assign array_home  = array_map(band_seq[4:2], map_offset);
   // Tries from the higher lock range down: one below the mapped code, the mapped code, one
   // above. On the extracted core the mapped code's range ends 52 and 103 MHz below its band's
-  // top at tt and ff, while the code below holds the band (doc/failures).
+  // top at tt and ff, while the code below holds the band.
   assign cal_code    = $signed({2'b00, array_home}) + (attempt == 3'd0 ? -5'sd1 :
                                                        attempt == 3'd2 ?  5'sd1 : 5'sd0);
   assign cal_array   = cal_code[2:0];
