@@ -210,3 +210,48 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
        offset and the charge gain.
      - spur bench rows spur_offset and spur_charge_gain at every corner, and their mismatch rows
        over ten samples. A halved edge step moved the zero by 0.004 ps at tt.
+   * - R23
+     - On the drawn core no array code holds the lock band at ff_wcs (margin -6.9 MHz), and ss_bcs
+       holds it by 2.5 MHz. With a fixed free-running frequency a code must cover the band's whole
+       span plus the code step, which the lock range does not give at those corners.
+     - High
+     - A varactor on vctrl in ilfd_core that moves the core's free-running frequency through at
+       least 70 % of a band's span, and about 40 % more lock range at ss_bcs from more injection.
+     - Not yet covered. The miss at ff_wcs stays listed as ilfd_ff_wcs.
+   * - R31
+     - At ss_bcs, with 70 % tracking alone, a code's margin in its worst placement is -13.5 MHz.
+       A calibration that keeps the first code to pass at the lock point can keep a code 6 MHz
+       short of a rail while its neighbour would hold it by 31 MHz.
+     - High
+     - More lock range at the weakest corner, and a calibration that counts each code's
+       free-running frequency with the VCO off, keeps the nearest code and confirms it with the
+       closed-loop count check.
+     - Not yet covered. The check at both band ends is listed as array_cal_band_ends.
+   * - R32
+     - In the quadrature mode only the I core carries the prescaler, which detunes it about 14 MHz
+       from the Q core, about 6 degrees of I/Q error at tt and 9 at ss_bcs.
+     - High
+     - A dummy prescaler input and the same buffer load on the Q core, and a calibration of both
+       cores on any change of quad.
+     - Not yet covered. The quadrature mode is not built.
+   * - R33
+     - The Q core's injection capacitors load vcobuf in both modes, 15 to 24 % less swing at
+       6.4 GHz.
+     - Medium
+     - vcobuf sized for two quads, and every single-mode bench holds the Q core instanced and off.
+     - Not yet covered. The quadrature mode is not built.
+   * - R35
+     - The pair's figures at three corners, ten mismatch samples and four starts would put CI
+       far past 150 CPU-minutes.
+     - Medium
+     - One deck per corner for the pair's lock, phase, amplitude and sequence, mismatch and starts
+       at tt in CI and at ss and ff as a recorded make target.
+     - Not yet covered. The quadrature mode is not built.
+   * - R36
+     - Where the mapped array code does not lock a tried band, the band search reads the unlocked
+       divider's own rate and can judge the band on the wrong side of 6.4 GHz. At ss_bcs the
+       model's cold start ended on the wrong band and had neither lock nor no_lock after 61.8 us.
+     - High
+     - Every search decision keeps the sign of the VCO's error whether or not the divider locks,
+       for example from each code's free-running count taken with the VCO off.
+     - Not yet covered. The VCO enable and the free-running counts are not built.
