@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from pictil import noise
+from pictil import measure, noise, noise_bench
 from pictil.noise import NoiseError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -162,3 +162,157 @@ def test_overlap_window_keeps_its_share_of_white_noise_and_its_square_of_slow_no
     slow = np.where(freq < 10e6, 1e-22, 1e-40)
     assert noise.gated(freq, slow, duty, rate, np.array([1e6]))[0] == pytest.approx(
         duty ** 2 * 1e-22, rel=0.01)
+
+
+def test_sensitivity_sorts_kicks_and_wraps_the_cycle():
+    sensitivity = noise.sensitivity([0.6, 0.1, 0.85, 0.35], [-1.0, 2.0, 0.0, 1.0])
+    assert sensitivity.phases == pytest.approx([0.1, 0.35, 0.6, 0.85])
+    assert sensitivity.values == pytest.approx([2.0, 1.0, -1.0, 0.0])
+    assert sensitivity.at(np.array([0.225, 0.475, 1.35])) == pytest.approx([1.5, 0.0, 1.0])
+    # halfway from the last kick (0.85) to the first one of the next cycle (1.1)
+    assert sensitivity.at(np.array([0.975, -0.025])) == pytest.approx([1.0, 1.0])
+
+
+@pytest.mark.parametrize("phases, values", [
+    ([0.1, 0.35, 0.6], [2.0, 1.0, -1.0]),
+    ([0.1, 0.35, 0.6, 0.85], [2.0, np.nan, -1.0, 0.0]),
+    ([0.1, np.nan, 0.6, 0.85], [2.0, 1.0, -1.0, 0.0]),
+    ([0.1, 0.35, 0.6, 0.85], [2.0, 1.0, -1.0]),
+])
+def test_too_few_unequal_or_non_finite_kicks_fail(phases, values):
+    with pytest.raises(NoiseError):
+        noise.sensitivity(phases, values)
+
+
+# LOCKED DIVIDER AND BUDGET
+
+def test_injection_lock_leaves_a_high_pass_at_its_pole():
+    pole = 2 * math.pi * 1e6
+    at = np.array([1e4, 1e6, 1e8])
+    free = np.array([4e-10, 4e-14, 4e-18])
+    locked = noise.injection_locked(free, at, pole)
+    assert locked[0] == pytest.approx(4e-10 * 1e-4, rel=1e-3)
+    assert locked[1] == pytest.approx(2e-14, rel=1e-9)
+    assert locked[2] == pytest.approx(4e-18, rel=1e-3)
+
+
+def test_budget_adds_sources_in_power():
+    at = noise.offsets()
+    width = noise.BAND[1] - noise.BAND[0]
+    carrier = 6.4e9
+    spectra = {"pump": np.full(at.size, 9e-16), "vco": np.full(at.size, 16e-16)}
+    shares, total = noise.budget(at, spectra, carrier)
+    scale = math.sqrt(width) / (2 * math.pi * carrier)
+    assert shares["pump"] == pytest.approx(3e-8 * scale, rel=1e-9)
+    assert shares["vco"] == pytest.approx(4e-8 * scale, rel=1e-9)
+    assert total == pytest.approx(5e-8 * scale, rel=1e-9)
+
+
+def test_budget_of_a_garbled_or_empty_source_fails():
+    at = noise.offsets()
+    psd = np.full(at.size, 1e-15)
+    psd[7] = np.nan
+    with pytest.raises(NoiseError):
+        noise.budget(at, {"pump": np.full(at.size, 1e-15), "vco": psd}, 6.4e9)
+    with pytest.raises(NoiseError):
+        noise.budget(at, {}, 6.4e9)
+
+
+# NOISE BENCH
+
+VCO_HZ = 6.4e9
+
+
+def test_pushing_is_the_phase_ramp_after_the_tail_step():
+    period = 1 / VCO_HZ
+    edges = period * np.arange(200)
+    start = edges[60] + period / 3
+    rate, current = 2e-4, 1e-6
+    # a 0.3 ps jump that settles within the cycles left out, then a steady lag
+    cycles = np.maximum((edges - start) / period, 0.0)
+    delays = np.where(edges > start, rate * (edges - start) + 3e-13 * (1 - 0.3 ** cycles), 0.0)
+    expected = -2 * math.pi / period * rate / current
+    assert noise_bench.pushing(edges, delays, start, current, period) == pytest.approx(
+        expected, rel=1e-3)
+    assert noise_bench.pushing(edges, delays, start, -current, period) == pytest.approx(
+        -expected, rel=1e-3)
+
+
+def test_pushing_fails_short_or_garbled():
+    period = 1 / VCO_HZ
+    edges = period * np.arange(200)
+    delays = 1e-4 * edges
+    with pytest.raises(NoiseError):
+        noise_bench.pushing(edges, delays, edges[-15], 1e-6, period)
+    delays[150] = np.nan
+    with pytest.raises(NoiseError):
+        noise_bench.pushing(edges, delays, edges[60], 1e-6, period)
+
+
+def sensitivity_run(cycles=30):
+    """Columns of the sensitivity run's wave file for a clean oscillator: time, both
+    differential outputs, then outp, outn, tail and the ILFD output."""
+    t = np.arange(0, cycles / VCO_HZ, 1 / (VCO_HZ * 400))
+    phase = 2 * math.pi * VCO_HZ * t
+    outp, outn = 0.9 + 0.35 * np.sin(phase), 0.9 - 0.35 * np.sin(phase)
+    tail = 0.2 + 0.05 * np.cos(2 * phase)
+    ilfd = 0.6 * np.sin(phase / 2)
+    data = np.column_stack([t, outp - outn, outp - outn, outp, outn, tail, ilfd])
+    return data, measure.crossings(t, data[:, 1], 0.0, "rise")
+
+
+def test_cycle_reads_frequency_amplitudes_and_points():
+    data, edges = sensitivity_run()
+    frequency, amplitude, ilfd, levels = noise_bench.cycle(data, edges)
+    assert frequency == pytest.approx(VCO_HZ, rel=1e-6)
+    assert amplitude == pytest.approx(0.7, rel=1e-4)
+    assert ilfd == pytest.approx(0.6, rel=1e-4)
+    quarter = noise_bench.POINTS // 4
+    assert levels["outp"][[0, quarter, 2 * quarter]] == pytest.approx([0.9, 1.25, 0.9], abs=1e-4)
+    assert levels["outn"][quarter] == pytest.approx(0.55, abs=1e-4)
+    assert levels["tail"][[0, quarter]] == pytest.approx([0.25, 0.15], abs=1e-4)
+
+
+def test_cycle_fails_short_or_garbled():
+    data, edges = sensitivity_run()
+    with pytest.raises(NoiseError):
+        noise_bench.cycle(data, edges[:21])
+    data[np.searchsorted(data[:, 0], edges[-5]), 6] = np.nan
+    with pytest.raises(NoiseError):
+        noise_bench.cycle(data, edges)
+
+
+def test_edge_rms_of_white_noise():
+    freq = np.logspace(3, 9, 13)
+    psd = np.full(freq.size, 4e-16)
+    expected = math.sqrt(4e-16 * (1e9 - 1e3)) / 2e9
+    assert noise_bench.edge_rms(freq, psd, 2e9) == pytest.approx(expected, rel=1e-9)
+    for slope in (0.0, -2e9, np.nan):
+        with pytest.raises(NoiseError):
+            noise_bench.edge_rms(freq, psd, slope)
+    psd[4] = np.nan
+    with pytest.raises(NoiseError):
+        noise_bench.edge_rms(freq, psd, 2e9)
+
+
+class Detector:
+    """Stand-in for a bench whose detector deck prints one overlap."""
+
+    def __init__(self, overlap_ps):
+        self.overlap_ps, self.calls = overlap_ps, []
+
+    def figures(self, deck, params, need, tag):
+        self.calls.append((deck, params, need))
+        return {"overlap_ps": self.overlap_ps}
+
+
+def test_detector_overlap_in_seconds_at_zero_skew():
+    bench = Detector(41.5)
+    assert noise_bench.detector_overlap(bench) == pytest.approx(41.5e-12)
+    assert bench.calls == [("pfd.sp", {"case": 2, "tskew": 0}, ["overlap_ps"])]
+
+
+@pytest.mark.parametrize("overlap_ps", [0.0, -41.5, 2500.0, np.nan])
+def test_detector_overlap_out_of_the_half_period_fails(overlap_ps):
+    with pytest.raises(NoiseError):
+        noise_bench.detector_overlap(Detector(overlap_ps))

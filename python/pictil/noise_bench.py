@@ -95,6 +95,8 @@ def pushing(ref_edges, delays, start, current, period):
     after = (ref_edges > start + PUSH_SETTLE * period)
     if np.count_nonzero(after) < 10:
         raise NoiseError("fewer than ten crossings after the tail step settled")
+    if not np.all(np.isfinite(delays[after])) or not math.isfinite(current) or current == 0:
+        raise NoiseError("the tail step's delays or current are not finite and nonzero")
     slope = np.polyfit(ref_edges[after], delays[after], 1)[0]
     return -2 * math.pi / period * slope / current
 
@@ -109,6 +111,8 @@ def cycle(data, ref_edges):
     frequency = 20 / (last[-1] - last[0])
     t = data[:, 0]
     window = (t >= last[0]) & (t <= last[-1])
+    if not np.all(np.isfinite(data[window])):
+        raise NoiseError("the sensitivity run's last cycles hold a non-finite value")
     amplitude = float(np.ptp(data[window, 1])) / 2
     ilfd = float(np.ptp(data[window, 6])) / 2
     start, stop = last[-2], last[-1]
@@ -300,6 +304,8 @@ def run(bench):
 
 def edge_rms(freq, psd, slope):
     """rms time noise of one edge from a voltage noise over its whole spectrum."""
+    if not slope > 0:
+        raise NoiseError(f"edge slope {slope} is not positive")
     return math.sqrt(noise.integrate(freq, psd, (freq[0], freq[-1]))) / slope
 
 
