@@ -189,6 +189,19 @@ def test_drift_reserve():
     assert measure.drift_reserve(6400, 6340, 6400, 6460, 31) == pytest.approx(29)
 
 
+@pytest.mark.parametrize("args", [
+    (6400, math.nan, 6420, 6480, 31),
+    (6400, 6360, 6420, math.nan, 31),
+    (6400, 6360, math.nan, 6480, 31),
+    (math.nan, 6360, 6420, 6480, 31),
+    (6400, 6360, 6420, 6480, math.inf),
+])
+def test_drift_reserve_of_a_non_finite_frequency_fails(args):
+    # a NaN on either side, since min() passes over one that comes second
+    with pytest.raises(MeasureError):
+        measure.drift_reserve(*args)
+
+
 # SPUR
 
 def test_tone_of_known_ripple_with_drift():
@@ -202,6 +215,32 @@ def test_tone_is_not_off_by_two():
     v = 1e-3 * np.sin(2 * math.pi * 400e6 * t)
     assert measure.tone(t, v, 200e6, 10e-9, 50e-9) < 1e-5
     assert measure.tone(t, v, 400e6, 10e-9, 50e-9) == pytest.approx(1e-3, rel=1e-2)
+
+
+@pytest.mark.parametrize("freq, start, stop", [
+    (200e6, 10e-9, 14e-9),          # under two whole periods
+    (200e6, -5e-9, 40e-9),          # starts before the waveform
+    (200e6, 10e-9, 60e-9),          # ends after it
+    (-200e6, 10e-9, 50e-9),
+    (math.nan, 10e-9, 50e-9),
+    (200e6, math.nan, 50e-9),
+    (200e6, 10e-9, math.inf),
+])
+def test_tone_outside_its_waveform_or_with_a_garbled_window_fails(freq, start, stop):
+    t = np.linspace(0, 50e-9, 20001)
+    v = 2e-3 * np.sin(2 * math.pi * 200e6 * t)
+    with pytest.raises(MeasureError):
+        measure.tone(t, v, freq, start, stop)
+
+
+def test_tone_of_a_garbled_waveform_fails():
+    t = np.linspace(0, 50e-9, 20001)
+    v = 2e-3 * np.sin(2 * math.pi * 200e6 * t)
+    v[9000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.tone(t, v, 200e6, 10e-9, 50e-9)
+    with pytest.raises(MeasureError):
+        measure.tone(t[::-1], v[::-1], 200e6, 10e-9, 50e-9)
 
 
 def test_spur_of_known_ripple():

@@ -212,6 +212,9 @@ def lock_ranges(points):
 def drift_reserve(mid_here, low_there, mid_there, high_there, error):
     """Reserve left when a band chosen here, at worst `error` from the target on either side,
     must still reach the target there, after its curve has moved by mid_there - mid_here."""
+    values = (mid_here, low_there, mid_there, high_there, error)
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"a band frequency or the search error is not finite: {values}")
     drift = mid_there - mid_here
     below = (mid_there - low_there) - (error + drift)
     above = (high_there - mid_there) - (error - drift)
@@ -224,6 +227,8 @@ def tone(t, v, freq, start, stop):
     """Amplitude of the component of v at freq over whole periods in [start, stop], after a
     straight-line fit is removed."""
     t, v = _arrays(t, v)
+    if not (freq > 0 and all(math.isfinite(x) for x in (freq, start, stop))):
+        raise MeasureError(f"no tone at {freq} Hz from {start} to {stop} s")
     periods = math.floor((stop - start) * freq + 1e-9)
     if periods < 2:
         raise MeasureError("fewer than two whole periods in the window")
