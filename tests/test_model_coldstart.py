@@ -1,8 +1,10 @@
 import math
+import types
 
+import numpy as np
 import pytest
 
-from pictil import coldstart_bench
+from pictil import coldstart_bench, model_blocks, model_run
 from pictil.measure import MeasureError
 
 
@@ -107,3 +109,65 @@ def test_no_run_on_the_other_side_fails():
     with pytest.raises(MeasureError):
         coldstart_bench.lead_and_lag(run_at)
     assert len(tags) == 4
+
+
+def cold_start(monkeypatch, tmp_path, lead_us, lag_us):
+    """The bench's run with its fit and its two power-on runs made up."""
+    for name in ("CTRL_LIBRARY", "CTRL_DECK"):
+        path = tmp_path / name.lower()
+        path.write_text("")
+        monkeypatch.setattr(coldstart_bench, name, path)
+    bands = types.SimpleNamespace(stress=1.21)
+    monkeypatch.setattr(model_blocks, "corner_fit",
+                        lambda bench, search_codes: (None, 14, 3, 0.61, bands))
+    monkeypatch.setattr(model_run, "prepare", lambda bench, fit, title: None)
+    runs = {"lead": {"closure_error_ps": 1229.1, "lock_time_us": lead_us},
+            "lag": {"closure_error_ps": -1250.0, "lock_time_us": lag_us}}
+    monkeypatch.setattr(coldstart_bench, "lead_and_lag", lambda run_at: runs)
+    work = tmp_path / "work"
+    work.mkdir()
+    return coldstart_bench.run(types.SimpleNamespace(dir=work, corner="tt"))
+
+
+@pytest.mark.parametrize("lead_us, lag_us", [(36.6, 41.9), (41.9, 36.6)])
+def test_lock_time_is_the_later_run_in_either_order(monkeypatch, tmp_path, lead_us, lag_us):
+    out = cold_start(monkeypatch, tmp_path, lead_us, lag_us)
+    assert out["lock_time_us"] == 41.9
+    assert out["lead_lock_time_us"] == lead_us and out["lag_lock_time_us"] == lag_us
+    assert (out["fit_band"], out["fit_array"], out["stress_v"]) == (14, 3, 1.21)
+
+
+@pytest.mark.parametrize("lead_us, lag_us", [(math.nan, 36.6), (36.6, math.nan)])
+def test_a_non_finite_lock_time_fails(monkeypatch, tmp_path, lead_us, lag_us):
+    with pytest.raises(MeasureError):
+        cold_start(monkeypatch, tmp_path, lead_us, lag_us)
+
+
+def power_on_run(monkeypatch, tmp_path, flag_us, settled_us):
+    """One short power-on run whose lock flag rises and whose phase settles at the given
+    times after reset."""
+    reset = coldstart_bench.RESET
+    changes = {"cal_fail": [(0.0, "0")], "no_lock": [(0.0, "0")],
+               "cp_hold": [(0.0, "1"), (20e-6, "0")],
+               "lock": [(0.0, "0"), (reset + flag_us * 1e-6, "1")]}
+    t = np.linspace(0, coldstart_bench.SHORT, 200001)
+    osc = np.sin(2 * math.pi * coldstart_bench.FREF * t + 0.3)
+    monkeypatch.setattr(model_run, "run_deck", lambda bench, deck, params, tag: {})
+    monkeypatch.setattr(model_run, "read_vcd", lambda path: changes)
+    monkeypatch.setattr(model_run, "read_raw", lambda path, names: (t, osc))
+    monkeypatch.setattr(model_run, "settled_from", lambda ref, fb, tolerance: (
+        reset + settled_us * 1e-6, 0.0, np.full(ref.size, 1e-12)))
+    (tmp_path / "coldstart.raw").write_text("")
+    fit = types.SimpleNamespace(prescaler_delay=60e-12, refbuf_delay=40e-12)
+    return coldstart_bench.cold_run_to(types.SimpleNamespace(dir=tmp_path), fit, 0.0,
+                                       coldstart_bench.SHORT, "run")
+
+
+@pytest.mark.parametrize("flag_us, settled_us", [(30.2, 33.4), (33.4, 30.2)])
+def test_one_run_locks_at_the_later_of_flag_and_settling(monkeypatch, tmp_path, flag_us,
+                                                         settled_us):
+    out = power_on_run(monkeypatch, tmp_path, flag_us, settled_us)
+    assert out["flag_time_us"] == pytest.approx(flag_us)
+    assert out["settled_time_us"] == pytest.approx(settled_us)
+    assert out["lock_time_us"] == pytest.approx(33.4)
+    assert out["closure_error_ps"] == pytest.approx(1.0)

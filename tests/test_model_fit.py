@@ -109,7 +109,7 @@ def test_search_error_uses_the_larger_step():
         model_fit.search_error_ghz({14: 6.41}, 14)
 
 
-def test_calibration_order_home_then_below_then_above():
+def test_calibration_order_below_then_home_then_above():
     assert model_fit.calibration_codes(13) == [2, 3, 4]
     assert model_fit.calibration_codes(2) == [0, 1]
     assert model_fit.calibration_codes(31) == [6, 7]

@@ -55,3 +55,59 @@ def test_a_coarse_wave_gives_no_swing():
     t = np.arange(0, 4e-9, 50e-12)
     with pytest.raises(MeasureError):
         outbuf.cycle_swings(t, np.sin(t * 4e10), 6.4, 4e-9)
+
+
+# WORST OF THE THREE POINTS
+
+def driven_run(monkeypatch, points):
+    """outbuf's run on a made-up driven run: at each point a differential sine of the given
+    swing, common mode and supply current, held over its whole segment."""
+    bands = {6.4: 18, 6.25: 23, 6.55: 14}
+    segments = outbuf.segments_for(bands)
+    starts = [0.0] + list(outbuf.point_ends(segments)[:-1])
+    t = np.arange(0, outbuf.point_ends(segments)[-1] + 50e-12, 1e-12)
+    waves = {name: np.zeros(t.size) for name in ("lo_p", "lo_n", "buf_p", "buf_n", "i(vlo)")}
+    waves["time"] = t
+    for ghz, start in zip(outbuf.POINTS_GHZ, starts):
+        swing, common, supply_ma = points[ghz]
+        inside = t >= start
+        wave = swing / 4 * np.sin(2 * math.pi * ghz * 1e9 * t[inside])
+        waves["lo_p"][inside] = common + wave
+        waves["lo_n"][inside] = common - wave
+        waves["buf_p"][inside], waves["buf_n"][inside] = 0.8 + wave / 2, 0.8 - wave / 2
+        waves["i(vlo)"][inside] = -supply_ma * 1e-3
+
+    monkeypatch.setattr(outbuf, "bias_currents",
+                        lambda bench, first: {name: 50.0 for name in outbuf.BIAS_FEEDS})
+    monkeypatch.setattr(outbuf, "vco_points",
+                        lambda bench, ivco: (bands, {ghz: 0.3 for ghz in bands}))
+    monkeypatch.setattr(outbuf, "simulate", lambda bench, segments, swing: ({}, waves, []))
+    monkeypatch.setattr(outbuf.stress, "peaks", lambda devices, waves, start: {"worst": (1.1,)})
+    bench = Table()
+    return outbuf.run(bench)
+
+
+@pytest.mark.parametrize("points, least, worst", [
+    ({6.4: (1.2, 0.62, 6.1), 6.25: (0.9, 0.58, 6.3), 6.55: (1.05, 0.66, 6.7)}, 6.25, 6.55),
+    ({6.4: (0.9, 0.66, 6.7), 6.25: (1.05, 0.58, 6.3), 6.55: (1.2, 0.62, 6.1)}, 6.4, 6.4),
+])
+def test_run_takes_the_least_swing_and_the_highest_supply_in_either_order(
+        monkeypatch, points, least, worst):
+    out = driven_run(monkeypatch, points)
+    assert out["swing_min_vpp"] == pytest.approx(points[least][0], rel=1e-3)
+    assert out["cm_min_v"] == pytest.approx(0.58, abs=1e-3)
+    assert out["cm_max_v"] == pytest.approx(0.66, abs=1e-3)
+    assert out["idd_max_ma"] == pytest.approx(points[worst][2], rel=1e-3)
+    assert out["power_max_mw"] == pytest.approx(points[worst][2] * 1.2, rel=1e-3)
+    assert out["buffer_6g25_vpp"] == pytest.approx(points[6.25][0] / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("ghz", [6.4, 6.55])
+@pytest.mark.parametrize("field", [0, 1, 2])
+def test_run_with_a_non_finite_swing_common_mode_or_supply_fails(monkeypatch, ghz, field):
+    points = {6.4: (1.2, 0.62, 6.1), 6.25: (0.9, 0.58, 6.3), 6.55: (1.05, 0.66, 6.7)}
+    values = list(points[ghz])
+    values[field] = math.nan
+    points[ghz] = tuple(values)
+    with pytest.raises(MeasureError):
+        driven_run(monkeypatch, points)

@@ -101,7 +101,10 @@ def run(bench):
     for name, figures in runs.items():
         for key, value in figures.items():
             out[f"{name}_{key}"] = value
-    out["lock_time_us"] = max(runs["lead"]["lock_time_us"], runs["lag"]["lock_time_us"])
+    times = [runs["lead"]["lock_time_us"], runs["lag"]["lock_time_us"]]
+    if not all(math.isfinite(time) for time in times):
+        raise MeasureError(f"a cold start run gave no lock time: {times}")
+    out["lock_time_us"] = max(times)
     return out
 
 

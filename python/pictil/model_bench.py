@@ -1,5 +1,6 @@
 """Model bench: block runs, fit, loop gain over the search error, and the settling run."""
 
+import math
 import sys
 
 from pictil import model_blocks, model_fit, model_run
@@ -10,10 +11,10 @@ CENTRE_MHZ = 4.0            # the specification's bandwidth
 
 
 def worst_bandwidth(values):
-    """The bandwidth farthest from the specification's 4 MHz."""
-    if not values:
-        raise ValueError("no bandwidth to choose from")
-    return max(values, key=lambda value: abs(value - CENTRE_MHZ))
+    """The bandwidth farthest from the specification's 4 MHz, the lower of two equally far."""
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"no finite bandwidth to choose from: {values}")
+    return max(sorted(values), key=lambda value: abs(value - CENTRE_MHZ))
 
 
 def search_points(fit, band, mids, lock):

@@ -90,6 +90,8 @@ def average(times, values, ghz, end, cycles=WINDOW_CYCLES):
     inside = times >= end - cycles / (ghz * 1e9)
     inside &= times <= end
     t, v = times[inside], values[inside]
+    if t.size < 2 or not np.all(np.isfinite(v)):
+        raise MeasureError(f"no finite mean over the last cycles at {ghz} GHz")
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
