@@ -1,5 +1,6 @@
-PDK_ROOT ?= /opt/pdk
-LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# expanded only in the recipes that need the kit
+KIT = $(if $(wildcard $(PDK_ROOT)/ihp-sg13g2),$(PDK_ROOT)/ihp-sg13g2,$(error PDK_ROOT must name the folder that holds ihp-sg13g2 (it is '$(PDK_ROOT)')))
+LIBERTY = $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD = ../build/rtl
 
 .PHONY: all lint synth cosim clean

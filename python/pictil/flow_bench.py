@@ -14,8 +14,6 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 FLOW = ROOT / "flow"
 WORK = ROOT / "build/flow"
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-CELL_MODELS = PDK / "libs.ref/sg13g2_stdcell/verilog"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "pictil_ctrl"
 CORES = 2
@@ -103,6 +101,17 @@ def flow_home():
     return pathlib.Path(home)
 
 
+def cell_models():
+    """Folder of the standard cells' Verilog models, in the kit that PDK_ROOT holds."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FlowError(f"PDK_ROOT is not set; it must name the folder that holds {PLATFORM}")
+    models = pathlib.Path(root) / PLATFORM / "libs.ref/sg13g2_stdcell/verilog"
+    if not models.is_dir():
+        raise FlowError(f"PDK_ROOT ({root}) does not hold {PLATFORM}")
+    return models
+
+
 def run_flow(work):
     home = flow_home()
     command(["make", "-C", home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
@@ -129,10 +138,11 @@ def run_corner(work, results, corner, **extra):
 
 
 def run_activity(work, netlist):
+    models = cell_models()
     folder = work / "activity"
     folder.mkdir(exist_ok=True)
     command(["iverilog", "-g2012", "-o", "activity.vvp", str(FLOW / "tb_activity.sv"), str(netlist),
-             str(CELL_MODELS / "sg13g2_stdcell.v"), str(CELL_MODELS / "sg13g2_udp.v")],
+             str(models / "sg13g2_stdcell.v"), str(models / "sg13g2_udp.v")],
             folder / "compile.log", cwd=folder)
     text = command(["vvp", "-n", "activity.vvp"], folder / "run.log", cwd=folder)
     return simulation_lock(text), folder / "activity.vcd"
@@ -140,6 +150,7 @@ def run_activity(work, netlist):
 
 def run(work=WORK):
     flow_home()
+    cell_models()
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)

@@ -8,9 +8,8 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech/ngspice/models"
-STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT = "ihp-sg13g2"
+STDCELLS_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Corners of the locked limits, and the crossings run outside CI
 CORNERS = {
@@ -32,18 +31,39 @@ class SimError(RuntimeError):
     pass
 
 
+# KIT
+
+def kit_path(relative=""):
+    """A path inside the kit, which PDK_ROOT must hold."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimError(f"PDK_ROOT is not set; it must name the folder that holds {KIT}")
+    kit = pathlib.Path(root) / KIT
+    if not kit.is_dir():
+        raise SimError(f"PDK_ROOT ({root}) does not hold {KIT}")
+    return kit / relative if relative else kit
+
+
+def __getattr__(name):
+    # STDCELLS is looked up when it is used, so that code which runs no deck needs no kit.
+    if name == "STDCELLS":
+        return kit_path(STDCELLS_SPICE)
+    raise AttributeError(f"module {__name__} has no attribute {name}")
+
+
 def corner_header(name):
     """Model and corner lines for a standalone run, in the form signoff writes."""
     c = CORNERS[name]
     dio = {"tt": "tt", "ss": "ss", "ff": "ff"}[c["process"]]
+    models = kit_path("libs.tech/ngspice/models")
     lines = [
         f"* {name}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}",
-        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
-        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
-        f".lib {MODELS}/cornerDIO.lib dio_{dio}",
+        f".lib {models}/cornerMOSlv.lib mos_{c['process']}",
+        f".lib {models}/cornerMOShv.lib mos_{c['process']}",
+        f".lib {models}/cornerRES.lib res_{c['res']}",
+        f".lib {models}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {models}/cornerDIO.lib dio_{dio}",
         ".option seed=1",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
@@ -77,9 +97,9 @@ def prepare(run_dir, header=None, netlist=None, corner="tt"):
         src = ROOT / "circuits" / f"{name}.spice"
         if src.exists():
             shutil.copyfile(src, run_dir / f"{name}.spice")
-    (run_dir / "stdcells.spice").write_text(f".include {STDCELLS}\n")
+    (run_dir / "stdcells.spice").write_text(f".include {kit_path(STDCELLS_SPICE)}\n")
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    init += [f"osdi {PDK}/libs.tech/ngspice/osdi/{name}" for name in OSDI]
+    init += [f"osdi {kit_path('libs.tech/ngspice/osdi')}/{name}" for name in OSDI]
     (run_dir / ".spiceinit").write_text("\n".join(init) + "\n")
     return run_dir
 
