@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. A second review of the plan added R12 to R14, and a review of the first
-cut added R15 to R21. Each finding is a failing case worked by hand, so the table gives the case,
-its severity, the fix that the design now carries, and the test or run that covers it. "Not yet
-covered" means that the part that would show the fault is not built, and the part stays on the
-pending list in signoff/pending.
+cut added R15 to R21. Each finding is a failing case. R1 to R14 were worked out from the plan's
+equations and figures, before any simulation, and R15 to R21 were read from the first cut's
+netlists, bench decks and runs. The table gives the case, its severity, the fix that the design now
+carries, and the test or run that covers it. "Not yet covered" means that the part that would show
+the fault is not built, and the part stays on the pending list in signoff/pending.
 
 Severity is high where the fault breaks lock or a specification row at some corner, medium where
 it gives a wrong figure or a hang that a user can see, and low where it costs time or margin.
@@ -188,7 +189,7 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
        0.53 ps, printed as a bound. A reset from the flops' true outputs gave 158, 223 and
        114 ps and 0.13 ps of pump jitter, but falls below the pfd bench's 150 ps floor at ff and
        was not taken into the cell (listed as pfd_reset_width).
-     - noise bench at tt (pump_ps, pump_fraction_ps, pump_overlap_ps; doc/noise.rst),
+     - noise bench at tt (pump_ps, pump_fraction_ps, pump_overlap_ps; the noise budget note, section Pump and the detector's overlap),
        tests/test_noise.py for the window. The spur bench's offset and charge gain rows show the
        overlap's effect under mismatch.
    * - R20

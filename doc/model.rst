@@ -408,7 +408,7 @@ rule.
 Every row is met at every corner. The cold start at ss takes one calibration try more than at tt
 and ff, because the code below the mapped one, which calibration tries first, does not hold lock
 at 6.4 GHz there. The first cut missed the phase margin at every corner and the
-bandwidth at ff, and the notes model-phase-margin and model-bandwidth-ff in doc/failures give the
+bandwidth at ff, and the failure notes "model: phase margin under 55 degrees" and "model: bandwidth 5.33 MHz at ff" give the
 share of each part of the loop and the filter change that closed them.
 
 Limits of the model

@@ -318,10 +318,10 @@ or a line can't be read.
      -
    * - PLACE_PINS_ARGS
      - Pins on the top and bottom edges only
-     - The ring's via stacks crowd the side edges (note flow-pin-beside-ring-vias)
+     - The ring's via stacks crowd the side edges (failure note "flow: one spacing marker beside the ring took eight router iterations")
    * - MAKE_TRACKS, FASTROUTE_TCL
      - 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3
-     - The platform's tracks miss the cells' grid (note flow-platform-tracks)
+     - The platform's tracks miss the cells' grid (failure note "flow: routing on the platform's tracks took twice the CPU time")
    * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
      - 8, 100 um
      - Liberty's fanout limit of 8 holds on clock nets too

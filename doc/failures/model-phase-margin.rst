@@ -19,4 +19,4 @@ keeps its place below the crossover) and lpf's own part of C2 0.30 pF. By the sa
 the values fitted at each corner before the change, the least phase margin over the lock point
 and both ends of the search error is 60.5 degrees at tt, 60.1 at ss and 58.8 at ff, and the
 bandwidth lies between 3.6 and 4.8 MHz. The model bench's own figures after the change are in the
-README's results table.
+results table of the PICTIL overview, section Results.

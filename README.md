@@ -21,15 +21,15 @@ through the transformer at low current.
  [bias] feeds every analog block; coils are pi models outside the cells
 ```
 
-Every analog block is a hand-written SPICE subcircuit of kit devices in `circuits/`, and
+Every analog block is a SPICE subcircuit of kit devices, written as a netlist in `circuits/`, and
 `circuits/pictil.spice` joins them with the coils of `circuits/coils.spice` (VCO coil 1.0 nH, Q 11
 at 6.4 GHz; ILFD transformer 5.0 nH to 1.25 nH, N = 2, k = 0.7, Q 11 at 3.2 GHz). The loop filter
 is R1 = 12.35 kOhm, C1 = 16.1 pF and C2 = 0.30 pF. The control logic is `rtl/pictil_ctrl.sv`
-(design note `doc/pictil_ctrl.rst`), and `model/` holds the behavioural loop that is fitted to the
-transistor blocks at each corner (`doc/model.rst`).
+(design note "pictil_ctrl"), and `model/` holds the behavioural loop that is fitted to the
+transistor blocks at each corner (note "Behavioural loop model").
 
 The output buffer drives a mixer input of 200 fF on each side with at least 0.88 Vpp differential
-at every corner from 6.25 to 6.55 GHz (`doc/outbuf.rst`).
+at every corner from 6.25 to 6.55 GHz (note "Output buffer").
 
 The ILFD core and its capacitor array are drawn by `layout/ilfd_core.py` with gdstk and the kit's
 own capacitor and resistor PCells (`make layout` writes `build/gds/ilfd_core.gds`). The quad and
@@ -43,7 +43,7 @@ core.
 
 The logic goes through the stock OpenROAD flow on ihp-sg13g2 (`make flow`, settings in `flow/`),
 routed with no violation and with positive slack at the slow and fast corners under a 5 % derate.
-The datasheet, `doc/datasheet.rst`, gives the pins, registers and operating conditions, every
+The PICTIL datasheet gives the pins, registers and operating conditions, every
 specification row at tt, ss and ff with the run and netlist that made it, the power by block and
 what is not met. Its tables are written by `make datasheet` from the last signoff run.
 
@@ -102,7 +102,7 @@ The table is written by `make results` from `build/signoff/*/spec/values.csv`, w
 `signoff run` of each configuration leaves, so every figure equals that run. It now holds the
 clean-clone CI run of commit 407fea8, which took 23 min 6 s real and 128.6 CPU-minutes on 8 cores
 with nothing else running, inside the budget of 30 minutes and 150 CPU-minutes. Earlier runs took
-up to 163 CPU-minutes (`doc/runs.rst`). The Run column names the bench and the Source column says
+up to 163 CPU-minutes (note "Long runs", section CI time). The Run column names the bench and the Source column says
 whether the figure comes from the schematic (transistors with junction areas and estimated wire
 loads), from the schematic with the ILFD core's extraction in place of its schematic, from a
 drawn and extracted layout, or from the behavioural model fitted at that corner.
@@ -111,13 +111,13 @@ is not built yet, are listed in `signoff/pending` with their best figure.
 
 The loop bench runs the whole transistor loop for ten reference cycles after a 200 ps step, from a
 start in lock that it finds and checks itself. The forty-cycle run (`make loop-long CORNER=tt`)
-and the reasons for two lengths are in `doc/runs.rst`. Every block's shortest bench was also run at
+and the reasons for two lengths are in the note "Long runs", section Forty-cycle runs. Every block's shortest bench was also run at
 the corner crossings (cold and hot ends with the other process and passive corners), and
-`doc/crossings.rst` records the figures with the commands that made them.
+the note "Corner crossings" records the figures with the commands that made them.
 
 Jitter and phase noise are estimates, because ngspice has no periodic noise analysis. The noise
 bench takes each block's `.noise` at its operating point and the VCO's impulse sensitivity from a
-kicked transient, and shapes them by the model's loop at the same corner (`doc/noise.rst`). In
+kicked transient, and shapes them by the model's loop at the same corner (note "Noise budget and jitter estimate"). In
 the clean-clone CI run of commit 407fea8 the estimate at tt is 0.24 ps rms from 10 kHz to 100 MHz,
 against the specification's 1.5 ps, from the schematic with the extracted ILFD core and the model's
 loop.
