@@ -244,6 +244,8 @@ def test_pushing_fails_short_or_garbled():
     delays = 1e-4 * edges
     with pytest.raises(NoiseError):
         noise_bench.pushing(edges, delays, edges[-15], 1e-6, period)
+    with pytest.raises(NoiseError):
+        noise_bench.pushing(edges, delays, edges[60], 0.0, period)
     delays[150] = np.nan
     with pytest.raises(NoiseError):
         noise_bench.pushing(edges, delays, edges[60], 1e-6, period)

@@ -335,8 +335,8 @@ def kick_shifts(ref_edges, delays, kick_times, charge, frequency, width=2e-12):
 def sensitivity(phases, values):
     """A Sensitivity from kicks in any order."""
     phases, values = np.asarray(phases, float), np.asarray(values, float)
-    if phases.shape != values.shape or phases.size < 4 \
-            or not np.all(np.isfinite(phases)) or not np.all(np.isfinite(values)):
+    finite = np.all(np.isfinite(phases)) and np.all(np.isfinite(values))
+    if phases.shape != values.shape or phases.size < 4 or not finite:
         raise NoiseError("a sensitivity needs four or more kicks, each a finite phase and value")
     order = np.argsort(phases)
     return Sensitivity(phases[order], values[order])
