@@ -4,6 +4,8 @@ import json
 import os
 import sys
 
+if not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")):
+    raise SystemExit("error: PDK_ROOT must name the folder that holds ihp-sg13g2")
 KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [KLAYOUT, os.path.join(KLAYOUT, "pycell4klayout-api", "source", "python")]
 
