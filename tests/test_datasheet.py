@@ -120,7 +120,7 @@ def test_a_row_missing_from_the_report_fails(tmp_path):
     with pytest.raises(DatasheetError, match="cover_high"):
         demo_table(runs)
     path.write_text("{")
-    with pytest.raises(DatasheetError):
+    with pytest.raises(ResultsError, match="no spec check"):
         demo_table(runs)
 
 
@@ -146,7 +146,7 @@ def test_the_run_is_named_by_a_commit_that_holds_its_inputs(tmp_path):
     assert datasheet.run_name(build) == f"signoff run of commit {git('rev-parse', '--short', 'HEAD')}"
     (tmp_path / "circuits/vco.spice").write_text(".subckt vco a b c\n.ends vco\n")
     git("commit", "-q", "-a", "-m", "vco with a third pin")
-    with pytest.raises(DatasheetError, match="differs"):
+    with pytest.raises(ResultsError, match="differs"):
         datasheet.run_name(build)
 
 
@@ -215,11 +215,46 @@ def test_open_items_keep_their_groups_and_figures():
                          "-60.7 dBc at worst over the three samples"]]
 
 
+def test_open_items_follow_the_pending_list_when_written(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text((CASES / "signoff/pending").read_text())
+    assert len(table_rows(datasheet.open_items(tmp_path))) == 3
+    pending.write_text("# SPUR BENCH\ndemo:spec:spur_mismatch    -58.2 dBc over ten samples\n")
+    assert table_rows(datasheet.open_items(tmp_path))[1:] == [
+        ["``demo:spec:spur_mismatch``", "Spur bench", "-58.2 dBc over ten samples"]]
+
+
+def test_open_items_name_the_commit_of_the_pending_list(tmp_path):
+    def git(*words):
+        return subprocess.run(["git", "-C", str(tmp_path), "-c", "user.name=pictil",
+                               "-c", "user.email=pictil@localhost", *words],
+                              capture_output=True, check=True, text=True).stdout.strip()
+
+    git("init", "-q")
+    (tmp_path / "pending").write_text("# SPUR BENCH\ndemo:spec:spur    -60.7 dBc\n")
+    git("add", "pending")
+    git("commit", "-q", "-m", "pending")
+    commit = git("rev-parse", "--short", "HEAD")
+    assert f"(last changed in commit {commit})" in datasheet.open_items(tmp_path).replace("\n", " ")
+    (tmp_path / "pending").write_text("# SPUR BENCH\ndemo:spec:spur    -58.0 dBc\n")
+    assert f"(edited after commit {commit})" in datasheet.open_items(tmp_path).replace("\n", " ")
+
+
+def test_only_the_open_items_are_rewritten_without_a_run(tmp_path):
+    path = tmp_path / "datasheet.rst"
+    spec, items = datasheet.markers("specification"), datasheet.markers("open items")
+    path.write_text(f"{spec[0]}\n\nrun table\n\n{spec[1]}\n\n{items[0]}\n\nstale items\n\n{items[1]}\n")
+    assert datasheet.main(["--open-items", "--datasheet", str(path)]) == 0
+    text = path.read_text()
+    assert "run table" in text and "stale items" not in text
+    assert "from the pending list of signoff" in text
+
+
 def test_a_pending_row_without_text_fails(tmp_path):
     (tmp_path / "pending").write_text("# PARTS NOT BUILT\ncore_fault\n")
-    with pytest.raises(DatasheetError, match="pending:2"):
+    with pytest.raises(ResultsError, match="pending:2"):
         datasheet.open_items(tmp_path)
-    with pytest.raises(DatasheetError):
+    with pytest.raises(ResultsError):
         datasheet.open_items(tmp_path / "nowhere")
 
 

@@ -2,8 +2,6 @@
 
 import argparse
 import csv
-import hashlib
-import json
 import pathlib
 import re
 import subprocess
@@ -12,75 +10,30 @@ import textwrap
 import tomllib
 
 from pictil import results, spice
-from pictil.results import CONFIGS, CORNERS, ROOT, ResultsError
+from pictil.results import (CONFIGS, CORNERS, ROOT, ResultsError, extracted_cells,
+                            pending_rows, read_report, run_name)
 
 DATASHEET = ROOT / "doc/datasheet.rst"
 GENERATOR = "python/pictil/datasheet.py"
 
 
-class DatasheetError(RuntimeError):
+class DatasheetError(ResultsError):
     pass
 
 
 def markers(section):
-    return (f".. {section} table: written by {GENERATOR} from a signoff run",
+    source = "the pending list" if section == "open items" else "a signoff run"
+    return (f".. {section} table: written by {GENERATOR} from {source}",
             f".. end of {section} table")
 
 
 # RUN FOLDER
-
-def read_report(folder):
-    path = pathlib.Path(folder) / "report.json"
-    if not path.is_file():
-        raise DatasheetError(f"{path} does not exist: run signoff first")
-    try:
-        report = json.loads(path.read_text())
-        found = isinstance(report["checks"]["spec"]["items"], list)
-    except (json.JSONDecodeError, KeyError, TypeError):
-        found = False
-    if not found:
-        raise DatasheetError(f"{path} holds no spec check")
-    return report
-
-
-def extracted_cells(folder):
-    """Cells whose extracted netlist the run simulated, from its netlists folder."""
-    netlists = pathlib.Path(folder) / "netlists"
-    if not netlists.is_dir():
-        raise DatasheetError(f"{netlists} does not exist")
-    return {path.stem for path in netlists.glob("*.spice") if not path.name.endswith(".schematic.spice")}
-
 
 def netlist_kinds(path):
     """The netlist column of values.csv: {(row, where): kind}."""
     with pathlib.Path(path).open(newline="") as handle:
         return {(record["row"], record["where"]): record.get("netlist") or ""
                 for record in csv.DictReader(handle)}
-
-
-def git(top, *words):
-    return subprocess.run(["git", "-C", str(top), *words], capture_output=True, check=True).stdout
-
-
-def run_name(build, configs=CONFIGS):
-    """Name of a run made in a git checkout: its commit, once every input the run hashed equals
-    that commit's file."""
-    build = pathlib.Path(build).resolve()
-    try:
-        top = git(build, "rev-parse", "--show-toplevel").decode().strip()
-        commit = git(top, "rev-parse", "--short", "HEAD").decode().strip()
-    except (OSError, subprocess.CalledProcessError) as exc:
-        raise DatasheetError(f"{build} is not in a git checkout: name the run with --run") from exc
-    for config in configs:
-        for path, digest in read_report(build / config).get("inputs", {}).items():
-            try:
-                committed = git(top, "show", f"HEAD:{path}")
-            except subprocess.CalledProcessError as exc:
-                raise DatasheetError(f"{path}, an input of the run, is not in commit {commit}") from exc
-            if hashlib.sha256(committed).hexdigest() != digest:
-                raise DatasheetError(f"{path} differs from the run's input at commit {commit}: "
-                                     "name the run with --run")
-    return f"signoff run of commit {commit}"
 
 
 # SPECIFICATION TABLE
@@ -295,37 +248,34 @@ def power(build, config="pictil"):
 ACRONYMS = {"ILFD", "VCO", "CI", "PFD"}
 
 
-def pending_rows(path):
-    """Rows of the pending list under their group comments: [(group, key, text)]."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} does not exist")
-    rows, group = [], ""
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if line.startswith("# ") and line[2:].split("(")[0].strip().isupper():
-            group = line[2:].strip()
-        elif line.strip() and not line.startswith("#"):
-            words = line.split(None, 1)
-            if len(words) < 2:
-                raise DatasheetError(f"{path}:{number}: a row needs a key and its text")
-            rows.append((group, *words))
-    if not rows:
-        raise DatasheetError(f"{path} holds no row")
-    return rows
-
-
 def heading(group):
     """A group comment of the pending list in sentence case, its bracketed remark left out."""
     words = " ".join(word if word in ACRONYMS else word.lower() for word in group.split("(")[0].split())
     return words[:1].upper() + words[1:]
 
 
+def pending_commit(signoff):
+    """Where the pending list stands in git: 'last changed in commit X', 'edited after commit X'
+    while it differs from X, or '' outside a checkout."""
+    folder = pathlib.Path(signoff).resolve()
+    try:
+        commit = results.git(folder, "log", "-1", "--format=%h", "--", "pending").decode().strip()
+        edited = results.git(folder, "status", "--porcelain", "--", "pending").decode().strip()
+    except (OSError, subprocess.CalledProcessError):
+        return ""
+    if not commit:
+        return ""
+    return f"edited after commit {commit}" if edited else f"last changed in commit {commit}"
+
+
 def open_items(signoff):
     lines = []
     for group, key, words in pending_rows(pathlib.Path(signoff) / "pending"):
         lines.append([f"``{key}``", heading(group), text(words.strip())])
-    head = (f"Generated by ``{GENERATOR}`` from the pending list of signoff, one row an item, "
-            "with its best figure where it has one.")
+    state = pending_commit(signoff)
+    head = (f"Generated by ``{GENERATOR}`` from the pending list of signoff as it stood when the "
+            f"table was written{f' ({state})' if state else ''}, one row an item, with its best "
+            "figure where it has one.")
     return f"{textwrap.fill(head, 100)}\n\n" + list_table(["Item", "Group", "State"], lines, [22, 18, 60])
 
 
@@ -354,11 +304,16 @@ def main(argv=None):
     parser.add_argument("--run", help="name of the run, for example 'clean-clone CI run of commit "
                         "c3c409e' (default: the commit of the checkout that holds --build)")
     parser.add_argument("--datasheet", default=str(DATASHEET))
+    parser.add_argument("--open-items", action="store_true",
+                        help="write only the open items, from signoff/pending, with no run")
     parser.add_argument("--print", action="store_true", help="print the tables, leave the datasheet")
     args = parser.parse_args(argv)
     try:
-        run = args.run or run_name(args.build)
-        texts = tables(pathlib.Path(args.build), ROOT / "signoff", run)
+        if args.open_items:
+            texts = {"open items": open_items(ROOT / "signoff")}
+        else:
+            texts = tables(pathlib.Path(args.build), ROOT / "signoff",
+                           args.run or run_name(args.build))
         if args.print:
             print("\n\n".join(texts.values()))
         else:

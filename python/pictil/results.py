@@ -2,9 +2,13 @@
 
 import argparse
 import csv
+import fnmatch
+import hashlib
+import json
 import math
 import pathlib
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -114,6 +118,111 @@ def read_values(path):
     return values
 
 
+# RUN FOLDER
+
+def read_report(folder):
+    path = pathlib.Path(folder) / "report.json"
+    if not path.is_file():
+        raise ResultsError(f"{path} does not exist: run signoff first")
+    try:
+        report = json.loads(path.read_text())
+        found = isinstance(report["checks"]["spec"]["items"], list)
+    except (json.JSONDecodeError, KeyError, TypeError):
+        found = False
+    if not found:
+        raise ResultsError(f"{path} holds no spec check")
+    return report
+
+
+def extracted_cells(folder):
+    """Cells whose extracted netlist the run simulated, from its netlists folder."""
+    netlists = pathlib.Path(folder) / "netlists"
+    if not netlists.is_dir():
+        raise ResultsError(f"{netlists} does not exist")
+    return {path.stem for path in netlists.glob("*.spice") if not path.name.endswith(".schematic.spice")}
+
+
+def git(top, *words):
+    return subprocess.run(["git", "-C", str(top), *words], capture_output=True, check=True).stdout
+
+
+def run_name(build, configs=CONFIGS):
+    """Name of a run made in a git checkout: its commit, once every input the run hashed equals
+    that commit's file."""
+    build = pathlib.Path(build).resolve()
+    try:
+        top = git(build, "rev-parse", "--show-toplevel").decode().strip()
+        commit = git(top, "rev-parse", "--short", "HEAD").decode().strip()
+    except (OSError, subprocess.CalledProcessError) as exc:
+        raise ResultsError(f"{build} is not in a git checkout: name the run with --run") from exc
+    for config in configs:
+        for path, digest in read_report(build / config).get("inputs", {}).items():
+            try:
+                committed = git(top, "show", f"HEAD:{path}")
+            except subprocess.CalledProcessError as exc:
+                raise ResultsError(f"{path}, an input of the run, is not in commit {commit}") from exc
+            if hashlib.sha256(committed).hexdigest() != digest:
+                raise ResultsError(f"{path} differs from the run's input at commit {commit}: "
+                                   "name the run with --run")
+    return f"signoff run of commit {commit}"
+
+
+# PENDING LIST
+
+def pending_rows(path):
+    """Rows of the pending list under their group comments: [(group, key, text)]."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path} does not exist")
+    rows, group = [], ""
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if line.startswith("# ") and line[2:].split("(")[0].strip().isupper():
+            group = line[2:].strip()
+        elif line.strip() and not line.startswith("#"):
+            words = line.split(None, 1)
+            if len(words) < 2 or not words[1].strip():
+                raise ResultsError(f"{path}:{number}: a row needs a key and its text")
+            parts = words[0].split(":")
+            if ":" in words[0] and (len(parts) not in (2, 3) or not all(parts)):
+                raise ResultsError(f"{path}:{number}: {words[0]} is not NAME:CHECK or "
+                                   "NAME:CHECK:ITEM")
+            rows.append((group, words[0], words[1].strip()))
+    if not rows:
+        raise ResultsError(f"{path} holds no row")
+    return rows
+
+
+def pending_reason(pending, config, row_name):
+    """Text of the first pending row whose key covers row_name of the spec check, or None."""
+    for _, key, words in pending:
+        parts = key.split(":")
+        if len(parts) < 2 or parts[1] != "spec" or not fnmatch.fnmatchcase(config, parts[0]):
+            continue
+        if len(parts) == 2 or fnmatch.fnmatchcase(row_name, parts[2]):
+            return words
+    return None
+
+
+def state_of(row, config, report, pending):
+    """met, open with its pending reason, or miss, from the run's report and the pending list.
+    A stretch row gates nothing and gives the report's own words."""
+    spec = report["checks"]["spec"]
+    name = row["name"]
+    if row.get("stretch"):
+        for note in spec.get("notes", []):
+            found = re.match(rf"stretch row {re.escape(name)}, ([^:]+):", note)
+            if found:
+                return f"stretch, {found.group(1)}"
+        raise ResultsError(f"the report of {config} has no note on the stretch row {name}")
+    items = {item.get("name"): item for item in spec["items"]}
+    if name not in items:
+        raise ResultsError(f"the report of {config} has no item for row {name}")
+    if items[name].get("status") == "pass":
+        return "met"
+    reason = pending_reason(pending, config, name)
+    return f"open, {reason}" if reason else "miss"
+
+
 def worst(row, numbers):
     """The value nearest to failing its limits, or the largest distance outside them."""
     low, high = row.get("min"), row.get("max")
@@ -145,12 +254,15 @@ def cell(value):
 # TABLE
 
 def table(config_names=CONFIGS, build=ROOT / "build/signoff", signoff=ROOT / "signoff"):
-    lines = ["| Figure | Limit | tt | ss | ff | Samples, worst | Run | Source |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Figure | Limit | tt | ss | ff | Samples, worst | State | Run | Source |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    pending = pending_rows(pathlib.Path(signoff) / "pending")
     for name in config_names:
+        folder = pathlib.Path(build) / name
         rows, benches = load_rows(pathlib.Path(signoff) / f"{name}.toml")
-        values = read_values(pathlib.Path(build) / name / "spec" / "values.csv")
-        layout = layout_cells(pathlib.Path(signoff) / f"{name}.toml")
+        values = read_values(folder / "spec" / "values.csv")
+        report = read_report(folder)
+        extracted = extracted_cells(folder)
         for row_name, row in rows.items():
             found = {where: value for (key, where), value in values.items() if key == row_name}
             if not found:
@@ -158,9 +270,11 @@ def table(config_names=CONFIGS, build=ROOT / "build/signoff", signoff=ROOT / "si
             corners = [found.get(corner) for corner in CORNERS]
             samples = [value for where, value in found.items() if where not in CORNERS]
             sampled = (f"{cell(worst(row, samples))} of {len(samples)}" if samples else "")
+            state = state_of(row, name, report, pending).replace("|", "\\|")
             lines.append(f"| {label(row)} | {limit_text(row)} | "
                          + " | ".join(cell(value) for value in corners)
-                         + f" | {sampled} | {run_of(row, benches)} | {source_of(row, benches, layout)} |")
+                         + f" | {sampled} | {state} | {run_of(row, benches)} | "
+                         + f"{source_of(row, benches, extracted)} |")
     if len(lines) == 2:
         raise ResultsError("no row of any configuration has a value")
     return "\n".join(lines)
@@ -173,6 +287,10 @@ def layout_cells(config_path):
     if library.get("layout"):
         cells += list(library.get("cells", []))
     return set(cells)
+
+
+def block(run, text):
+    return f"Figures of the {run}.\n\n{text}"
 
 
 def rewrite(readme, text):
@@ -188,10 +306,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--build", default=str(ROOT / "build/signoff"))
+    parser.add_argument("--run", help="name of the run, for example 'clean-clone CI run of commit "
+                        "c3c409e' (default: the commit of the checkout that holds --build)")
     parser.add_argument("--print", action="store_true", help="print the table, leave README")
     args = parser.parse_args(argv)
     try:
-        text = table(build=pathlib.Path(args.build))
+        run = args.run or run_name(args.build)
+        text = block(run, table(build=pathlib.Path(args.build)))
         if args.print:
             print(text)
         else:

@@ -21,3 +21,10 @@ min = 2.8
 max = 5.2
 unit = "MHz"
 about = "Loop bandwidth"
+
+[[spec]]
+name = "phase_margin"
+figure = "model.phase_margin_deg"
+min = 55
+unit = "deg"
+about = "Phase margin"

@@ -1,0 +1,3 @@
+* core, stand-in for the extracted netlist that signoff writes
+.subckt core a b
+.ends core
