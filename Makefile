@@ -50,13 +50,31 @@ check:
 	$(MAKE) --no-print-directory signoff-pictil || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# README results table from the last signoff run
-results:
-	$(PYTHON) -m pictil.results
+# Generated records, from the signoff run in SIGNOFF_BUILD, named by RUN or else by the commit of
+# its checkout. RECORDS_ROOT holds the README and doc/ that they rewrite.
+RECORDS_ROOT ?= $(CURDIR)
+RUN_NAME = $(if $(RUN),--run "$(RUN)")
 
-# datasheet tables from a signoff run, named by RUN or else by the commit of its checkout
+RESULTS = $(PYTHON) -m pictil.results --build $(SIGNOFF_BUILD) --readme $(RECORDS_ROOT)/README.md $(RUN_NAME)
+DATASHEET = $(PYTHON) -m pictil.datasheet --build $(SIGNOFF_BUILD) \
+  --datasheet $(RECORDS_ROOT)/doc/datasheet.rst $(RUN_NAME)
+
+# README results table
+results:
+	$(RESULTS)
+
+# datasheet tables
 datasheet:
-	$(PYTHON) -m pictil.datasheet --build $(SIGNOFF_BUILD) $(if $(RUN),--run "$(RUN)")
+	$(DATASHEET)
+
+# every generated table and statement: the two above, the output buffer's and the ten-cycle
+# loop's tables and the README's least swing
+# One recipe, because results and records both rewrite the README.
+.PHONY: records
+records:
+	$(RESULTS)
+	$(DATASHEET)
+	$(PYTHON) -m pictil.records --build $(SIGNOFF_BUILD) --root $(RECORDS_ROOT) $(RUN_NAME)
 
 # main job: the whole transistor loop at one corner
 loop: model rtl

@@ -38,7 +38,9 @@ pre-driver was the narrowest stage, with a gain of 0.94 from its gates to its dr
 its tail from 1.3 to 1.7 mA, doubled the middle stage's couplings and made the driver 10 % smaller
 to stay within the 8.4 mW that the power budget gives outbuf at tt. A 200 fF input capacitor would
 have added another 0.05 Vpp at ss, but it loaded vcobuf and took 2.5 % from the ILFD's injection,
-so the input stays at 96 fF.
+so the input stays at 96 fF. These figures come from runs of the outbuf bench at ss with the
+extracted ILFD core, made for commit 35de8ac and described in the failure note "outbuf: 0.77 Vpp
+at ss from the bias cell's current".
 
 Testbench
 ---------
@@ -81,10 +83,15 @@ mode is printed but has no row, since the mixer's input level is not specified.
 Results
 -------
 
+The table below is written by ``make records`` from the signoff run that it names. The blocks
+other than the ILFD core are transistors with junction areas and estimated wire loads, and the
+power row is judged at tt only.
+
+.. outbuf results table: written by python/pictil/records.py from a signoff run
+
 The figures below come from the clean-clone CI run of commit e8edfa6 (``signoff run
-signoff/pictil.toml``, the outbuf bench at each corner). They are schematic figures: outbuf,
-vcobuf, the VCO, the ILFD core, the bias cell and the prescaler are transistors with estimated
-wire loads. Every row is met.
+signoff/pictil.toml``, the outbuf bench at each corner), on the schematic, the ILFD core
+included. They have not been written from a later run yet.
 
 ================================  =========  ========  ==========
 Figure                            tt         ss        ff
@@ -112,18 +119,20 @@ Bias cell to outbuf (uA)          50.0       44.7      56.0
 Elapsed minutes                   0.66       0.59      0.64
 ================================  =========  ========  ==========
 
-The least swing is at 6.55 GHz at every corner, and at ss it is 10 % above the limit. The power
-row is judged at tt only. The table holds the schematic core. With the drawn ILFD core's
-extraction, which every bench that holds the divider now simulates, the same bench gave 0.836 Vpp
-at ss and 6.55 GHz (``python3 python/pictil/bench.py outbuf --corner ss`` with the extracted
-netlist, in the corner-crossing record), 4.5 % above the limit, because the extraction loads
-vcobuf more.
+The least swing is at 6.55 GHz at every corner, and at ss it is 10 % above the limit. Every outbuf
+row is met in that run. With the drawn ILFD core's extraction, which every bench that holds the
+divider now simulates, the same bench gave 0.836 Vpp at ss and 6.55 GHz (``python3
+python/pictil/bench.py outbuf --corner ss`` with the extracted netlist, in the corner-crossing
+record), 4.5 % above the limit, because the extraction loads vcobuf more.
+
+.. end of outbuf results table
 
 What was not run
 ----------------
 
 - The loop, VCO, ILFD, spur, noise, model and cold-start benches, which hang outbuf on vcobuf,
-  ran with this circuit in the same CI run, and every row they hold is met there.
+  ran with this circuit in the same signoff run. The state of each of their rows in that run is
+  in the datasheet's Performance section.
 - The block deck benches/outbuf.sp and this bench ran at the six corner crossings on commit
   0d4ac40, with the drawn core's extraction in this bench, and both are met at all nine corners
   (Corner crossings, Output buffer).

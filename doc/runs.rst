@@ -188,10 +188,15 @@ replaced by a newer one while it ran. It was run again.
 Ten-cycle bench
 ---------------
 
+The table is written by ``make records`` from the loop bench's folders of the signoff run that it
+names.
+
+.. ten-cycle table: written by python/pictil/records.py from a signoff run
+
 The loop bench's figures below are from the clean-clone CI run at commit 57551e4 (``bash .ci/run``,
-which calls ``signoff run signoff/pictil.toml``), with the reworked pump and detector. The CPU
-minutes are the bench's own figure (bench_minutes), taken on a machine running eight simulations
-at once.
+which calls ``signoff run signoff/pictil.toml``), with the reworked pump and detector, and have not
+been written from a later run yet. The CPU minutes are the bench's own figure (bench_minutes),
+taken on a machine running eight simulations at once.
 
 .. list-table::
    :header-rows: 1
@@ -241,10 +246,13 @@ at once.
      - 2.05
      - 9.8
 
-One correction brought the start within 1 MHz at every corner. Of each run's time the closed run
-of 62 ns takes about 7 minutes, the model comparison (block fits at the corner and the model's
-own run from the same start) about 1.5, and the VCO point, the array check and the held run at the
-preset the rest.
+One correction brought the start within 1 MHz at every corner.
+
+.. end of ten-cycle table
+
+In the CI run of commit 57551e4, of each run's time the closed run of 62 ns took about 7 minutes,
+the model comparison (block fits at the corner and the model's own run from the same start) about
+1.5, and the VCO point, the array check and the held run at the preset the rest.
 
 Tolerances
 ----------

@@ -28,8 +28,11 @@ is R1 = 12.35 kOhm, C1 = 16.1 pF and C2 = 0.30 pF. The control logic is `rtl/pic
 (design note `doc/pictil_ctrl.rst`), and `model/` holds the behavioural loop that is fitted to the
 transistor blocks at each corner (`doc/model.rst`).
 
-The output buffer drives a mixer input of 200 fF on each side with at least 0.88 Vpp differential
-at every corner from 6.25 to 6.55 GHz (`doc/outbuf.rst`).
+<!-- least swing: written by python/pictil/records.py from the last signoff run -->
+The output buffer drives a mixer input of 200 fF on each side with at least 0.836 Vpp differential
+at every corner from 6.25 to 6.55 GHz, the least at ss, in the clean-clone CI run of commit 407fea8
+(`doc/outbuf.rst`).
+<!-- end of least swing -->
 
 The ILFD core and its capacitor array are drawn by `layout/ilfd_core.py` with gdstk and the kit's
 own capacitor and resistor PCells (`make layout` writes `build/gds/ilfd_core.gds`). The quad and
