@@ -81,10 +81,22 @@ The vco, vcobuf, ilfd, ilfd loads, outbuf, outbuf load and prescaler runs were m
 0d4ac40, which holds the drawn and resized ilfd_core and the widened outbuf pre-driver. The
 runs of refbuf, cp and pfd at all nine corners were made on commit 44c6c4f, which holds the
 reworked pump and detector, the runs of div2 on commit 71cb3cd and those of bias on the tree of
-d41025e. No file that those runs read has changed since, except the model-fit modes of the pump,
-detector and prescaler decks (``fiton``, ``case=2`` and ``sweep=2``), which these commands do not
-run. Of the other block benches only refbuf's loads its block with the detector, so refbuf ran
-again on 44c6c4f at all nine corners after the pump and detector rework.
+d41025e. Of the files in circuits/ and benches/ that these runs read, two have changed since
+(``git log COMMIT..407fea8 -- circuits benches``, COMMIT being the commit of the run):
+
+- benches/cp.sp, after 44c6c4f, only in its model-fit mode (``fiton``, commit 074a9a1), which
+  the cp command does not run.
+- benches/pfd.sp, after 44c6c4f, in its model-fit case (``case=2``, commits 074a9a1 and ecb401f),
+  which is not run here, and in its skew case (commit 970a329), which since then prints the pump's
+  turn-on (pump_on_ps) and requires the reset pulse to outlast it. The pfd runs below were made
+  before 970a329, so their skew case was judged without that check.
+
+circuits/pfd.spice was changed in commit aa59585 and restored in 407fea8, so the detector in the
+cell is the one that was run. The other files changed since these commits (the loop deck after
+0d4ac40, and the pump, detector, VCO, ILFD core, outbuf and the decks of other benches after
+44c6c4f, 71cb3cd or d41025e) belong to cells and benches that the runs made on those commits do
+not hold. Of the other block benches only refbuf's loads its block with the detector, so refbuf
+ran again on 44c6c4f at all nine corners after the pump and detector rework.
 
 CPU minutes are user plus system time of the whole command. The machine was shared with other
 simulations, so they read high against a quiet core. The ilfd free run is the run that gives the
