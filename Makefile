@@ -93,12 +93,12 @@ bench-%:
 	$(PYTHON) -m pictil.spice benches/$*.sp --corner $(CORNER)
 
 # tuning, phase noise and cold start from a signoff run, which RUN names in the titles, and the
-# lock transient from make loop-long
+# lock transient from make loop-long, which LOCK_RUN names
 PLOT_SPEC = $(SIGNOFF_BUILD)/pictil/spec
 plots: layout
 	$(PYTHON) python/pictil/plots.py --corner $(CORNER) --vco $(PLOT_SPEC)/vco/$(CORNER)/work \
 	  --noise $(PLOT_SPEC)/noise/$(CORNER)/work --coldstart $(PLOT_SPEC)/coldstart/$(CORNER)/work \
-	  $(if $(RUN),--run "$(RUN)")
+	  --run "$(RUN)" --lock-run "$(LOCK_RUN)"
 	$(PYTHON) layout/plot.py
 
 clean:

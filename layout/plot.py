@@ -11,6 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
+HERE = pathlib.Path(__file__).resolve().parent
+
 # layer: (name, colour, alpha), drawn bottom up
 SHOWN = {
     (1, 0): ("Activ", "#2e8b57", 0.6),
@@ -27,15 +29,22 @@ SHOWN = {
 }
 
 
-def commit():
+def checkout_run():
+    """The make layout run of this checkout, named by its commit, while the drawing scripts are
+    those of that commit."""
     try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                              check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
+        commit = subprocess.run(["git", "-C", str(HERE), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True, check=True).stdout.strip()
+        edited = subprocess.run(["git", "-C", str(HERE), "status", "--porcelain", "--", "."],
+                                capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as exc:
+        raise SystemExit("not in a git checkout: name the run with --run") from exc
+    if edited:
+        raise SystemExit(f"layout/ differs from commit {commit}: name the run with --run")
+    return f"make layout at commit {commit}"
 
 
-def plot(gds, cell_name, out):
+def plot(gds, cell_name, out, run):
     library = gdstk.read_gds(str(gds))
     cell = next(cell for cell in library.cells if cell.name == cell_name)
     flat = cell.copy(cell_name + "_flat").flatten()
@@ -63,10 +72,12 @@ def plot(gds, cell_name, out):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
-    axes.set_title(f"{cell_name}, drawn by layout/ilfd_core.py at {commit()}\n"
+    axes.set_title(f"{cell_name}, drawn by layout/ilfd_core.py, {run}\n"
                    f"{x1 - x0:.1f} um by {y1 - y0:.1f} um", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, bbox_inches="tight")
+    plt.close(figure)
+    return figure
 
 
 def main(argv=None):
@@ -74,8 +85,10 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds/ilfd_core.gds")
     parser.add_argument("--cell", default="ilfd_core")
     parser.add_argument("--out", default="doc/plots/ilfd_core_layout.png")
+    parser.add_argument("--run", help="the run that wrote the GDS (default: make layout at the "
+                        "commit of this checkout, which must hold layout/ unchanged)")
     args = parser.parse_args(argv)
-    plot(pathlib.Path(args.gds), args.cell, pathlib.Path(args.out))
+    plot(pathlib.Path(args.gds), args.cell, pathlib.Path(args.out), args.run or checkout_run())
 
 
 if __name__ == "__main__":

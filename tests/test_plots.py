@@ -1,12 +1,16 @@
+import importlib.util
+import json
 import pathlib
 import shutil
 
+import gdstk
 import numpy as np
 import pytest
 
 from pictil import plots
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases/coldstart"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/coldstart"
 
 
 def case_copy(tmp_path):
@@ -90,3 +94,81 @@ def test_the_plot_is_written_small(tmp_path):
     out = tmp_path / "coldstart_tt.png"
     plots.coldstart("tt", CASES, out, "test case")
     assert 0 < out.stat().st_size < 100_000
+
+
+# RUN IN EVERY TITLE
+
+def tuning_case(work):
+    work.mkdir(parents=True, exist_ok=True)
+    bands = ["band,low_ghz,mid_ghz,high_ghz"]
+    bands += [f"{band},{5.9 + 0.033 * band:.4f},{5.95 + 0.033 * band:.4f},{6.0 + 0.033 * band:.4f}"
+              for band in range(32)]
+    (work / "vco_bands.csv").write_text("\n".join(bands) + "\n")
+    curves = ["band,vctrl_v,freq_ghz"] + [f"13,{0.1 * step:.1f},{6.33 + 0.02 * step:.3f}"
+                                          for step in range(12)]
+    (work / "vco_curves.csv").write_text("\n".join(curves) + "\n")
+    return work
+
+
+def lock_case(work):
+    work.mkdir(parents=True, exist_ok=True)
+    edges = [11e-9 + 5e-9 * cycle for cycle in range(11)]
+    (work / "loop_record.json").write_text(json.dumps({
+        "cycles": 10, "step_s": 200e-12, "hold_s": 10.5e-9, "ref_edges_s": edges,
+        "phase_errors_s": [200e-12 * 0.8 ** cycle for cycle in range(11)]}))
+    times = np.linspace(0, 65e-9, 200)
+    columns = np.zeros((times.size, 10))
+    columns[:, 0], columns[:, 7], columns[:, 9] = times, 0.6, 0.61
+    np.savetxt(work / "loop.txt", columns)
+    return work
+
+
+def noise_case(work):
+    work.mkdir(parents=True, exist_ok=True)
+    lines = ["offset_hz,total,vco,pump,ref,lpf,bias,divider,vco_free"]
+    for offset in np.logspace(4, 8, 17):
+        level = -110 - 20 * max(0.0, np.log10(offset / 1e6))
+        lines.append(f"{offset:.6g}," + ",".join(f"{level - shift:.2f}"
+                                                   for shift in (0, 8, 3, 5, 12, 14, 15, -2)))
+    (work / "noise_budget.csv").write_text("\n".join(lines) + "\n")
+    return work
+
+
+def test_every_plot_names_its_run(tmp_path):
+    titles = {
+        "tuning": plots.tuning("tt", tuning_case(tmp_path / "vco"), tmp_path / "t.png",
+                               "CI run of commit 1234567"),
+        "lock": plots.lock("tt", lock_case(tmp_path / "loop"), tmp_path / "l.png",
+                           "run on the tree of commit 7654321"),
+        "noise": plots.phase_noise("tt", noise_case(tmp_path / "noise"), tmp_path / "n.png",
+                                   "CI run of commit 1234567"),
+        "coldstart": plots.coldstart("tt", CASES, tmp_path / "c.png", "CI run of commit 1234567"),
+    }
+    for name, figure in titles.items():
+        title = figure.axes[0].get_title()
+        assert ("7654321" if name == "lock" else "1234567") in title, name
+        assert "--corner tt" in title or "CORNER=tt" in title, name
+
+
+@pytest.mark.parametrize("words", [["--only", "tuning"], ["--only", "lock", "--run", "CI run"],
+                                   ["--run", "CI run"]],
+                         ids=["no run", "no loop-long run", "all without the loop-long run"])
+def test_a_plot_without_its_run_is_refused(tmp_path, words):
+    with pytest.raises(SystemExit):
+        plots.main(["--out", str(tmp_path), *words])
+    assert not list(tmp_path.glob("*.png"))
+
+
+def test_the_layout_plot_names_its_run(tmp_path):
+    spec = importlib.util.spec_from_file_location("layout_plot", ROOT / "layout/plot.py")
+    layout_plot = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(layout_plot)
+    library = gdstk.Library()
+    cell = library.new_cell("demo")
+    cell.add(gdstk.rectangle((0, 0), (10, 4), layer=1, datatype=0))
+    cell.add(gdstk.Label("inp", (5, 2), layer=8, texttype=25))
+    library.write_gds(tmp_path / "demo.gds")
+    figure = layout_plot.plot(tmp_path / "demo.gds", "demo", tmp_path / "demo.png",
+                              "make layout at commit 1234567")
+    assert "make layout at commit 1234567" in figure.axes[0].get_title()
+    assert "10.0 um by 4.0 um" in figure.axes[0].get_title()

@@ -23,6 +23,13 @@ from pictil.spice import SimError  # noqa: E402
 ROOT = spice.ROOT
 
 
+def save(fig, out):
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+    return fig
+
+
 def latest(folder, pattern):
     paths = sorted(folder.glob(pattern), key=lambda p: int(re.findall(r"_(\d+)\.log$", p.name)[0]))
     if not paths:
@@ -39,7 +46,7 @@ def read_table(path):
     return np.atleast_1d(data)
 
 
-def tuning(corner, work, out, run=None):
+def tuning(corner, work, out, run):
     bands = read_table(work / "vco_bands.csv")
     curves = read_table(work / "vco_curves.csv")
     vdd = spice.CORNERS[corner]["vdd"]
@@ -57,13 +64,11 @@ def tuning(corner, work, out, run=None):
     ax.axhspan(6.25, 6.55, color="0.9", zorder=0)
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (GHz)")
-    made = f"\nbench.py vco --corner {corner}, {run}" if run else f" (bench.py vco --corner {corner})"
-    ax.set_title(f"VCO bands, schematic, {corner}{made}", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out)
+    ax.set_title(f"VCO bands, schematic, {corner}\nbench.py vco --corner {corner}, {run}", fontsize=9)
+    return save(fig, out)
 
 
-def lock(corner, work, out):
+def lock(corner, work, out, run):
     record_path = work / "loop_record.json"
     if not record_path.is_file():
         raise SystemExit(f"no loop_record.json in {work}: run make loop-long first")
@@ -84,16 +89,15 @@ def lock(corner, work, out):
     bottom.set_xlabel("time (ns)")
     top.set_title(f"Transistor loop, {record['cycles']} cycles from a "
                   f"{1e12 * record['step_s']:.0f} ps step, schematic, {corner}\n"
-                  f"make loop-long CORNER={corner}", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out)
+                  f"make loop-long CORNER={corner}, {run}", fontsize=9)
+    return save(fig, out)
 
 
 NOISE_SOURCES = [("vco", "VCO"), ("pump", "pump, overlap only"), ("ref", "refbuf"),
                  ("lpf", "filter resistor"), ("bias", "bias"), ("divider", "ILFD and prescaler")]
 
 
-def phase_noise(corner, work, out, run=None):
+def phase_noise(corner, work, out, run):
     path = work / "noise_budget.csv"
     if not path.is_file():
         raise SystemExit(f"no noise_budget.csv in {work}: run the noise bench first")
@@ -112,12 +116,9 @@ def phase_noise(corner, work, out, run=None):
     ax.legend(fontsize=7, loc="upper right")
     ax.set_xlabel("offset from 6.4 GHz (Hz)")
     ax.set_ylabel("phase noise (dBc/Hz)")
-    made = (f"bench.py noise --corner {corner}, {run}" if run
-            else f"signoff sim signoff/pictil.toml noise --corner {corner}")
     ax.set_title(f"Phase noise by source, estimate from schematic .noise, ISF and model loop, "
-                 f"{corner}\n{made}", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out)
+                 f"{corner}\nbench.py noise --corner {corner}, {run}", fontsize=9)
+    return save(fig, out)
 
 
 COLD_NODES = ("ref_clk", "fb", "lock", "cp_hold", "band4", "band3", "band2", "band1", "band0",
@@ -183,7 +184,7 @@ def phase_errors(ref, fb, start):
     return edges, edges - nearest
 
 
-def coldstart(corner, work, out, run=None):
+def coldstart(corner, work, out, run):
     record = read_coldstart(work)
     fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5.6), dpi=90, sharex=True,
                                               gridspec_kw={"height_ratios": [3, 2, 2]})
@@ -222,11 +223,9 @@ def coldstart(corner, work, out, run=None):
             if time > 0:
                 axis.axvline(1e6 * time, color="0.4", lw=0.8, ls=":")
     lock = f"lock at {1e6 * record['lock']:.2f} us" if record["lock"] is not None else "no lock"
-    made = f"bench.py coldstart --corner {corner}" + (f", {run}" if run else "")
     top.set_title(f"Cold start, model with the logic through d_cosim, {corner}, run {record['tag']}, "
-                  f"{lock}\n{made}", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(out)
+                  f"{lock}\nbench.py coldstart --corner {corner}, {run}", fontsize=9)
+    return save(fig, out)
 
 
 def main(argv=None):
@@ -238,12 +237,18 @@ def main(argv=None):
                         "(default build/sim/noise/spec/noise/CORNER/work)")
     parser.add_argument("--coldstart", help="work folder of a coldstart bench run "
                         "(default build/signoff/pictil/spec/coldstart/CORNER/work)")
-    parser.add_argument("--run", help="the run that made the inputs, added to the titles of the "
-                        "tuning, noise and cold-start plots")
+    parser.add_argument("--run", help="the signoff run of the vco, noise and coldstart folders, for "
+                        "example 'clean-clone CI run of commit c3c409e', named in their titles")
+    parser.add_argument("--lock-run", help="the make loop-long run of the loop folder, for example "
+                        "'run on the tree of commit 655f770', named in its title")
     parser.add_argument("--out", default=str(ROOT / "doc/plots"))
     parser.add_argument("--only", choices=("tuning", "lock", "noise", "coldstart"),
                         help="make one plot")
     args = parser.parse_args(argv)
+    if args.only != "lock" and not args.run:
+        parser.error("name the signoff run with --run")
+    if args.only in (None, "lock") and not args.lock_run:
+        parser.error("name the loop-long run with --lock-run")
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     vco = pathlib.Path(args.vco or ROOT / "build/bench/vco" / args.corner / "work")
@@ -254,7 +259,7 @@ def main(argv=None):
     if args.only in (None, "tuning"):
         tuning(args.corner, vco, out / f"tuning_{args.corner}.png", args.run)
     if args.only in (None, "lock"):
-        lock(args.corner, loop, out / f"lock_{args.corner}.png")
+        lock(args.corner, loop, out / f"lock_{args.corner}.png", args.lock_run)
     if args.only in (None, "noise"):
         phase_noise(args.corner, spectra, out / f"phase_noise_{args.corner}.png", args.run)
     if args.only in (None, "coldstart"):
