@@ -164,9 +164,10 @@ the model's compiled oscillator, the logic (lint, synthesis, co-simulation libra
 core's GDS, runs the pytest suite, runs `signoff run` on every configuration in `signoff/`, and
 prints `signoff/pending`. Block testbenches run alone with `make bench-NAME CORNER=tt` (for example
 `make bench-pfd`), and one signoff bench at one corner with
-`signoff sim signoff/pictil.toml NAME --corner tt`. After a signoff run, `make results` rewrites
-the table above, `make datasheet RUN="name of the run"` the datasheet's tables, and
-`make plots RUN="name of the run"` the plots in `doc/plots/`.
+`signoff sim signoff/pictil.toml NAME --corner tt`. After a signoff run,
+`make records RUN="name of the run"` rewrites every table written from it (the table above, the
+least swing, the datasheet's tables and the output buffer's and ten-cycle loop's tables), and
+`make plots RUN="name of the run" LOCK_RUN="name of the loop-long run"` the plots in `doc/plots/`.
 
 The runs recorded here used these versions:
 
