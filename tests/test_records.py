@@ -241,3 +241,41 @@ def test_make_records_fails_on_a_missing_run(tmp_path):
                            f"SIGNOFF_BUILD={tmp_path}", f"RECORDS_ROOT={tmp_path}"],
                           cwd=ROOT, capture_output=True, text=True, env=environment)
     assert done.returncode != 0
+
+
+# NOISE AT SS AND FF
+
+def noise_folder(folder, corner, total, extracted=True):
+    log = folder / f"spec/noise/{corner}/command.log"
+    write(log, f"jitter_estimate_ps = {total}\npump_ps = 0.248\npump_fraction_ps = 0.721\n"
+               "ref_ps = 0.166\nvco_pn_1mhz_dbc = -111.5\npump_overlap_ps = 327.4\nbench_minutes = 5.2\n")
+    write(folder / "netlists/vco.schematic.spice", ".subckt vco a\n.ends vco\n")
+    if extracted:
+        write(folder / "netlists/ilfd_core.spice", ".subckt ilfd_core a\n.ends ilfd_core\n")
+    return folder
+
+
+def test_noise_corners_known_answer(tmp_path):
+    folders = [noise_folder(tmp_path / "noise_ss", "ss", 0.321),
+               noise_folder(tmp_path / "noise_ff", "ff", 0.199)]
+    text = records.noise_corners(folders, "local runs of commit 1234567")
+    rows = table_rows(text)
+    assert rows[0][:2] == ["Corner", "Total (ps)"]
+    assert [row[:2] for row in rows[1:]] == [["ss", "0.321"], ["ff", "0.199"]]
+    assert rows[1][5:7] == ["-111.5", "327.4"]
+    words = " ".join(text.split())
+    assert "from the local runs of commit 1234567" in words
+    assert "from the schematic with the extracted ilfd_core" in words
+
+
+def test_noise_corners_of_unlike_runs_fail(tmp_path):
+    folders = [noise_folder(tmp_path / "noise_ss", "ss", 0.321),
+               noise_folder(tmp_path / "noise_ff", "ff", 0.199, extracted=False)]
+    with pytest.raises(ResultsError, match="different netlists"):
+        records.noise_corners(folders, "runs")
+    log = noise_folder(tmp_path / "noise_ff", "ff", "nan") / "spec/noise/ff/command.log"
+    with pytest.raises(ResultsError, match="jitter_estimate_ps"):
+        records.noise_corners(folders, "runs")
+    write(log.parent.parent / "tt/command.log", "")
+    with pytest.raises(ResultsError, match="one corner"):
+        records.noise_corners(folders, "runs")
