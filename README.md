@@ -103,16 +103,19 @@ Figures of the clean-clone CI run of commit 407fea8.
 | Least distance by which the contiguous input span that holds 6.4 GHz, locked by some array code, reaches beyond 6.25 GHz below and 6.55 GHz above (MHz) | at least 0 | 349.3 | 104 | 400.6 |  | met | bench.py ilfd_core | extracted layout |
 <!-- end of results table -->
 
-The table is written by `make results` from `build/signoff/*/spec/values.csv`, which the last
-`signoff run` of each configuration leaves, so every figure equals that run. It now holds the
-clean-clone CI run of commit 407fea8, which took 23 min 6 s real and 128.6 CPU-minutes on 8 cores
-with nothing else running, inside the budget of 30 minutes and 150 CPU-minutes. Earlier runs took
-up to 163 CPU-minutes (`doc/runs.rst`). The Run column names the bench and the Source column says
-whether the figure comes from the schematic (transistors with junction areas and estimated wire
-loads), from the schematic with the ILFD core's extraction in place of its schematic, from a
-drawn and extracted layout, or from the behavioural model fitted at that corner.
-Mismatch rows give the sample nearest its limit. Rows that are not met, or whose bench or layout
-is not built yet, are listed in `signoff/pending` with their best figure.
+The table is written by `make records` (or `make results` alone) from the folders that the last
+`signoff run` of each configuration leaves under `build/signoff/`, so every figure equals that run.
+The figures come from `spec/values.csv`. The State column says met where the run's `report.json`
+passed the row, open with its reason where a failed row stands in `signoff/pending` as it is when
+the table is written, and miss where a failed row does not stand there. A stretch row, which
+gates nothing, gives the report's own words. The Run column names the bench, and the Source column says whether the figure comes from the schematic (transistors with
+junction areas and estimated wire loads), from the schematic with the extraction of the cells
+that the run's `netlists/` folder holds in place of their schematics, from a drawn and extracted
+layout, or from the behavioural model fitted at that corner. Mismatch rows give the sample nearest
+its limit. Rows that are not met, or whose bench or layout is not built yet, are listed in
+`signoff/pending` with their best figure. The clean-clone CI run of commit 407fea8 took 23 min
+6 s real and 128.6 CPU-minutes on 8 cores with nothing else running, inside the budget of 30
+minutes and 150 CPU-minutes. Earlier runs took up to 163 CPU-minutes (`doc/runs.rst`).
 
 The loop bench runs the whole transistor loop for ten reference cycles after a 200 ps step, from a
 start in lock that it finds and checks itself. The forty-cycle run (`make loop-long CORNER=tt`)
