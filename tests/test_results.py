@@ -50,6 +50,15 @@ def test_a_failed_row_without_a_pending_row_is_a_miss():
     assert row_cells(demo_table(), "Phase margin")[6] == "miss"
 
 
+def test_a_row_without_values_shows_as_a_miss(tmp_path):
+    runs = demo_copy(tmp_path)
+    values = runs / "demo/spec/values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if not line.startswith("phase_margin,")))
+    cells = row_cells(results.table(("demo",), build=runs, signoff=CASES / "signoff"), "Phase margin")
+    assert cells[2:7] == ["", "", "", "", "miss"]
+
+
 def test_a_row_the_report_does_not_judge_fails(tmp_path):
     runs = demo_copy(tmp_path)
     path = runs / "demo/report.json"

@@ -264,9 +264,8 @@ def table(config_names=CONFIGS, build=ROOT / "build/signoff", signoff=ROOT / "si
         report = read_report(folder)
         extracted = extracted_cells(folder)
         for row_name, row in rows.items():
+            # a row with no value still shows, with the report's state
             found = {where: value for (key, where), value in values.items() if key == row_name}
-            if not found:
-                continue
             corners = [found.get(corner) for corner in CORNERS]
             samples = [value for where, value in found.items() if where not in CORNERS]
             sampled = (f"{cell(worst(row, samples))} of {len(samples)}" if samples else "")
