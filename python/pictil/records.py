@@ -16,8 +16,8 @@ CONFIG = "pictil"
 POINTS = (("6.25", "6g25"), ("6.4", "6g40"), ("6.55", "6g55"))
 
 
-def rst_markers(section):
-    return (f".. {section}: written by {GENERATOR} from a signoff run", f".. end of {section}")
+def rst_markers(section, source="a signoff run"):
+    return (f".. {section}: written by {GENERATOR} from {source}", f".. end of {section}")
 
 
 def readme_markers(section):
@@ -275,7 +275,7 @@ def main(argv=None):
     try:
         build = pathlib.Path(args.build)
         if args.noise:
-            written = [("doc/noise.rst", rst_markers("noise corners table"),
+            written = [("doc/noise.rst", rst_markers("noise corners table", "noise bench runs"),
                         "\n" + noise_corners(args.noise, args.run) + "\n")]
         else:
             written = blocks(build, ROOT / "signoff", args.run or results.run_name(build))
