@@ -149,7 +149,7 @@ def least_swing(build, signoff, run_title):
     corner = min(swings, key=swings.get)
     text = (f"The output buffer drives a mixer input of 200 fF on each side with at least "
             f"{swings[corner]:.3g} Vpp differential at every corner from 6.25 to 6.55 GHz, the least "
-            f"at {corner}, in the {run_title} (note "Output buffer").")
+            f"at {corner}, in the {run_title} " '(note "Output buffer").')
     return textwrap.fill(text, 100)
 
 
