@@ -45,6 +45,8 @@ module pictil_ctrl (
   localparam int CAL_CYCLES       = 256;
   localparam int LOCK_CYCLES      = 512;
   localparam int LOCK_TIMEOUT     = 2048;
+  localparam int WATCH_CYCLES     = 8192;  // LOCKED judges the error change over each window
+  localparam int HOLD_CYCLES      = 65536; // LOCKED held this long clears the restart count
   localparam int QUIET_LIMIT      = 16;   // fbclk cycles without a toggle
   localparam int SEARCH_TRIES     = 5;
 
@@ -140,6 +142,7 @@ module pictil_ctrl (
   logic       lost_meta;
   logic       lost;
   logic       lost_last;
+  logic       gap;
 
   always_comb
     for (int i = 0; i < 5; i++) fb_seen[i] = ^(gray_sync >> i);
@@ -162,6 +165,12 @@ module pictil_ctrl (
       lost      <= lost_meta;
       lost_last <= lost;
     end
+
+  // SHORT REFERENCE GAPS
+  // Two running 100 MHz clocks cannot give three fbclk counts in one clk cycle, so a delta of 3
+  // or more means that clk stopped for two cycles or more. It is taken as a loss of the
+  // reference, because the detector only sees gaps of 16 fbclk cycles and more.
+  assign gap = delta >= 5'd3;
 
   // REGISTER FILE
   logic       run;
@@ -208,7 +217,7 @@ module pictil_ctrl (
       // Sticky bits clear on a written one
       if (lol_event) lol <= 1'b1;
       else if (write_strobe && addr == 3'd4 && wdata[1]) lol <= 1'b0;
-      if (lost && !lost_last) lost_seen <= 1'b1;
+      if ((lost && !lost_last) || gap) lost_seen <= 1'b1;
       else if (write_strobe && addr == 3'd4 && wdata[4]) lost_seen <= 1'b0;
     end
 
@@ -233,6 +242,9 @@ module pictil_ctrl (
   logic [9:0]  count, count_next;
   logic [9:0]  count_fast, count_fast_next;
   logic [1:0]  restarts, restarts_next;
+  logic [15:0] held, held_next;            // cycles in LOCKED
+  logic        watch_end;
+  logic        hold_done;
   logic        waiting, waiting_next;
   logic        hold, hold_next;
   logic        precharge, precharge_next;
@@ -244,8 +256,9 @@ module pictil_ctrl (
 
   // COUNT ERROR
   // error is the fbclk count less the clk count from the end of the 200 cycles that follow each
-  // closing of the loop, so that acquisition is never counted. It is not cleared again while the
-  // loop stays closed, and it saturates so that a stopped clk can never wrap it back to zero.
+  // closing of the loop, so that acquisition is never counted. LOCKED clears it on entry and at
+  // the end of every watch window, so that tolerated gaps in the reference cannot add up. It
+  // saturates so that a stopped clk can never wrap it back to zero.
   logic signed [6:0] error_sum;
   logic signed [4:0] error_step;
   logic              error_inside;
@@ -256,6 +269,10 @@ module pictil_ctrl (
                          error_sum < -7'sd15 ? -5'sd15 : 5'(error_sum);
   assign error_inside  = error >= -5'sd1 && error <= 5'sd1;
   assign error_outside = error > 5'sd2 || error < -5'sd2;
+
+  // LOCK WATCH
+  assign watch_end = held[12:0] == 13'(WATCH_CYCLES - 1);
+  assign hold_done = held == 16'(HOLD_CYCLES - 1);
 
   // SEARCH AND CALIBRATION ARITHMETIC
   logic [9:0]        count_step;
@@ -308,6 +325,7 @@ module pictil_ctrl (
     count_next      = count;
     count_fast_next = count_fast;
     restarts_next   = restarts;
+    held_next       = held;
     waiting_next    = waiting;
     hold_next       = hold;
     precharge_next  = precharge;
@@ -336,10 +354,11 @@ module pictil_ctrl (
       if (!lost) begin
         waiting_next = 1'b0;
         if (state == LOCKING || state == LOCKED) begin
-          state_next = LOCKING;
-          step_next  = CLOSE;
-          timer_next = '0;
-          hold_next  = 1'b0;
+          state_next     = LOCKING;
+          step_next      = CLOSE;
+          timer_next     = '0;
+          hold_next      = 1'b0;
+          precharge_next = 1'b0;
         end else begin
           state_next     = BAND_SEARCH;
           step_next      = SETTLE;
@@ -352,7 +371,7 @@ module pictil_ctrl (
         end
       end
 
-    end else if (lost && state != STARTUP && state != FAIL) begin
+    end else if ((lost || gap) && state != STARTUP && state != FAIL) begin
       // Park the codes and hold the pump while the reference is away
       waiting_next = 1'b1;
       hold_next    = 1'b1;
@@ -480,9 +499,10 @@ module pictil_ctrl (
           end else begin
             run_length_next = error_inside ? run_length + 10'd1 : '0;
             if (error_inside && run_length == 10'(LOCK_CYCLES - 1)) begin
-              state_next    = LOCKED;
-              lock_next     = 1'b1;
-              restarts_next = '0;
+              state_next = LOCKED;
+              lock_next  = 1'b1;
+              held_next  = '0;
+              error_next = '0;
             end else if (timer == 11'(LOCK_TIMEOUT - 1)) begin
               if (restarts == 2'd2) begin
                 state_next   = FAIL;
@@ -504,17 +524,29 @@ module pictil_ctrl (
         end
 
         LOCKED: begin
+          held_next = held + 16'd1;
+          if (hold_done) restarts_next = '0;
+
           if (error_outside) begin
-            lol_event      = 1'b1;
-            lock_next      = 1'b0;
-            state_next     = manual ? LOCKING : BAND_SEARCH;
-            step_next      = SETTLE;
-            timer_next     = '0;
-            attempt_next   = '0;
-            sar_next       = '0;
-            band_seq_next  = 5'd16;
-            hold_next      = 1'b1;
-            precharge_next = 1'b1;
+            lol_event = 1'b1;
+            lock_next = 1'b0;
+            if (restarts == 2'd2) begin
+              state_next   = FAIL;
+              no_lock_next = 1'b1;
+              hold_next    = 1'b1;
+            end else begin
+              restarts_next  = restarts + 2'd1;
+              state_next     = manual ? LOCKING : BAND_SEARCH;
+              step_next      = SETTLE;
+              timer_next     = '0;
+              attempt_next   = '0;
+              sar_next       = '0;
+              band_seq_next  = 5'd16;
+              hold_next      = 1'b1;
+              precharge_next = 1'b1;
+            end
+          end else if (watch_end) begin
+            error_next = '0;
           end
         end
 
@@ -540,6 +572,7 @@ module pictil_ctrl (
       count      <= '0;
       count_fast <= '0;
       restarts   <= '0;
+      held       <= '0;
       waiting    <= 1'b0;
       hold       <= 1'b1;
       precharge  <= 1'b1;
@@ -561,6 +594,7 @@ module pictil_ctrl (
       count      <= count_next;
       count_fast <= count_fast_next;
       restarts   <= restarts_next;
+      held       <= held_next;
       waiting    <= waiting_next;
       hold       <= hold_next;
       precharge  <= precharge_next;

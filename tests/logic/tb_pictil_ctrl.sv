@@ -15,7 +15,12 @@ module tb_pictil_ctrl;
   logic [2:0] icp;
   logic       cp_hold, vctrl_pre, en, lock, cal_fail, no_lock, ref_lost;
 
-  pictil_ctrl dut (.*);
+  logic       gate_open = 1'b1;      // short gaps, in whole reference cycles
+  logic       ref_pin;
+
+  assign ref_pin = ref_clk & gate_open;
+
+  pictil_ctrl dut (.ref_clk(ref_pin), .*);
 
   localparam logic [2:0] STARTUP = 3'd0, BAND_SEARCH = 3'd1, ARRAY_CAL = 3'd2, LOCKING = 3'd3,
                          LOCKED = 3'd4, FAIL = 3'd5;
@@ -28,6 +33,7 @@ module tb_pictil_ctrl;
   real band_shift = 0.0;
   real reach = 60e6;               // each side of mid vctrl
   real ilfd_half = 130e6;          // lock half range of an array code
+  real ilfd_half_nominal = 130e6;
   real ilfd_shift = 0.0;
   real jump = 0.0;
   real tune = 0.0;
@@ -52,7 +58,7 @@ module tb_pictil_ctrl;
     real wanted;
     if (vctrl_pre) begin
       tune = 0.0;
-    end else if (!cp_hold && reference_on) begin
+    end else if (!cp_hold && reference_on && gate_open) begin
       wanted = 6.4e9 - band_mid(band);
       tune = wanted > reach ? reach : wanted < -reach ? -reach : wanted;
     end
@@ -130,7 +136,9 @@ module tb_pictil_ctrl;
     reference_on = 1'b0;
     band_shift = 0.0;
     ilfd_shift = 0.0;
+    ilfd_half = ilfd_half_nominal;
     jump = 0.0;
+    gate_open = 1'b1;
     ref_phase = phase;
     #20000;
     reference_on = with_reference;
@@ -144,6 +152,107 @@ module tb_pictil_ctrl;
     took_us = ($realtime - start) / 1e6;
   endtask
 
+  // REFERENCE GAPS
+  // The gate closes in the low half of a reference cycle, so that a gap of n clk cycles removes
+  // exactly 2n rising reference edges.
+  task automatic drop_reference(input integer clk_cycles);
+    @(negedge ref_clk);
+    #1000 gate_open = 1'b0;
+    #(clk_cycles * 10000) gate_open = 1'b1;
+  endtask
+
+  logic       lock_fell;
+  logic       relocking;           // entered LOCKING since cleared
+  logic       fail_seen;
+
+  always @(negedge lock) lock_fell = 1'b1;
+  always @(state) if (state == LOCKING) relocking = 1'b1;
+  always @(state) if (state == FAIL) fail_seen = 1'b1;
+
+  task automatic clear_events;
+    clear_watch();
+    lock_fell = 1'b0;
+    relocking = 1'b0;
+    fail_seen = 1'b0;
+  endtask
+
+  function automatic logic sticky_lost;
+    return dut.lost_seen;
+  endfunction
+
+  localparam integer GAP_COUNT = 8;
+  integer gap_cycles [GAP_COUNT] = '{1, 2, 3, 6, 10, 14, 20, 32};
+
+  // One gap of the given length in the given state. Returns a problem, or an empty string.
+  task automatic gap_in_state(input logic [2:0] where, input integer cycles, output string problem);
+    real waited;
+    logic [4:0] band_at;
+    logic [2:0] array_at;
+    logic tolerated;
+
+    tolerated = cycles == 1;
+    problem = "";
+    power_on(0, 1'b1);
+    wait_for(where, 80.0, waited);
+    if (state != where) begin
+      problem = "state never reached";
+      return;
+    end
+    case (where)
+      BAND_SEARCH: begin
+        wait (band != 5'd16);
+        #1000000;
+      end
+      ARRAY_CAL: #1000000;
+      LOCKING:   #1000000;
+      default:   #2000000;
+    endcase
+    band_at = band;
+    array_at = array;
+    clear_events();
+    drop_reference(cycles);
+
+    if (where == LOCKING || where == LOCKED) begin
+      wait_for(FAIL, 15.0, waited);
+      if (searched || fail_seen) problem = "searched again";
+      else if (!lock) problem = "no lock 15 us after the gap";
+      else if (band != band_at || array != array_at) problem = "codes moved";
+      else if (tolerated && relocking && where == LOCKED) problem = "lock dropped";
+      else if (!tolerated && !sticky_lost()) problem = "sticky ref_lost clear";
+      else if (!tolerated && where == LOCKED && !relocking) problem = "LOCKING not resumed";
+    end else if (where == BAND_SEARCH) begin
+      #1500000;
+      if (tolerated && (band == 5'd16 || sticky_lost())) problem = "search restarted";
+      else if (!tolerated && (band != 5'd16 || !sticky_lost())) problem = "search not restarted";
+      wait_for(LOCKED, 60.0, waited);
+      if (problem == "" && !(state == LOCKED && (band == 16 || band == 17)))
+        problem = $sformatf("state %0d on band %0d at the end", state, band);
+    end else begin
+      wait_for(LOCKED, 60.0, waited);
+      if (tolerated && (searched || sticky_lost())) problem = "search restarted";
+      else if (!tolerated && !(searched && sticky_lost())) problem = "search not restarted";
+      else if (state != LOCKED) problem = "no lock";
+    end
+  endtask
+
+  task automatic gap_sweep(input logic [2:0] where, input string name);
+    string problem, missed;
+    missed = "";
+    for (int i = 0; i < GAP_COUNT; i++) begin
+      gap_in_state(where, gap_cycles[i], problem);
+      if (problem != "") missed = {missed, $sformatf(" %0d: %s;", gap_cycles[i], problem)};
+    end
+    if (missed == "") missed = "gaps of 1 to 32 clk cycles";
+    report(name, missed == "gaps of 1 to 32 clk cycles", missed);
+  endtask
+
+  // GROUPS
+  string group = "all";
+
+  function automatic logic runs(input string which);
+    return group == "all" || group == which;
+  endfunction
+
   // CASES
   real took;
   logic [4:0] band_was;
@@ -153,6 +262,17 @@ module tb_pictil_ctrl;
   logic ok;
 
   initial begin
+    if ($value$plusargs("group=%s", group)) ;
+    if (runs("base")) base_cases();
+    if (runs("sweep")) sweep_cases();
+    if (runs("repairs")) repair_cases();
+
+    $display("cases = %0d", cases);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  task automatic base_cases;
     // Cold start, reference leading and lagging
     for (int lag = 0; lag < 2; lag++) begin
       power_on(lag ? 7300 : 0, 1'b1);
@@ -262,10 +382,93 @@ module tb_pictil_ctrl;
     wait_for(LOCKED, 60.0, took);
     ok = ok && searched;
     report("manual_codes", ok, $sformatf("band %0d array %0d icp %0d", band, array, icp));
+  endtask
 
-    $display("cases = %0d", cases);
-    $display("failures = %0d", failures);
-    $finish;
-  end
+  task automatic sweep_cases;
+    // Reference gaps in every state
+    gap_sweep(BAND_SEARCH, "gap_sweep_band_search");
+    gap_sweep(ARRAY_CAL, "gap_sweep_array_cal");
+    gap_sweep(LOCKING, "gap_sweep_locking");
+    gap_sweep(LOCKED, "gap_sweep_locked");
+
+    // Restart count cleared by a long hold: two losses of lock, 700 us of lock, then two more
+    power_on(0, 1'b1);
+    wait_for(LOCKED, 60.0, took);
+    for (int loss = 0; loss < 4; loss++) begin
+      if (loss == 2) #700000000;
+      jump = loss % 2 ? 0.0 : -80e6;
+      wait_for(BAND_SEARCH, 10.0, took);
+      wait_for(LOCKED, 60.0, took);
+    end
+    ok = state == LOCKED && !no_lock && dut.restarts == 2'd2;
+    report("restart_count_hold", ok, $sformatf("state %0d, restart count %0d", state, dut.restarts));
+  endtask
+
+  task automatic repair_cases;
+    integer lock_rises;
+
+    // Three one-cycle gaps in LOCKED, two of them in one watch window
+    power_on(0, 1'b1);
+    wait_for(LOCKED, 60.0, took);
+    clear_events();
+    #10000000 drop_reference(1);
+    #74000000 drop_reference(1);
+    #4000000 drop_reference(1);
+    #4000000;
+    ok = state == LOCKED && lock && !lock_fell && !relocking && !sticky_lost();
+    report("tolerated_gaps_locked", ok, $sformatf("state %0d lock %0d after 92 us", state, lock));
+
+    // Best band 12 MHz short, inside the lock test's resolution
+    power_on(0, 1'b1);
+    band_shift = 6.388e9 - band_top - reach;
+    write_register(3'd5, 8'h04);
+    clear_events();
+    lock_rises = 0;
+    fork
+      wait_for(FAIL, 400.0, took);
+      forever @(posedge lock) lock_rises = lock_rises + 1;
+    join_any
+    disable fork;
+    ok = state == FAIL && no_lock && !cal_fail && cp_hold && !lock && lock_rises <= 3;
+    report("vco_near_miss", ok, $sformatf("FAIL after %.2f us, lock rose %0d times", took, lock_rises));
+
+    // Manual codes with the reference lost during the precharge
+    power_on(0, 1'b1);
+    wait (dut.clk_rst_n);
+    write_register(3'd0, 8'h05);
+    wait (state == LOCKING && vctrl_pre);
+    #100000 reference_on = 1'b0;
+    #1000000 reference_on = 1'b1;
+    wait_for(LOCKED, 20.0, took);
+    #1000000;
+    ok = state == LOCKED && lock && !vctrl_pre && !cp_hold;
+    report("ref_lost_precharge", ok, $sformatf("lock %0d vctrl_pre %0d", lock, vctrl_pre));
+
+    // Every code divides somewhere, none at 6.4 GHz
+    power_on(0, 1'b1);
+    ilfd_half = 20e6;
+    wait_for(ARRAY_CAL, 60.0, took);
+    clear_events();
+    wait_for(FAIL, 30.0, took);
+    #2000000;
+    ok = state == FAIL && cal_fail && !no_lock && cp_hold && !lock && !relocking;
+    report("array_cal_three_tries", ok, $sformatf("FAIL %.2f us after calibration began", took));
+
+    // Reference lost in the second search try, with every band divided
+    power_on(0, 1'b1);
+    wait_for(BAND_SEARCH, 5.0, took);
+    wait (band != 5'd16);
+    band_was = band;
+    #1000000;
+    clear_events();
+    reference_on = 1'b0;
+    #1000000;
+    reference_on = 1'b1;
+    #1500000;
+    ok = band == 5'd16 && band_moved && band_first == 5'd16 && state == BAND_SEARCH;
+    wait_for(LOCKED, 60.0, took);
+    ok = ok && state == LOCKED && (band == 16 || band == 17);
+    report("ref_lost_search_divided", ok, $sformatf("from band %0d, lock %.2f us after return", band_was, took));
+  endtask
 
 endmodule
