@@ -97,7 +97,7 @@ After reset the sequencer walks through the states below. Times are clk cycles a
      - 512 at least, 2048 at most
    * - LOCKED
      - 4
-     - lock high, the count error still watched.
+     - lock high, the change of the count error watched over windows of 8192 cycles.
      -
    * - FAIL
      - 5
@@ -141,19 +141,26 @@ Lock and loss of lock
 
 The count error is the number of fbclk edges less the number of clk cycles. It is cleared at the
 end of the 200 cycles that follow each closing of the loop, so that acquisition is never counted,
-and it is not cleared again while the loop stays closed. Note that it is never a count over a
-window, because a loop parked a few MHz off would pass every short window.
+and calibration and LOCKING judge it from there without clearing it again. A short window would
+not do there, because a loop parked a few MHz off would pass every one of them.
 
 - LOCKING sets lock once the error has stayed within +-1 for 512 consecutive cycles.
-- LOCKING times out after 2048 cycles and restarts the band search. The third time-out sets
-  no_lock and parks in FAIL. A lock clears the count of time-outs.
-- In LOCKED an error beyond +-2 drops lock, sets the sticky lol bit and restarts the search.
+- LOCKED clears the error on entry and then at the end of every window of 8192 cycles. An error
+  beyond +-2 inside a window drops lock, sets the sticky lol bit and restarts the search. More
+  than 2 counts in 8192 cycles is 2.3 MHz at the VCO, so a loop parked 4.5 MHz off is still
+  caught within one window. The window keeps the one count that each tolerated reference gap
+  leaves in the error (see below) from adding up over a long lock.
+- LOCKING times out after 2048 cycles and restarts the band search (LOCKING again in manual
+  mode). A loss of lock in LOCKED is a restart too. The third restart without 65,536 cycles of
+  LOCKED in between sets no_lock and parks in FAIL instead, and 65,536 cycles of LOCKED clear the
+  count. A loss of the reference is not a restart.
 
-The error saturates at +-15. A VCO that no band can bring to 6.4 GHz is caught in one of two ways
-depending on how far it falls short. Short by more than about 25 MHz, the error leaves +-1 within
-256 cycles, every calibration try fails and cal_fail is set. Short by 17 to 25 MHz, calibration
-passes, LOCKING times out three times and no_lock is set. Closer than that, the loop locks and
-the LOCKED watch catches the drift.
+The error saturates at +-15. A VCO that no band can bring to 6.4 GHz is caught in one of three
+ways depending on how far it falls short. Short by more than about 25 MHz, the error leaves +-1
+within 256 cycles, every calibration try fails and cal_fail is set. Short by 17 to 25 MHz,
+calibration passes and LOCKING times out. Closer than about 16 MHz, the 768 cycles of the lock
+test can pass, lock rises and the watch drops it within a window. The last two are restarts, so
+either way the third sets no_lock, and lock rises at most three times.
 
 Reference loss
 ~~~~~~~~~~~~~~
@@ -168,11 +175,22 @@ level at every edge and trip in lock.
 ref_lost resets to 1 and clears at the first toggle seen, so a reference that is missing at
 power-on keeps it high, with en low and the pump held, until clk runs.
 
-The clk domain freezes with its clock and sees the loss through a synchroniser once clk returns.
-It then holds the pump, drops lock and waits for ref_lost to fall. Note that lock keeps its last
-value while clk is stopped, so a reader must take it together with ref_lost.
+A gap shorter than the detector's 16 cycles leaves ref_lost low, but the Gray count carries the
+fbclk edges of the gap into the next clk cycle. Two running 100 MHz clocks give at most two counts
+in one clk cycle, so a count delta of 3 or more is taken as a loss of the reference as well. A gap
+of one clk cycle (two reference cycles, 10 ns) gives a delta of 2 and is tolerated. It leaves one
+count in the error, which the LOCKED window absorbs. From two clk cycles (20 ns) up, a gap takes
+the loss path. Note that in lock the fbclk edge can sit on the clk edge, where the first
+synchroniser flop can resolve either way, and a one-cycle gap can then read as 3 and resume
+LOCKING, which costs a lock test but no search.
 
-- A loss in LOCKING or LOCKED resumes LOCKING with the parked codes, after 200 closing cycles.
+The clk domain freezes with its clock and sees the loss once clk returns, through the ref_lost
+synchroniser or through the count delta. It then holds the pump, drops lock and sets the sticky
+ref_lost bit of STATUS, and for a detector loss it waits for ref_lost to fall. Note that lock
+keeps its last value while clk is stopped, so a reader must take it together with ref_lost.
+
+- A loss in LOCKING or LOCKED resumes LOCKING with the parked codes and vctrl_pre low, after 200
+  closing cycles.
 - A loss in any other state restarts the band search from band 16. The count window that was open
   is dropped with the try, and COUNT keeps the last whole count.
 

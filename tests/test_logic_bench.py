@@ -245,3 +245,96 @@ def test_frequency_jump_needs_the_sticky_lol_bit():
     ok, detail = lb.judge_frequency_jump(jump_trace(0x00), {"jump": 1 * US})
     assert not ok
     assert "lol" in detail
+
+
+# REPAIR CASES
+
+def test_gap_removes_whole_clk_cycles_in_the_low_half():
+    scenario = lb.Scenario(ref_delay=1.5 * NS)
+    stop, back = scenario.gap(10 * US, 3)
+    assert back - stop == pytest.approx(6 * 5 * NS)
+    assert ((stop - 1.5 * NS) % (5 * NS)) == pytest.approx(3.75 * NS)
+    assert scenario.events[stop]["ref_gate"] == 0 and scenario.events[back]["ref_gate"] == 1
+
+
+def test_case_lines_read_and_count():
+    out = "case a_b: pass (x)\ncase c: FAIL 2: searched\ncases = 2\nfailures = 1\n"
+    assert lb.case_lines(out, "tb") == [("a_b", True, "(x)"), ("c", False, "2: searched")]
+    for bad in ("case a: pass\ncases = 2\nfailures = 0\n", "case a: pass\ncases = 1\n",
+                "case a: pass\ncases = 1\nfailures = 1\n"):
+        with pytest.raises(MeasureError):
+            lb.case_lines(bad, "tb")
+
+
+def locked_trace(lock, sticky=0x00, state_after=None):
+    """LOCKED from 1 us, one-cycle gaps at 2, 5 and 6 us."""
+    status = [(0.0, lb.LOCKING << 5), (1 * US, (lb.LOCKED << 5) | 0x01 | sticky)]
+    if state_after is not None:
+        status.append((5.2 * US, (state_after << 5) | sticky))
+    signals = {}
+    signals.update(bus("rdata", 8, status))
+    signals.update(bus("addr", 3, [(0.0, lb.STATUS)]))
+    signals["lock"] = lock
+    signals["ref_lost"] = [(0.0, "0")]
+    return lb.Trace(vcd(signals, 8 * US))
+
+
+def test_tolerated_gaps_need_lock_held_and_no_sticky_loss():
+    gaps = [(t * US, t * US + 10 * NS, 1) for t in (2, 5, 6)]
+    facts = {"gaps": gaps, "after": 1 * US}
+    ok, detail = lb.judge_tolerated_locked(locked_trace([(0.0, "0"), (1 * US, "1")]), facts)
+    assert ok, detail
+    assert "1.0, 4.0, 5.0 us" in detail
+    dropped = locked_trace([(0.0, "0"), (1 * US, "1"), (5.2 * US, "0")], state_after=lb.LOCKING)
+    assert not lb.judge_tolerated_locked(dropped, facts)[0]
+    sticky = locked_trace([(0.0, "0"), (1 * US, "1")], sticky=0x10)
+    assert not lb.judge_tolerated_locked(sticky, facts)[0]
+
+
+def precharge_trace(pre_after_lock):
+    status = [(0.0, lb.STARTUP << 5), (1 * US, lb.LOCKING << 5), (4 * US, (lb.LOCKED << 5) | 0x11)]
+    signals = {}
+    signals.update(bus("rdata", 8, status))
+    signals.update(bus("addr", 3, [(0.0, lb.STATUS)]))
+    signals["vctrl_pre"] = [(0.0, "1")] + ([] if pre_after_lock else [(2.1 * US, "0")])
+    signals["lock"] = [(0.0, "0"), (4 * US, "1")]
+    signals["cp_hold"] = [(0.0, "1"), (2.1 * US, "0")]
+    return lb.Trace(vcd(signals, 5 * US))
+
+
+def test_precharge_loss_fails_a_precharge_left_on():
+    facts = {"stop": 1.1 * US, "back": 2.0 * US}
+    ok, detail = lb.judge_precharge_loss(precharge_trace(False), facts)
+    assert ok, detail
+    ok, detail = lb.judge_precharge_loss(precharge_trace(True), facts)
+    assert not ok
+    assert "vctrl_pre" in detail
+
+
+def near_miss_trace(fb, locks, no_lock_at):
+    """LOCKED at a feedback rate fb between lock edges, no_lock at no_lock_at or never."""
+    signals = {"fb": [(k / fb / 2, "1" if k % 2 == 0 else "0") for k in range(4000)]}
+    status = [(0.0, lb.LOCKED << 5)]
+    if no_lock_at is not None:
+        status.append((no_lock_at, (lb.FAIL << 5) | 0x08))
+    signals.update(bus("rdata", 8, status))
+    signals.update(bus("addr", 3, [(0.0, lb.STATUS)]))
+    lock = [(0.0, "0")]
+    for k in range(locks):
+        lock += [((2 * k + 1) * US, "1"), ((2 * k + 2) * US, "0")]
+    signals["lock"] = lock
+    signals["no_lock"] = [(0.0, "0")] + ([(no_lock_at, "1")] if no_lock_at else [])
+    signals["cp_hold"] = [(0.0, "0")] + ([(no_lock_at, "1")] if no_lock_at else [])
+    signals["cal_fail"] = [(0.0, "0")]
+    return lb.Trace(vcd(signals, 10 * US))
+
+
+def test_near_miss_needs_no_lock_and_a_near_vco():
+    fb = 200e6 * (1 - 12e6 / 6.4e9)
+    ok, detail = lb.judge_near_miss(near_miss_trace(fb, 3, 8 * US), {"release": 0.0})
+    assert ok, detail
+    assert "12.0 MHz short" in detail
+    assert not lb.judge_near_miss(near_miss_trace(fb, 4, 9.5 * US), {"release": 0.0})[0]
+    assert not lb.judge_near_miss(near_miss_trace(fb, 3, None), {"release": 0.0})[0]
+    far = 200e6 * (1 - 24e6 / 6.4e9)
+    assert not lb.judge_near_miss(near_miss_trace(far, 3, 8 * US), {"release": 0.0})[0]

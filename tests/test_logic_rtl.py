@@ -71,7 +71,7 @@ def test_sweep_holds_with_the_fourth_cycle_toggle(tmp_path):
 def test_loop_cases_pass_and_the_calibration_fault_is_seen(tmp_path):
     out = icarus(tmp_path, "tb_pictil_ctrl.sv")
     assert figure(out, "failures") == 0, out
-    assert figure(out, "cases") == 9
+    assert figure(out, "cases") == 19
 
     copy = tmp_path / "copy"
     (copy / "rtl").mkdir(parents=True)
@@ -79,3 +79,40 @@ def test_loop_cases_pass_and_the_calibration_fault_is_seen(tmp_path):
     subprocess.run(["patch", "-p1", "-s", "-i", str(FAULT)], cwd=copy, check=True, timeout=60)
     out = icarus(tmp_path, "tb_pictil_ctrl.sv", copy / "rtl/pictil_ctrl.sv")
     assert re.search(r"^case array_cal_fail: FAIL", out, re.M), out
+
+
+def failed_cases(text):
+    return set(re.findall(r"^case (\w+): FAIL", text, re.M))
+
+
+def test_gap_cases_see_a_gap_taken_as_lock_error(tmp_path):
+    rtl = changed(tmp_path, "assign gap = delta >= 5'd3;", "assign gap = 1'b0;")
+    out = icarus(tmp_path, "tb_pictil_ctrl.sv", rtl, ["+group=sweep"])
+    assert {"gap_sweep_band_search", "gap_sweep_array_cal", "gap_sweep_locking",
+            "gap_sweep_locked"} <= failed_cases(out), out
+
+
+def test_hold_case_sees_a_count_cleared_by_any_lock(tmp_path):
+    rtl = changed(tmp_path, "if (hold_done) restarts_next = '0;", "restarts_next = '0;")
+    out = icarus(tmp_path, "tb_pictil_ctrl.sv", rtl, ["+group=sweep"])
+    assert "restart_count_hold" in failed_cases(out), out
+    out = icarus(tmp_path, "tb_pictil_ctrl.sv", rtl, ["+group=repairs"])
+    assert "vco_near_miss" in failed_cases(out), out
+
+
+def test_precharge_case_sees_the_precharge_left_on(tmp_path):
+    rtl = changed(tmp_path,
+                  "          hold_next      = 1'b0;\n          precharge_next = 1'b0;\n"
+                  "        end else begin",
+                  "          hold_next      = 1'b0;\n        end else begin")
+    out = icarus(tmp_path, "tb_pictil_ctrl.sv", rtl, ["+group=repairs"])
+    assert failed_cases(out) == {"ref_lost_precharge"}, out
+
+
+def test_search_loss_case_sees_a_loss_that_is_ignored(tmp_path):
+    rtl = changed(tmp_path,
+                  "    end else if ((lost || gap) && state != STARTUP && state != FAIL) begin",
+                  "    end else if ((lost || gap) && state != STARTUP && state != FAIL && "
+                  "state != BAND_SEARCH) begin")
+    out = icarus(tmp_path, "tb_pictil_ctrl.sv", rtl, ["+group=repairs"])
+    assert "ref_lost_search_divided" in failed_cases(out), out

@@ -186,6 +186,16 @@ class Scenario:
         cycles = round((time - self.ref_delay) / REF)
         self.set(self.ref_delay + cycles * REF + 0.75 * REF, ref_gate=int(on))
 
+    def gap(self, time, clk_cycles):
+        """Remove exactly 2 clk_cycles rising reference edges from near time. Returns the times
+        at which the reference stops and comes back."""
+        cycles = round((time - self.ref_delay) / REF)
+        stop = self.ref_delay + cycles * REF + 0.75 * REF
+        back = stop + 2 * clk_cycles * REF
+        self.set(stop, ref_gate=0)
+        self.set(back, ref_gate=1)
+        return stop, back
+
     def write(self, time, address, value):
         """A write strobe over exactly one rising clk edge. Returns when the next may start."""
         start = self.slot(time)
@@ -255,8 +265,9 @@ def loop_run(bench, case):
     return trace
 
 
-def icarus(bench, testbench, tag, plusargs=()):
-    """Compile the RTL with one testbench in Icarus, run it and return its figures."""
+def icarus(bench, testbench, tag, plusargs=(), text=False):
+    """Compile the RTL with one testbench in Icarus, run it and return its figures (and its
+    output when text is set)."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimError(f"{tool} is not on PATH")
@@ -275,7 +286,7 @@ def icarus(bench, testbench, tag, plusargs=()):
     log.write_text(out)
     if proc.returncode != 0 or re.search(r"^(error|fatal)", out, re.I | re.M):
         raise SimError(f"{testbench} failed; log in {log}")
-    return spice.figures(out)
+    return (spice.figures(out), out) if text else spice.figures(out)
 
 
 def need(found, names, where):
@@ -310,6 +321,23 @@ def sweep_case(bench):
         results.append((ok, f"setup {rise}/{fall} ps: {detail}"))
     return ("ref_loss_phase_sweep", all(ok for ok, _ in results),
             " | ".join(detail for _, detail in results))
+
+
+def case_lines(out, where):
+    """The 'case NAME: pass|FAIL detail' lines of an Icarus run, checked against its counts."""
+    found = [(match.group(1), match.group(2) == "pass", match.group(3).strip())
+             for match in re.finditer(r"^case (\w+): (pass|FAIL)(.*)$", out, re.M)]
+    cases, failures = need(spice.figures(out), ["cases", "failures"], where)
+    if not found or len(found) != cases or sum(1 for _, ok, _ in found if not ok) != failures:
+        raise MeasureError(f"{where} printed {len(found)} case lines for {cases:g} cases")
+    return found
+
+
+def ideal_loop_cases(bench):
+    """Reference gaps of 1 to 32 clk cycles in every state and the long hold, around the
+    testbench's ideal loop."""
+    _, out = icarus(bench, "tb_pictil_ctrl.sv", "ideal_loop", ["+group=sweep"], text=True)
+    return case_lines(out, "the ideal-loop testbench")
 
 
 def reset_test(bench):
@@ -572,6 +600,226 @@ def judge_manual(trace, case):
         f"locked on band {band}, array {array} at icp 5 with no search"
 
 
+def sticky_lost(trace, time):
+    """The sticky ref_lost bit of STATUS at time, or None where STATUS is not shown."""
+    status = trace.register(STATUS, time)
+    return None if status is None else bool(status & 0x10)
+
+
+def gap_problems(trace, gap, want):
+    """Problems with one gap: the state it fell in and the sticky bit after it."""
+    stop, back, cycles = gap
+    problems = []
+    if trace.state(stop - 20e-9) != want:
+        problems.append(f"{cycles} cycles: state {trace.state(stop - 20e-9)} at the gap")
+    seen = sticky_lost(trace, back + 300e-9)
+    if seen is None or seen != (cycles > 1):
+        problems.append(f"{cycles} cycles: sticky ref_lost {seen}")
+    return problems
+
+
+def judge_gaps_search(trace, case):
+    """Gaps in the second search try: one cycle keeps the try, longer ones restart the search."""
+    problems = []
+    for gap in case["gaps"]:
+        stop, back, cycles = gap
+        problems += gap_problems(trace, gap, BAND_SEARCH)
+        moves = trace.bus_changes("band", 5, stop, back + TRY)[1:]
+        if cycles == 1:
+            if not moves or moves[0][1] == 16 or moves[0][0] - stop > TRY:
+                problems.append(f"{cycles} cycles: try not kept, bands {moves[:2]}")
+            continue
+        if not moves or moves[0][1] != 16 or moves[0][0] - back > 500e-9:
+            problems.append(f"{cycles} cycles: no return to band 16")
+            continue
+        problems += [f"{cycles} cycles: {text}" for text in
+                     search_restart(trace.window(moves[0][0] + 2 * TRY), moves[0][0])]
+    return not problems, "; ".join(problems) or \
+        f"gaps of {', '.join(str(gap[2]) for gap in case['gaps'])} clk cycles, each longer " \
+        "than one restarted the search at band 16"
+
+
+def judge_ref_lost_search_divided(trace, case):
+    """A detector loss in a later search try, every band divided: COUNT kept, and a whole new
+    search that ends on the lock band."""
+    stop, back = case["stop"], case["back"]
+    problems = []
+    if trace.state(stop - 20e-9) != BAND_SEARCH or trace.word("band", 5, stop) == 16:
+        return False, "not in a later search try when the reference stopped"
+    count_before = trace.register(COUNT, case["read_before"])
+    count_after = trace.register(COUNT, case["read_after"])
+    if count_before is None or count_after != count_before:
+        problems.append(f"COUNT {count_before} before the loss and {count_after} after")
+    lost = trace.first("ref_lost", "1", stop)
+    if lost is None or lost > back:
+        problems.append("no ref_lost")
+    problems += search_restart(trace.window(back + 2 * TRY), back)
+    calibrating = [t for t, state in trace.states(back) if state == ARRAY_CAL]
+    chosen = trace.word("band", 5, calibrating[0] + 50e-9) if calibrating else None
+    if chosen not in (16, 17):
+        problems.append(f"search ended on band {chosen}")
+    return not problems, "; ".join(problems) or \
+        f"search restarted from band {trace.word('band', 5, stop)} with COUNT kept at " \
+        f"{count_before} and ended on band {chosen}"
+
+
+def judge_gaps_cal(trace, case):
+    """A loss in calibration restarts the search, a one-cycle gap does not."""
+    problems = []
+    stop, back, cycles = case["loss"]
+    problems += gap_problems(trace, case["loss"], ARRAY_CAL)
+    searching = [t for t, state in trace.states(stop) if state == BAND_SEARCH]
+    if not searching or searching[0] - back > 500e-9:
+        problems.append(f"{cycles} cycles: search not restarted")
+    else:
+        problems += [f"{cycles} cycles: {text}" for text in
+                     search_restart(trace.window(searching[0] + 2 * TRY), searching[0])]
+    stop, back, cycles = case["tolerated"]
+    problems += gap_problems(trace, case["tolerated"], ARRAY_CAL)
+    after = visited(trace, stop)
+    if BAND_SEARCH in after or LOCKING not in after:
+        problems.append(f"{cycles} cycle: states after the gap {after}")
+    return not problems, "; ".join(problems) or \
+        f"{case['loss'][2]} cycles restarted the search, {case['tolerated'][2]} cycle kept the try"
+
+
+def judge_gaps_resume(trace, case):
+    """Gaps in LOCKING or LOCKED resume LOCKING on the same codes, never a search."""
+    want = case["state"]
+    gaps = case["gaps"]
+    first, end = gaps[0][0], case["until"]
+    problems = []
+    before = codes(trace, first)
+    after = visited(trace, first, end)
+    if BAND_SEARCH in after or ARRAY_CAL in after or FAIL in after:
+        problems.append(f"states {after}")
+    moved = trace.bus_changes("band", 5, first, end)[1:] + \
+        trace.bus_changes("array", 3, first, end)[1:]
+    if moved:
+        problems.append(f"codes moved from {before}")
+    took = []
+    for gap in gaps:
+        stop, back, cycles = gap
+        problems += gap_problems(trace, gap, want)
+        if want == LOCKED:
+            resumed = [t for t, state in trace.states(stop, back + 1e-6) if state == LOCKING]
+            if not resumed:
+                problems.append(f"{cycles} cycles: LOCKING not resumed")
+            dropped = trace.first("lock", "0", stop)
+            relocked = None if dropped is None else trace.first("lock", "1", dropped)
+            if dropped is None or dropped - back > 1e-6:
+                problems.append(f"{cycles} cycles: lock not dropped")
+            elif relocked is None or relocked - back > RESUME_LIMIT:
+                problems.append(f"{cycles} cycles: no lock within 10 us")
+            else:
+                took.append(relocked - back)
+    relocked = trace.first("lock", "1", gaps[-1][1])
+    if relocked is None or relocked - gaps[-1][1] > RESUME_LIMIT:
+        problems.append("no lock within 10 us of the last gap")
+    elif not took:
+        took.append(relocked - gaps[-1][1])
+    return not problems, "; ".join(problems) or \
+        f"gaps of {', '.join(str(gap[2]) for gap in gaps)} clk cycles resumed LOCKING on band " \
+        f"{before[0]}, array {before[1]}, lock again at most {max(took) * 1e6:.2f} us after " \
+        "a return"
+
+
+def judge_tolerated_locked(trace, case):
+    """One-cycle gaps in LOCKED, two of them in one watch window: lock held."""
+    gaps = case["gaps"]
+    first, last = gaps[0][0], gaps[-1][1] + case["after"]
+    problems = []
+    if trace.at("lock", first) != "1":
+        return False, "not locked at the first gap"
+    if not trace.steady("lock", "1", first, last):
+        problems.append("lock dropped")
+    if visited(trace, first, last) != [LOCKED]:
+        problems.append(f"states {visited(trace, first, last)}")
+    if not trace.steady("ref_lost", "0", first, last):
+        problems.append("ref_lost rose")
+    if sticky_lost(trace, last) is not False:
+        problems.append("sticky ref_lost set")
+    locked = [t for t, state in trace.states(0.0, first) if state == LOCKED]
+    spacing = ", ".join(f"{(stop - locked[-1]) * 1e6:.1f}" for stop, _, _ in gaps) \
+        if locked else "?"
+    return not problems, "; ".join(problems) or \
+        f"lock held through one-cycle gaps {spacing} us after LOCKED began"
+
+
+def judge_precharge_loss(trace, case):
+    """Reference lost during the manual-mode precharge: lock with vctrl_pre low."""
+    stop, back = case["stop"], case["back"]
+    problems = []
+    if trace.state(stop - 20e-9) != LOCKING or trace.at("vctrl_pre", stop) != "1":
+        return False, "not in the LOCKING precharge when the reference stopped"
+    relocked = trace.first("lock", "1", back)
+    if relocked is None:
+        return False, f"no lock after the return, states {visited(trace, back)}"
+    if not trace.steady("vctrl_pre", "0", relocked, trace.end):
+        problems.append("vctrl_pre high in lock")
+    if trace.at("cp_hold", trace.end) != "0":
+        problems.append("cp_hold high in lock")
+    if BAND_SEARCH in visited(trace, stop):
+        problems.append("searched")
+    cleared = trace.first("vctrl_pre", "0", back)
+    return not problems, "; ".join(problems) or \
+        f"vctrl_pre cleared {(cleared - back) * 1e6:.2f} us after the return, lock " \
+        f"{(relocked - back) * 1e6:.2f} us after it"
+
+
+def judge_near_miss(trace, case):
+    """Best band a little short: a few locks at most, then no_lock in FAIL."""
+    release = case["release"]
+    failed = trace.first("no_lock", "1", release)
+    states = visited(trace, release)
+    rises = trace.edges("lock", "1", release)
+    try:
+        short = shortfall(trace, LOCKED)
+    except MeasureError:
+        short = shortfall(trace, LOCKING)
+    problems = []
+    if not 8e6 <= short <= 16e6:
+        problems.append(f"VCO {short / 1e6:.1f} MHz short, outside 8 to 16 MHz")
+    if failed is None:
+        problems.append(f"no no_lock by {trace.end * 1e6:.1f} us after {len(rises)} locks")
+        return False, "; ".join(problems)
+    if len(rises) > 3 or states[-1] != FAIL:
+        problems.append(f"lock rose {len(rises)} times, states {states}")
+    for name, value in (("no_lock", "1"), ("cp_hold", "1"), ("lock", "0"), ("cal_fail", "0")):
+        if not trace.steady(name, value, failed + 1e-9, trace.end):
+            problems.append(f"{name} not held at {value} in FAIL")
+    return not problems, "; ".join(problems) or \
+        f"no_lock {(failed - release) * 1e6:.1f} us after reset after {len(rises)} locks, " \
+        f"VCO {short / 1e6:.1f} MHz short"
+
+
+def judge_cal_three(trace, case):
+    """No code holds 6.4 GHz: three closed-loop tries, then cal_fail."""
+    release = case["release"]
+    failed = trace.first("cal_fail", "1", release)
+    if failed is None:
+        return False, f"no cal_fail by {trace.end * 1e6:.1f} us, states {visited(trace, release)}"
+    calibrating = [t for t, state in trace.states(release) if state == ARRAY_CAL]
+    if not calibrating:
+        return False, "no calibration"
+    start = calibrating[-1]
+    tried = [value for time, value in trace.bus_changes("array", 3, start, failed) if time > start]
+    closings = trace.edges("cp_hold", "0", start, failed)
+    problems = []
+    if len(set(tried)) != 3 or len(closings) != 3:
+        problems.append(f"codes {tried} tried with {len(closings)} closings")
+    if visited(trace, release)[-2:] != [ARRAY_CAL, FAIL]:
+        problems.append(f"states {visited(trace, release)}")
+    for name, value in (("cal_fail", "1"), ("cp_hold", "1"), ("lock", "0"), ("no_lock", "0")):
+        if not trace.steady(name, value, failed + 1e-9, trace.end):
+            problems.append(f"{name} not held at {value} in FAIL")
+    if trace.edges("lock", "1", release):
+        problems.append("lock rose")
+    return not problems, "; ".join(problems) or \
+        f"codes {tried} tried in closed loop, cal_fail {(failed - start) * 1e6:.2f} us after " \
+        f"calibration began on band {trace.word('band', 5, start + 50e-9)}"
+
+
 # CASE TABLE
 # Times are from the reset release unless named otherwise. A cold start locks about 36.6 us
 # after it, so the runs that need lock first reuse one cold start for several cases.
@@ -654,12 +902,123 @@ def no_lock_run():
             "params": {"foffset": f"{SHORT_HZ:.6g}"}}
 
 
-RUNS = [leading_run, lagging_run, no_reference_run, no_lock_run]
-WORKERS = 2     # no_lock alone takes about as long as the other three runs together
+# Times of the gaps run, from the cold start above. A short gap resumes about 4 clk cycles
+# after it ends, and a detector loss about 12.
+SEARCH_START = 1.404e-6
+SEARCH_TIME = 25.28e-6
+CAL_TRY = 4.88e-6
+LOCK_TEST = 5.12e-6
+CLOSING = 2.0e-6
+SHORT_RESUME = 40e-9
+LOSS_RESUME = 120e-9
+WATCH = 81.92e-6                # 8192 clk cycles
+SEARCH_GAPS = (2, 8, 24)
+RESUME_GAPS = (2, 8, 24)
+NEAR_HZ = -0.6728e9             # band 0 then settles about 12 MHz short of 6.4 GHz
+NARROW_ILFD = 0.25              # each code divides 31 MHz either side of its centre
 
 
-def loop_cases(bench):
-    cases = [make() for make in RUNS]
+def gaps_run():
+    """Reference gaps in the search, calibration, LOCKING and LOCKED, then a loss in the
+    manual-mode precharge."""
+    scenario = power_on(REF_DELAY_LEADING, RELEASE)
+    clear = lambda time: scenario.write(time - 300e-9, STATUS, 0x12)
+    cases = []
+
+    # search: one cycle in the first try, then losses in the second try of each new search
+    start = SEARCH_START
+    clear(start + 1.2e-6)
+    gaps = [scenario.gap(start + 1.2e-6, 1) + (1,)]
+    for cycles in SEARCH_GAPS:
+        clear(start + TRY + 1.0e-6)
+        stop, back = scenario.gap(start + TRY + 1.0e-6, cycles)
+        gaps.append((stop, back, cycles))
+        start = back + (SHORT_RESUME if cycles < 16 else LOSS_RESUME)
+    cases.append(("gaps_band_search", judge_gaps_search, {"gaps": gaps, "until": start + 2 * TRY}))
+
+    stop = start + TRY + 1.0e-6
+    read_before = scenario.read(stop - 400e-9, COUNT)
+    stop, back = scenario.gap(stop, 50)
+    read_after = scenario.read(back + 2.0e-6, COUNT)    # after the lost try would have ended
+    start = back + LOSS_RESUME
+    calibrating = start + SEARCH_TIME
+    cases.append(("ref_lost_search_divided", judge_ref_lost_search_divided,
+                  {"stop": stop, "back": back, "read_before": read_before,
+                   "read_after": read_after, "until": calibrating + 0.9e-6}))
+
+    # calibration: a loss in the closing restarts the search, one cycle does not
+    clear(calibrating + 1.0e-6)
+    loss = scenario.gap(calibrating + 1.0e-6, 2) + (2,)
+    calibrating = loss[1] + SHORT_RESUME + SEARCH_TIME
+    clear(calibrating + 1.0e-6)
+    tolerated = scenario.gap(calibrating + 1.0e-6, 1) + (1,)
+    locking = calibrating + CAL_TRY
+    cases.append(("gaps_array_cal", judge_gaps_cal,
+                  {"loss": loss, "tolerated": tolerated, "until": locking + 1e-6}))
+
+    # LOCKING: one cycle, then losses 2.5 us after each resume
+    clear(locking + 1.0e-6)
+    gaps = [scenario.gap(locking + 1.0e-6, 1) + (1,)]
+    resume = locking
+    for cycles in RESUME_GAPS:
+        clear(resume + 2.5e-6)
+        stop, back = scenario.gap(resume + 2.5e-6, cycles)
+        gaps.append((stop, back, cycles))
+        resume = back + (SHORT_RESUME if cycles < 16 else LOSS_RESUME)
+    locked = resume + CLOSING + LOCK_TEST
+    cases.append(("gaps_locking", judge_gaps_resume,
+                  {"state": LOCKING, "gaps": gaps, "until": locked + 1e-6}))
+
+    # LOCKED: three one-cycle gaps across the first watch window's end
+    clear(locked + 10e-6)
+    gaps = [scenario.gap(locked + at, 1) + (1,) for at in (10e-6, WATCH + 2e-6, WATCH + 6e-6)]
+    cases.append(("tolerated_gaps_locked", judge_tolerated_locked,
+                  {"gaps": gaps, "after": 2e-6, "until": gaps[-1][1] + 2.1e-6}))
+
+    # LOCKED: losses, each once lock has returned
+    at = gaps[-1][1] + 2.5e-6
+    gaps = []
+    for cycles in RESUME_GAPS:
+        clear(at)
+        stop, back = scenario.gap(at, cycles)
+        gaps.append((stop, back, cycles))
+        at = back + (SHORT_RESUME if cycles < 16 else LOSS_RESUME) + CLOSING + LOCK_TEST + 1.5e-6
+    cases.append(("gaps_locked", judge_gaps_resume,
+                  {"state": LOCKED, "gaps": gaps, "until": at - 1.0e-6}))
+
+    # manual codes, reference lost 0.1 us into the precharge
+    written = scenario.write(at, CTRL, 0x07)
+    stop = written + 1.28e-6 + 0.1e-6
+    scenario.reference(stop, False)
+    back = stop + 0.5e-6
+    scenario.reference(back, True)
+    cases.append(("ref_lost_precharge", judge_precharge_loss, {"stop": stop, "back": back}))
+    return {"name": "gaps", "scenario": scenario, "cases": cases,
+            "tstop": back + CLOSING + LOCK_TEST + 2.0e-6}
+
+
+def near_miss_run():
+    scenario = power_on(0.0, RELEASE)
+    scenario.write(400e-9, MAP, SHORT_MAP)
+    return {"name": "near_miss", "scenario": scenario, "tstop": 153e-6,
+            "cases": [("vco_near_miss", judge_near_miss, {})],
+            "params": {"foffset": f"{NEAR_HZ:.6g}"}}
+
+
+def cal_three_run():
+    scenario = power_on(0.0, RELEASE)
+    return {"name": "cal_three", "scenario": scenario, "tstop": 45e-6,
+            "cases": [("array_cal_three_tries", judge_cal_three, {})],
+            "params": {"ilfd_scale": f"{NARROW_ILFD:.6g}"}}
+
+
+RUNS = [leading_run, lagging_run, no_reference_run, no_lock_run, gaps_run, near_miss_run,
+        cal_three_run]
+WORKERS = 2     # the gaps run and the two no-lock runs take most of the time
+
+
+def loop_cases(bench, runs=None):
+    cases = [make() for make in (runs or RUNS)]
     for run_case in cases:
         run_case.setdefault("params", {})["tmax"] = TMAX
 
@@ -684,7 +1043,7 @@ def loop_cases(bench):
 
 def run(bench):
     reset_unknowns = reset_test(bench)
-    results = [sweep_case(bench)] + loop_cases(bench)
+    results = [sweep_case(bench)] + ideal_loop_cases(bench) + loop_cases(bench)
     for name, ok, detail in results:
         print(f"case {name}: {'pass' if ok else 'FAIL'} ({detail})")
     return {"failures": sum(1 for _, ok, _ in results if not ok), "cases": len(results),
