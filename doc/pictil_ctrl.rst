@@ -497,16 +497,61 @@ cold start. The model runs at a 70 ps step, 71 steps a cycle of its oscillator.
    * - manual_codes
      - Manual band, array and a pump code of 5 through the registers, read back, lock with no
        search or calibration.
+   * - gaps_band_search
+     - Gaps of 1, 2, 8 and 24 clk cycles in a second search try (the first in the first try). One
+       cycle keeps the try, the others set the sticky ref_lost bit and restart the search at band
+       16 with a whole first try.
+   * - ref_lost_search_divided
+     - Reference removed for 0.5 us in a later search try on the nominal divider, which divides
+       every band. COUNT is unchanged after the lost try would have ended, the search starts again
+       from band 16 and ends on band 16 or 17.
+   * - gaps_array_cal
+     - A gap of 2 clk cycles in the calibration's closing restarts the search, and one of 1 cycle
+       in the next calibration does not, which then reaches LOCKING.
+   * - gaps_locking
+     - Gaps of 1, 2, 8 and 24 clk cycles in LOCKING. No search, the codes stay, the sticky bit
+       shows each loss, and lock comes within 10 us of the last.
+   * - tolerated_gaps_locked
+     - Three one-cycle gaps in LOCKED, 10, 84 and 88 us after it began, so that two fall in the
+       second watch window. Lock, the state and ref_lost hold, and the sticky bit stays clear.
+   * - gaps_locked
+     - Gaps of 2, 8 and 24 clk cycles in LOCKED. Each drops lock and resumes LOCKING on the same
+       codes with no search, and lock returns within 10 us.
+   * - ref_lost_precharge
+     - Manual codes, reference removed for 0.5 us from 0.1 us into the LOCKING precharge.
+       vctrl_pre is low from the lock to the end.
+   * - vco_near_miss
+     - Every band offset so that the loop settles 8 to 16 MHz short of 6.4 GHz, inside the
+       resolution of the lock test. Lock rises at most three times and no_lock is set in FAIL.
+   * - array_cal_three_tries
+     - Lock half range of every array code at a quarter (31 MHz), so that codes divide near
+       their centres but none at 6.4 GHz. Three codes are tried with the loop closed, then
+       cal_fail in FAIL.
    * - ref_loss_phase_sweep
      - Icarus run of the detector with the first synchroniser flop modelled with setup windows of
        390 ps and 240 ps for rising and falling data, in both orders. The fbclk phase steps
        through a whole period in 10 ps steps with 32 cycles at each step, and ref_lost must never
        rise. A stopped reference must then raise it within 16 to 24 fbclk cycles.
+   * - gap_sweep_band_search, gap_sweep_array_cal, gap_sweep_locking, gap_sweep_locked
+     - Icarus run around an ideal loop, a cold start for each gap. Gaps of 1, 2, 3, 6, 10, 14, 20
+       and 32 clk cycles in each state, with the outcomes of the closed-loop gap cases, and the
+       search or calibration must still end in lock on band 16 or 17.
+   * - restart_count_hold
+     - Icarus run around an ideal loop. Two losses of lock, 700 us of lock, then two more: the
+       long hold clears the count and the part stays locked with a count of 2.
+
+The closed-loop runs share cold starts: one run carries the gap cases, the search loss and the
+precharge case in order, since each needs the state that the one before leaves. The gaps fall in
+the low half of a reference cycle and remove exactly two reference edges for each clk cycle, and
+a write to STATUS clears the sticky bits before each one.
 
 The bench also runs the Icarus reset test (tests/logic/tb_reset.sv), which resets the block with
 no clock, releases it with clocks running and resets it again, reads every address and prints the
-output bits that are ever unknown as reset_unknowns. tests/logic/tb_pictil_ctrl.sv runs the same
-scenarios in Icarus around an ideal loop in a few seconds, for the unit tests.
+output bits that are ever unknown as reset_unknowns. tests/logic/tb_pictil_ctrl.sv runs the
+closed-loop scenarios in Icarus around an ideal loop in about 40 seconds, for the unit tests, and
+its sweep group gives the bench's ideal-loop cases. The unit tests also change one line of the
+RTL at a time (a gap never taken as a loss, a restart count cleared by any lock, the precharge
+left on at the return, a loss ignored in the search) and check that the matching cases fail.
 
 Results
 ~~~~~~~

@@ -922,8 +922,11 @@ def gaps_run():
     """Reference gaps in the search, calibration, LOCKING and LOCKED, then a loss in the
     manual-mode precharge."""
     scenario = power_on(REF_DELAY_LEADING, RELEASE)
-    clear = lambda time: scenario.write(time - 300e-9, STATUS, 0x12)
     cases = []
+
+    def clear(time):
+        """Clear the sticky bits just before a gap, so that each gap shows its own."""
+        scenario.write(time - 300e-9, STATUS, 0x12)
 
     # search: one cycle in the first try, then losses in the second try of each new search
     start = SEARCH_START
