@@ -236,7 +236,7 @@ register at all times.
      - STATUS
      - 0 lock, 1 lol, 2 cal_fail, 3 no_lock, 4 ref_lost, 7:5 state
      - 0x00
-     - Read. Writing 1 clears the sticky bits 1 and 4.
+     - Read. Writing 1 clears the sticky bits 1 and 4. Bit 4 is set by either kind of loss.
    * - 5
      - MAP
      - 3:0 signed array offset
@@ -301,8 +301,8 @@ Implementation
 
 ``make -C rtl`` lints the RTL with ``verilator --lint-only -Wall`` (clean), synthesises it with
 Yosys on the typical sg13g2_stdcell Liberty and builds the co-simulation library. The synthesis
-gives 1023 cells, 152 of them flops, in 15,731 um2 (``make -C rtl synth``, Yosys 0.69, cell area
-only, before placement).
+gives 1125 cells, 168 of them flops, in 17,326 um2 (``make -C rtl synth`` on commit 6d06b31,
+Yosys 0.69, cell area only, before placement).
 
 Place and route
 ~~~~~~~~~~~~~~~
@@ -534,8 +534,8 @@ cold start. The model runs at a 70 ps step, 71 steps a cycle of its oscillator.
        rise. A stopped reference must then raise it within 16 to 24 fbclk cycles.
    * - gap_sweep_band_search, gap_sweep_array_cal, gap_sweep_locking, gap_sweep_locked
      - Icarus run around an ideal loop, a cold start for each gap. Gaps of 1, 2, 3, 6, 10, 14, 20
-       and 32 clk cycles in each state, with the outcomes of the closed-loop gap cases, and the
-       search or calibration must still end in lock on band 16 or 17.
+       and 32 clk cycles in each state, with the outcomes of the closed-loop gap cases. Every run
+       must end in lock, and after a gap in the search on band 16 or 17.
    * - restart_count_hold
      - Icarus run around an ideal loop. Two losses of lock, 700 us of lock, then two more: the
        long hold clears the count and the part stays locked with a count of 2.
@@ -556,15 +556,15 @@ left on at the return, a loss ignored in the search) and check that the matching
 Results
 ~~~~~~~
 
-The logic bench run below is on the model, at tt, through
-``signoff sim signoff/pictil.toml logic -j 1 --out build/sim/logic``. It then took 8.9 CPU minutes
-(user and system) on a machine with a load of 6 to 7 on 8 cores. Since the model writes bands of
-one shape as one table plus offsets, the same bench took 3.7 CPU minutes in the clean-clone CI
-run of commit 57551e4, with all ten cases passing. Its four closed-loop runs now go on two
-workers, the no-lock run beside the other three, and in the CI run of commit 22242cd the bench
-took 1.9 minutes of real time, again with all ten cases passing. The table below is from the
-clean-clone CI run of commit 407fea8 (1.8 minutes), in which calibration tries the code below
-the mapped one first.
+The table below is from ``signoff sim signoff/pictil.toml logic`` (no corners, the model at its
+nominal values) on commit 0bde4fb, with the gap, near-miss, precharge and calibration cases of
+that commit. All 24 cases passed and the reset test gave no unknown output bit. The bench took
+9.2 CPU minutes (user and system) and 5.0 minutes of real time on its two workers, on a machine
+shared with other runs. Before these cases the same command took 3.5 CPU minutes and 1.9 minutes
+of real time with ten cases, so the seven closed-loop runs now simulate about 720 us of loop where
+the four took about 300 us. The gaps run alone is 217 us, most of it the 88 us that the
+tolerated gaps need to span a watch window's end and the second search that the calibration loss
+starts.
 
 .. list-table::
    :header-rows: 1
@@ -600,10 +600,54 @@ the mapped one first.
    * - vco_out_of_range
      - pass
      - no_lock 153.2 us after reset after three searches, VCO 21.6 MHz short in LOCKING
+   * - gaps_band_search
+     - pass
+     - 1 cycle kept the try, 2, 8 and 24 cycles each restarted the search at band 16
+   * - ref_lost_search_divided
+     - pass
+     - Search restarted from band 24 with COUNT kept at 0 (band 16 counts 256) and ended on
+       band 16
+   * - gaps_array_cal
+     - pass
+     - 2 cycles restarted the search, 1 cycle kept the try
+   * - gaps_locking
+     - pass
+     - No search, band 16 and array 3 kept, lock at most 7.18 us after a return
+   * - tolerated_gaps_locked
+     - pass
+     - Lock held through gaps 10.1, 84.0 and 88.0 us after LOCKED began
+   * - gaps_locked
+     - pass
+     - 2, 8 and 24 cycles resumed LOCKING on band 16 and array 3, lock again at most 7.20 us
+       after a return
+   * - ref_lost_precharge
+     - pass
+     - vctrl_pre cleared 0.06 us after the return, lock 7.18 us after it
+   * - vco_near_miss
+     - pass
+     - VCO 11.5 MHz short, lock rose three times, no_lock 149.1 us after reset
+   * - array_cal_three_tries
+     - pass
+     - Codes 3, 4 and 5 tried with the loop closed on band 16, cal_fail 10.73 us after
+       calibration began
    * - ref_loss_phase_sweep
      - pass
      - No trip over 10,000 ps in 10 ps steps, in both orders of the setup windows
+   * - gap_sweep_band_search, gap_sweep_array_cal, gap_sweep_locking, gap_sweep_locked
+     - pass
+     - Every gap length from 1 to 32 clk cycles gave its state's outcome
+   * - restart_count_hold
+     - pass
+     - Locked after four losses of lock with the long hold between, restart count 2
 
-The reset test gave no unknown output bit. With the array calibration fault applied to a copy
-(tests/faults/array_cal_no_count.patch), the same bench gave one failure: array_cal_fail, where
-calibration kept its first code and the sequencer went on to LOCKING.
+The RTL before these changes, run in the same Icarus testbench, fails all four gap sweeps (a gap
+of 3 to 14 cycles in LOCKED starts a full search with ref_lost low), tolerated_gaps_locked (the
+third gap restarts the search), vco_near_miss (lock rose nine times in 400 us and no_lock never
+came), restart_count_hold and ref_lost_precharge (vctrl_pre high in lock).
+
+With the array calibration fault applied to a copy (tests/faults/array_cal_no_count.patch,
+``python3 python/pictil/bench.py logic --corner tt`` in the copy), the same bench gave three
+failures in 24 cases: array_cal_fail and array_cal_three_tries, where calibration kept its first
+code and the sequencer went on to LOCKING, and restart_count_hold, whose calibrations after each
+loss of lock kept a code that does not divide 6.4 GHz, so that the restart count ended at 0
+instead of 2.
