@@ -648,6 +648,6 @@ came), restart_count_hold and ref_lost_precharge (vctrl_pre high in lock).
 With the array calibration fault applied to a copy (tests/faults/array_cal_no_count.patch,
 ``python3 python/pictil/bench.py logic --corner tt`` in the copy), the same bench gave three
 failures in 24 cases: array_cal_fail and array_cal_three_tries, where calibration kept its first
-code and the sequencer went on to LOCKING, and restart_count_hold, whose calibrations after each
-loss of lock kept a code that does not divide 6.4 GHz, so that the restart count ended at 0
+code and the sequencer went on to LOCKING, and restart_count_hold, whose searches after each
+loss of lock also go through the unchecked calibration, and whose restart count ended at 0
 instead of 2.
