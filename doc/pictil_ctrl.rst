@@ -254,7 +254,7 @@ register at all times.
      - Read
 
 run low holds the sequencer in STARTUP with en low. restart sends it back to STARTUP and clears
-cal_fail, no_lock and the time-out count. With manual set, band and array come from BAND and
+cal_fail, no_lock and the restart count. With manual set, band and array come from BAND and
 ARRAY at once, and the next start goes from STARTUP straight to LOCKING, with a 32-cycle precharge
 and the 200 closing cycles.
 A time-out or a loss of lock in manual mode retries LOCKING instead of searching. With
