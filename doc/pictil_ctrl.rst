@@ -397,11 +397,11 @@ clk (ref_lost against fbclk) and a load of 10 fF.
 Results
 ~~~~~~~
 
-The figures below come from the routed and extracted layout, from the flow bench in the
-clean-clone CI run of commit 407fea8, which holds the calibration order of that commit. The run
-of commit c77644c (``signoff sim signoff/pictil.toml flow -j 1 --out build/sim/flow``) gave 1403
-cells in 18,917 um2 and slacks within 0.03 ns of these, with the worst setup path from ref_lost
-to cp_hold under its 5 ns max-delay and the worst fast hold path from gray_sync to fb_last.
+The figures below come from the routed and extracted layout, from ``make flow``
+(``python3 python/pictil/flow_bench.py``) on the RTL of commit 6d06b31, which holds the gap
+detection, the lock watch window and the hold counter. The worst fast hold path runs from
+gray_sync to fb_last. The clean-clone CI run of commit 407fea8, before these changes, gave 1413
+cells in 19,019 um2 with slacks within 0.03 ns of these.
 
 .. list-table::
    :header-rows: 1
@@ -410,27 +410,27 @@ to cp_hold under its 5 ns max-delay and the worst fast hold path from gray_sync 
    * - Figure
      - Value
    * - Cells, fill left out
-     - 1413
+     - 1499
    * - Cell area
-     - 19,019 um2
+     - 20,345 um2
    * - Core area, die area
-     - 40,677 um2, 56,947 um2
+     - 44,108 um2, 61,308 um2
    * - Violations after detailed routing (DRC markers and antenna nets)
      - 0
    * - Worst setup slack, slow
-     - 2.440 ns
+     - 2.419 ns
    * - Worst hold slack, slow
-     - 0.321 ns
+     - 0.308 ns
    * - Worst setup slack, fast
-     - 2.769 ns
+     - 2.759 ns
    * - Worst hold slack, fast
-     - 0.093 ns
+     - 0.100 ns
    * - Slew, capacitance and fanout violations, slow and fast
      - 0, 0
    * - Power at typical (1.20 V, 25 C)
-     - 1.64 mW
+     - 1.74 mW
    * - CPU time of the bench (user and system), real time
-     - 5.9 min, 4.1 min
+     - 6.7 min, 4.8 min
 
 The power is taken with the typical Liberty and nominal wire RC, from a switching activity
 recorded on the routed netlist itself. flow/tb_activity.sv runs that netlist in Icarus with the
@@ -438,10 +438,10 @@ kit's cell models, from reset through a cold start to lock (36.58 us) and then 1
 loop is ideal. With the loop open each band sits 33 MHz below the one before, with 6.4 GHz between
 bands 15 and 16, and with the loop closed the VCO sits on 6.4 GHz. The VCD annotates every pin of
 the netlist. The gate-level run has no delays, so glitches are not counted. That matters little
-here, because 97 % of the power is in the flops and the clock tree (0.93 mW in the flops, 0.68 mW
-in the clock tree and 0.04 mW in the other cells). OpenSTA's default activity (0.1 transitions a
-cycle at the inputs, carried through the logic) gives 2.58 mW on the same netlist, most of the
-difference in logic cells that the cold start hardly moves.
+here, because 98 % of the power is in the flops and the clock tree (1.01 mW in the flops, 0.69 mW
+in the clock tree and 0.04 mW in the other cells). In the run of commit 407fea8, OpenSTA's default
+activity (0.1 transitions a cycle at the inputs, carried through the logic) gave 2.58 mW on the
+same kind of netlist, most of the difference in logic cells that the cold start hardly moves.
 
 Together with the 17.8 mW of the analog blocks in the transistor loop run at tt, the IP takes
 19.5 mW against the specification's 35 mW.
