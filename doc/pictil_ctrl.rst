@@ -539,6 +539,9 @@ cold start. The model runs at a 70 ps step, 71 steps a cycle of its oscillator.
    * - restart_count_hold
      - Icarus run around an ideal loop. Two losses of lock, 700 us of lock, then two more: the
        long hold clears the count and the part stays locked with a count of 2.
+   * - stuck_short_locked
+     - Icarus run around an ideal loop whose best band parks 4.5 MHz short. Lock rises, the
+       watch drops it within one window with lol set, and the third restart sets no_lock.
 
 The closed-loop runs share cold starts: one run carries the gap cases, the search loss and the
 precharge case in order, since each needs the state that the one before leaves. The gaps fall in

@@ -271,7 +271,7 @@ module pictil_ctrl (
   assign error_outside = error > 5'sd2 || error < -5'sd2;
 
   // LOCK WATCH
-  assign watch_end = held[12:0] == 13'(WATCH_CYCLES - 1);
+  assign watch_end = &held[$clog2(WATCH_CYCLES) - 1:0];
   assign hold_done = held == 16'(HOLD_CYCLES - 1);
 
   // SEARCH AND CALIBRATION ARITHMETIC

@@ -71,7 +71,7 @@ def test_sweep_holds_with_the_fourth_cycle_toggle(tmp_path):
 def test_loop_cases_pass_and_the_calibration_fault_is_seen(tmp_path):
     out = icarus(tmp_path, "tb_pictil_ctrl.sv")
     assert figure(out, "failures") == 0, out
-    assert figure(out, "cases") == 19
+    assert figure(out, "cases") == 20
 
     copy = tmp_path / "copy"
     (copy / "rtl").mkdir(parents=True)
@@ -116,3 +116,10 @@ def test_search_loss_case_sees_a_loss_that_is_ignored(tmp_path):
                   "state != BAND_SEARCH) begin")
     out = icarus(tmp_path, "tb_pictil_ctrl.sv", rtl, ["+group=repairs"])
     assert "ref_lost_search_divided" in failed_cases(out), out
+
+
+def test_stuck_case_sees_a_watch_window_too_short(tmp_path):
+    rtl = changed(tmp_path, "localparam int WATCH_CYCLES     = 8192;",
+                  "localparam int WATCH_CYCLES     = 1024;")
+    out = icarus(tmp_path, "tb_pictil_ctrl.sv", rtl, ["+group=sweep"])
+    assert "stuck_short_locked" in failed_cases(out), out

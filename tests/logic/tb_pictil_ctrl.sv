@@ -402,6 +402,20 @@ module tb_pictil_ctrl;
     end
     ok = state == LOCKED && !no_lock && dut.restarts == 2'd2;
     report("restart_count_hold", ok, $sformatf("state %0d, restart count %0d", state, dut.restarts));
+
+    // Best band 4.5 MHz short: the lock test passes and each watch window must catch it
+    power_on(0, 1'b1);
+    band_shift = 6.3955e9 - band_top - reach;
+    write_register(3'd5, 8'h04);
+    wait_for(LOCKED, 60.0, took);
+    band_was = band;
+    wait_for(BAND_SEARCH, 90.0, took);
+    read_register(3'd4, value);
+    ok = value[1] && took < 82.0;
+    wait_for(FAIL, 400.0, took);
+    ok = ok && state == FAIL && no_lock && !lock;
+    report("stuck_short_locked", ok, $sformatf("lol on band %0d, then state %0d no_lock %0d",
+                                               band_was, state, no_lock));
   endtask
 
   task automatic repair_cases;
