@@ -301,7 +301,7 @@ Implementation
 
 ``make -C rtl`` lints the RTL with ``verilator --lint-only -Wall`` (clean), synthesises it with
 Yosys on the typical sg13g2_stdcell Liberty and builds the co-simulation library. The synthesis
-gives 1125 cells, 168 of them flops, in 17,326 um2 (``make -C rtl synth`` on commit 6d06b31,
+gives 1126 cells, 168 of them flops, in 17,243 um2 (``make -C rtl synth`` on commit 751e1ac,
 Yosys 0.69, cell area only, before placement).
 
 Place and route
@@ -560,10 +560,9 @@ Results
 ~~~~~~~
 
 The table below is from ``signoff sim signoff/pictil.toml logic`` (no corners, the model at its
-nominal values) on commit 0bde4fb, with the gap, near-miss, precharge and calibration cases of
-that commit. All 24 cases passed and the reset test gave no unknown output bit. The bench took
-9.2 CPU minutes (user and system) and 5.0 minutes of real time on its two workers, on a machine
-shared with other runs. Before these cases the same command took 3.5 CPU minutes and 1.9 minutes
+nominal values) on commit 751e1ac. All 25 cases passed and the reset test gave no unknown output
+bit. The bench took 8.9 CPU minutes (user and system) and 4.7 minutes of real time on its two
+workers, on a machine shared with other runs. Before these cases the same command took 3.5 CPU minutes and 1.9 minutes
 of real time with ten cases, so the seven closed-loop runs now simulate about 720 us of loop where
 the four took about 300 us. The gaps run alone is 217 us, most of it the 88 us that the
 tolerated gaps need to span a watch window's end and the second search that the calibration loss
@@ -642,11 +641,15 @@ starts.
    * - restart_count_hold
      - pass
      - Locked after four losses of lock with the long hold between, restart count 2
+   * - stuck_short_locked
+     - pass
+     - lol within one window on band 0, then no_lock in FAIL
 
 The RTL before these changes, run in the same Icarus testbench, fails all four gap sweeps (a gap
 of 3 to 14 cycles in LOCKED starts a full search with ref_lost low), tolerated_gaps_locked (the
 third gap restarts the search), vco_near_miss (lock rose nine times in 400 us and no_lock never
-came), restart_count_hold and ref_lost_precharge (vctrl_pre high in lock).
+came), restart_count_hold, stuck_short_locked (lol, but no no_lock) and ref_lost_precharge
+(vctrl_pre high in lock).
 
 With the array calibration fault applied to a copy (tests/faults/array_cal_no_count.patch,
 ``python3 python/pictil/bench.py logic --corner tt`` in the copy), the same bench gave three
