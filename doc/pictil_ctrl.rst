@@ -398,10 +398,10 @@ Results
 ~~~~~~~
 
 The figures below come from the routed and extracted layout, from ``make flow``
-(``python3 python/pictil/flow_bench.py``) on the RTL of commit 6d06b31, which holds the gap
-detection, the lock watch window and the hold counter. The worst fast hold path runs from
-gray_sync to fb_last. The clean-clone CI run of commit 407fea8, before these changes, gave 1413
-cells in 19,019 um2 with slacks within 0.03 ns of these.
+(``python3 python/pictil/flow_bench.py``) on commit 751e1ac, which holds the gap detection, the
+lock watch window and the hold counter. The worst fast hold path runs from the wdata input to
+band_manual. The clean-clone CI run of commit 407fea8, before these changes, gave 1413 cells in
+19,019 um2 with slacks within 0.04 ns of these.
 
 .. list-table::
    :header-rows: 1
@@ -410,27 +410,27 @@ cells in 19,019 um2 with slacks within 0.03 ns of these.
    * - Figure
      - Value
    * - Cells, fill left out
-     - 1499
+     - 1553
    * - Cell area
-     - 20,345 um2
+     - 20,695 um2
    * - Core area, die area
-     - 44,108 um2, 61,308 um2
+     - 45,316 um2, 62,223 um2
    * - Violations after detailed routing (DRC markers and antenna nets)
      - 0
    * - Worst setup slack, slow
-     - 2.419 ns
+     - 2.478 ns
    * - Worst hold slack, slow
-     - 0.308 ns
+     - 0.344 ns
    * - Worst setup slack, fast
-     - 2.759 ns
+     - 2.782 ns
    * - Worst hold slack, fast
-     - 0.100 ns
+     - 0.112 ns
    * - Slew, capacitance and fanout violations, slow and fast
      - 0, 0
    * - Power at typical (1.20 V, 25 C)
-     - 1.74 mW
+     - 1.75 mW
    * - CPU time of the bench (user and system), real time
-     - 6.7 min, 4.8 min
+     - 6.6 min, 4.2 min
 
 The power is taken with the typical Liberty and nominal wire RC, from a switching activity
 recorded on the routed netlist itself. flow/tb_activity.sv runs that netlist in Icarus with the
