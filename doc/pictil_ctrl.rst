@@ -653,8 +653,7 @@ came), restart_count_hold, stuck_short_locked (lol, but no no_lock) and ref_lost
 
 With the array calibration fault applied to a copy of commit be7e657
 (tests/faults/array_cal_no_count.patch, ``python3 python/pictil/bench.py logic --corner tt`` in
-the copy, 8.3 CPU minutes), the same bench gave three
-failures in 25 cases: array_cal_fail and array_cal_three_tries, where calibration kept its first
-code and the sequencer went on to LOCKING, and restart_count_hold, whose searches after each
-loss of lock also go through the unchecked calibration, and whose restart count ended at 0
-instead of 2.
+the copy, 8.3 CPU minutes), the same bench gave three failures in 25 cases: array_cal_fail and
+array_cal_three_tries, where calibration kept its first code and the sequencer went on to
+LOCKING, and restart_count_hold, whose searches after each loss of lock also go through the
+unchecked calibration, and whose restart count ended at 0 instead of 2.
