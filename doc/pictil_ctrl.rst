@@ -502,9 +502,9 @@ cold start. The model runs at a 70 ps step, 71 steps a cycle of its oscillator.
        cycle keeps the try, the others set the sticky ref_lost bit and restart the search at band
        16 with a whole first try.
    * - ref_lost_search_divided
-     - Reference removed for 0.5 us in a later search try on the nominal divider, which divides
-       every band. COUNT is unchanged after the lost try would have ended, the search starts again
-       from band 16 and ends on band 16 or 17.
+     - Reference removed for 0.5 us in a later search try on the nominal divider, whose mapped
+       code divides every band that the search tries. COUNT is unchanged after the lost try would
+       have ended, the search starts again from band 16 and ends on band 16 or 17.
    * - gaps_array_cal
      - A gap of 2 clk cycles in the calibration's closing restarts the search, and one of 1 cycle
        in the next calibration does not, which then reaches LOCKING.
@@ -553,8 +553,9 @@ no clock, releases it with clocks running and resets it again, reads every addre
 output bits that are ever unknown as reset_unknowns. tests/logic/tb_pictil_ctrl.sv runs the
 closed-loop scenarios in Icarus around an ideal loop in about 40 seconds, for the unit tests, and
 its sweep group gives the bench's ideal-loop cases. The unit tests also change one line of the
-RTL at a time (a gap never taken as a loss, a restart count cleared by any lock, the precharge
-left on at the return, a loss ignored in the search) and check that the matching cases fail.
+RTL at a time (a gap never taken as a loss, a restart count cleared by any lock, a watch window
+of 1024 cycles, the precharge left on at the return, a loss ignored in the search) and check that
+the matching cases fail.
 
 Results
 ~~~~~~~
