@@ -97,7 +97,7 @@ After reset the sequencer walks through the states below. Times are clk cycles a
      - 512 at least, 2048 at most
    * - LOCKED
      - 4
-     - lock high, the count error still watched.
+     - lock high, the change of the count error watched over windows of 8192 cycles.
      -
    * - FAIL
      - 5
@@ -141,19 +141,26 @@ Lock and loss of lock
 
 The count error is the number of fbclk edges less the number of clk cycles. It is cleared at the
 end of the 200 cycles that follow each closing of the loop, so that acquisition is never counted,
-and it is not cleared again while the loop stays closed. Note that it is never a count over a
-window, because a loop parked a few MHz off would pass every short window.
+and calibration and LOCKING judge it from there without clearing it again. A short window would
+not do there, because a loop parked a few MHz off would pass every one of them.
 
 - LOCKING sets lock once the error has stayed within +-1 for 512 consecutive cycles.
-- LOCKING times out after 2048 cycles and restarts the band search. The third time-out sets
-  no_lock and parks in FAIL. A lock clears the count of time-outs.
-- In LOCKED an error beyond +-2 drops lock, sets the sticky lol bit and restarts the search.
+- LOCKED clears the error on entry and then at the end of every window of 8192 cycles. An error
+  beyond +-2 inside a window drops lock, sets the sticky lol bit and restarts the search. More
+  than 2 counts in 8192 cycles is 2.3 MHz at the VCO, so a loop parked 4.5 MHz off is still
+  caught within one window. The window keeps the one count that each tolerated reference gap
+  leaves in the error (see below) from adding up over a long lock.
+- LOCKING times out after 2048 cycles and restarts the band search (LOCKING again in manual
+  mode). A loss of lock in LOCKED is a restart too. The third restart without 65,536 cycles of
+  LOCKED in between sets no_lock and parks in FAIL instead, and 65,536 cycles of LOCKED clear the
+  count. A loss of the reference is not a restart.
 
-The error saturates at +-15. A VCO that no band can bring to 6.4 GHz is caught in one of two ways
-depending on how far it falls short. Short by more than about 25 MHz, the error leaves +-1 within
-256 cycles, every calibration try fails and cal_fail is set. Short by 17 to 25 MHz, calibration
-passes, LOCKING times out three times and no_lock is set. Closer than that, the loop locks and
-the LOCKED watch catches the drift.
+The error saturates at +-15. A VCO that no band can bring to 6.4 GHz is caught in one of three
+ways depending on how far it falls short. Short by more than about 25 MHz, the error leaves +-1
+within 256 cycles, every calibration try fails and cal_fail is set. Short by 17 to 25 MHz,
+calibration passes and LOCKING times out. Closer than about 16 MHz, the 768 cycles of the lock
+test can pass, lock rises and the watch drops it within a window. The last two are restarts, so
+either way the third sets no_lock, and lock rises at most three times.
 
 Reference loss
 ~~~~~~~~~~~~~~
@@ -168,11 +175,22 @@ level at every edge and trip in lock.
 ref_lost resets to 1 and clears at the first toggle seen, so a reference that is missing at
 power-on keeps it high, with en low and the pump held, until clk runs.
 
-The clk domain freezes with its clock and sees the loss through a synchroniser once clk returns.
-It then holds the pump, drops lock and waits for ref_lost to fall. Note that lock keeps its last
-value while clk is stopped, so a reader must take it together with ref_lost.
+A gap shorter than the detector's 16 cycles leaves ref_lost low, but the Gray count carries the
+fbclk edges of the gap into the next clk cycle. Two running 100 MHz clocks give at most two counts
+in one clk cycle, so a count delta of 3 or more is taken as a loss of the reference as well. A gap
+of one clk cycle (two reference cycles, 10 ns) gives a delta of 2 and is tolerated. It leaves one
+count in the error, which the LOCKED window absorbs. From two clk cycles (20 ns) up, a gap takes
+the loss path. Note that in lock the fbclk edge can sit on the clk edge, where the first
+synchroniser flop can resolve either way, and a one-cycle gap can then read as 3 and resume
+LOCKING, which costs a lock test but no search.
 
-- A loss in LOCKING or LOCKED resumes LOCKING with the parked codes, after 200 closing cycles.
+The clk domain freezes with its clock and sees the loss once clk returns, through the ref_lost
+synchroniser or through the count delta. It then holds the pump, drops lock and sets the sticky
+ref_lost bit of STATUS, and for a detector loss it waits for ref_lost to fall. Note that lock
+keeps its last value while clk is stopped, so a reader must take it together with ref_lost.
+
+- A loss in LOCKING or LOCKED resumes LOCKING with the parked codes and vctrl_pre low, after 200
+  closing cycles.
 - A loss in any other state restarts the band search from band 16. The count window that was open
   is dropped with the try, and COUNT keeps the last whole count.
 
@@ -218,7 +236,7 @@ register at all times.
      - STATUS
      - 0 lock, 1 lol, 2 cal_fail, 3 no_lock, 4 ref_lost, 7:5 state
      - 0x00
-     - Read. Writing 1 clears the sticky bits 1 and 4.
+     - Read. Writing 1 clears the sticky bits 1 and 4. Bit 4 is set by either kind of loss.
    * - 5
      - MAP
      - 3:0 signed array offset
@@ -236,7 +254,7 @@ register at all times.
      - Read
 
 run low holds the sequencer in STARTUP with en low. restart sends it back to STARTUP and clears
-cal_fail, no_lock and the time-out count. With manual set, band and array come from BAND and
+cal_fail, no_lock and the restart count. With manual set, band and array come from BAND and
 ARRAY at once, and the next start goes from STARTUP straight to LOCKING, with a 32-cycle precharge
 and the 200 closing cycles.
 A time-out or a loss of lock in manual mode retries LOCKING instead of searching. With
@@ -283,8 +301,8 @@ Implementation
 
 ``make -C rtl`` lints the RTL with ``verilator --lint-only -Wall`` (clean), synthesises it with
 Yosys on the typical sg13g2_stdcell Liberty and builds the co-simulation library. The synthesis
-gives 1023 cells, 152 of them flops, in 15,731 um2 (``make -C rtl synth``, Yosys 0.69, cell area
-only, before placement).
+gives 1126 cells, 168 of them flops, in 17,243 um2 (``make -C rtl synth`` on commit 751e1ac,
+Yosys 0.69, cell area only, before placement).
 
 Place and route
 ~~~~~~~~~~~~~~~
@@ -379,11 +397,11 @@ clk (ref_lost against fbclk) and a load of 10 fF.
 Results
 ~~~~~~~
 
-The figures below come from the routed and extracted layout, from the flow bench in the
-clean-clone CI run of commit 407fea8, which holds the calibration order of that commit. The run
-of commit c77644c (``signoff sim signoff/pictil.toml flow -j 1 --out build/sim/flow``) gave 1403
-cells in 18,917 um2 and slacks within 0.03 ns of these, with the worst setup path from ref_lost
-to cp_hold under its 5 ns max-delay and the worst fast hold path from gray_sync to fb_last.
+The figures below come from the routed and extracted layout, from ``make flow``
+(``python3 python/pictil/flow_bench.py``) on commit 751e1ac, which holds the gap detection, the
+lock watch window and the hold counter. The worst fast hold path runs from the wdata input to
+band_manual. The clean-clone CI run of commit 407fea8, before these changes, gave 1413 cells in
+19,019 um2 with slacks within 0.04 ns of these.
 
 .. list-table::
    :header-rows: 1
@@ -392,27 +410,27 @@ to cp_hold under its 5 ns max-delay and the worst fast hold path from gray_sync 
    * - Figure
      - Value
    * - Cells, fill left out
-     - 1413
+     - 1553
    * - Cell area
-     - 19,019 um2
+     - 20,695 um2
    * - Core area, die area
-     - 40,677 um2, 56,947 um2
+     - 45,316 um2, 62,223 um2
    * - Violations after detailed routing (DRC markers and antenna nets)
      - 0
    * - Worst setup slack, slow
-     - 2.440 ns
+     - 2.478 ns
    * - Worst hold slack, slow
-     - 0.321 ns
+     - 0.344 ns
    * - Worst setup slack, fast
-     - 2.769 ns
+     - 2.782 ns
    * - Worst hold slack, fast
-     - 0.093 ns
+     - 0.112 ns
    * - Slew, capacitance and fanout violations, slow and fast
      - 0, 0
    * - Power at typical (1.20 V, 25 C)
-     - 1.64 mW
+     - 1.75 mW
    * - CPU time of the bench (user and system), real time
-     - 5.9 min, 4.1 min
+     - 6.6 min, 4.2 min
 
 The power is taken with the typical Liberty and nominal wire RC, from a switching activity
 recorded on the routed netlist itself. flow/tb_activity.sv runs that netlist in Icarus with the
@@ -420,10 +438,10 @@ kit's cell models, from reset through a cold start to lock (36.58 us) and then 1
 loop is ideal. With the loop open each band sits 33 MHz below the one before, with 6.4 GHz between
 bands 15 and 16, and with the loop closed the VCO sits on 6.4 GHz. The VCD annotates every pin of
 the netlist. The gate-level run has no delays, so glitches are not counted. That matters little
-here, because 97 % of the power is in the flops and the clock tree (0.93 mW in the flops, 0.68 mW
-in the clock tree and 0.04 mW in the other cells). OpenSTA's default activity (0.1 transitions a
-cycle at the inputs, carried through the logic) gives 2.58 mW on the same netlist, most of the
-difference in logic cells that the cold start hardly moves.
+here, because 98 % of the power is in the flops and the clock tree (1.01 mW in the flops, 0.69 mW
+in the clock tree and 0.04 mW in the other cells). In the run of commit 407fea8, OpenSTA's default
+activity (0.1 transitions a cycle at the inputs, carried through the logic) gave 2.58 mW on the
+same kind of netlist, most of the difference in logic cells that the cold start hardly moves.
 
 Together with the 17.8 mW of the analog blocks in the transistor loop run at tt, the IP takes
 19.5 mW against the specification's 35 mW.
@@ -479,29 +497,77 @@ cold start. The model runs at a 70 ps step, 71 steps a cycle of its oscillator.
    * - manual_codes
      - Manual band, array and a pump code of 5 through the registers, read back, lock with no
        search or calibration.
+   * - gaps_band_search
+     - Gaps of 1, 2, 8 and 24 clk cycles in a second search try (the first in the first try). One
+       cycle keeps the try, the others set the sticky ref_lost bit and restart the search at band
+       16 with a whole first try.
+   * - ref_lost_search_divided
+     - Reference removed for 0.5 us in a later search try on the nominal divider, whose mapped
+       code divides every band that the search tries. COUNT is unchanged after the lost try would
+       have ended, the search starts again from band 16 and ends on band 16 or 17.
+   * - gaps_array_cal
+     - A gap of 2 clk cycles in the calibration's closing restarts the search, and one of 1 cycle
+       in the next calibration does not, which then reaches LOCKING.
+   * - gaps_locking
+     - Gaps of 1, 2, 8 and 24 clk cycles in LOCKING. No search, the codes stay, the sticky bit
+       shows each loss, and lock comes within 10 us of the last.
+   * - tolerated_gaps_locked
+     - Three one-cycle gaps in LOCKED, 10, 84 and 88 us after it began, so that two fall in the
+       second watch window. Lock, the state and ref_lost hold, and the sticky bit stays clear.
+   * - gaps_locked
+     - Gaps of 2, 8 and 24 clk cycles in LOCKED. Each drops lock and resumes LOCKING on the same
+       codes with no search, and lock returns within 10 us.
+   * - ref_lost_precharge
+     - Manual codes, reference removed for 0.5 us from 0.1 us into the LOCKING precharge.
+       vctrl_pre is low from the lock to the end.
+   * - vco_near_miss
+     - Every band offset so that the loop settles 8 to 16 MHz short of 6.4 GHz, inside the
+       resolution of the lock test. Lock rises at most three times and no_lock is set in FAIL.
+   * - array_cal_three_tries
+     - Lock half range of every array code at a quarter (31 MHz), so that codes divide near
+       their centres but none at 6.4 GHz. Three codes are tried with the loop closed, then
+       cal_fail in FAIL.
    * - ref_loss_phase_sweep
      - Icarus run of the detector with the first synchroniser flop modelled with setup windows of
        390 ps and 240 ps for rising and falling data, in both orders. The fbclk phase steps
        through a whole period in 10 ps steps with 32 cycles at each step, and ref_lost must never
        rise. A stopped reference must then raise it within 16 to 24 fbclk cycles.
+   * - gap_sweep_band_search, gap_sweep_array_cal, gap_sweep_locking, gap_sweep_locked
+     - Icarus run around an ideal loop, a cold start for each gap. Gaps of 1, 2, 3, 6, 10, 14, 20
+       and 32 clk cycles in each state, with the outcomes of the closed-loop gap cases. Every run
+       must end in lock, and after a gap in the search on band 16 or 17.
+   * - restart_count_hold
+     - Icarus run around an ideal loop. Two losses of lock, 700 us of lock, then two more: the
+       long hold clears the count and the part stays locked with a count of 2.
+   * - stuck_short_locked
+     - Icarus run around an ideal loop whose best band parks 4.5 MHz short. Lock rises, the
+       watch drops it within one window with lol set, and the third restart sets no_lock.
+
+The closed-loop runs share cold starts: one run carries the gap cases, the search loss and the
+precharge case in order, since each needs the state that the one before leaves. The gaps fall in
+the low half of a reference cycle and remove exactly two reference edges for each clk cycle, and
+a write to STATUS clears the sticky bits before each one.
 
 The bench also runs the Icarus reset test (tests/logic/tb_reset.sv), which resets the block with
 no clock, releases it with clocks running and resets it again, reads every address and prints the
-output bits that are ever unknown as reset_unknowns. tests/logic/tb_pictil_ctrl.sv runs the same
-scenarios in Icarus around an ideal loop in a few seconds, for the unit tests.
+output bits that are ever unknown as reset_unknowns. tests/logic/tb_pictil_ctrl.sv runs the
+closed-loop scenarios in Icarus around an ideal loop in about 40 seconds, for the unit tests, and
+its sweep group gives the bench's ideal-loop cases. The unit tests also change one line of the
+RTL at a time (a gap never taken as a loss, a restart count cleared by any lock, a watch window
+of 1024 cycles, the precharge left on at the return, a loss ignored in the search) and check that
+the matching cases fail.
 
 Results
 ~~~~~~~
 
-The logic bench run below is on the model, at tt, through
-``signoff sim signoff/pictil.toml logic -j 1 --out build/sim/logic``. It then took 8.9 CPU minutes
-(user and system) on a machine with a load of 6 to 7 on 8 cores. Since the model writes bands of
-one shape as one table plus offsets, the same bench took 3.7 CPU minutes in the clean-clone CI
-run of commit 57551e4, with all ten cases passing. Its four closed-loop runs now go on two
-workers, the no-lock run beside the other three, and in the CI run of commit 22242cd the bench
-took 1.9 minutes of real time, again with all ten cases passing. The table below is from the
-clean-clone CI run of commit 407fea8 (1.8 minutes), in which calibration tries the code below
-the mapped one first.
+The table below is from ``signoff sim signoff/pictil.toml logic`` (no corners, the model at its
+nominal values) on commit 751e1ac. All 25 cases passed and the reset test gave no unknown output
+bit. The bench took 8.9 CPU minutes (user and system) and 4.7 minutes of real time on its two
+workers, on a machine shared with other runs. Before these cases the same command took 3.5 CPU minutes and 1.9 minutes
+of real time with ten cases, so the seven closed-loop runs now simulate about 720 us of loop where
+the four took about 300 us. The gaps run alone is 217 us, most of it the 88 us that the
+tolerated gaps need to span a watch window's end and the second search that the calibration loss
+starts.
 
 .. list-table::
    :header-rows: 1
@@ -537,10 +603,58 @@ the mapped one first.
    * - vco_out_of_range
      - pass
      - no_lock 153.2 us after reset after three searches, VCO 21.6 MHz short in LOCKING
+   * - gaps_band_search
+     - pass
+     - 1 cycle kept the try, 2, 8 and 24 cycles each restarted the search at band 16
+   * - ref_lost_search_divided
+     - pass
+     - Search restarted from band 24 with COUNT kept at 0 (band 16 counts 256) and ended on
+       band 16
+   * - gaps_array_cal
+     - pass
+     - 2 cycles restarted the search, 1 cycle kept the try
+   * - gaps_locking
+     - pass
+     - No search, band 16 and array 3 kept, lock at most 7.18 us after a return
+   * - tolerated_gaps_locked
+     - pass
+     - Lock held through gaps 10.1, 84.0 and 88.0 us after LOCKED began
+   * - gaps_locked
+     - pass
+     - 2, 8 and 24 cycles resumed LOCKING on band 16 and array 3, lock again at most 7.20 us
+       after a return
+   * - ref_lost_precharge
+     - pass
+     - vctrl_pre cleared 0.06 us after the return, lock 7.18 us after it
+   * - vco_near_miss
+     - pass
+     - VCO 11.5 MHz short, lock rose three times, no_lock 149.1 us after reset
+   * - array_cal_three_tries
+     - pass
+     - Codes 3, 4 and 5 tried with the loop closed on band 16, cal_fail 10.73 us after
+       calibration began
    * - ref_loss_phase_sweep
      - pass
      - No trip over 10,000 ps in 10 ps steps, in both orders of the setup windows
+   * - gap_sweep_band_search, gap_sweep_array_cal, gap_sweep_locking, gap_sweep_locked
+     - pass
+     - Every gap length from 1 to 32 clk cycles gave its state's outcome
+   * - restart_count_hold
+     - pass
+     - Locked after four losses of lock with the long hold between, restart count 2
+   * - stuck_short_locked
+     - pass
+     - lol within one window on band 0, then no_lock in FAIL
 
-The reset test gave no unknown output bit. With the array calibration fault applied to a copy
-(tests/faults/array_cal_no_count.patch), the same bench gave one failure: array_cal_fail, where
-calibration kept its first code and the sequencer went on to LOCKING.
+The RTL before these changes, run in the same Icarus testbench, fails all four gap sweeps (a gap
+of 3 to 14 cycles in LOCKED starts a full search with ref_lost low), tolerated_gaps_locked (the
+third gap restarts the search), vco_near_miss (lock rose nine times in 400 us and no_lock never
+came), restart_count_hold, stuck_short_locked (lol, but no no_lock) and ref_lost_precharge
+(vctrl_pre high in lock).
+
+With the array calibration fault applied to a copy of commit be7e657
+(tests/faults/array_cal_no_count.patch, ``python3 python/pictil/bench.py logic --corner tt`` in
+the copy, 8.3 CPU minutes), the same bench gave three failures in 25 cases: array_cal_fail and
+array_cal_three_tries, where calibration kept its first code and the sequencer went on to
+LOCKING, and restart_count_hold, whose searches after each loss of lock also go through the
+unchecked calibration, and whose restart count ended at 0 instead of 2.
