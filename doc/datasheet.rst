@@ -321,14 +321,18 @@ After reset the sequencer in pictil_ctrl runs on clk (100 MHz):
   error stays within +-1 over 256 cycles, and the first that passes is kept. No pass sets
   cal_fail and parks in FAIL with the pump held.
 - LOCKING (512 to 2048 cycles) sets lock once the count error has stayed within +-1 for 512
-  cycles. A time-out restarts the search, and the third sets no_lock and parks in FAIL.
-- LOCKED keeps watching the count error. Beyond +-2 it drops lock, sets the sticky lol bit and
-  restarts the search.
+  cycles. A time-out restarts the search.
+- LOCKED watches the change of the count error over windows of 8192 cycles. Beyond +-2 in a
+  window it drops lock, sets the sticky lol bit and restarts the search. The third restart (a
+  time-out or a loss of lock) without 65,536 cycles of LOCKED in between sets no_lock and parks
+  in FAIL.
 
 A cold start therefore takes 3656 cycles with one calibration try and 4632 with three, against
 the specification's 60 us. The reference-loss detector runs on fbclk and raises ref_lost and
-cp_hold after 16 fbclk cycles without a toggle from the clk domain. A loss in LOCKING or LOCKED
-resumes LOCKING with the parked codes, and a loss in any other state restarts the search.
+cp_hold after 16 fbclk cycles without a toggle from the clk domain. A shorter gap of two clk
+cycles or more shows as a count delta of 3 or more in one clk cycle and is taken as the same
+loss, while a gap of one clk cycle is tolerated. A loss in LOCKING or LOCKED resumes LOCKING with
+the parked codes and the precharge off, and a loss in any other state restarts the search.
 
 .. figure:: plots/coldstart_tt.png
 
