@@ -58,14 +58,24 @@ results:
 datasheet:
 	$(PYTHON) -m pictil.datasheet --build $(SIGNOFF_BUILD) $(if $(RUN),--run "$(RUN)")
 
-# main job: the whole transistor loop at one corner
-loop: model rtl
-	$(PYTHON) python/pictil/bench.py loop --corner $(CORNER)
+# main job: the whole transistor loop at one corner, through signoff's loop bench, so on its
+# netlist with the extracted ILFD core and its header
+LOOP_RUN = build/loop/$(CORNER)
+LOOP_SIGNOFF = $(LOOP_RUN)/spec/loop/$(CORNER)
+loop: model rtl layout
+	signoff sim signoff/pictil.toml loop --corner $(CORNER) -j 1 --out $(LOOP_RUN)
 
-# the 40-cycle transistor loop, recorded in doc/runs.rst
+# The 40-cycle run outgrows the loop bench's 30 minutes under signoff, so it takes the header
+# and netlist that make loop left at the same corner, rebuilt when a circuit or the layout
+# script is newer.
+$(LOOP_SIGNOFF)/cells.spice: $(wildcard circuits/*.spice) layout/ilfd_core.py signoff/pictil.toml
+	$(MAKE) --no-print-directory loop CORNER=$(CORNER)
+
+# the 40-cycle transistor loop and the model from the same start, recorded in doc/runs.rst
 .PHONY: loop-long
-loop-long: model rtl
-	$(PYTHON) python/pictil/loop_bench.py --corner $(CORNER) --cycles 40 --out build/loop_long/$(CORNER)
+loop-long: model rtl $(LOOP_SIGNOFF)/cells.spice
+	$(PYTHON) python/pictil/loop_bench.py --corner $(CORNER) --cycles 40 \
+	  --signoff $(LOOP_SIGNOFF) --out build/loop_long/$(CORNER)
 
 # the logic through the stock OpenROAD flow, into build/flow
 flow:

@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import pathlib
 
 import numpy as np
@@ -218,3 +219,29 @@ def test_wave_file_with_missing_columns_fails(tmp_path):
     (tmp_path / "loop.txt").write_text("\n".join(f"{k}e-12 0.1 {k}e-12 0.2" for k in range(20)))
     with pytest.raises(SimError):
         loop_bench.waves(Folder(tmp_path))
+
+
+# SIGNOFF'S NETLIST
+
+def test_long_run_takes_signoffs_header_and_netlist(tmp_path, monkeypatch):
+    # set first, so that the test's end restores every one of them
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                 "SIGNOFF_CORNER", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, "/elsewhere")
+    (tmp_path / "header.spice").write_text("* ss\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    loop_bench.signoff_environment(tmp_path, "ss")
+    assert os.environ["SIGNOFF_NETLIST"] == str(tmp_path / "cells.spice")
+    assert os.environ["SIGNOFF_HEADER"] == str(tmp_path / "header.spice")
+    assert float(os.environ["SIGNOFF_VDD"]) == pytest.approx(1.14)
+    assert float(os.environ["SIGNOFF_TEMP"]) == pytest.approx(125)
+    assert "SIGNOFF_DIR" not in os.environ
+
+
+def test_long_run_without_signoffs_netlist_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert loop_bench.main(["--corner", "tt", "--signoff", str(tmp_path),
+                            "--out", str(tmp_path / "run")]) == 1
+    assert "cells.spice does not exist" in capsys.readouterr().err

@@ -47,11 +47,12 @@ def test_bands_of_their_own_keep_a_table_each():
 def test_both_forms_give_the_fitted_frequency(band, vctrl):
     fit = model_fit.nominal()
     shared = evaluate(band_expression(model_deck.render(fit, "test")), band, vctrl)
-    assert shared == pytest.approx(model_fit.frequency(fit, band, vctrl), abs=1e-8)
+    # six significant digits: 10 kHz at 6.4 GHz
+    assert shared == pytest.approx(model_fit.frequency(fit, band, vctrl), abs=1e-5)
     volts, ghz = fit.bands[31]
     fit.bands[31] = (volts, ghz + 0.1 * volts)
     own = evaluate(band_expression(model_deck.render(fit, "test")), band, vctrl)
-    assert own == pytest.approx(model_fit.frequency(fit, band, vctrl), abs=1e-8)
+    assert own == pytest.approx(model_fit.frequency(fit, band, vctrl), abs=1e-5)
 
 
 def test_render_fails_without_every_band():
@@ -59,3 +60,27 @@ def test_render_fails_without_every_band():
     del fit.bands[7]
     with pytest.raises(MeasureError):
         model_deck.render(fit, "test")
+
+
+def nudged(fit, share):
+    """The fit with every number moved by a share of itself."""
+    out = model_fit.nominal(fit.vdd)
+    out.bands = {band: (volts, ghz * (1 + share)) for band, (volts, ghz) in fit.bands.items()}
+    out.ilfd = {code: (low * (1 + share), high * (1 + share))
+                for code, (low, high) in fit.ilfd.items()}
+    out.iup_ua = [value * (1 + share) for value in fit.iup_ua]
+    out.idn_ua = [value * (1 + share) for value in fit.idn_ua]
+    for key in ("r1", "c1", "c2", "rpre", "up_delay", "dn_delay", "up_width", "dn_width",
+                "prescaler_delay", "div2_delay", "refbuf_delay", "pump_edge"):
+        setattr(out, key, getattr(fit, key) * (1 + share))
+    return out
+
+
+def test_last_bits_of_a_fit_do_not_reach_the_deck():
+    # A fit that another machine's floating point moves by 1e-10 must write the same deck,
+    # because the settling run turns any change of its deck into another residual.
+    fit = model_fit.nominal()
+    text = model_deck.render(fit, "test")
+    assert model_deck.render(nudged(fit, 1e-10), "test") == text
+    assert model_deck.render(nudged(fit, -1e-10), "test") == text
+    assert model_deck.render(nudged(fit, 1e-4), "test") != text

@@ -187,3 +187,50 @@ def test_settled_from_never_or_unpaired():
     assert settled == pytest.approx(ref[6])
     with pytest.raises(MeasureError):
         model_run.settled_from(ref, np.delete(ref, 59), 10e-12)
+
+
+def loop_response(zeta, natural, cycles=41, step=200e-12, offset=0.0):
+    """Phase error of a type-II loop with a zero after a phase step, sampled once a cycle:
+    poles at -zeta natural +- natural sqrt(zeta^2 - 1) per cycle."""
+    n = np.arange(cycles)
+    sigma = zeta * natural
+    if zeta < 1:
+        turn = natural * np.sqrt(1 - zeta ** 2)
+        shape = np.exp(-sigma * n) * (np.cos(turn * n) - sigma / turn * np.sin(turn * n))
+    else:
+        split = natural * np.sqrt(zeta ** 2 - 1)
+        fast, slow = sigma + split, sigma - split
+        shape = (fast * np.exp(-fast * n) - slow * np.exp(-slow * n)) / (fast - slow)
+    return step * shape + offset
+
+
+@pytest.mark.parametrize("zeta, natural", [(0.7, 0.1), (1.5, 0.08), (0.9, 0.13)])
+def test_decay_rate_known_answer(zeta, natural):
+    errors = loop_response(zeta, natural, offset=2e-12)
+    assert model_compare.decay_rate(errors) == pytest.approx(zeta * natural, rel=1e-3)
+
+
+def test_decay_rate_through_detector_jitter():
+    noise = np.random.default_rng(7).normal(0, 1.5e-12, 41)
+    errors = loop_response(0.7, 0.1) + noise
+    assert model_compare.decay_rate(errors) == pytest.approx(0.07, rel=0.1)
+
+
+def test_decay_ratio_both_orders():
+    model = loop_response(0.7, 0.1)
+    transistor = loop_response(0.7, 0.13)
+    assert model_compare.decay_ratio(transistor, model) == pytest.approx(1.3, rel=1e-3)
+    assert model_compare.decay_ratio(model, transistor) == pytest.approx(1 / 1.3, rel=1e-3)
+
+
+def test_decay_rate_fails_on_short_flat_or_garbled_input():
+    with pytest.raises(MeasureError):
+        model_compare.decay_rate(loop_response(0.7, 0.1, cycles=12))
+    with pytest.raises(MeasureError):
+        model_compare.decay_rate(np.full(41, 5e-12))
+    garbled = loop_response(0.7, 0.1)
+    garbled[20] = np.nan
+    with pytest.raises(MeasureError):
+        model_compare.decay_rate(garbled)
+    with pytest.raises(MeasureError):
+        model_compare.decay_rate(np.random.default_rng(3).normal(0, 50e-12, 41))

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import pathlib
 import resource
 import sys
@@ -344,32 +345,75 @@ def cpu_minutes():
     return sum(u.ru_utime + u.ru_stime for u in used) / 60
 
 
-def run(bench):
-    record = transistor_loop(bench, CYCLES)
-    out = figures(record)
-
-    # model from the same start and step
+def model_comparison(bench, record, decay=False):
+    """The model from the transistor run's start and step over the same cycles: the peak
+    difference as a share of the step and, where asked, the decay rates. The model's phase
+    errors go into the record."""
     model = model_compare.model_errors(bench, record["band"], record["array"],
                                        record["start_vctrl_v"], record["start_freq_hz"] / 1e9,
                                        record["step_s"], record["cycles"] + 1,
                                        swing=record["vco_swing_v"])
-    out["model_error_pct"] = model_compare.error_pct(model, record["phase_errors_s"],
-                                                     record["step_s"])
+    record["model_phase_errors_s"] = [float(error) for error in model]
+    transistor = record["phase_errors_s"]
+    out = {"model_error_pct": model_compare.error_pct(model, transistor, record["step_s"])}
+    if decay:
+        out["model_phase_error_10_ps"] = model[10] * 1e12
+        out[f"model_phase_error_{record['cycles']}_ps"] = model[record["cycles"]] * 1e12
+        out["transistor_decay_per_cycle"] = model_compare.decay_rate(transistor)
+        out["model_decay_per_cycle"] = model_compare.decay_rate(model)
+        out["decay_ratio"] = out["transistor_decay_per_cycle"] / out["model_decay_per_cycle"]
+    return out
+
+
+def run(bench):
+    record = transistor_loop(bench, CYCLES)
+    out = figures(record)
+    out.update(model_comparison(bench, record))
     out["cpu_minutes"] = cpu_minutes()
     return out
 
 
+def signoff_environment(folder, corner):
+    """Point the bench at the header and netlist that signoff wrote for its loop bench."""
+    folder = pathlib.Path(folder)
+    for name in ("header.spice", "cells.spice"):
+        if not (folder / name).is_file():
+            raise SimError(f"{folder / name} does not exist; make loop CORNER={corner} writes it")
+    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"),
+                      SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_CORNER=corner,
+                      SIGNOFF_VDD=str(spice.CORNERS[corner]["vdd"]),
+                      SIGNOFF_TEMP=str(spice.CORNERS[corner]["temp"]))
+    os.environ.pop("SIGNOFF_DIR", None)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Transistor loop over a chosen number of cycles")
+    parser = argparse.ArgumentParser(description="Transistor loop over a chosen number of "
+                                                 "cycles, and the model from the same start")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cycles", type=int, default=LONG_CYCLES)
+    parser.add_argument("--signoff", required=True,
+                        help="folder of signoff's loop bench at the corner, with its header.spice "
+                             "and cells.spice")
     parser.add_argument("--out", help="run folder (default build/loop_long/CORNER)")
+    parser.add_argument("--record", help="compare the model with this transistor record "
+                                         "instead of running the transistor loop")
     args = parser.parse_args(argv)
     started = time.time()
     try:
-        bench = Bench("loop_long", args.corner, args.out or ROOT / "build/loop_long" / args.corner)
-        out = figures(transistor_loop(bench, args.cycles))
-    except (SimError, MeasureError, KeyError, ValueError) as exc:
+        if args.corner not in spice.CORNERS:
+            raise SimError(f"unknown corner {args.corner}")
+        signoff_environment(args.signoff, args.corner)
+        bench = Bench("loop_long", None, args.out or ROOT / "build/loop_long" / args.corner)
+        if args.record:
+            record = json.loads(pathlib.Path(args.record).read_text())
+        else:
+            record = transistor_loop(bench, args.cycles)
+        out = figures(record)
+        try:
+            out.update(model_comparison(bench, record, decay=True))
+        finally:
+            (bench.dir / RECORD).write_text(json.dumps(record, indent=1) + "\n")
+    except (SimError, MeasureError, KeyError, ValueError, OSError) as exc:
         print(f"error: loop: {exc}", file=sys.stderr)
         return 1
     out["bench_runs"] = bench.runs

@@ -13,8 +13,14 @@ from pictil.runner import ARRAYS, BANDS, ROOT
 NOMINAL = ROOT / "model/nominal.sp"
 
 
+# Six significant digits keep the decks' text the same when a fitted value moves in its last
+# bits, as one CPU's floating-point kernels can move it against another's. The settling run
+# amplifies any change in its deck (see the model's settling note).
+DIGITS = 6
+
+
 def number(value):
-    return f"{value:.9g}"
+    return f"{value:.{DIGITS}g}"
 
 
 def pwl(control, xs, ys):

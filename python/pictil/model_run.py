@@ -74,10 +74,11 @@ def step_run(bench, fit, band, array, vctrl, fstart, step, cycles, icp=3, tmax=1
              foffset=0.0, tag="model_step"):
     """The model loop from vctrl and a start frequency with the reference leading by step."""
     cosine, sine = locked_phase(fit, array, fstart / 1e9)
-    params = {"band": band, "array": array, "icp": icp, "vc0": f"{vctrl:.6f}",
-              "fstart": f"{fstart:.9e}", "foffset": f"{foffset:.6e}", "step": f"{step:.6e}",
-              "cycles": cycles, "tmax": f"{tmax:.3e}", "psi_cos": f"{cosine:.6f}",
-              "psi_sin": f"{sine:.6f}"}
+    number = model_deck.number
+    params = {"band": band, "array": array, "icp": icp, "vc0": number(vctrl),
+              "fstart": number(fstart), "foffset": number(foffset), "step": number(step),
+              "cycles": cycles, "tmax": number(tmax), "psi_cos": number(cosine),
+              "psi_sin": number(sine)}
     found = run_deck(bench, "loop_step.sp", params, tag)
     if "tref0" not in found:
         raise SimError(f"{tag}: the deck printed no tref0; log in {bench.dir}")
@@ -137,11 +138,12 @@ def settle_residual(errors, cycles=RESIDUAL_CYCLES):
 def loop_gain(bench, fit, band, array, vctrl, icp=3, ghz=TARGET_GHZ, tag="phase_ac"):
     """Bandwidth (MHz) and phase margin (deg) of the linear loop at one vctrl of a band, with
     the divider locked at ghz."""
-    params = {"icp": f"{model_fit.pump_current(fit, icp, vctrl):.6e}", "r1": f"{fit.r1:.6e}",
-              "c1": f"{fit.c1:.6e}", "c2": f"{fit.c2:.6e}",
-              "kvco": f"{model_fit.gain(fit, band, vctrl):.6e}",
-              "ilfd_pole": f"{model_fit.ilfd_pole(fit, array, ghz):.6e}",
-              "tdelay": f"{fit.dn_delay + fit.prescaler_delay:.6e}"}
+    number = model_deck.number
+    params = {"icp": number(model_fit.pump_current(fit, icp, vctrl)), "r1": number(fit.r1),
+              "c1": number(fit.c1), "c2": number(fit.c2),
+              "kvco": number(model_fit.gain(fit, band, vctrl)),
+              "ilfd_pole": number(model_fit.ilfd_pole(fit, array, ghz)),
+              "tdelay": number(fit.dn_delay + fit.prescaler_delay)}
     found = run_deck(bench, "phase_ac.sp", params, tag)
     for key in ("bandwidth_mhz", "phase_margin_deg"):
         if key not in found:
