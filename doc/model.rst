@@ -61,7 +61,12 @@ Detector, pump and filter
 
 - The reference input is taken at vdd/2 by an adc_bridge with a delay of 100 ps, which gives
   ``ref_clk``. The reference buffer is not measured, because its delay moves only the reference
-  and every figure is taken at the detector.
+  and every figure is taken at the detector: the settling deck places the reference so that its
+  edge at the detector leads by the step, and the transistor loop bench also takes its phase
+  error at refbuf's output. The settling deck of ``signoff sim signoff/pictil.toml model
+  --corner tt`` at commit 4fca47e (extracted ILFD core), rerun with 50 ps and 300 ps in place of
+  100 ps, moved no cycle's error by more than 0.20 and 0.33 ps of its 200 ps step,
+  which is what a change of R1 by 1e-7 of itself does there (0.18 ps).
 - The detector is two d_dff flops and a reset gate. Each flop's clock-to-output delay and
   shortest pulse are those of the pfd at the corner. The missing-reference guard of the pfd is
   there too: two fb edges without a reference edge hold the pump until the next reference edge.
@@ -293,6 +298,12 @@ the first feedback edge by 200 ps, and runs 200 reference cycles at a 10 ps maxi
   the last 20 cycles. The phase error is the resonator's crossing plus the prescaler delay, less
   the reference edge plus the buffer delay.
 
+Every value reaches the decks at six significant digits, because the settling run turns any
+change of its deck, down to the last digit of a fitted value, into a residual 0.1 to 0.3 ps
+different. A fit whose last bits differ (another CPU's floating-point kernels) then writes the
+same deck (failure note model-settle-residual-spread). A residual under about 0.3 ps therefore
+says that the loop has settled, not by how much.
+
 The run is 200 cycles because of the closed-loop pole near the filter zero. After the undershoot
 (about -30 ps near cycle 25) the error returns with a time constant of about 35 reference cycles,
 close to R1 C1 (200 ns), so at 60 cycles it still moves by about 10 ps over 20 cycles. After 200
@@ -327,9 +338,20 @@ Comparison with transistors
 ``pictil.model_compare.model_errors(bench, band, array, vctrl, start_ghz)`` fits what the run
 needs at the bench's corner (the band at vctrl and 0.1 V either side, the array code's lock range,
 the pump, detector, dividers and filter), moves the band so that the model starts at the
-transistor loop's pump-held frequency, steps the reference 200 ps ahead and returns the phase
-error of ten reference cycles. ``model_compare.error_pct`` turns the two responses into the share
-of the step that the model error takes at worst.
+transistor loop's pump-held frequency, steps the reference by the transistor run's own step and
+returns the phase error of each reference cycle. ``model_compare.error_pct`` turns the two
+responses into the share of the step that the model error takes at worst. The loop bench compares
+ten cycles, and ``make loop-long`` compares all 40 (doc/runs.rst).
+
+Over 40 cycles the two responses are also compared by their decay rates.
+``model_compare.decay_rate`` fits a pair of closed-loop poles at :math:`-\sigma \pm
+\sqrt{-q}` per reference cycle, with the amplitudes of their two modes and a constant solved
+for at each pair, to the phase error from the third cycle on (the pole of C2 has died away by
+then). The decay rate is σ, the mean of the two poles' rates, which is :math:`\zeta\omega_n T`
+of a loop with a zero whether its poles are real or complex. It grows with the loop gain, so a
+model 30 % off in bandwidth reads a ratio near 1.3. ``decay_ratio`` is the transistor loop's
+rate over the model's. A fit whose root-mean-square misfit exceeds a tenth of the fitted
+swing fails.
 
 Results
 -------
@@ -420,9 +442,14 @@ Limits of the model
   depends on the VCO swing are outside it.
 - Bands that were not measured are interpolated, and the search visits only measured bands.
   Array codes other than the kept one share its lock width.
-- The pump's switching waveform is a 20 ps ramp, and icp codes other than 3 are scaled. The
-  detector takes the pfd's delays and widths but not the charge that the pump delivers at zero
-  skew, so its static phase offset can differ from the transistors' by a few ps.
+- The pump's switching waveform is a fixed 20 ps ramp, and icp codes other than 3 are scaled.
+  The ramp keeps the area of each pulse, so it only delays the charge by half its length, about
+  0.014 degrees at 4 MHz, and leaves the charge gain alone. The same settling deck with a 10 ps and
+  a 40 ps ramp moved no error of the first 40 cycles by more than 0.45 and 0.41 ps, and none
+  of the 200 cycles by more than 0.98 and 0.50 ps, under 0.5 % of the step against the 20 %
+  agreement row. The detector takes the pfd's delays and widths but not the charge that the pump
+  delivers at zero skew, so its static phase offset can differ from the transistors' by a few
+  ps.
 - The varactor's capacitance on vctrl is its small-signal value with the gates at vdd.
 - The detector takes each feedback edge up to about 3.5 ps late, which moves the phase error in
   lock by a few ps from cycle to cycle.

@@ -3,6 +3,7 @@ import shutil
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from pictil import model_compare, model_fit, model_run
 from pictil.measure import MeasureError
@@ -234,3 +235,29 @@ def test_decay_rate_fails_on_short_flat_or_garbled_input():
         model_compare.decay_rate(garbled)
     with pytest.raises(MeasureError):
         model_compare.decay_rate(np.random.default_rng(3).normal(0, 50e-12, 41))
+
+
+def filter_loop_response(icp=302e-6, r1=12.43e3, c1=16.13e-12, c2=0.535e-12, kvco=233e6,
+                         cycles=41, step=200e-12):
+    """Phase error after a step of the linear loop with the built filter, from scipy's own
+    impulse response of 1 / (s (1 + G))."""
+    gain = icp * kvco / 32
+    series = c1 * c2 / (c1 + c2)
+    open_num = gain * np.array([r1 * c1, 1.0])
+    open_den = (c1 + c2) * np.array([r1 * series, 1.0, 0.0, 0.0])
+    system = signal.lti(open_den, np.polymul(np.polyadd(open_den, open_num), [1.0, 0.0]))
+    _, shape = signal.impulse(system, T=PERIOD * np.arange(cycles))
+    return step * shape
+
+
+def test_decay_rate_of_the_built_filter_known_answer_and_both_orders():
+    # half of Icp KVCO R1 C1 / ((C1 + C2) N) per reference cycle
+    expected = 302e-6 * 233e6 * 12.43e3 * 16.13 / 16.665 / 32 / 2 * PERIOD
+    model = filter_loop_response()
+    assert model_compare.decay_rate(model) == pytest.approx(expected, rel=1e-3)
+    transistor = filter_loop_response(icp=1.3 * 302e-6)
+    assert model_compare.decay_ratio(transistor, model) == pytest.approx(1.3, rel=1e-3)
+    assert model_compare.decay_ratio(model, transistor) == pytest.approx(1 / 1.3, rel=1e-3)
+    # the zero's capacitor alone barely moves it
+    wider = filter_loop_response(c1=1.3 * 16.13e-12)
+    assert model_compare.decay_ratio(wider, model) == pytest.approx(1.0, abs=0.02)

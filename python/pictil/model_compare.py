@@ -1,8 +1,7 @@
 """The model from a transistor loop's start, for the comparison of their step responses."""
 
-import math
-
 import numpy as np
+from scipy import signal
 from scipy.optimize import least_squares
 
 from pictil import model_blocks, model_fit, model_run
@@ -10,8 +9,7 @@ from pictil.measure import MeasureError
 
 STEP = 200e-12
 CYCLES = 10
-DECAY_SKIP = 2              # cycles left out of the decay fit, for the fast pole of C2
-DECAY_POINTS = 12
+DECAY_POINTS = 20          # past the zero crossing, about cycle 15 at tt
 
 
 def model_errors(bench, band, array, vctrl, start_ghz, step=STEP, cycles=CYCLES, swing=None):
@@ -42,60 +40,74 @@ def error_pct(model, transistor, step=STEP):
 
 
 
-def modes(sigma, square, cycles):
-    """The two modes of a pair of closed-loop poles at -sigma +- sqrt(-square) per cycle,
-    as a cosine and sine pair where square > 0 and a cosh and sinh pair where it is below."""
-    n = np.arange(cycles, dtype=float)
-    root = math.sqrt(abs(square))
-    if root * max(cycles, 1) < 1e-6:
-        first, second = np.ones_like(n), n
-    elif square > 0:
-        first, second = np.cos(root * n), np.sin(root * n) / root
-    else:
-        first, second = np.cosh(root * n), np.sinh(root * n) / root
-    envelope = np.exp(-sigma * n)
-    return np.column_stack([envelope * first, envelope * second, np.ones_like(n)])
+
+def transition(matrix, terms=16):
+    """exp(matrix) by scaling and squaring a Taylor series. scipy's expm calls LAPACK, whose
+    threads cost about 100 times the sum on a 3 x 3 matrix of a busy machine."""
+    squarings = max(0, int(np.ceil(np.log2(max(np.abs(matrix).sum(axis=1).max(), 1e-300)))) + 1)
+    scaled = matrix / 2.0 ** squarings
+    term = np.eye(len(matrix))
+    total = term.copy()
+    for k in range(1, terms):
+        term = term @ scaled / k
+        total = total + term
+    for _ in range(squarings):
+        total = total @ total
+    return total
 
 
-def decay_rate(errors, skip=DECAY_SKIP):
-    """Decay rate of a step response per reference cycle: sigma of the pair of closed-loop
-    poles (-sigma +- sqrt(-square)) whose two modes and a constant fit the phase error best.
+def step_shape(rate, square, pole, cycles):
+    """Phase error of a type-II loop with one pole above its zero after a unit phase step, once
+    a reference cycle: E(s) = (1 + pole s) / (pole s^3 + s^2 + 2 rate s + square), time in
+    reference cycles. rate is half the proportional gain (K R1 C1 / (C1 + C2) / 2), square the
+    integral gain (K / (C1 + C2)) and pole R1 C1 C2 / (C1 + C2)."""
+    a, b, c, _ = signal.tf2ss([pole, 1.0, 0.0], [pole, 1.0, 2.0 * rate, square])
+    turn = transition(a)
+    state = b[:, 0]
+    shape = np.empty(cycles)
+    for n in range(cycles):
+        shape[n] = float(c[0] @ state)
+        state = turn @ state
+    return shape
 
-    sigma is the mean of the two poles' decay rates, zeta omega_n T for a loop with a zero,
-    and it scales with the loop gain whether the poles are real or complex. The modes'
-    amplitudes are solved for at each pole pair, so only the poles are searched. The first
-    `skip` cycles are left out, because the pole of C2 dies away there."""
+
+def decay_rate(errors):
+    """Decay rate of a step response per reference cycle: half the proportional gain of the
+    type-II loop whose step response, scaled and offset, fits the phase error best.
+
+    For a loop without the pole it is the real part of the closed-loop poles, zeta omega_n T,
+    and it scales with Icp KVCO R1, so with the bandwidth, whether the poles are real or
+    complex. The scale and offset are solved for at each set of gains, so only the gains and
+    the pole are searched."""
     errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size - skip < DECAY_POINTS:
-        raise MeasureError(f"{errors.size} phase errors, {skip + DECAY_POINTS} or more needed "
-                           f"for a decay rate")
+    if errors.ndim != 1 or errors.size < DECAY_POINTS:
+        raise MeasureError(f"{errors.size} phase errors, {DECAY_POINTS} or more needed for a "
+                           f"decay rate")
     if not np.all(np.isfinite(errors)):
         raise MeasureError("a phase error is not finite")
-    used = errors[skip:]
-    scale = float(np.max(np.abs(used - np.median(used))))
+    scale = float(np.max(np.abs(errors - np.median(errors))))
     if not scale > 0:
         raise MeasureError("the phase error holds no motion to fit a decay rate")
-    used = used / scale
+    used = errors / scale
 
-    def residual(poles):
-        basis = modes(poles[0], poles[1], used.size)
+    def residual(gains):
+        shape = step_shape(*gains, used.size)
+        basis = np.column_stack([shape, np.ones_like(shape)])
         amplitudes, *_ = np.linalg.lstsq(basis, used, rcond=None)
         return basis @ amplitudes - used
 
-    # coarse grid, then a local fit from its best point
-    grid = [(sigma, square) for sigma in np.geomspace(0.005, 1.0, 40)
-            for square in np.linspace(-0.25, 0.25, 41)]
-    start = min(grid, key=lambda poles: float(np.sum(residual(poles) ** 2)))
-    found = least_squares(residual, start, bounds=([1e-4, -1.0], [2.0, 1.0]))
-    sigma, square = (float(value) for value in found.x)
-    fitted = used + found.fun
+    # coarse grid over the gains, then a local fit from its best point
+    grid = [(rate, square, 1.0) for rate in np.geomspace(0.005, 1.0, 16)
+            for square in np.geomspace(1e-4, 1.0, 16)]
+    start = min(grid, key=lambda gains: float(np.sum(residual(gains) ** 2)))
+    found = least_squares(residual, start, bounds=([1e-4, 1e-6, 0.0], [5.0, 5.0, 20.0]))
     spread = float(np.sqrt(np.mean(found.fun ** 2)))
-    if not found.success or spread > 0.1 * float(np.max(np.abs(fitted - fitted.mean()))):
-        raise MeasureError(f"two closed-loop modes do not fit the phase error "
-                           f"(rms misfit {spread * scale * 1e12:.2f} ps)")
-    return sigma
+    fitted = used + found.fun
+    if not found.success or spread > 0.05 * float(np.ptp(fitted)):
+        raise MeasureError(f"no type-II loop response fits the phase error (rms misfit "
+                           f"{spread * scale * 1e12:.2f} ps)")
+    return float(found.x[0])
 
-
-def decay_ratio(transistor, model, skip=DECAY_SKIP):
+def decay_ratio(transistor, model):
     """Decay rate of the transistor loop over that of the model."""
-    return decay_rate(transistor, skip) / decay_rate(model, skip)
+    return decay_rate(transistor) / decay_rate(model)
