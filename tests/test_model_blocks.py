@@ -1,9 +1,10 @@
 import math
+import types
 
 import numpy as np
 import pytest
 
-from pictil import ilfd_bench, model_bench, model_blocks, model_fit
+from pictil import ilfd_bench, model_bench, model_blocks, model_fit, vco_bench
 from pictil.measure import MeasureError
 
 
@@ -151,3 +152,19 @@ def test_shifted_codes_keep_the_measured_width_and_pull():
     assert codes[3] == pytest.approx((6.20, 6.52))
     assert codes[2] == pytest.approx((6.37, 6.69))
     assert codes[4] == pytest.approx((6.05, 6.37))
+
+
+def test_comparison_calibrates_its_own_vco_kick(tmp_path, monkeypatch):
+    # a kick left by the transistor loop's VCO runs in the same folder
+    bench = types.SimpleNamespace(dir=tmp_path, temp=27.0, vdd=1.2)
+    monkeypatch.setitem(vco_bench._kicks, (str(tmp_path), 27.0), 0.018)
+    seen = []
+
+    def curve(self, band, volts=None):
+        seen.append(vco_bench.kick_params(bench)["calibrate"])
+        raise MeasureError("stop after the first VCO run")
+
+    monkeypatch.setattr(model_blocks.Bands, "curve", curve)
+    with pytest.raises(MeasureError):
+        model_blocks.comparison_fit(bench, 13, 2, 0.6, 0.3)
+    assert seen == [1]

@@ -328,6 +328,10 @@ def corner_fit(bench, search_codes=False):
 def comparison_fit(bench, band, array, vctrl, swing=None):
     """What a run from a transistor loop's start needs: the band at vctrl and 0.1 V either
     side, the array code's lock range and the rest at this corner."""
+    # The VCO runs of a folder reuse the start-up kick that its first run calibrated. The
+    # comparison calibrates its own, so that its model is the same after the transistor
+    # loop's runs as from a record in a fresh process (0.04 % of the step apart at tt).
+    vco_bench._kicks.pop((str(bench.dir), bench.temp), None)
     bands = Bands(bench)
     bands.curve(band, [vctrl - 0.1, vctrl, vctrl + 0.1])
     fit = model_fit.nominal(bench.vdd)
