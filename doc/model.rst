@@ -63,10 +63,11 @@ Detector, pump and filter
   ``ref_clk``. The reference buffer is not measured, because its delay moves only the reference
   and every figure is taken at the detector: the settling deck places the reference so that its
   edge at the detector leads by the step, and the transistor loop bench also takes its phase
-  error at refbuf's output. The settling deck of ``signoff sim signoff/pictil.toml model
-  --corner tt`` at commit 4fca47e (extracted ILFD core), rerun with 50 ps and 300 ps in place of
-  100 ps, moved no cycle's error by more than 0.20 and 0.33 ps of its 200 ps step,
-  which is what a change of R1 by 1e-7 of itself does there (0.18 ps).
+  error at refbuf's output. refbuf's own delay is 314 ps at tt (``make bench-refbuf CORNER=tt``,
+  schematic). The settling deck of ``signoff sim signoff/pictil.toml model --corner tt`` at
+  commit 4fca47e (extracted ILFD core), rerun with 50 ps and 300 ps in place of 100 ps, moved no
+  cycle's error by more than 0.20 and 0.33 ps of its 200 ps step, which is what a change of R1
+  by 1e-7 of itself does there (0.18 ps).
 - The detector is two d_dff flops and a reset gate. Each flop's clock-to-output delay and
   shortest pulse are those of the pfd at the corner. The missing-reference guard of the pfd is
   there too: two fb edges without a reference edge hold the pump until the next reference edge.
@@ -302,7 +303,10 @@ Every value reaches the decks at six significant digits, because the settling ru
 change of its deck, down to the last digit of a fitted value, into a residual 0.1 to 0.3 ps
 different. A fit whose last bits differ (another CPU's floating-point kernels) then writes the
 same deck (failure note model-settle-residual-spread). A residual under about 0.3 ps therefore
-says that the loop has settled, not by how much.
+says that the loop has settled, not by how much. Two runs of ``signoff sim signoff/pictil.toml
+model --corner tt -j 1`` at commit 23a5b6d printed the same figures and wrote the same files.
+Their settle_residual_ps is 0.125 and settle_final_ps 1.665, against 0.151 and 1.800 with nine
+digits, and every other figure is as in the table below.
 
 The run is 200 cycles because of the closed-loop pole near the filter zero. After the undershoot
 (about -30 ps near cycle 25) the error returns with a time constant of about 35 reference cycles,
@@ -343,15 +347,22 @@ returns the phase error of each reference cycle. ``model_compare.error_pct`` tur
 responses into the share of the step that the model error takes at worst. The loop bench compares
 ten cycles, and ``make loop-long`` compares all 40 (doc/runs.rst).
 
-Over 40 cycles the two responses are also compared by their decay rates.
-``model_compare.decay_rate`` fits a pair of closed-loop poles at :math:`-\sigma \pm
-\sqrt{-q}` per reference cycle, with the amplitudes of their two modes and a constant solved
-for at each pair, to the phase error from the third cycle on (the pole of C2 has died away by
-then). The decay rate is σ, the mean of the two poles' rates, which is :math:`\zeta\omega_n T`
-of a loop with a zero whether its poles are real or complex. It grows with the loop gain, so a
-model 30 % off in bandwidth reads a ratio near 1.3. ``decay_ratio`` is the transistor loop's
-rate over the model's. A fit whose root-mean-square misfit exceeds a tenth of the fitted
-swing fails.
+Over 40 cycles the two responses are also compared by their decay rates. A type-II loop with
+its filter's pole has the phase-error response
+
+.. math::
+
+   E(s) = \theta\,\frac{1 + \tau_p s}{\tau_p s^3 + s^2 + 2\sigma s + \omega_n^2},
+   \qquad 2\sigma = \frac{I_{cp} K_{vco}}{N} \frac{R_1 C_1}{C_1 + C_2}
+
+with time in reference cycles. ``model_compare.decay_rate`` fits σ, :math:`\omega_n^2` and
+:math:`\tau_p`, with the response's scale and an offset solved for at each set, to the phase
+error of every cycle, and returns σ. Without the pole σ is the real part of the closed-loop
+poles, whether they are real or complex, and it grows with Icp KVCO R1 like the bandwidth, so a
+model 30 % off in bandwidth reads a ratio near 1.3, while C1 alone barely moves it.
+``decay_ratio`` is the transistor loop's rate over the model's. A fit whose root-mean-square
+misfit exceeds 5 % of the fitted swing fails. On the linear loop of the built filter at tt
+(Icp 302 uA, KVCO 233 MHz/V) the fit returns 0.0661 a cycle, the value of the equation.
 
 Results
 -------
@@ -443,13 +454,15 @@ Limits of the model
 - Bands that were not measured are interpolated, and the search visits only measured bands.
   Array codes other than the kept one share its lock width.
 - The pump's switching waveform is a fixed 20 ps ramp, and icp codes other than 3 are scaled.
-  The ramp keeps the area of each pulse, so it only delays the charge by half its length, about
-  0.014 degrees at 4 MHz, and leaves the charge gain alone. The same settling deck with a 10 ps and
-  a 40 ps ramp moved no error of the first 40 cycles by more than 0.45 and 0.41 ps, and none
-  of the 200 cycles by more than 0.98 and 0.50 ps, under 0.5 % of the step against the 20 %
-  agreement row. The detector takes the pfd's delays and widths but not the charge that the pump
-  delivers at zero skew, so its static phase offset can differ from the transistors' by a few
-  ps.
+  The ramp keeps the area of each pulse, so it only delays the charge by half its length and
+  leaves the charge gain alone. The pump's own turn-on is slower, 102 ps from the up edge to 90 %
+  of Icp at tt (``make bench-pfd CORNER=tt``, schematic), and 100 ps of delay is 0.15 degrees at
+  4.2 MHz. The model bench's settling deck at tt (commit 4fca47e) with ramps of 10, 40 and
+  200 ps (the last delays the charge by 100 ps) moved no error of the first 40 cycles by more
+  than 0.45 ps, and none of the 200 cycles by more than 0.98 ps, under 0.5 % of the step against
+  the 20 % agreement row. The detector takes the pfd's delays and widths but not the charge that
+  the pump delivers at zero skew, so its static phase offset can differ from the transistors' by
+  a few ps.
 - The varactor's capacitance on vctrl is its small-signal value with the gates at vdd.
 - The detector takes each feedback edge up to about 3.5 ps late, which moves the phase error in
   lock by a few ps from cycle to cycle.

@@ -51,8 +51,9 @@ significant digits (10 kHz at 6.4 GHz, 1 fs on a 200 ps delay, far below what th
 resolves). A fit that moves by less than about 1e-7 of a value then writes the same deck, and
 the test ``test_last_bits_of_a_fit_do_not_reach_the_deck`` checks that a fit moved by 1e-10
 of every value writes the same include (it fails with nine digits). Two runs of the model bench
-at tt after the change printed the same figures and wrote the same files (doc/model.rst,
-section Settling run).
+at tt at commit 23a5b6d, one after the other, printed the same figures and wrote the same files,
+the raw files again but for their date line. Their settle_residual_ps is 0.125 (0.151 with nine
+digits), and every figure but the two settling ones is unchanged.
 
 A fitted value that really changes above its sixth digit still moves the residual by up to
 about 0.3 ps, far inside its 10 ps row, so a residual under about 0.3 ps says that the loop has
