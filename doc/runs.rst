@@ -9,8 +9,8 @@ Every figure in this note is from the schematic, with the ILFD core extracted fr
 where a run says so.
 
 Neither length runs until the step has settled. At 40 cycles the phase error is still in the
-slow tail of the filter's zero (it undershoots to about -40 to -50 ps and returns over many more
-cycles), and the model's settling run needs about 100 cycles to come within 1 ps of its final
+slow tail of the filter's zero (it undershoots to -27 to -36 ps in cycles 25 to 30 and returns
+over many more cycles), and the model's settling run needs about 100 cycles to come within 1 ps of its final
 value. A transistor run that long would take about 75 CPU-minutes a corner at the forty-cycle
 run's rate, well over the 30 minutes beyond which the specification lets two runs serve. CI
 therefore takes the settling figures from the model and the count, sign and power from the ten
@@ -87,15 +87,15 @@ minutes are the whole command's, the ten-cycle ``make loop`` before it left out.
      - -0.14
      - 19.4
    * - ff
-     - FF_COUNT
-     - FF_SIGN
-     - FF_CODES
-     - FF_STEP
-     - FF_E10
-     - FF_E40
-     - FF_POWER
-     - FF_START
-     - FF_CPU
+     - 0
+     - 1
+     - 21, 4
+     - 199.3
+     - 23.7
+     - -25.5
+     - 22.18
+     - 0.24
+     - 15.7
 
 The model was run from each transistor run's start (band, array code, vctrl and pump-held
 frequency) and step, fitted at the corner from the same netlist, over the same 41 reference
@@ -116,41 +116,45 @@ transistors) defines, per reference cycle, fitted to the 41 phase errors of each
      - Decay ratio (transistors over model)
    * - tt
      - 36.8
-     - -21.8
-     - 3.33
+     - -21.9
+     - 3.37
      - 7
      - 0.0675
      - 0.0667
      - 1.013
    * - ss
-     - 66.4
-     - -23.1
-     - 4.78
+     - 66.6
+     - -23.2
+     - 4.91
      - 10
      - 0.0584
-     - 0.0554
-     - 1.055
+     - 0.0553
+     - 1.058
    * - ff
-     - FF_M10
-     - FF_M40
-     - FF_PCT
-     - FF_PEAKCYCLE
-     - FF_DT
-     - FF_DM
-     - FF_RATIO
+     - 28.0
+     - -23.1
+     - 3.64
+     - 7
+     - 0.0700
+     - 0.0686
+     - 1.020
 
 At every corner the peak difference falls in the first ten cycles, where the model's error falls
-a little more slowly than the transistors' (by up to 6.6 ps at tt and 9.6 ps at ss), so the
-forty-cycle figure equals the ten-cycle bench's. The undershoot and the slow tail agree within
-about 2 ps. The decay rates agree within 6 %, so the model's loop gain holds over the whole
-response, and a bandwidth 30 % off would read a ratio near 1.3. In its tail the transistors'
-error alternates by 0.5 to 1 ps between even and odd cycles, which the model does not have.
+a little more slowly than the transistors' (by up to 6.7 ps at tt, 9.9 ps at ss and 7.3 ps at
+ff), so the forty-cycle figure is close to the ten-cycle bench's. From cycle 20 to 40 the two
+agree within 1.7, 4.6 and 3.7 ps, with the model's undershoot 0.9 to 3.4 ps shallower. The decay
+rates agree within 6 %, so the model's loop gain holds over the whole response, where a
+bandwidth 30 % off would read a ratio near 1.3. In its tail the transistors' error alternates by
+0.5 to 1 ps between even and odd cycles, which the model does not have.
 
-The tt and ss runs printed decay figures of an earlier fit, two modes fitted from the third cycle
-on, whose rate drifted with the cycles left out. Their rows above are from the committed fit:
+The comparison figures are from the model run again from each run's record at commit 23a5b6d,
 ``python3 python/pictil/loop_bench.py --corner tt --signoff build/loop/tt/spec/loop/tt --out
-build/loop_long/tt --record build/loop_long/tt/work/loop_record.json`` (and the same for ss), which
-reruns the model from the record and printed the same peak difference.
+build/loop_long/tt --record build/loop_long/tt/work/loop_record.json`` (and likewise at ss and
+ff), which took about a minute a corner. A second rerun at tt and at ss printed the same
+figures. The runs themselves printed a model whose VCO start-up kick came from the transistor
+runs before it (failure note loop-comparison-kick-history), with peak differences of 3.33, 4.78
+and 3.64 %, and at tt and ss the decay rates of an earlier fit, two modes fitted from the third
+cycle on, whose rate drifted with the cycles it left out.
 
 The lock-transient plot (``doc/plots/lock_tt.png``) is still drawn from the earlier tt run below,
 made on the tree of commit 655f770 with the circuits of commit 57551e4 (the reworked pump and
