@@ -157,11 +157,11 @@ bash .ci/run                            # the tests and signoff on every configu
 `make loop` builds the model, the logic and the ILFD core's GDS and runs the signoff loop bench
 at the corner (`signoff sim signoff/pictil.toml loop --corner tt`), so the loop runs on signoff's
 header and netlist, with the ILFD core extracted from the GDS, and prints the bench's figures and
-rows. On a clean clone of commit 7c1c4cb with an empty HOME the two commands took 8 min 19 s, the
-loop bench 7.9 minutes of it on one core. `make loop-long CORNER=tt` then runs the same loop for
-40 reference cycles on the header and netlist that `make loop` left at that corner, and the model
-from the same start, and prints the peak difference between them and the ratio of their decay
-rates (`doc/runs.rst`).
+rows. On a clean clone of commit a5fa646 with an empty HOME the two commands took 4 min 41 s, the
+loop bench 4.5 minutes of it on one core (8 min 19 s at commit 7c1c4cb on a busier machine).
+`make loop-long CORNER=tt` then runs the same loop for 40 reference cycles on the header and
+netlist that `make loop` left at that corner, and the model from the same start, and prints the
+peak difference between them and the ratio of their decay rates (`doc/runs.rst`).
 
 `make check` is the test command that `.ci/run` calls after `.ci/setup`. It builds the kit tables,
 the model's compiled oscillator, the logic (lint, synthesis, co-simulation library) and the ILFD
