@@ -39,7 +39,7 @@ def error_pct(model, transistor, step=STEP):
     return float(100 * np.max(np.abs(model[:count] - transistor[:count])) / step)
 
 
-
+# DECAY RATE
 
 def transition(matrix, terms=16):
     """exp(matrix) by scaling and squaring a Taylor series. scipy's expm calls LAPACK, whose
@@ -107,6 +107,7 @@ def decay_rate(errors):
         raise MeasureError(f"no type-II loop response fits the phase error (rms misfit "
                            f"{spread * scale * 1e12:.2f} ps)")
     return float(found.x[0])
+
 
 def decay_ratio(transistor, model):
     """Decay rate of the transistor loop over that of the model."""

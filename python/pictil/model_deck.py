@@ -15,7 +15,7 @@ NOMINAL = ROOT / "model/nominal.sp"
 
 # Six significant digits keep the decks' text the same when a fitted value moves in its last
 # bits, as one CPU's floating-point kernels can move it against another's. The settling run
-# amplifies any change in its deck (see the model's settling note).
+# turns any change of its deck into another residual.
 DIGITS = 6
 
 
