@@ -306,7 +306,9 @@ same deck (failure note model-settle-residual-spread). A residual under about 0.
 says that the loop has settled, not by how much. Two runs of ``signoff sim signoff/pictil.toml
 model --corner tt -j 1`` at commit 23a5b6d printed the same figures and wrote the same files.
 Their settle_residual_ps is 0.125 and settle_final_ps 1.665, against 0.151 and 1.800 with nine
-digits, and every other figure is as in the table below.
+digits, and every other figure is as in the table below. At commit 68ccbf1, ``--corner ss,ff``
+gave 0.068 and 0.079 ps with the loop gains of the table, and the cold start at tt still locked
+in 36.58 µs.
 
 The run is 200 cycles because of the closed-loop pole near the filter zero. After the undershoot
 (about -30 ps near cycle 25) the error returns with a time constant of about 35 reference cycles,
