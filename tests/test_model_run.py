@@ -3,6 +3,7 @@ import shutil
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from pictil import model_compare, model_fit, model_run
 from pictil.measure import MeasureError
@@ -187,3 +188,76 @@ def test_settled_from_never_or_unpaired():
     assert settled == pytest.approx(ref[6])
     with pytest.raises(MeasureError):
         model_run.settled_from(ref, np.delete(ref, 59), 10e-12)
+
+
+def loop_response(zeta, natural, cycles=41, step=200e-12, offset=0.0):
+    """Phase error of a type-II loop with a zero after a phase step, sampled once a cycle:
+    poles at -zeta natural +- natural sqrt(zeta^2 - 1) per cycle."""
+    n = np.arange(cycles)
+    sigma = zeta * natural
+    if zeta < 1:
+        turn = natural * np.sqrt(1 - zeta ** 2)
+        shape = np.exp(-sigma * n) * (np.cos(turn * n) - sigma / turn * np.sin(turn * n))
+    else:
+        split = natural * np.sqrt(zeta ** 2 - 1)
+        fast, slow = sigma + split, sigma - split
+        shape = (fast * np.exp(-fast * n) - slow * np.exp(-slow * n)) / (fast - slow)
+    return step * shape + offset
+
+
+@pytest.mark.parametrize("zeta, natural", [(0.7, 0.1), (1.5, 0.08), (0.9, 0.13)])
+def test_decay_rate_known_answer(zeta, natural):
+    errors = loop_response(zeta, natural, offset=2e-12)
+    assert model_compare.decay_rate(errors) == pytest.approx(zeta * natural, rel=1e-3)
+
+
+def test_decay_rate_through_detector_jitter():
+    noise = np.random.default_rng(7).normal(0, 1.5e-12, 41)
+    errors = loop_response(0.7, 0.1) + noise
+    assert model_compare.decay_rate(errors) == pytest.approx(0.07, rel=0.1)
+
+
+def test_decay_ratio_both_orders():
+    model = loop_response(0.7, 0.1)
+    transistor = loop_response(0.7, 0.13)
+    assert model_compare.decay_ratio(transistor, model) == pytest.approx(1.3, rel=1e-3)
+    assert model_compare.decay_ratio(model, transistor) == pytest.approx(1 / 1.3, rel=1e-3)
+
+
+def test_decay_rate_fails_on_short_flat_or_garbled_input():
+    with pytest.raises(MeasureError):
+        model_compare.decay_rate(loop_response(0.7, 0.1, cycles=12))
+    with pytest.raises(MeasureError):
+        model_compare.decay_rate(np.full(41, 5e-12))
+    garbled = loop_response(0.7, 0.1)
+    garbled[20] = np.nan
+    with pytest.raises(MeasureError):
+        model_compare.decay_rate(garbled)
+    with pytest.raises(MeasureError):
+        model_compare.decay_rate(np.random.default_rng(3).normal(0, 50e-12, 41))
+
+
+def filter_loop_response(icp=302e-6, r1=12.43e3, c1=16.13e-12, c2=0.535e-12, kvco=233e6,
+                         cycles=41, step=200e-12):
+    """Phase error after a step of the linear loop with the built filter, from scipy's own
+    impulse response of 1 / (s (1 + G))."""
+    gain = icp * kvco / 32
+    series = c1 * c2 / (c1 + c2)
+    open_num = gain * np.array([r1 * c1, 1.0])
+    open_den = (c1 + c2) * np.array([r1 * series, 1.0, 0.0, 0.0])
+    system = signal.lti(open_den, np.polymul(np.polyadd(open_den, open_num), [1.0, 0.0]))
+    _, shape = signal.impulse(system, T=PERIOD * np.arange(cycles))
+    return step * shape
+
+
+def test_decay_rate_of_the_built_filter_known_answer_and_both_orders():
+    # half of Icp KVCO R1 C1 / ((C1 + C2) N) per reference cycle
+    expected = 302e-6 * 233e6 * 12.43e3 * 16.13 / 16.665 / 32 / 2 * PERIOD
+    model = filter_loop_response()
+    assert model_compare.decay_rate(model) == pytest.approx(expected, rel=1e-3)
+    transistor = filter_loop_response(icp=1.3 * 302e-6)
+    assert model_compare.decay_ratio(transistor, model) == pytest.approx(1.3, rel=1e-3)
+    assert model_compare.decay_ratio(model, transistor) == pytest.approx(1 / 1.3, rel=1e-3)
+    # the zero's capacitor alone barely moves it
+    wider = filter_loop_response(c1=1.3 * 16.13e-12)
+    assert model_compare.decay_ratio(wider, model) == pytest.approx(1.0, abs=0.02)
