@@ -108,7 +108,23 @@ def test_no_run_on_the_other_side_fails():
     run_at, tags = closure_runs(lambda phase: 800.0 + 100.0 * math.sin(phase))
     with pytest.raises(MeasureError):
         coldstart_bench.lead_and_lag(run_at)
-    assert len(tags) == 4
+    assert len(tags) == 4 + coldstart_bench.SCAN - 1
+
+
+def test_a_scan_finds_the_other_side_where_every_aimed_run_missed():
+    # Only start angles within 0.3 rad of 3 pi / 2 take the path that closes lagging, and none
+    # of the aimed runs falls there.
+    def error_at(phase):
+        if abs(phase - 3 * math.pi / 2) < 0.3:
+            return -700.0
+        return 1400.0 + 300.0 * math.cos(phase)
+
+    run_at, tags = closure_runs(error_at)
+    runs = coldstart_bench.lead_and_lag(run_at)
+    assert tags[:4] == ["coldstart_a", "coldstart_b", "coldstart_b_nearer", "coldstart_b_nearest"]
+    assert tags[4:] == [f"coldstart_c{step}" for step in range(1, len(tags) - 3)]
+    assert runs["lag"]["closure_error_ps"] == pytest.approx(-700.0)
+    assert runs["lead"]["closure_error_ps"] > 1000
 
 
 def cold_start(monkeypatch, tmp_path, lead_us, lag_us):

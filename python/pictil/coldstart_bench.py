@@ -29,6 +29,7 @@ REF_CROSSING = 0.5e-12    # the reference source crosses vdd/2 halfway up its 1 
 PERIOD = 1 / FREF
 REACHES = [(PERIOD / 4, "coldstart_b"), (PERIOD / 16, "coldstart_b_nearer"),
            (PERIOD / 32, "coldstart_b_nearest")]
+SCAN = 8                  # evenly spaced start angles, once every aimed run has missed
 
 
 def cold_run(bench, fit, phase, tag):
@@ -129,6 +130,15 @@ def lead_and_lag(run_at):
         if second is not None:
             break
         figures = run_at(aim(start, first, side, reach), tag)
+        if sign(figures) == side:
+            second = figures
+
+    # Where every aimed run took a search path that closes on the first run's side, the start
+    # angles around the circle are tried in turn, since each of them can take another path.
+    for step in range(1, SCAN):
+        if second is not None:
+            break
+        figures = run_at((start + 2 * math.pi * step / SCAN) % (2 * math.pi), f"coldstart_c{step}")
         if sign(figures) == side:
             second = figures
     if second is None:
