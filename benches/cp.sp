@@ -20,22 +20,13 @@ vsup vdd 0 {vdd}
 vcell vdd vddcp 0
 
 * BIAS
-* For the model's fit the pump takes its current and vmid from the bias cell, as in the loop,
-* so that Icp follows the bandgap and the rppd corner. The other outputs sink into diodes of
-* their cells' size.
-.if (fit == 1)
+* The pump takes its current and vmid from the bias cell, as in the loop, so that Icp follows
+* the bandgap and the rppd corner. The other outputs sink into diodes of their blocks' size.
 xbias vdd ibiasm ibias_vco ibias_buf ibias_ilfd ibias_out vmid vdd 0 bias
 xlvco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
 xlbuf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
 xlilfd ibias_ilfd ibias_ilfd 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
 xlout ibias_out ibias_out 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
-.else
-iref pref 0 75u
-xpm1 pref pref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xpm2 ibiasm pref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
-vvmid vmidc 0 {vdd/2}
-rvmid vmidc vmid 10k
-.endif
 vib ibiasm ibias 0
 
 * LOGIC DRIVE

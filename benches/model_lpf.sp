@@ -16,10 +16,14 @@ xlpf vctrl vdd 0 lpf
 xvar_p vctrl vdd vctrl 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=36 rfmode=1
 xvar_n vctrl vdd vctrl 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=36 rfmode=1
 
+* BIAS
+xbias vdd ibias ibias_vco ibias_buf ibias_ilfd ibias_out vmid vdd 0 bias
+xlvco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xlbuf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xlilfd ibias_ilfd ibias_ilfd 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xlout ibias_out ibias_out 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+
 * IDLE PUMP
-iref pref 0 75u
-xpm1 pref pref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xpm2 ibias pref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
 rup up 0 1k
 rupb upb vdd 1k
 rdn dn 0 1k
@@ -30,8 +34,6 @@ ri1 icp1 vdd 1k
 ri0 icp0 vdd 1k
 rcph cp_hold 0 1k
 rpre pre 0 1k
-vvmid vmidc 0 {vdd/2}
-rvmid vmidc vmid 10k
 xcp up upb dn dnb hold ibias icp2 icp1 icp0 cp_hold pre vmid vctrl vdd 0 cp
 
 * DC LEVEL AND PROBE

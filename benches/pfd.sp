@@ -5,11 +5,8 @@ pfd testbench
 
 .param case = 0
 .param tskew = 200p
-.param use_cp = 1
 .param fref = 200e6
 .param vctrl_hold = 0.6
-.param icp_ref = 300u
-.param ibias_cp = 75u
 .param code = 3
 .param tstart = {case == 2 ? 0.2n : 1n}
 .param tstop = {case == 0 ? 40n : (case == 1 ? 70n : tstart + 1/fref + 1.5n)}
@@ -21,7 +18,7 @@ pfd testbench
 .csparam tstop = {tstop}
 .csparam tstep = {tstep}
 .csparam skew = {tskew}
-.csparam icp_on = {0.9 * (use_cp == 1 ? ibias_cp * (code + 1) : icp_ref)}
+.csparam units = {code + 1}
 
 * SUPPLIES
 vsup vdd 0 {vdd}
@@ -46,43 +43,27 @@ rfb fbclk fbin 1k
 xbfb fb fbin vaux 0 sg13g2_buf_1
 
 * PUMP LOAD
-.subckt pumpload up upb dn dnb hold vctrl vmid vdd
-.if (use_cp == 1)
-iref pref 0 {ibias_cp}
-xmref pref pref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xmbias ibias pref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
+* The pump takes its current and vmid from a bias cell of its own, as in the loop, and the
+* other bias outputs sink into diodes of their blocks' size.
+.subckt pumpload up upb dn dnb hold vctrl vdd
+xbias vdd ibiasm ibias_vco ibias_buf ibias_ilfd ibias_out vmid vdd 0 bias
+xlvco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xlbuf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xlilfd ibias_ilfd ibias_ilfd 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xlout ibias_out ibias_out 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+vib ibiasm ibias 0
 vicp2 icp2 0 {vdd*floor(code/4)}
 vicp1 icp1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vicp0 icp0 0 {vdd*(code - 2*floor(code/2))}
 vcphold cp_hold 0 0
 vpre pre 0 0
 xcp up upb dn dnb hold ibias icp2 icp1 icp0 cp_hold pre vmid vctrl vdd 0 cp
-.else
-* Stand-in: current sources switched off by hold, four 2 um steering switches
-* and vmid as the dump level.
-ipref nbp 0 {icp_ref}
-xmprep prs 0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xmpref nbp nbp prs vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xmphold phs hold vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xmpsrc psrc nbp phs vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xmupon vctrl upb psrc vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmupoff vmid up psrc vdd sg13_lv_pmos w=2u l=0.13u ng=1
-inref vdd nbn {icp_ref}
-xmnrep nrs vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
-xmnref nbn nbn nrs 0 sg13_lv_nmos w=12u l=0.5u ng=4
-xinvhold hold_n hold vdd 0 sg13g2_inv_1
-xmnhold nhs hold_n 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
-xmnsrc nsrc nbn nhs 0 sg13_lv_nmos w=12u l=0.5u ng=4
-xmdnon vctrl dn nsrc 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xmdnoff vmid dnb nsrc 0 sg13_lv_nmos w=2u l=0.13u ng=1
-.endif
 .ends pumpload
 
 * DEVICE UNDER TEST
 xdut ref fb up upb dn dnb hold vdd 0 pfd
-xload up upb dn dnb hold vctrl vmid vaux pumpload
+xload up upb dn dnb hold vctrl vaux pumpload
 vvctrl vctrl 0 {vctrl_hold}
-vvmid vmid 0 {vdd/2}
 
 * ZERO-SKEW COPY
 .if (case == 0)
@@ -91,7 +72,7 @@ xbref0 ref0 refin0 vaux 0 sg13g2_buf_1
 rfb0 clk fbin0 1k
 xbfb0 fb0 fbin0 vaux 0 sg13g2_buf_1
 xdut0 ref0 fb0 up0 upb0 dn0 dnb0 hold0 vdd0 0 pfd
-xload0 up0 upb0 dn0 dnb0 hold0 vctrl0 vmid vaux pumpload
+xload0 up0 upb0 dn0 dnb0 hold0 vctrl0 vaux pumpload
 vvctrl0 vctrl0 0 {vctrl_hold}
 .endif
 
@@ -132,6 +113,8 @@ if case = 0
   end
 
   * Pump switch turn-on, from the lone up edge to 90 % of Icp into vctrl
+  meas tran ibias_avg avg i(v.xload.vib) from=$&tstart to=$&t0
+  let icp_on = 0.9 * units * abs(ibias_avg)
   meas tran up_cp_on when i(vvctrl)=$&icp_on rise=1 td=$&up_on
   let pump_on_ps = 1e12 * (up_cp_on - up_on)
 
@@ -142,10 +125,10 @@ if case = 0
   if hold_max > 0.1 * vhalf
     echo "error: hold rose with both clocks running"
   end
-  * Reset pulse of at least 150 ps and longer than the pump's turn-on, and the skew passed to up
+  * Reset pulse of 160 to 200 ps and longer than the pump's turn-on, and the skew passed to up
   * and dn within 20 %
   let gain_error = abs(up_width_ps - dn_width_ps - 1e12 * skew) / (1e12 * skew)
-  let criterion_met = (reset_ps ge 150) * (reset_ps gt pump_on_ps) * (gain_error le 0.2)
+  let criterion_met = (reset_ps ge 160) * (reset_ps le 200) * (reset_ps gt pump_on_ps) * (gain_error le 0.2)
   print criterion_met
   print up_width_ps dn_width_ps reset_ps pump_on_ps up_skew_ps dn_skew_ps pfd_uw
 end

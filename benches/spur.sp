@@ -78,10 +78,17 @@ xpfd ref fb up upb dn dnb hold vddpll 0 pfd
 xcp up upb dn dnb hold ibias_cp icp2 icp1 icp0 cp_hold pre vmid vctrl_cp vddpll 0 cp
 vqnet vctrl_cp vctrl 0
 
-* PUMP BIAS AND CODES
-iref pref 0 75u
-xpm1 pref pref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xpm2 ibias_cp pref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
+* BIAS
+* The pump takes its current and vmid from the bias cell, as in the loop. The
+* other outputs sink into diodes of their blocks' input size.
+xbias vddpll ibias_cp ibias_vco ibias_buf ibias_ilfd ibias_out vmid vddpll 0 bias
+xlvco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xlbuf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xlilfd ibias_ilfd ibias_ilfd 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xlout ibias_out ibias_out 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xcw_icp ibias_cp 0 cparasitic c=20f
+
+* CODES
 vb2 b2 0 {vdd*floor(code/4)}
 vb1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vb0 b0 0 {vdd*(code - 2*floor(code/2))}
@@ -89,8 +96,6 @@ rb2 b2 icp2 1k
 rb1 b1 icp1 1k
 rb0 b0 icp0 1k
 rpre pre 0 1k
-vvmid vmidc 0 {vdd/2}
-rvmid vmidc vmid 10k
 
 * PUMP HOLD
 * The pump is held while the reference buffer's coupling capacitor charges, so

@@ -6,13 +6,13 @@
 * is the same kind as the bias resistor that sets ibias, so I x R holds over
 * corners and temperature. Every cascode runs at the same current density as the
 * diode that biases it.
-xnr nr ibias vss vss sg13_lv_nmos w=24u l=1u ng=4         $ unit source, gm/ID 12, L 1: 3.3 uA/um, L 1 for matching
+xnr nr ibias vss vss sg13_lv_nmos w=48u l=2u ng=8         $ unit source, W/L of gm/ID 12 at L 1 (3.3 uA/um), at twice W and L for matching
 xnrc ibias ncas nr vss sg13_lv_nmos w=12u l=0.13u ng=3    $ unit cascode at the pump's density
 
 * CASCODE BIAS
 * The pcas branch hangs on ibias alone and the ncas branch copies it, so the
 * bias starts up with no other help.
-xnq pcas ibias vss vss sg13_lv_nmos w=6u l=1u ng=1        $ quarter unit
+xnq pcas ibias vss vss sg13_lv_nmos w=12u l=2u ng=2       $ quarter unit
 xrpq vdd prb vss rppd w=1u l=30.8u b=0                    $ 8 kohm, 0.16 V at a quarter unit
 xpcd pcas pcas prb vdd sg13_lv_pmos w=6u l=0.13u ng=2     $ quarter PMOS cascode as a diode
 xrpn vdd prn vss rppd w=1u l=30.8u b=0
@@ -21,29 +21,40 @@ xncd ncas ncas nrb vss sg13_lv_nmos w=3u l=0.13u ng=1     $ quarter NMOS cascode
 xrnq nrb vss vss rppd w=1u l=30.8u b=0
 
 * PMOS REFERENCE
-xns ns ibias vss vss sg13_lv_nmos w=24u l=1u ng=4
+xns ns ibias vss vss sg13_lv_nmos w=48u l=2u ng=8
 xnsc pbias ncas ns vss sg13_lv_nmos w=12u l=0.13u ng=3
-xpr pr pbias vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8       $ unit source, gm/ID 13, L 0.5: 1.5 uA/um
+xpr pr pbias vdd vdd sg13_lv_pmos w=96u l=1u ng=16        $ unit source, W/L of gm/ID 13 at L 0.5 (1.5 uA/um), at twice W and L
 xprc pbias pcas pr vdd sg13_lv_pmos w=24u l=0.13u ng=6    $ unit cascode at the pump's density
 
 * CURRENT MATCHING
-* A two-unit replica of both stacks meets at rep. The amplifier pushes a few uA
-* into pbias until rep sits at vctrl, so the up sources match the down sources at
-* the present vctrl, also where their output resistance falls near the rails. The
-* rep capacitor sets the dominant pole and the pbias node stays at 1/gm.
-xmn rmn ibias vss vss sg13_lv_nmos w=48u l=1u ng=8
-xmnc rnc ncas rmn vss sg13_lv_nmos w=24u l=0.13u ng=6     $ half the pump's cascode and switch
-xmsn rep vdd rnc vss sg13_lv_nmos w=6u l=0.13u ng=2
-xmp rmp pbias vdd vdd sg13_lv_pmos w=96u l=0.5u ng=16
-xmpc rpc pcas rmp vdd sg13_lv_pmos w=48u l=0.13u ng=12
-xmsp rep vss rpc rpc sg13_lv_pmos w=12u l=0.13u ng=4
-xcrep rep vss cap_cmim w=16.3u l=16.3u                    $ 0.4 pF, twice the replica current
-xant ant ibias vss vss sg13_lv_nmos w=1.5u l=1u ng=1      $ 4.7 uA tail
+* A replica of four units, sliced and cascoded like the pump at code 3, meets at
+* rep. The amplifier pushes a few uA into pbias until rep sits at vctrl, so the
+* up sources match the down sources at the present vctrl, also where their
+* output resistance falls near the rails. The rep capacitor sets the dominant
+* pole well below the pole of pbias, which carries the gates of every source.
+xmn rmn ibias vss vss sg13_lv_nmos w=48u l=2u ng=8
+xmn0 rmn ibias vss vss sg13_lv_nmos w=48u l=2u ng=8
+xmn1 rmn ibias vss vss sg13_lv_nmos w=96u l=2u ng=16
+xmnc rnc ncas rmn vss sg13_lv_nmos w=8u l=0.13u ng=2
+xmnc0 rnc ncas rmn vss sg13_lv_nmos w=8u l=0.13u ng=2
+xmnc1 rnc ncas rmn vss sg13_lv_nmos w=16u l=0.13u ng=4
+xmnc2 rnc ncas rmn vss sg13_lv_nmos w=16u l=0.13u ng=4
+xmsn rep vdd rnc vss sg13_lv_nmos w=12u l=0.13u ng=3      $ the pump's switch
+xmp rmp pbias vdd vdd sg13_lv_pmos w=96u l=1u ng=16
+xmp0 rmp pbias vdd vdd sg13_lv_pmos w=96u l=1u ng=16
+xmp1 rmp pbias vdd vdd sg13_lv_pmos w=192u l=1u ng=32
+xmpc rpc pcas rmp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xmpc0 rpc pcas rmp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xmpc1 rpc pcas rmp vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xmpc2 rpc pcas rmp vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xmsp rep vss rpc rpc sg13_lv_pmos w=24u l=0.13u ng=6      $ the pump's switch
+xcrep rep vss cap_cmim w=33u l=33u                        $ 1.6 pF
+xant ant ibias vss vss sg13_lv_nmos w=3u l=2u ng=1        $ 4.7 uA tail
 xan1 anm rep ant vss sg13_lv_nmos w=2u l=0.3u ng=1        $ gm/ID above 20, L 0.3
 xan2 pbias vctrl ant vss sg13_lv_nmos w=2u l=0.3u ng=1
 xapm1 anm anm vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xapm2 pbias anm vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xapt apt pbias vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1      $ 4.7 uA tail
+xapt apt pbias vdd vdd sg13_lv_pmos w=6u l=1u ng=1        $ 4.7 uA tail
 xap1 apm rep apt apt sg13_lv_pmos w=4u l=0.3u ng=1        $ gm/ID 20, L 0.3: 0.63 uA/um
 xap2 pbias vctrl apt apt sg13_lv_pmos w=4u l=0.3u ng=1
 xanm1 apm apm vss vss sg13_lv_nmos w=1u l=1u ng=1
@@ -78,20 +89,20 @@ xop2 pg2 icp2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * and two units, so the spur bench reads the up current as the sum of their drain
 * currents. The cascode is short and sized for six units, so swp carries little
 * capacitance and code 7 still leaves the sources in saturation.
-xpu pus pbias vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8      $ always-on unit
-xpu0 pus pg0 vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8       $ bit 0, one unit
-xpu1 pus pg1 vdd vdd sg13_lv_pmos w=96u l=0.5u ng=16      $ bit 1, two units
-xpu2 pus pg2 vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32     $ bit 2, four units
+xpu pus pbias vdd vdd sg13_lv_pmos w=96u l=1u ng=16      $ always-on unit
+xpu0 pus pg0 vdd vdd sg13_lv_pmos w=96u l=1u ng=16       $ bit 0, one unit
+xpu1 pus pg1 vdd vdd sg13_lv_pmos w=192u l=1u ng=32      $ bit 1, two units
+xpu2 pus pg2 vdd vdd sg13_lv_pmos w=384u l=1u ng=64     $ bit 2, four units
 xpuc swp pcas pus vdd sg13_lv_pmos w=16u l=0.13u ng=4     $ gm/ID 12 at six units, L 0.13: 5.5 uA/um
 xpuc0 swp pcas pus vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xpuc1 swp pcas pus vdd sg13_lv_pmos w=32u l=0.13u ng=8
 xpuc2 swp pcas pus vdd sg13_lv_pmos w=32u l=0.13u ng=8
 
 * DOWN SOURCES
-xnd dns ibias vss vss sg13_lv_nmos w=24u l=1u ng=4        $ always-on unit
-xnd0 dns ng0 vss vss sg13_lv_nmos w=24u l=1u ng=4
-xnd1 dns ng1 vss vss sg13_lv_nmos w=48u l=1u ng=8
-xnd2 dns ng2 vss vss sg13_lv_nmos w=96u l=1u ng=16
+xnd dns ibias vss vss sg13_lv_nmos w=48u l=2u ng=8        $ always-on unit
+xnd0 dns ng0 vss vss sg13_lv_nmos w=48u l=2u ng=8
+xnd1 dns ng1 vss vss sg13_lv_nmos w=96u l=2u ng=16
+xnd2 dns ng2 vss vss sg13_lv_nmos w=192u l=2u ng=32
 xndc swn ncas dns vss sg13_lv_nmos w=8u l=0.13u ng=2      $ gm/ID 12 at six units, L 0.13: 11.7 uA/um
 xndc0 swn ncas dns vss sg13_lv_nmos w=8u l=0.13u ng=2
 xndc1 swn ncas dns vss sg13_lv_nmos w=16u l=0.13u ng=4
@@ -113,9 +124,9 @@ xsnd dump gdnd swn vss sg13_lv_nmos w=12u l=0.13u ng=3
 * the driver delays cancel within each side at every corner. hold turns the
 * vctrl switches off through a header or footer and a forcing device. The dump
 * drivers carry the same devices tied off.
-* The output PMOS of the up vctrl driver is a third as wide as the others. Its
-* slower rising edge ends the up charge about 7 ps later, which moves the
-* static offset from 7.5 ps to near zero at tt.
+* The output PMOS of the up vctrl driver is two thirds as wide as the others.
+* Its slower rising edge ends the up charge about 2 ps later, which moves the
+* static offset from 2.0 ps to 0.3 ps at tt.
 xhnor holdn hold cp_hold vdd vss sg13g2_nor2_1
 xhinv holdx holdn vdd vss sg13g2_inv_1
 
@@ -125,7 +136,7 @@ xnuv nuv upb fuv vss sg13_lv_nmos w=3u l=0.13u ng=1
 xfuv fuv vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=2             $ footer
 xknuv nuv holdx vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 xkpuv nuv vdd vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xpouv gupv nuv vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2           $ offset trim, see above
+xpouv gupv nuv vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4           $ offset trim, see above
 xnouv gupv nuv vss vss sg13_lv_nmos w=9u l=0.13u ng=3
 
 xhud hud vss vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
@@ -158,16 +169,16 @@ xnodd gdnd ndd vss vss sg13_lv_nmos w=9u l=0.13u ng=3
 * DUMP BUFFER
 * Two five-transistor OTAs share the output, so one input pair always works from
 * vctrl of 0.3 V up to vdd - 0.3 V.
-xbnt bnt ibias vss vss sg13_lv_nmos w=6u l=1u ng=1        $ 19 uA tail
-xbn1 bnm vctrl bnt vss sg13_lv_nmos w=4u l=0.3u ng=1      $ gm/ID 18, L 0.3: 2.5 uA/um
-xbn2 dump dump bnt vss sg13_lv_nmos w=4u l=0.3u ng=1
-xbpm1 bnm bnm vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xbpm2 dump bnm vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xbpt bpt pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2     $ 19 uA tail
-xbp1 bpm vctrl bpt bpt sg13_lv_pmos w=8u l=0.3u ng=2      $ gm/ID 17, L 0.3: 1.1 uA/um
-xbp2 dump dump bpt bpt sg13_lv_pmos w=8u l=0.3u ng=2
-xbnm1 bpm bpm vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xbnm2 dump bpm vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xbnt bnt ibias vss vss sg13_lv_nmos w=12u l=2u ng=2       $ 19 uA tail
+xbn1 bnm vctrl bnt vss sg13_lv_nmos w=8u l=0.6u ng=2      $ W/L of gm/ID 18 at L 0.3 (2.5 uA/um), at twice W and L
+xbn2 dump dump bnt vss sg13_lv_nmos w=8u l=0.6u ng=2
+xbpm1 bnm bnm vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xbpm2 dump bnm vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xbpt bpt pbias vdd vdd sg13_lv_pmos w=24u l=1u ng=4       $ 19 uA tail
+xbp1 bpm vctrl bpt bpt sg13_lv_pmos w=16u l=0.6u ng=4     $ W/L of gm/ID 17 at L 0.3 (1.1 uA/um), at twice W and L
+xbp2 dump dump bpt bpt sg13_lv_pmos w=16u l=0.6u ng=4
+xbnm1 bpm bpm vss vss sg13_lv_nmos w=4u l=1u ng=1
+xbnm2 dump bpm vss vss sg13_lv_nmos w=4u l=1u ng=1
 xcdump dump vss cap_cmim w=18u l=18u                      $ 0.49 pF
 
 * PRECHARGE

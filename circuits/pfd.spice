@@ -8,12 +8,12 @@
 * UP PHASE FLOP
 xpua1 ua1 ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1          $ inv table 1/2, doubled for the series pair
 xpua2 arm_up rst ua1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnua arm_up rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1        $ inv table 2/4
-xpuq qbup arm_up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1       $ inv table 2/4, lifts qbup with its 20 fF
-xnuq1 qbup ref uq1 vss sg13_lv_nmos w=3u l=0.13u ng=1         $ 1.5 times the single device for the series pair
-xnuq2 uq1 arm_up vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xnuo qup qbup vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        $ keeper and guard only, inv table 0.5/1
-xpuo qup qbup vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnua arm_up rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1        $ inv table 2/4 doubled, for the 8 um pull-up gate
+xpuq qbup arm_up vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1       $ inv table 2/4 doubled, lifts qbup with its 20 fF
+xnuq1 qbup ref uq1 vss sg13_lv_nmos w=4.5u l=0.13u ng=1       $ series pair, 1.5 times inv table 2/4 times 1.5 for the output load
+xnuq2 uq1 arm_up vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1
+xnuo qup qbup vss vss sg13_lv_nmos w=2u l=0.13u ng=1          $ reset gate, guard and keeper, inv table 2/4
+xpuo qup qbup vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * UP KEEPERS
 * arm_up and qbup float for up to half a cycle, and for good with the
@@ -28,12 +28,12 @@ xpuk3 qbup qup vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 * DN PHASE FLOP
 xpda1 da1 fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1          $ same as the up flop
 xpda2 arm_dn rst da1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnda arm_dn rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xpdq qbdn arm_dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xndq1 qbdn fb dq1 vss sg13_lv_nmos w=3u l=0.13u ng=1
-xndq2 dq1 arm_dn vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xndo qdn qbdn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpdo qdn qbdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnda arm_dn rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xpdq qbdn arm_dn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xndq1 qbdn fb dq1 vss sg13_lv_nmos w=4.5u l=0.13u ng=1
+xndq2 dq1 arm_dn vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1
+xndo qdn qbdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xpdo qdn qbdn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * DN KEEPERS
 xndk1 armb_dn arm_dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -44,48 +44,41 @@ xndk3 qbdn qdn vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 xpdk3 qbdn qdn vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 
 * RESET
-* The shortest up and dn pulses are set by this NOR, two inverters and the two
-* flop stages behind them. The inverters must stay, because without them the
-* reset reaches the later flop before its qb has settled.
-xnr1 both qbup vss vss sg13_lv_nmos w=2u l=0.13u ng=1          $ inv table 2/4
-xnr2 both qbdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xpr1 nr1 qbup vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1          $ series pair, 1.5 times the single device
-xpr2 both qbdn nr1 vdd sg13_lv_pmos w=6u l=0.13u ng=1
-xnrd rdel both vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xprd rdel both vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnrs rst rdel vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xprs rst rdel vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* The reset is the AND of the true outputs qup and qdn, so it starts only once
+* both qb nodes are down. Its delay is an rppd into cap_cmim and the input of
+* the reset driver. R times C moves by 1.5 from ss to ff, a gate chain by 2.
+xna1 rstb qup na1 vss sg13_lv_nmos w=3u l=0.13u ng=1          $ series pair, 1.5 times inv table 2/4
+xna2 na1 qdn vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xpa1 rstb qup vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1        $ release only, half of inv table 0.5/1
+xpa2 rstb qdn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xrd rstb rdel vss rppd w=1u l=5u b=0                         $ 1.3 kohm
+xcd rdel vss cap_cmim w=3u l=3u                               $ 13.5 fF
+xnrs rst rdel vss vss sg13_lv_nmos w=3u l=0.13u ng=1          $ four flop gates, inv table 2/4 times 1.5
+xprs rst rdel vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
 
 * UP OUTPUTS
 * The complement leaves qb through two inverters and the true output through
 * an always-on transmission gate and one inverter, so both see two stages and
-* cross together. A weak cross-coupled pair pulls the crossings closer.
-xnux upx qbup vss vss sg13_lv_nmos w=1u l=0.13u ng=1           $ inv table 1/2
-xpux upx qbup vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnub upb upx vss vss sg13_lv_nmos w=2u l=0.13u ng=1           $ one pump driver plus wire, inv table 2/4
-xpub upb upx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xnut upt vdd qbup vss sg13_lv_nmos w=1u l=0.13u ng=1          $ same widths as the inverter it replaces
-xput upt vss qbup vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnuc up upt vss vss sg13_lv_nmos w=2u l=0.13u ng=1            $ matches the complement output stage
-xpuc up upt vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xnus1 upb up vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1         $ skew keeper
-xpus1 upb up vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1         $ a fifth of the output stage, so it never fights it
-xnus2 up upb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xpus2 up upb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+* cross together. No device in these paths is narrower than 2 um, because each
+* one's random delay goes straight into the static offset.
+xnux upx qbup vss vss sg13_lv_nmos w=2u l=0.13u ng=1           $ inv table 2/4
+xpux upx qbup vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xnub upb upx vss vss sg13_lv_nmos w=3u l=0.13u ng=1           $ one pump driver plus wire, inv table 2/4 times 1.5
+xpub upb upx vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xnut upt vdd qbup vss sg13_lv_nmos w=2u l=0.13u ng=1          $ same widths as the inverter it replaces
+xput upt vss qbup vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xnuc up upt vss vss sg13_lv_nmos w=3u l=0.13u ng=1            $ matches the complement output stage
+xpuc up upt vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
 
 * DN OUTPUTS
-xndx dnx qbdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpdx dnx qbdn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xndb dnb dnx vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xpdb dnb dnx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xndt dnt vdd qbdn vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpdt dnt vss qbdn vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xndc dn dnt vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xpdc dn dnt vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xnds1 dnb dn vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xpds1 dnb dn vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-xnds2 dn dnb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xpds2 dn dnb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xndx dnx qbdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xpdx dnx qbdn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xndb dnb dnx vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xpdb dnb dnx vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xndt dnt vdd qbdn vss sg13_lv_nmos w=2u l=0.13u ng=1
+xpdt dnt vss qbdn vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xndc dn dnt vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xpdc dn dnt vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
 
 * CLOCK LOAD BALANCE
 * The guard flops are clocked through a buffer on fb, and ref carries an
@@ -117,8 +110,8 @@ xcw_armb_dn armb_dn vss cparasitic c=1f
 xcw_dq1 dq1 vss cparasitic c=1f
 xcw_qbdn qbdn vss cparasitic c=3f
 xcw_qdn qdn vss cparasitic c=2f
-xcw_nr1 nr1 vss cparasitic c=1f
-xcw_both both vss cparasitic c=1f
+xcw_na1 na1 vss cparasitic c=1f
+xcw_rstb rstb vss cparasitic c=1f
 xcw_rdel rdel vss cparasitic c=1f
 xcw_rst rst vss cparasitic c=3f
 xcw_upx upx vss cparasitic c=1f

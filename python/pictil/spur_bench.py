@@ -74,15 +74,22 @@ def charge_run(bench, vctrl, centre):
 
 
 def run(bench):
-    """The pump drives the filter and the VCO's varactor load at the lock vctrl. The lock point
-    is the real reference-to-feedback skew at which the pump's net charge per cycle is zero.
-    The pump's charge gain is the slope of a line through the measured cycles of all the
-    deck's skews, and the zero lies that slope's way from the last skew, which must be within
-    MISS of it. The ripple there is turned into the spur with the VCO gain measured at the
-    same corner."""
+    """The pump drives the filter and the VCO's varactor load at the lock vctrl, and the ripple
+    at the zero-charge skew is turned into the spur with the VCO gain measured at the same
+    corner."""
     out = {}
     band, vctrl, kvco = lock_point(bench)
     out["lock_band"], out["vctrl_v"], out["kvco_mhz_per_v"] = band, vctrl, kvco / 1e6
+    out.update(zero_charge(bench, vctrl, kvco))
+    return out
+
+
+def zero_charge(bench, vctrl, kvco):
+    """The lock point is the real reference-to-feedback skew at which the pump's net charge per
+    cycle is zero. The pump's charge gain is the slope of a line through the measured cycles
+    of all the deck's skews, and the zero lies that slope's way from the last skew, which must
+    be within MISS of it."""
+    out = {}
 
     # zero-charge skew, a new run about the last zero only when the deck's own moves ran out
     centre = 0.0
