@@ -75,3 +75,6 @@ tt).
 
 The pfd bench's own floor of 150 ps at every corner is missed at ff (114 ps). A reset made of
 gate delays that gives about 150 ps at tt gives about 110 ps at ff, so the two cannot both hold.
+
+The present cell holds this loop again, with an rppd and cap_cmim section ahead of the reset
+driver (see "pfd: reset pulse outside 160 to 200 ps over corners").
