@@ -94,6 +94,10 @@ def test_groups_take_their_own_devices_only():
     assert not split.member("other", "cp", "xpu")
     assert split.member("outside", "bias", "xpa")
     assert not split.member("outside", "cp", "xbnm1")
+    assert split.member("flops", "pfd", "xna1")
+    assert split.member("flops", "pfd", "xcd")
+    assert not split.member("flops", "pfd", "xnux")
+    assert split.member("outputs", "pfd", "xnux")
     assert split.member("all", "pfd", "xpua1")
     assert not split.member("none", "pfd", "xpua1")
 

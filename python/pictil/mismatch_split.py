@@ -36,7 +36,7 @@ GROUPS = {
     "amplifier": {"cp": r"x(ant|an\d|apm\d|apt|ap\d|anm\d|amp\w*)$"},
     "drivers": {"cp": r"x(s[pn][vd]|h[ud][vd]|[pn][ud][vd]|f[ud][vd]|k[pn][ud][vd]|[pn]o[ud][vd]|"
                       r"hnor|hinv|drv\w*)$"},
-    "flops": {"pfd": r"x([pn][ud](a\d?|q\d?|o|k\d)|[pn]r[12sd]|nr[12]|r\w*)$"},
+    "flops": {"pfd": r"x([pn][ud](a\d?|q\d?|o|k\d)|[pn]r[12sd]|nr[12]|[pn]a[12]|cd|r\w*)$"},
     "outputs": {"pfd": r"x([pn][ud]([xbtc]|s\d)|out\w*)$"},
 }
 ORDER = ["all", "none", *GROUPS, "other", "outside"]
