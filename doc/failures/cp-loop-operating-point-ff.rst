@@ -1,0 +1,36 @@
+cp: the transistor loop's operating point at ff fails with the matched pump
+==========================================================================
+
+With the pump of commit d40a246 the loop bench meets its rows at tt and ss, but at ff its closed
+run (the deck after the held run, with the reference phase and vctrl that the held run found)
+stops before the transient starts. Gmin stepping, true gmin stepping and source stepping all
+fail, and the transient operating point ends with "timestep too small" at the bandgap's npn in
+the bias cell, after singular-matrix warnings inside the VCO's varactor bias resistor (signoff
+sim signoff/pictil.toml loop --corner ff -j 1).
+
+We reran that one deck's operating point with the pump and detector swapped between commits
+4fca47e and d40a246, and with the width of the trimmed driver PMOS (xpouv) changed alone:
+
+=============================================  ==============================================
+Cells                                          Closed-run operating point at ff
+=============================================  ==============================================
+pfd and cp of 4fca47e                          converges (source stepping)
+pfd of d40a246, cp of 4fca47e                  converges
+pfd of 4fca47e, cp of d40a246                  fails
+cp of d40a246 with xpouv at 6 or 15 um         converges
+cp of d40a246 with xpouv at 9, 12, 13, 16 um   fails
+cp of d40a246 with xpouv at 18 um              fails
+=============================================  ==============================================
+
+With xpouv at 15 um the whole loop bench meets its rows at ff and ss, and the held run at tt
+then fails in the same way.
+
+Cause: Not found. The outcome turns on a device that carries no current at the operating point
+(the pump is held, so that PMOS only ties its switch gate to vdd), and both the 4fca47e cells and
+these cells already needed source stepping after gmin stepping failed. The operating point of
+the whole loop is close to failing whatever the pump holds, as seen before outside signoff at tt
+(the design review, finding R37).
+
+Result: The cell keeps xpouv at 12 um, with which the spur, model and noise figures were taken.
+The loop at ff is open until its deck reaches the operating point by a path that does not hang
+on chance, for example from the held run's own solution.
