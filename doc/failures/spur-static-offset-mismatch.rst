@@ -96,3 +96,22 @@ Over the ten samples at tt the signed offset runs from -5.08 to 5.19 ps (sigma 3
 5.19 ps at sample 3), the charge gain from 0.971 to 1.024 and the spur from -74.7 to -71.1 dBc.
 Before the last two changes (dump buffer and trim) the same samples gave -5.22 to 7.34 ps about a
 nominal 1.99 ps.
+
+The split of the changed cells (same command with the cells file of the run above, commit
+d40a246, at the nominal lock point) shows what is left. The switch drivers now set the spread,
+ahead of the detector's outputs and flops, so a single-stage driver (one inverter pair fewer in
+the edge path) is the next step if the row needs more margin.
+
+================  =========  =========  ==========  =============
+Group             Least      Greatest   Sigma       Charge gain
+                  (ps)       (ps)       (ps)
+================  =========  =========  ==========  =============
+sources           -2.25      2.28       1.42        0.976..1.038
+replica           -2.01      3.25       1.65        0.981..1.011
+drivers           -5.41      2.43       2.54        0.987..1.020
+flops             -1.80      3.70       1.81        0.977..1.018
+outputs           -2.72      3.76       1.88        0.982..1.010
+other             -0.62      1.90       0.64        0.983..1.011
+================  =========  =========  ==========  =============
+
+The group figures include the nominal offset of 0.3 ps.
