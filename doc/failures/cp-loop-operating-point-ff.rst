@@ -31,6 +31,11 @@ these cells already needed source stepping after gmin stepping failed. The opera
 the whole loop is close to failing whatever the pump holds, as seen before outside signoff at tt
 (the design review, finding R37).
 
+With 1 Gohm in place of 100 Gohm from every node to ground (the deck's rshunt, at most 1.3 nA
+a node), dynamic gmin stepping, the first method, completes in the failing ff closed run with
+xpouv at 12 um and in the failing tt held run with xpouv at 15 um. A top-level nodeset of rep,
+dump and pbias, itl1 of 1000, and 100 gmin and source steps did not help.
+
 Result: The cell keeps xpouv at 12 um, with which the spur, model and noise figures were taken.
-The loop at ff is open until its deck reaches the operating point by a path that does not hang
-on chance, for example from the held run's own solution.
+The loop at ff stays open until the loop deck takes a smaller rshunt or another path to its
+operating point.
