@@ -34,7 +34,10 @@ the whole loop is close to failing whatever the pump holds, as seen before outsi
 With 1 Gohm in place of 100 Gohm from every node to ground (the deck's rshunt, at most 1.3 nA
 a node), dynamic gmin stepping, the first method, completes in the failing ff closed run with
 xpouv at 12 um and in the failing tt held run with xpouv at 15 um. A top-level nodeset of rep,
-dump and pbias, itl1 of 1000, and 100 gmin and source steps did not help.
+dump and pbias, itl1 of 1000, and 100 gmin and source steps did not help. The whole loop bench
+with rshunt=1e9 in a copy of commit 0addf31 meets every loop row at tt (count error 0, sign 1,
+model agreement 2.45 %, 18.35 mW) and at ff (0, 1, 2.97 %, 22.53 mW), where the deck as it stands
+gives none (signoff sim signoff/pictil.toml loop --corner CORNER -j 1).
 
 Result: The cell keeps xpouv at 12 um, with which the spur, model and noise figures were taken.
 The loop at ff stays open until the loop deck takes a smaller rshunt or another path to its
