@@ -37,8 +37,8 @@ xpouv at 12 um and in the failing tt held run with xpouv at 15 um. A top-level n
 dump and pbias, itl1 of 1000, and 100 gmin and source steps did not help. The whole loop bench
 with rshunt=1e9 in a copy of commit 0addf31 meets every loop row at tt (count error 0, sign 1,
 model agreement 2.45 %, 18.35 mW), ss (0, 1, 1.48 %, 14.36 mW) and ff (0, 1, 2.97 %, 22.53 mW),
-where the deck as it stands
-gives none (signoff sim signoff/pictil.toml loop --corner CORNER -j 1).
+and the deck as it stands gives none at ff
+(signoff sim signoff/pictil.toml loop --corner CORNER -j 1).
 
 Result: The cell keeps xpouv at 12 um, with which the spur, model and noise figures were taken.
 The loop at ff stays open until the loop deck takes a smaller rshunt or another path to its
