@@ -100,10 +100,10 @@ xcw_fbclk_b fbclk_b 0 cparasitic c=2f
 
 .save v(xdut.vco_p) v(xdut.vco_n) v(xdut.ref) v(xdut.fb) v(xdut.vctrl) v(xdut.xlpf.zero)
 + v(vdd) i(vsup)
-* On the extracted ILFD core the operating point at tt fails gmin and source stepping
-* and the transient operating point then crawls. 100 Gohm from every node to ground lets
-* gmin or source stepping finish at tt, ss and ff, and draws at most 13 pA a node.
-.options klu method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 rshunt=1e11
+* The whole loop's operating point is marginal, and whether gmin or source stepping finishes
+* turns on small changes. 1 Gohm from every node to ground lets it finish at tt, ss and ff with
+* the matched pump, and draws at most 1.3 nA a node.
+.options klu method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 rshunt=1e9
 .tran 2p {tstop} 0 {tmax}
 
 .control

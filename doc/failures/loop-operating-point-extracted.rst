@@ -19,3 +19,12 @@ cycles wrong with correction_sign 1, but the held run at ff then crawled in the 
 ff each reached their operating point, by source stepping at tt and ff and by gmin stepping at
 ss, in 10 to 20 s. The stepping is sensitive to such small changes, so a deck that crawls
 again points here first.
+
+With the matched pump and the RC reset of the detector the closed run at ff failed its operating
+point again with 100 Gohm (see "cp: the transistor loop's operating point at ff fails with the
+matched pump"). The deck now sets ``rshunt=1e9``, 1 Gohm a node and at most 1.3 nA. On vctrl that
+is 75 uV/us across C1, and as a pump offset 0.02 ps, both far below what the benches resolve.
+In a copy of the tree with that value the loop bench met every row at tt, ss and ff (count_error
+0 and correction_sign 1 at each, model agreement 2.45, 1.48 and 2.97 %). The operating point
+stays sensitive to small changes of the deck, so a deck that fails to start points here first,
+and a start from the held run's own solution is the lasting fix that is not built.
