@@ -8,12 +8,12 @@
 * UP PHASE FLOP
 xpua1 ua1 ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1          $ inv table 1/2, doubled for the series pair
 xpua2 arm_up rst ua1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnua arm_up rst vss vss sg13_lv_nmos w=6u l=0.13u ng=1        $ inv table 2/4 times 3, for the 8 um pull-up gate
+xnua arm_up rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1        $ inv table 2/4 doubled, for the 8 um pull-up gate
 xpuq qbup arm_up vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1       $ inv table 2/4 doubled, lifts qbup with its 20 fF
 xnuq1 qbup ref uq1 vss sg13_lv_nmos w=4.5u l=0.13u ng=1       $ series pair, 1.5 times inv table 2/4 times 1.5 for the output load
 xnuq2 uq1 arm_up vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1
-xnuo qup qbup vss vss sg13_lv_nmos w=3u l=0.13u ng=1          $ reset gate, guard and keeper, inv table 2/4 times 1.5
-xpuo qup qbup vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xnuo qup qbup vss vss sg13_lv_nmos w=2u l=0.13u ng=1          $ reset gate, guard and keeper, inv table 2/4
+xpuo qup qbup vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * UP KEEPERS
 * arm_up and qbup float for up to half a cycle, and for good with the
@@ -28,12 +28,12 @@ xpuk3 qbup qup vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 * DN PHASE FLOP
 xpda1 da1 fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1          $ same as the up flop
 xpda2 arm_dn rst da1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnda arm_dn rst vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+xnda arm_dn rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xpdq qbdn arm_dn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
 xndq1 qbdn fb dq1 vss sg13_lv_nmos w=4.5u l=0.13u ng=1
 xndq2 dq1 arm_dn vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1
-xndo qdn qbdn vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xpdo qdn qbdn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xndo qdn qbdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xpdo qdn qbdn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * DN KEEPERS
 xndk1 armb_dn arm_dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -45,17 +45,16 @@ xpdk3 qbdn qdn vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
 
 * RESET
 * The reset is the AND of the true outputs qup and qdn, so it starts only once
-* both qb nodes are down. Its delay is a short rhigh into a pmos gate. The
-* rhigh falls with heat and the gate capacitance is smaller at ss, so the pair
-* alone is faster at ss than at ff.
-xna1 rstb qup na1 vss sg13_lv_nmos w=4.5u l=0.13u ng=1        $ series pair, 2.25 times inv table 2/4
-xna2 na1 qdn vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1
+* both qb nodes are down. Its delay is an rppd into cap_cmim and the input of
+* the reset driver. R times C moves by 1.5 from ss to ff, a gate chain by 2.
+xna1 rstb qup na1 vss sg13_lv_nmos w=3u l=0.13u ng=1          $ series pair, 1.5 times inv table 2/4
+xna2 na1 qdn vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 xpa1 rstb qup vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1        $ release only, half of inv table 0.5/1
 xpa2 rstb qdn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xrd rstb rdel vss rhigh w=0.5u l=0.5u b=0                     $ 1.9 kohm, a sixth of it contact
-xcd vdd rdel vdd vdd sg13_lv_pmos w=1u l=0.9u ng=1            $ gate as capacitor
-xnrs rst rdel vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1        $ four flop gates, inv table 2/4 times 2.25
-xprs rst rdel vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1
+xrd rstb rdel vss rppd w=1u l=5u b=0                         $ 1.3 kohm
+xcd rdel vss cap_cmim w=3u l=3u                               $ 13.5 fF
+xnrs rst rdel vss vss sg13_lv_nmos w=3u l=0.13u ng=1          $ four flop gates, inv table 2/4 times 1.5
+xprs rst rdel vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
 
 * UP OUTPUTS
 * The complement leaves qb through two inverters and the true output through
