@@ -191,8 +191,11 @@ with the attempt because the pfd bench missed at tt and ss. The window needs bot
 whose gate part is at most about 140 ps at tt, so that ss stays under 200 ps, and a delay that
 is at least a third shorter at ss than at ff. For a gate part of 100 ps at tt and an element of
 80 ps, a must be at most 0.75 and b at least 1.11. No resistor and capacitor pair of the kit
-does that. A stage starved in weak inversion would at tt, ss and ff, but it needs a gate bias
-near threshold that the detector does not have, and it would be slowest at ss_cold.
+does that. Nor does a stage starved in weak inversion. A 10 um nmos with its gate held at a fixed
+0.35, 0.45 or 0.55 V, discharging about 10 fF of cap_cmim from the supply to 0.6 V, takes 2013,
+1458 and 2013 ps, 336, 283 and 295 ps, or 97, 97 and 82 ps at tt, ss and ff (scratch deck). Only
+the deepest bias is shorter at ss than at tt by enough, and it is no longer at ff. Such a stage
+would also need a bias near threshold that the detector does not have.
 
 The figures come from the schematic. The loop figures are from the pfd bench, case 0, with the
 pump fed from the bias cell, by ``make bench-pfd CORNER=C`` at commit 5de9553 and by
