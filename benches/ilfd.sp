@@ -39,22 +39,34 @@ vc0 array0 0 {vdd*(array - 2*floor(array/2))}
 xrtp tankp_s tankp vss rppd w=2u l=0.5u b=0                    $ 100 ohm
 xrtn tankn_s tankn vss rppd w=2u l=0.5u b=0
 
-* BIAS FEEDS
-ibuf vdda ibias_buf 50u
-iilfd vdd ibias_ilfd 50u
+* BIAS
+* The bias cell feeds vcobuf, outbuf and the core as in the loop, from vdda so that
+* core_idd_ma counts the core alone. The pump's and the VCO's outputs sink into
+* their cells' reference diodes.
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+xbias en ibias_cp ibias_vco ibias_buf ibias_ilfd ibias_out vmid vdda vss bias
+xlcp ibias_cp ibias_cp vss vss sg13_lv_nmos w=12u l=0.5u ng=2
+xlvco ibias_vco ibias_vco vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xcvmid vmid vss cap_cmim w=10u l=10u
+xcw_ivco ibias_vco vss cparasitic c=20f
+xcw_ibuf ibias_buf vss cparasitic c=20f
+xcw_iilfd ibias_ilfd vss cparasitic c=20f
+xcw_iout ibias_out vss cparasitic c=20f
 
 * VCOBUF
 xbuf tankp tankn buf_p buf_n ibias_buf vdda vss vcobuf
 
 * OUTBUF
 * The real cell is the load by default. The copy of its input stage is kept for
-* the comparison of the two, because it understates the load.
+* the comparison of the two, because it understates the load, and outbuf's
+* reference diode then takes the bias output.
 .if (loads == 1)
-ibout vdda ibias_out 50u
 xout buf_p buf_n lo_p lo_n ibias_out vdda vss outbuf
 xclp lo_p vss cap_cmim w=11.55u l=11.55u
 xcln lo_n vss cap_cmim w=11.55u l=11.55u
 .else
+xlout ibias_out ibias_out vss vss sg13_lv_nmos w=4u l=0.3u ng=2
 vob obb 0 {vdd/2}
 xcop buf_p obp cap_cmim w=5.2u l=5.2u
 xcon buf_n obn cap_cmim w=5.2u l=5.2u

@@ -26,6 +26,21 @@ vsup vdd 0 {vdd}
 vaux vdda 0 {vdd}
 vgnd vss 0 0
 
+* BIAS
+* The bias cell feeds each block in the deck as in the loop, from vdda so that
+* core_idd_ma counts the core alone. Every output with no block of its own here
+* sinks into the reference diode of the cell it feeds.
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+xbias en ibias_cp ibias_vco ibias_buf ibias_ilfd ibias_out vmid vdda vss bias
+xlcp ibias_cp ibias_cp vss vss sg13_lv_nmos w=12u l=0.5u ng=2
+xlvco ibias_vco ibias_vco vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xcvmid vmid vss cap_cmim w=10u l=10u
+xcw_ivco ibias_vco vss cparasitic c=20f
+xcw_ibuf ibias_buf vss cparasitic c=20f
+xcw_iilfd ibias_ilfd vss cparasitic c=20f
+xcw_iout ibias_out vss cparasitic c=20f
+
 * KIT RESISTOR PROBE
 * The same rppd geometry at 0.1 V gives this corner's resistance, which sizes the
 * source resistors below.
@@ -39,9 +54,7 @@ vtp tankp_s 0 sin({vdd} {vin} {fin} 0 0 0)
 vtn tankn_s 0 sin({vdd} {vin} {fin} 0 0 180)
 xrtp tankp_s tankp vss rppd w=2u l=0.5u b=0                    $ 100 ohm
 xrtn tankn_s tankn vss rppd w=2u l=0.5u b=0
-ibuf vdda ibias_buf 50u
 xbuf tankp tankn buf_p buf_n ibias_buf vdda vss vcobuf
-ibout vdda ibias_out 50u
 xout buf_p buf_n lo_p lo_n ibias_out vdda vss outbuf
 xclp lo_p vss cap_cmim w=11.55u l=11.55u
 xcln lo_n vss cap_cmim w=11.55u l=11.55u
@@ -49,6 +62,7 @@ xcw_tp tankp vss cparasitic c=5f
 xcw_tn tankn vss cparasitic c=5f
 xcw_bp buf_p vss cparasitic c=8f
 xcw_bn buf_n vss cparasitic c=8f
+xlilfd ibias_ilfd ibias_ilfd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 .if (rtest > 0)
 xrtest buf_p buf_n vss rppd w=2u l={(rtest/kres - 35.1)*2/258*1e-6} b=0
 .endif
@@ -73,7 +87,8 @@ xcw_bp buf_p vss cparasitic c=8f
 xcw_bn buf_n vss cparasitic c=8f
 
 * CORE, TRANSFORMER AND PRESCALER
-iilfd vdd ibias_ilfd 50u
+xlbuf ibias_buf ibias_buf vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+xlout ibias_out ibias_out vss vss sg13_lv_nmos w=4u l=0.3u ng=2
 xilfd buf_p buf_n dp dn sp sn tail array2 array1 array0 ibias_ilfd vdd vss ilfd_core
 xxfmr dp dn vdd sp sn tail vss ilfd_xfmr
 xpre dp dn fb vdda vss prescaler

@@ -75,13 +75,16 @@ hout out 0 vsense 1
 .if (case == 3)
 * FILTER
 * vctrl carries the filter, the varactor pair and the idle pump as in the model's
-* filter fit, and is left open: 10 Gohm sets its level.
+* filter fit, and is left open: 10 Gohm sets its level. The pump takes its
+* current and vmid from the bias cell, as in the loop.
 xlpf vctrl vdd 0 lpf
 xvar_p vctrl vdd vctrl 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=36 rfmode=1
 xvar_n vctrl vdd vctrl 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=36 rfmode=1
-iref pref 0 75u
-xpm1 pref pref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xpm2 ibias pref vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
+xbias vdd ibias ibias_vco ibias_buf ibias_ilfd ibias_out vmid vdd 0 bias
+xlvco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xlbuf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xlilfd ibias_ilfd ibias_ilfd 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xlout ibias_out ibias_out 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
 rup up 0 1k
 rupb upb vdd 1k
 rdn dn 0 1k
@@ -92,8 +95,6 @@ ri1 icp1 vdd 1k
 ri0 icp0 vdd 1k
 rcph cp_hold 0 1k
 rpre pre 0 1k
-vvmid vmidc 0 {vdd/2}
-rvmid vmidc vmid 10k
 xcp up upb dn dnb hold ibias icp2 icp1 icp0 cp_hold pre vmid vctrl vdd 0 cp
 vlevel level 0 dc {vc} ac 1
 rlevel level vctrl 10G
@@ -105,15 +106,20 @@ rlevel level vctrl 10G
 * prescaler loads the primary. A 1 nF capacitor in series with the sense source
 * shorts the primary at the ILFD's frequency, so the noise is the current the
 * tank would get. The admittance run then turns the tail off and opens the short.
+* The bias cell feeds the three blocks as in the loop, from vdda. Its ILFD output
+* has a 1 Tohm path to ground, which the admittance run makes 1 mohm to turn the
+* tail off.
 vtp tankp 0 dc {vdd} ac 1
 vtn tankn 0 dc {vdd}
-ibuf vdda ibias_buf 50u
+xbias vdda ibias_cp ibias_vco ibias_buf ibias_ilfd ibias_out vmid vdda 0 bias
+xlcp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=12u l=0.5u ng=2
+xlvco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+xcvmid vmid 0 cap_cmim w=10u l=10u
+rtailoff ibias_ilfd 0 1e12
 xbuf tankp tankn buf_p buf_n ibias_buf vdda 0 vcobuf
-ibout vdda ibias_out 50u
 xout buf_p buf_n lo_p lo_n ibias_out vdda 0 outbuf
 xclp lo_p 0 cap_cmim w=11.55u l=11.55u
 xcln lo_n 0 cap_cmim w=11.55u l=11.55u
-iilfd vdd ibias_ilfd 50u
 xilfd buf_p buf_n dp dn sp sn tail array2 array1 array0 ibias_ilfd vdd 0 ilfd_core
 xxfmr dp dn vdd sp sn tail 0 ilfd_xfmr
 va2 array2 0 {vdd*floor(array/4)}
@@ -193,7 +199,7 @@ if case_bench = 4
   setplot noise1
   write noise_ilfd.raw
   destroy all
-  alter iilfd dc = 0
+  alter rtailoff r = 1e-3
   alter cshort c = 1e-21
   let f_low = 0.99 * fdiv_bench
   let f_high = 1.01 * fdiv_bench

@@ -55,19 +55,13 @@ va1 array1 0 {vdd*(floor(array/2) - 2*floor(array/4))}
 va0 array0 0 {vdd*(array - 2*floor(array/2))}
 
 * ONE OSCILLATOR
-* The VCO with its coil and bias mirror, vcobuf, and vcobuf's loads as the vco
-* bench has them. ivco is the current into the VCO's bias mirror.
-.subckt osc outp outn dp dn vctrl band4 band3 band2 band1 band0 array2 array1 array0 vdd aux
-+ params: ivco=50u
-xvco outp outn vctrl band4 band3 band2 band1 band0 ibias lp ln vdd 0 vco
+* The VCO with its coil, vcobuf, and vcobuf's loads as the vco bench has them,
+* each block fed from the bias output named after it.
+.subckt osc outp outn dp dn vctrl band4 band3 band2 band1 band0 array2 array1 array0
++ ibias_vco ibias_buf ibias_ilfd ibias_out vdd aux
+xvco outp outn vctrl band4 band3 band2 band1 band0 ibias_vco lp ln vdd 0 vco
 xcoil lp ln vdd 0 vco_coil
-iref pref 0 {ivco}
-xpref pref pref aux aux sg13_lv_pmos w=4u l=0.5u ng=2
-xpout ibias pref aux aux sg13_lv_pmos w=4u l=0.5u ng=2
-ibuf aux ibias_buf 50u
 xbuf outp outn buf_p buf_n ibias_buf aux 0 vcobuf
-iilfd aux ibias_ilfd 50u
-iout aux ibias_out 50u
 xilfd buf_p buf_n dp dn sp sn ilfd_tail array2 array1 array0 ibias_ilfd aux 0 ilfd_core
 xxfmr dp dn aux sp sn ilfd_tail 0 ilfd_xfmr
 xout buf_p buf_n lo_p lo_n ibias_out aux 0 outbuf
@@ -81,12 +75,30 @@ xrpre_p pre_out_p pre_in_p 0 rppd w=0.5u l=40u b=0
 xrpre_n pre_out_n pre_in_n 0 rppd w=0.5u l=40u b=0
 .ends osc
 
+* BIAS
+* One bias cell for each oscillator, on aux as in the vco bench, with its pump
+* output in the pump's reference diode.
+.subckt feed ibias_vco ibias_buf ibias_ilfd ibias_out aux
+ren aux en 1k
+xbias en ibias_cp ibias_vco ibias_buf ibias_ilfd ibias_out vmid aux 0 bias
+xlcp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=12u l=0.5u ng=2
+xcvmid vmid 0 cap_cmim w=10u l=10u
+xcw_ivco ibias_vco 0 cparasitic c=20f
+xcw_ibuf ibias_buf 0 cparasitic c=20f
+xcw_iilfd ibias_ilfd 0 cparasitic c=20f
+xcw_iout ibias_out 0 cparasitic c=20f
+.ends feed
+
 .if (case == 1)
 * REFERENCE AND KICKED COPIES
 * Both start from the same kick and share every time step, so the phase between
 * them moves only by the sensitivity kicks.
-xref ref_p ref_n ref_dp ref_dn vctrl band4 band3 band2 band1 band0 array2 array1 array0 vdd aux osc
-xkck kck_p kck_n kck_dp kck_dn vctrl band4 band3 band2 band1 band0 array2 array1 array0 vdd aux osc
+xref ref_p ref_n ref_dp ref_dn vctrl band4 band3 band2 band1 band0 array2 array1 array0
++ ref_ivco ref_ibuf ref_iilfd ref_iout vdd aux osc
+xref_feed ref_ivco ref_ibuf ref_iilfd ref_iout aux feed
+xkck kck_p kck_n kck_dp kck_dn vctrl band4 band3 band2 band1 band0 array2 array1 array0
++ kck_ivco kck_ibuf kck_iilfd kck_iout vdd aux osc
+xkck_feed kck_ivco kck_ibuf kck_iilfd kck_iout aux feed
 istart_ref ref_p 0 pulse(0 {kick} 20p 20p 20p 40p 1)
 istart_kck kck_p 0 pulse(0 {kick} 20p 20p 20p 40p 1)
 
@@ -107,9 +119,13 @@ ipush xkck.xvco.tail 0 pwl(0 0 1 0)
 * TANK WITH THE TAIL OFF
 * With no tail current the pair is off and nothing else carries DC, so the
 * tank's loss gives its noise by Nyquist. The varactors then need no .noise,
-* whose thermal noise is unreliable for a fully inverted MOS varactor.
-xtank tank_p tank_n tank_dp tank_dn vctrl band4 band3 band2 band1 band0 array2 array1 array0 vdd aux
-+ osc ivco=0
+* whose thermal noise is unreliable for a fully inverted MOS varactor. The VCO's
+* bias input is grounded to turn the tail off, and the bias output that would
+* feed it sinks into a diode of the VCO's reference size.
+xtank tank_p tank_n tank_dp tank_dn vctrl band4 band3 band2 band1 band0 array2 array1 array0
++ 0 tank_ibuf tank_iilfd tank_iout vdd aux osc
+xtank_feed tank_ivco tank_ibuf tank_iilfd tank_iout aux feed
+xlvco tank_ivco tank_ivco 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 iprobe tank_n tank_p dc 0 ac 1
 .endif
 

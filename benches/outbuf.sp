@@ -19,11 +19,18 @@ outbuf testbench: vcobuf-like drive, 200 fF mixer load a side
 vsup vdd 0 {vdd}
 vbias_sup vdd_bias 0 {vdd}
 
-* BIAS MIRROR
-* Fed from its own supply so that idd counts the cell alone.
-iref bias_ref 0 50u
-xmref bias_ref bias_ref vdd_bias vdd_bias sg13_lv_pmos w=4u l=1u ng=2
-xmout ibias bias_ref vdd_bias vdd_bias sg13_lv_pmos w=4u l=1u ng=2
+* BIAS
+* The bias cell feeds outbuf as in the loop, from its own supply so that idd counts
+* outbuf alone. Its other outputs sink into the reference diodes of their cells.
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+xbias en ibias_cp ibias_vco ibias_buf ibias_ilfd ibias vmid vdd_bias 0 bias
+xlcp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=12u l=0.5u ng=2
+xlvco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+xlbuf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
+xlilfd ibias_ilfd ibias_ilfd 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
+xcvmid vmid 0 cap_cmim w=10u l=10u
+xcw_iout ibias 0 cparasitic c=20f
 
 * VCOBUF-LIKE SOURCE
 vsrcp srcp 0 dc {vcm} sin({vcm} {vin} {fin})

@@ -29,8 +29,7 @@ xrtn tankn_s tankn vss rppd w=2u l=0.5u b=0
 
 * BIAS
 * The bias cell feeds the blocks as in the loop, each output through an ammeter. Its
-* current follows the rppd corner (45 uA at ss), which the blocks' own testbenches
-* leave out with their 50 uA sources.
+* current follows the rppd corner (45 uA at ss).
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 xbias en ibias_cp ibias_vco ibias_buf ibias_ilfd ibias_out vmid vdd vss bias

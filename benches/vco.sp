@@ -19,7 +19,6 @@ PICTIL vco: LC VCO with its coil, loaded by vcobuf and its loads as in the loop
 .param calibrate = 1
 .param target = 6.4            ; GHz, aim of a band search
 .param array = {floor(band/4)}
-.param ivco = 50u              ; reference into the bias mirror
 
 .csparam vdd_bench = {vdd}
 .csparam sweep_bench = {sweep}
@@ -40,13 +39,22 @@ vsup vdd 0 {vdd}
 vaux aux 0 {vdd}
 
 * VCO AND COIL
-xvco outp outn vctrl band4 band3 band2 band1 band0 ibias lp ln vdd 0 vco
+xvco outp outn vctrl band4 band3 band2 band1 band0 ibias_vco lp ln vdd 0 vco
 xcoil lp ln vdd 0 vco_coil
 
-* BIAS MIRROR
-iref pref 0 {ivco}
-xpref pref pref aux aux sg13_lv_pmos w=4u l=0.5u ng=2
-xpout ibias pref aux aux sg13_lv_pmos w=4u l=0.5u ng=2
+* BIAS
+* The bias cell feeds the VCO and vcobuf's loads as in the loop. It sits on aux, so
+* that idd_ma counts the VCO alone, and its pump output sinks into the pump's
+* reference diode.
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+xbias en ibias_cp ibias_vco ibias_buf ibias_ilfd ibias_out vmid aux 0 bias
+xlcp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=12u l=0.5u ng=2
+xcvmid vmid 0 cap_cmim w=10u l=10u
+xcw_ivco ibias_vco 0 cparasitic c=20f
+xcw_ibuf ibias_buf 0 cparasitic c=20f
+xcw_iilfd ibias_ilfd 0 cparasitic c=20f
+xcw_iout ibias_out 0 cparasitic c=20f
 
 * CONTROL VOLTAGE
 * A sweep steps vtune from level to level, so the source is made stiff (40 ps)
@@ -68,12 +76,9 @@ rb1 bit1 band1 1k
 rb0 bit0 band0 1k
 
 * VCOBUF
-ibuf aux ibias_buf 50u
 xbuf outp outn buf_p buf_n ibias_buf aux 0 vcobuf
 
 * VCOBUF LOADS AS IN THE LOOP
-iilfd aux ibias_ilfd 50u
-iout aux ibias_out 50u
 xilfd buf_p buf_n dp dn sp sn ilfd_tail array2 array1 array0 ibias_ilfd aux 0 ilfd_core
 xxfmr dp dn aux sp sn ilfd_tail 0 ilfd_xfmr
 xout buf_p buf_n lo_p lo_n ibias_out aux 0 outbuf

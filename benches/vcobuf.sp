@@ -28,10 +28,20 @@ vtn tankn_s 0 sin({vdd} {vin} {fin} 0 0 180)
 rtp tankp_s tankp 100
 rtn tankn_s tankn 100
 
-* BIAS FEEDS
-ibuf vdd ibias_buf 50u
-iilfd vdda ibias_ilfd 50u
-iout vdda ibias_out 50u
+* BIAS
+* The bias cell feeds vcobuf and its loads as in the loop, from vdda so that idd_ma
+* counts vcobuf alone. The pump's and the VCO's outputs sink into their cells'
+* reference diodes.
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+xbias en ibias_cp ibias_vco ibias_buf ibias_ilfd ibias_out vmid vdda vss bias
+xlcp ibias_cp ibias_cp vss vss sg13_lv_nmos w=12u l=0.5u ng=2
+xlvco ibias_vco ibias_vco vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xcvmid vmid vss cap_cmim w=10u l=10u
+xcw_ivco ibias_vco vss cparasitic c=20f
+xcw_ibuf ibias_buf vss cparasitic c=20f
+xcw_iilfd ibias_ilfd vss cparasitic c=20f
+xcw_iout ibias_out vss cparasitic c=20f
 
 * DEVICE UNDER TEST
 xbuf tankp tankn buf_p buf_n ibias_buf vdd vss vcobuf

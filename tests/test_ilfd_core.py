@@ -28,7 +28,7 @@ def test_complete_cells_adds_only_the_missing_cells(tmp_path):
     text = (tmp_path / "cells.spice").read_text().lower()
     assert text.count(".subckt vcobuf") == 1
     assert text.count(".subckt ilfd_core") == 1
-    for cell in ("vco", "outbuf", "prescaler"):
+    for cell in ("vco", "outbuf", "prescaler", "bias"):
         assert f".subckt {cell} " in text
 
 

@@ -19,12 +19,13 @@ class Table:
         return {"freq_ghz": 7.0 - 0.033 * band, "amp_v": 0.3 + 0.001 * band}
 
 
-def test_vco_points_run_at_the_bias_current():
+def test_vco_points_take_the_nearest_bands_and_their_swings():
     bench = Table()
-    bands, swings = outbuf.vco_points(bench, 44.7)
+    bands, swings = outbuf.vco_points(bench)
     assert bands == {6.4: 18, 6.25: 23, 6.55: 14}
     assert swings[6.25] == pytest.approx(0.323)
-    assert all(params["ivco"] == "44.7000u" for params in bench.params)
+    assert swings[6.55] == pytest.approx(0.314)
+    assert all("ivco" not in params for params in bench.params)
 
 
 def test_segments_end_on_the_points_and_the_drive_runs_past():

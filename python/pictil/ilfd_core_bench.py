@@ -9,7 +9,7 @@ from pictil.measure import MeasureError
 from pictil.runner import ROOT, TARGET_GHZ
 
 COVER_GHZ = (6.25, 6.55)
-AROUND = ("vco", "vcobuf", "outbuf", "prescaler")   # cells the bench needs besides the core
+AROUND = ("vco", "vcobuf", "outbuf", "prescaler", "bias")   # cells besides the core
 TEST_OHM = 400.0           # differential test load on the buffer
 PROBE_OHM = 293.1          # nominal resistance of the deck's rppd probe, 2 um by 2 um
 BUFFER_NS = 6.0

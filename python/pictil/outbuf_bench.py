@@ -34,13 +34,12 @@ def bias_currents(bench, segments):
     return {name: found[f"i{name}_ua"] for name in BIAS_FEEDS}
 
 
-def vco_points(bench, ivco_ua):
-    """Band nearest each point at vctrl vdd/2, and its swing a side, with the VCO at the bias
-    cell's current."""
+def vco_points(bench):
+    """Band nearest each point at vctrl vdd/2, and its swing a side, from the vco deck, whose
+    VCO the bias cell feeds."""
     seen, bands = {}, {}
-    extra = {"ivco": f"{ivco_ua:.4f}u"}
     for ghz in POINTS_GHZ:
-        bands[ghz] = ilfd.nearest_band(bench, seen, ghz, extra)
+        bands[ghz] = ilfd.nearest_band(bench, seen, ghz)
     mid = round(bench.vdd / 2, 4)
     return bands, {ghz: seen[(band, mid)][1] for ghz, band in bands.items()}
 
@@ -124,7 +123,7 @@ def run(bench):
         if not 0.5 < bias[name] / NOMINAL_UA < 1.5:
             raise MeasureError(f"the bias cell gives {bias[name]:.2f} uA on ibias_{name}")
         out[f"bias_{name}_ua"] = bias[name]
-    bands, drive = vco_points(bench, bias["vco"])
+    bands, drive = vco_points(bench)
 
     # DRIVEN RUN
     segments = segments_for(bands)
