@@ -110,7 +110,9 @@ set noaskquit
 * Twelve digits in wrdata: near a code change the step can fall below 1e-13 s, and
 * six digits then print equal times.
 set numdgt=12
-option method=trap
+* KLU, because with the bias cell in the deck Sparse took 35 s for a free-running
+* run that KLU finishes in 22 s, at the same time points.
+option method=trap klu
 op
 let rprobe = 0.1/abs(i(vprobe))
 echo "probe_ohm = $&rprobe"

@@ -101,7 +101,8 @@ ikick outp 0 pulse(0 {kick} 20p 20p 20p 40p 1)
 
 .control
 set noaskquit
-option method=trap
+* KLU, which runs the deck with the bias cell in it about a fifth faster than Sparse
+option method=trap klu
 let supply = vdd_bench
 
 * SINGLE POINT
