@@ -198,6 +198,8 @@ alter @ikick_tail[pwl] = tail_pwl
 alter @ipush[pwl] = push_pwl
 
 * SENSITIVITY RUN
+* KLU, as in the vco deck, for the two bias cells. The tank's AC run above keeps Sparse.
+option klu
 save v(ref_p) v(ref_n) v(kck_p) v(kck_n) v(xref.xvco.tail) v(ref_dp) v(ref_dn)
 tran $&tmax_bench $&t_stop 0 $&tmax_bench
 let t_end = time[length(time) - 1]
