@@ -113,22 +113,28 @@ set numdgt=12
 * KLU, because with the bias cell in the deck Sparse took 35 s for a free-running
 * run that KLU finishes in 22 s, at the same time points.
 option method=trap klu
-op
-let rprobe = 0.1/abs(i(vprobe))
-echo "probe_ohm = $&rprobe"
+
+* The probe is read at the transient's operating point, since a separate op takes
+* as long again with the bias cell.
 if part = 0
-  save v(buf_p) v(buf_n)
+  save v(buf_p) v(buf_n) i(vprobe)
   tran $&tmax $&tstop 0 $&tmax
+  let probe = i(vprobe)
+  let rprobe = 0.1/abs(probe[0])
+  echo "probe_ohm = $&rprobe"
   let vdiff = v(buf_p) - v(buf_n)
   wrdata buffer.txt vdiff
   meas tran level avg v(buf_p) from=$&tskip to=$&tstop
   echo "level_v = $&level"
   quit 0
 end
-save v(dp) v(dn) i(vsup)
+save v(dp) v(dn) i(vsup) i(vprobe)
 * STRESS NODES
 tran $&tmax $&tstop 0 $&tmax
 write ilfd.raw
+let probe = i(vprobe)
+let rprobe = 0.1/abs(probe[0])
+echo "probe_ohm = $&rprobe"
 let vdiff = v(dp) - v(dn)
 wrdata ilfd.txt vdiff
 
