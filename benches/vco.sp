@@ -99,10 +99,14 @@ xrpre_n pre_out_n pre_in_n 0 rppd w=0.5u l=40u b=0
 * takes about 2 ns to grow and the frequency follows it.
 ikick outp 0 pulse(0 {kick} 20p 20p 20p 40p 1)
 
+* SOLVER
+* KLU runs the deck with the bias cell in it about a fifth faster than Sparse. It is
+* a card, since an option set in the control block is lost at every reset.
+.options klu
+
 .control
 set noaskquit
-* KLU, which runs the deck with the bias cell in it about a fifth faster than Sparse
-option method=trap klu
+option method=trap
 let supply = vdd_bench
 
 * SINGLE POINT

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -56,3 +57,29 @@ def test_a_coarse_wave_gives_no_swing():
     t = np.arange(0, 4e-9, 50e-12)
     with pytest.raises(MeasureError):
         outbuf.cycle_swings(t, np.sin(t * 4e10), 6.4, 4e-9)
+
+
+class Folder:
+    """Stand-in for a bench in a relative run folder, whose deck runs write nothing."""
+
+    def __init__(self, path):
+        self.dir, self.decks = path, []
+
+    def figures(self, deck, params, need, tag):
+        self.decks.append(deck)
+        if not deck.is_absolute() or not deck.is_file():
+            raise FileNotFoundError(deck)
+        return {name: 50.0 for name in need}
+
+
+def test_a_relative_run_folder_gives_an_absolute_deck(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "cells.spice").write_text(
+        ".subckt outbuf inp inn lop lon ibias vdd vss\n"
+        "xmtail tail ibias vss vss sg13_lv_nmos w=1u l=0.3u\n.ends\n")
+    bench = Folder(pathlib.Path("run"))
+    found = outbuf.bias_currents(bench, outbuf.segments_for({6.4: 13, 6.25: 18, 6.55: 9})[:1])
+    assert found == {name: 50.0 for name in outbuf.BIAS_FEEDS}
+    assert bench.decks == [tmp_path / "run" / "outbuf_driven.sp"]

@@ -102,7 +102,7 @@ def simulate(bench, segments, swing, part=1):
     devices = stress.find_devices([(bench.dir / "cells.spice").read_text()], deck,
                                   ("xout",), ("outbuf",))
     deck = deck.replace(ilfd.STRESS_MARK, "\n".join(stress.save_lines(devices)) + "\n")
-    driven = bench.dir / "outbuf_driven.sp"
+    driven = (bench.dir / "outbuf_driven.sp").resolve()
     driven.write_text(deck)
     stop = point_ends(segments)[-1] + TIME_STEP / 2
     params = {"part": part, "tstop": f"{stop:.6e}", "tmax": f"{TIME_STEP:.3e}"}
