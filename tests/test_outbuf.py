@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -19,12 +20,13 @@ class Table:
         return {"freq_ghz": 7.0 - 0.033 * band, "amp_v": 0.3 + 0.001 * band}
 
 
-def test_vco_points_run_at_the_bias_current():
+def test_vco_points_take_the_nearest_bands_and_their_swings():
     bench = Table()
-    bands, swings = outbuf.vco_points(bench, 44.7)
+    bands, swings = outbuf.vco_points(bench)
     assert bands == {6.4: 18, 6.25: 23, 6.55: 14}
     assert swings[6.25] == pytest.approx(0.323)
-    assert all(params["ivco"] == "44.7000u" for params in bench.params)
+    assert swings[6.55] == pytest.approx(0.314)
+    assert all("ivco" not in params for params in bench.params)
 
 
 def test_segments_end_on_the_points_and_the_drive_runs_past():
@@ -80,7 +82,7 @@ def driven_run(monkeypatch, points):
     monkeypatch.setattr(outbuf, "bias_currents",
                         lambda bench, first: {name: 50.0 for name in outbuf.BIAS_FEEDS})
     monkeypatch.setattr(outbuf, "vco_points",
-                        lambda bench, ivco: (bands, {ghz: 0.3 for ghz in bands}))
+                        lambda bench: (bands, {ghz: 0.3 for ghz in bands}))
     monkeypatch.setattr(outbuf, "simulate", lambda bench, segments, swing: ({}, waves, []))
     monkeypatch.setattr(outbuf.stress, "peaks", lambda devices, waves, start: {"worst": (1.1,)})
     bench = Table()
@@ -111,3 +113,29 @@ def test_run_with_a_non_finite_swing_common_mode_or_supply_fails(monkeypatch, gh
     points[ghz] = tuple(values)
     with pytest.raises(MeasureError):
         driven_run(monkeypatch, points)
+
+
+class Folder:
+    """Stand-in for a bench in a relative run folder, whose deck runs write nothing."""
+
+    def __init__(self, path):
+        self.dir, self.decks = path, []
+
+    def figures(self, deck, params, need, tag):
+        self.decks.append(deck)
+        if not deck.is_absolute() or not deck.is_file():
+            raise FileNotFoundError(deck)
+        return {name: 50.0 for name in need}
+
+
+def test_a_relative_run_folder_gives_an_absolute_deck(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "cells.spice").write_text(
+        ".subckt outbuf inp inn lop lon ibias vdd vss\n"
+        "xmtail tail ibias vss vss sg13_lv_nmos w=1u l=0.3u\n.ends\n")
+    bench = Folder(pathlib.Path("run"))
+    found = outbuf.bias_currents(bench, outbuf.segments_for({6.4: 13, 6.25: 18, 6.55: 9})[:1])
+    assert found == {name: 50.0 for name in outbuf.BIAS_FEEDS}
+    assert bench.decks == [tmp_path / "run" / "outbuf_driven.sp"]

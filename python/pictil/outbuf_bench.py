@@ -34,13 +34,12 @@ def bias_currents(bench, segments):
     return {name: found[f"i{name}_ua"] for name in BIAS_FEEDS}
 
 
-def vco_points(bench, ivco_ua):
-    """Band nearest each point at vctrl vdd/2, and its swing a side, with the VCO at the bias
-    cell's current."""
+def vco_points(bench):
+    """Band nearest each point at vctrl vdd/2, and its swing a side, from the vco deck, whose
+    VCO the bias cell feeds."""
     seen, bands = {}, {}
-    extra = {"ivco": f"{ivco_ua:.4f}u"}
     for ghz in POINTS_GHZ:
-        bands[ghz] = ilfd.nearest_band(bench, seen, ghz, extra)
+        bands[ghz] = ilfd.nearest_band(bench, seen, ghz)
     mid = round(bench.vdd / 2, 4)
     return bands, {ghz: seen[(band, mid)][1] for ghz, band in bands.items()}
 
@@ -105,7 +104,7 @@ def simulate(bench, segments, swing, part=1):
     devices = stress.find_devices([(bench.dir / "cells.spice").read_text()], deck,
                                   ("xout",), ("outbuf",))
     deck = deck.replace(ilfd.STRESS_MARK, "\n".join(stress.save_lines(devices)) + "\n")
-    driven = bench.dir / "outbuf_driven.sp"
+    driven = (bench.dir / "outbuf_driven.sp").resolve()
     driven.write_text(deck)
     stop = point_ends(segments)[-1] + TIME_STEP / 2
     params = {"part": part, "tstop": f"{stop:.6e}", "tmax": f"{TIME_STEP:.3e}"}
@@ -126,7 +125,7 @@ def run(bench):
         if not 0.5 < bias[name] / NOMINAL_UA < 1.5:
             raise MeasureError(f"the bias cell gives {bias[name]:.2f} uA on ibias_{name}")
         out[f"bias_{name}_ua"] = bias[name]
-    bands, drive = vco_points(bench, bias["vco"])
+    bands, drive = vco_points(bench)
 
     # DRIVEN RUN
     segments = segments_for(bands)
