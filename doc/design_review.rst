@@ -3,11 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. A second review of the plan added R12 to R14, and a review of the first
-cut added R15 to R21. Each finding is a failing case. R1 to R14 were worked out from the plan's
-equations and figures, before any simulation, and R15 to R21 were read from the first cut's
-netlists, bench decks and runs. The table gives the case, its severity, the fix that the design now
-carries, and the test or run that covers it. "Not yet covered" means that the part that would show
-the fault is not built, and the part stays on the pending list in signoff/pending.
+cut added R15 to R21. A review of the built IP added R22 to R30, a review of the release repairs and
+the quadrature mode R31 to R35, and cases run after it R36 and R37. Each finding is a failing case.
+R1 to R14 were worked out from the plan's equations and figures, before any simulation, and R15 to
+R37 were read from the built design's netlists, bench decks and runs or worked from its equations.
+The table gives the case, its severity, the fix that the design now carries, and the test or run
+that covers it. "Not yet covered" means that the part that would show the fault is not built, and
+the part stays on the pending list in signoff/pending.
 
 Severity is high where the fault breaks lock or a specification row at some corner, medium where
 it gives a wrong figure or a hang that a user can see, and low where it costs time or margin.
@@ -119,12 +121,13 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
        vctrl from 0 V to vdd, at every corner. The cold start runs with the reference leading and
        lagging.
      - ilfd bench row ilfd_band_locked. coldstart bench with the reference leading and
-       lagging at every corner, and the logic bench's two cold-start cases. On the extracted core
-       the crossing record shows the case open at ff_wcs, where no code holds band 5 (best margin
-       -6.9 MHz, listed as ilfd_ff_wcs), and met at ss_bcs by 2.5 MHz. On the extracted core the mapped code held only part of the
-       band at tt and ff, so calibration now tries the code below it first and keeps codes 2,
-       1 and 4, which hold the band at tt, ss and ff. The check is made at 6.4 GHz alone, and a
-       check at both ends of the band is not built.
+       lagging at every corner, and the logic bench's two cold-start cases. With the bias cell in
+       the decks the crossing record shows the ilfd bench's band held at every crossing (17.5 MHz
+       at ss_bcs, 20.0 MHz at ff_wcs on band 6), but at ff_wcs no code is shown to hold band 5,
+       the VCO bench's nearest band (listed as ilfd_ff_wcs). On the extracted core the mapped
+       code held only part of the band at tt and ff, so calibration now tries the code below it
+       first. The check is made at 6.4 GHz alone, and a check at both ends of the band is not
+       built (listed as array_cal_band_ends).
    * - R13
      - A reference loss detector that samples a clk toggle at 50 MHz with fbclk can catch the same
        level every cycle at some temperature, because rising and falling data differ in setup
@@ -186,9 +189,9 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
        last two the later flop's pulse is cut short. The noise bench passes the pump's on-state
        noise through a window of the overlap (231.5 ps at tt), which gives the pump 0.17 ps of
        the 0.24 ps estimate, so the reset path stays as it is. The overlap's share alone gives
-       0.53 ps, printed as a bound. A reset from the flops' true outputs gave 158, 223 and
-       114 ps and 0.13 ps of pump jitter, but falls below the pfd bench's 150 ps floor at ff and
-       was not taken into the cell (listed as pfd_reset_width).
+       0.53 ps, printed as a bound. The reset now comes from the flops' true outputs through an
+       rppd and cap_cmim section (R29), which gives 242, 332 and 179 ps, and the pump's window
+       gives 0.17 ps of a 0.245 ps estimate at tt.
      - noise bench at tt (pump_ps, pump_fraction_ps, pump_overlap_ps; the noise budget note, section Pump and the detector's overlap),
        tests/test_noise.py for the window. The spur bench's offset and charge gain rows show the
        overlap's effect under mismatch.
@@ -211,6 +214,19 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
        offset and the charge gain.
      - spur bench rows spur_offset and spur_charge_gain at every corner, and their mismatch rows
        over ten samples. A halved edge step moved the zero by 0.004 ps at tt.
+   * - R22
+     - Sample 1 of the spur bench's ten mismatch samples at tt gave a static offset of 16.3 ps
+       against the 10 ps row, so the IP could not be released.
+     - High
+     - A split run with mismatch on one device group at a time showed the two-unit replica
+       (4.4 ps sigma) and the detector's flops, output stages and the pump's drivers (1.8 to
+       2.6 ps each) setting the spread. The sources went to twice W and L, the replica to four
+       units sliced like the pump, the detector's output stages to at least 2 um with the skew
+       keepers removed, and the dump buffer's pairs to twice W and L.
+     - spur bench row spur_offset_mismatch over ten samples at tt (-5.08 to 5.19 ps in the run
+       of commit d40a246), with spur_offset, spur_charge_gain and their mismatch rows at every
+       corner. python/pictil/mismatch_split.py repeats the split, recorded in the failure note on
+       the static offset under mismatch.
    * - R23
      - On the drawn core no array code holds the lock band at ff_wcs (margin -6.9 MHz), and ss_bcs
        holds it by 2.5 MHz. With a fixed free-running frequency a code must cover the band's whole
@@ -219,6 +235,68 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - A varactor on vctrl in ilfd_core that moves the core's free-running frequency through at
        least 70 % of a band's span, and about 40 % more lock range at ss_bcs from more injection.
      - Not yet covered. The miss at ff_wcs stays listed as ilfd_ff_wcs.
+   * - R24
+     - The vco, ilfd, ilfd_core, spur and noise benches fed the IP's blocks from ideal 50 uA
+       (75 uA for the pump) while the bias cell gives 44.7 uA at ss and 56.0 uA at ff.
+     - Medium
+     - Every bench holds the bias cell and feeds each block from its output. Ideal sources stay
+       for the reference generator and the supply alone.
+     - Every bench of both configurations and the block decks of the crossing record. The
+       failure note on the benches' run time with the bias cell gives the cost.
+   * - R25
+     - A reference gap of 3 to 14 clk cycles in LOCKED dropped lock and reran the band search with
+       ref_lost low, about 35 us without a usable LO, because the loss detector waits 16 fbclk
+       cycles while the Gray count carries the missed cycles into the count error.
+     - High
+     - A count delta of 3 or more in one clk cycle is a loss of the reference and takes the
+       detector's path. A gap of one clk cycle stays tolerated.
+     - logic bench cases gaps_band_search, gaps_array_cal, gaps_locking and gaps_locked (closed
+       loop, gaps of 1 to 24 clk cycles) and gap_sweep_band_search, gap_sweep_array_cal,
+       gap_sweep_locking and gap_sweep_locked (Icarus, gaps of 1 to 32 clk cycles).
+   * - R26
+     - With the best band 8 to 16 MHz short of 6.4 GHz, lock rose and fell 8 to 9 times in 400 us
+       and no_lock never came, because lock cleared the restart count.
+     - Medium
+     - A loss of lock counts as a restart, and the count clears only after 65,536 cycles of LOCKED.
+     - logic bench cases vco_near_miss (11.5 MHz short, no_lock at 149.1 us) and
+       restart_count_hold.
+   * - R27
+     - A loss during the manual-mode precharge left vctrl_pre set in lock, so the loop ran against
+       the precharge resistor with lock reading 1.
+     - Medium
+     - The returned-reference path clears vctrl_pre.
+     - logic bench case ref_lost_precharge.
+   * - R28
+     - Ten reference cycles are about 1.3 loop time constants, where a model 30 % off in bandwidth
+       still agrees within about 10 % of the step.
+     - Medium
+     - CI keeps the ten-cycle comparison. make loop-long compares the model with the transistors
+       over all 40 cycles and prints the ratio of their fitted decay rates.
+     - Forty-cycle runs at tt, ss and ff in the runs note (peak difference 3.37, 4.91 and 3.64 %,
+       decay ratio 1.013, 1.058 and 1.020, on the circuits of commit 407fea8), and the decay-rate
+       tests in tests/test_model_run.py.
+   * - R29
+     - The detector's reset was a gate chain whose shortest pulses (233, 329 and 165 ps at tt, ss
+       and ff) spread 2:1 over corners.
+     - Medium
+     - The reset is a NAND of the flops' true outputs followed by an rppd and cap_cmim section,
+       which gives 242, 332 and 179 ps, each longer than the pump's turn-on. The 160 to 200 ps
+       window is missed at tt and ss, because the reset path's gate part alone gives 259 ps at
+       ss. A third attempt with an rhigh into a MOS gate gave 239, 305 and 185 ps and was not
+       kept.
+     - pfd bench (reset_ps, pump_on_ps) at every corner and the crossings. The window stays
+       listed as pfd_reset_width with three recorded attempts.
+   * - R30
+     - The output buffer note, the ten-cycle table, the ss and ff jitter estimates, the README's
+       least swing and the datasheet's open items gave older runs' figures, and the model's
+       settling residual read 0.151 and 0.111 ps in two runs of one tree.
+     - Medium
+     - Tables written by committed scripts from the run (make records), each naming its run. The
+       model's decks take every value at six significant digits, so that last-bit differences of
+       a fit never reach the settling run, and the comparison calibrates its own start-up kick.
+     - tests/test_records.py, tests/test_results.py and tests/test_datasheet.py for the
+       generators. tests/test_model_deck.py for the six-digit decks, and two model bench runs at tt
+       that gave the same figures and files.
    * - R31
      - At ss_bcs, with 70 % tracking alone, a code's margin in its worst placement is -13.5 MHz.
        A calibration that keeps the first code to pass at the lock point can keep a code 6 MHz
@@ -241,6 +319,15 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - Medium
      - vcobuf sized for two quads, and every single-mode bench holds the Q core instanced and off.
      - Not yet covered. The quadrature mode is not built.
+   * - R34
+     - A tolerated gap can leave one count in the cumulative error, and three of them at any
+       spacing reached +-3 and restarted the search.
+     - Medium
+     - LOCKED judges the change of the error over windows of 8,192 cycles and re-bases it at each
+       window's end. More than 2 counts in a window (2.3 MHz) is a loss of lock, which still
+       catches R5's 4.5 MHz case.
+     - logic bench cases tolerated_gaps_locked (three one-cycle gaps, two in one window, lock
+       held) and stuck_short_locked (4.5 MHz short, lol within one window).
    * - R35
      - The pair's figures at three corners, ten mismatch samples and four starts would put CI
        far past 150 CPU-minutes.
@@ -256,3 +343,10 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - Every search decision keeps the sign of the VCO's error whether or not the divider locks,
        for example from each code's free-running count taken with the VCO off.
      - Not yet covered. The VCO enable and the free-running counts are not built.
+   * - R37
+     - The README's main job stopped after about 3 minutes with "timestep too small", because
+       outside signoff the loop bench built its own header and took the schematic ILFD core.
+     - High
+     - make loop runs signoff's own loop bench at the corner, and make loop-long takes the header
+       and netlist that it leaves.
+     - make loop CORNER=tt on a clean clone with an empty HOME (every loop row met, 4 min 41 s).
