@@ -47,7 +47,7 @@ Forty-cycle runs
 
 The runs below were made with ``make loop-long CORNER=<corner>``, tt and ss at commit c839a2e and
 ff at commit 7c1c4cb. The circuits, benches and layout of both commits are those of commit
-407fea8, so these are runs of the present pump and detector, which are being redesigned. Each run
+407fea8, so these are runs of the pump and detector before their matching (commit d40a246). Each run
 took the header and netlist that ``make loop`` had just left at the same corner, that is
 signoff's loop bench with the ILFD core extracted from its layout, and the rest from the
 schematic. tt and ss ran at the same time, on a machine that other simulations shared. The CPU
