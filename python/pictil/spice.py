@@ -10,6 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 KIT = "ihp-sg13g2"
 STDCELLS_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MODELS_DIR = "libs.tech/ngspice/models"
 
 # Corners of the locked limits, and the crossings run outside CI
 CORNERS = {
@@ -45,9 +46,11 @@ def kit_path(relative=""):
 
 
 def __getattr__(name):
-    # STDCELLS is looked up when it is used, so that code which runs no deck needs no kit.
+    # STDCELLS and MODELS are looked up when used, so that code which runs no deck needs no kit.
     if name == "STDCELLS":
         return kit_path(STDCELLS_SPICE)
+    if name == "MODELS":
+        return kit_path(MODELS_DIR)
     raise AttributeError(f"module {__name__} has no attribute {name}")
 
 
@@ -55,7 +58,7 @@ def corner_header(name):
     """Model and corner lines for a standalone run, in the form signoff writes."""
     c = CORNERS[name]
     dio = {"tt": "tt", "ss": "ss", "ff": "ff"}[c["process"]]
-    models = kit_path("libs.tech/ngspice/models")
+    models = kit_path(MODELS_DIR)
     lines = [
         f"* {name}",
         f".lib {models}/cornerMOSlv.lib mos_{c['process']}",
