@@ -193,42 +193,38 @@ by 16 to the detector.
 Estimate at tt
 --------------
 
-Run: the noise bench at tt in the clean-clone CI run of commit 407fea8, on the schematic with the
+Run: the noise bench at tt in the clean-clone CI run of commit 6dd70d0, on the schematic with the
 extracted ilfd_core and the model's loop fitted at tt (band 13, array code 2, lock vctrl 0.558 V,
-Icp 302 µA, KVCO 233 MHz/V, bandwidth 4.22 MHz, phase margin 61.1 degrees), in 5.1 minutes. The
-same bench on the schematic core (commit e8edfa6) gave 0.237 ps, with 0.031 ps from the ILFD and
-prescaler. All figures are estimates.
+Icp 303 µA, KVCO 232 MHz/V, bandwidth 4.24 MHz, phase margin 60.5 degrees), in 5.4 minutes. All
+figures are estimates.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Jitter, 10 kHz to 100 MHz (ps rms)
-   * - pump (window of 231.5 ps, 4.6 % of the period)
-     - 0.168
+   * - pump (window of 241.9 ps, 4.8 % of the period)
+     - 0.171
    * - refbuf (450 fs rms a crossing)
      - 0.142
+   * - bias (0.044 through the VCO's tail)
+     - 0.061
    * - filter resistor
      - 0.055
    * - VCO
      - 0.048
-   * - bias (0.042 through the VCO's tail)
-     - 0.045
-   * - ILFD and prescaler (129 fs a prescaler crossing)
-     - 0.041
+   * - ILFD and prescaler (130 fs a prescaler crossing)
+     - 0.042
    * - Total (``noise.jitter_estimate_ps``)
-     - 0.239, against 1.5
+     - 0.245, against 1.5
 
-The pump by the overlap's share alone (``pump_fraction_ps``) is 0.53 ps, and the total would then
-be 0.56 ps.
+The pump by the overlap's share alone (``pump_fraction_ps``) is 0.47 ps, and the total would then
+be 0.50 ps.
 
-With the detector's reset taken from the flops' true outputs, which was tried and not taken into
-the cell (failure note "pfd: reset from the flops' true outputs"), the overlap is 158.4 ps, 3.2 %
-of the period, and the pump's share falls to 0.128 ps, or 0.44 ps by the overlap's share alone. The estimated total is 0.213 ps. Run:
-``signoff sim signoff/pictil.toml noise --corner tt -j 1 --out build/sim/noise_pfd`` with the cell
-of commit aa59585, on the schematic with the extracted ilfd_core, in 5.3 CPU-minutes. That run
-locks on band 13 with array code 2 at 0.558 V, and its ILFD and prescaler row reads 0.041 ps (129
-fs a prescaler crossing). The table above and the plot below hold the cell as it is.
+The detector's reset comes from the flops' true outputs through an rppd and cap_cmim section, and
+the pump's sources, replica and drivers were matched for the static offset under mismatch
+(commit d40a246). The gate-chain reset before it gave a window of 231.5 ps and 0.168 ps from the
+pump, of a 0.239 ps total, in the clean-clone CI run of commit 407fea8.
 
 .. list-table::
    :header-rows: 1
@@ -238,13 +234,13 @@ fs a prescaler crossing). The table above and the plot below hold the cell as it
    * - Phase noise at 1 MHz
      - -114.3 dBc/Hz
    * - Phase noise at 10 MHz
-     - -134.6 dBc/Hz
+     - -134.7 dBc/Hz
    * - Differential ISF, rms
      - 0.681
    * - One side's ISF, dc
-     - 0.0010
+     - 0.0011
    * - Tail ISF, dc, from the push
-     - 0.0071 (pushing -2.73 MHz/mA)
+     - 0.0076 (pushing -2.88 MHz/mA)
    * - Tank Q at the lock band
      - 7.9
 

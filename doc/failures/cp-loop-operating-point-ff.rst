@@ -1,5 +1,5 @@
 cp: the transistor loop's operating point at ff fails with the matched pump
-==========================================================================
+===========================================================================
 
 With the pump of commit d40a246 the loop bench meets its rows at tt and ss, but at ff its closed
 run (the deck after the held run, with the reference phase and vctrl that the held run found)

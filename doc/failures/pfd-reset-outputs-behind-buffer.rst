@@ -1,5 +1,5 @@
 pfd: outputs behind the flops' buffers move the static offset to 5.8 ps at ss
-============================================================================
+=============================================================================
 
 We moved both the reset and the output stages of each phase flop behind an inverter on qb. qup
 and qdn were widened to 3/6 um, the reset became a NAND of qup and qdn (3 um series NMOS) and one

@@ -29,8 +29,8 @@ is R1 = 12.35 kOhm, C1 = 16.1 pF and C2 = 0.30 pF. The control logic is `rtl/pic
 transistor blocks at each corner (note "Behavioural loop model").
 
 <!-- least swing: written by python/pictil/records.py from the last signoff run -->
-The output buffer drives a mixer input of 200 fF on each side with at least 0.836 Vpp differential
-at every corner from 6.25 to 6.55 GHz, the least at ss, in the clean-clone CI run of commit 407fea8
+The output buffer drives a mixer input of 200 fF on each side with at least 0.846 Vpp differential
+at every corner from 6.25 to 6.55 GHz, the least at ss, in the clean-clone CI run of commit 6dd70d0
 (note "Output buffer").
 <!-- end of least swing -->
 
@@ -53,54 +53,54 @@ what is not met. Its tables are written by `make datasheet` from the last signof
 ## Results
 
 <!-- results table: written by python/pictil/results.py from the last signoff run -->
-Figures of the clean-clone CI run of commit 407fea8.
+Figures of the clean-clone CI run of commit 6dd70d0.
 
 | Figure | Limit | tt | ss | ff | Samples, worst | State | Run | Source |
 |---|---|---|---|---|---|---|---|---|
-| Least reach of any band below its mid-vctrl frequency, at vctrl 0.3 V (MHz) | at least 40 | 51.62 | 45.42 | 50.77 |  | met | bench.py vco | schematic, ilfd_core extracted |
-| Least reach of any band above its mid-vctrl frequency, at vctrl vdd - 0.3 V (MHz) | at least 40 | 55.72 | 45.12 | 70.93 |  | met | bench.py vco | schematic, ilfd_core extracted |
-| Reach left at the other temperature end for a band chosen at this corner's temperature with the worst search error (MHz) | at least 0 | 22.75 | 10.47 | 30.88 |  | met | bench.py vco | schematic, ilfd_core extracted |
-| Margin by which one array code locks the whole range of the band nearest 6.4 GHz, vctrl 0 V to vdd (MHz) | at least 0 | 38.45 | 13.25 | 14.87 |  | met | bench.py ilfd | schematic, ilfd_core extracted |
-| Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in vco, vcobuf and ilfd_core, vctrl 0 V to vdd on the lock band and bands 0 and 31 (V) | at most 1.65 | 1.503 | 1.392 | 1.587 |  | met | bench.py vco | schematic, ilfd_core extracted |
-| Static phase offset, the size of the real reference-to-feedback skew at zero net pump charge (ps) | at most 10 | 0.1081 | 1.423 | 3.417 |  | met | bench.py spur | schematic, ilfd_core extracted |
-| Static phase offset under mismatch, every sample (ps) | at most 10 |  |  |  | 16.3 of 10 | open, static phase offset -10.0 to 16.3 ps over the ten mismatch samples, two of them beyond 10 ps in size, after three recorded attempts (a reset from the flops' true outputs, not taken into the cell, gave -12.6 to 8.1 ps with one beyond) | bench.py spur | schematic, ilfd_core extracted |
-| Pump charge per unit skew about the zero-charge skew, over Icp measured in the same run | 0.8 to 1.2 | 1.041 | 1.04 | 1.022 |  | met | bench.py spur | schematic, ilfd_core extracted |
-| Pump charge gain over Icp under mismatch, every sample | 0.8 to 1.2 |  |  |  | 1.066 of 10 | met | bench.py spur | schematic, ilfd_core extracted |
-| Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any device in vcobuf and ilfd_core at the ILFD bench's drive (V) | at most 1.65 | 1.26 | 1.216 | 1.305 |  | met | bench.py ilfd | schematic, ilfd_core extracted |
-| Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in vco, vcobuf and ilfd_core over the transistor loop run (V) | at most 1.65 | 1.459 | 1.338 | 1.552 |  | met | bench.py loop | schematic, ilfd_core extracted |
-| Least differential peak-to-peak swing into 200 fF a side at 6.25, 6.4 and 6.55 GHz, from vcobuf at the VCO swing (V) | at least 0.8 | 1.68 | 0.8361 | 2.354 |  | met | bench.py outbuf | schematic, ilfd_core extracted |
-| outbuf's own supply power, the highest of the three points, against its share of the power budget (mW) | at most 8.4 | 8.14 |  |  |  | met | bench.py outbuf | schematic, ilfd_core extracted |
+| Least reach of any band below its mid-vctrl frequency, at vctrl 0.3 V (MHz) | at least 40 | 51.49 | 45.78 | 49.64 |  | met | bench.py vco | schematic, ilfd_core extracted |
+| Least reach of any band above its mid-vctrl frequency, at vctrl vdd - 0.3 V (MHz) | at least 40 | 55.64 | 45.97 | 69.48 |  | met | bench.py vco | schematic, ilfd_core extracted |
+| Reach left at the other temperature end for a band chosen at this corner's temperature with the worst search error (MHz) | at least 0 | 23.04 | 10.31 | 29.34 |  | met | bench.py vco | schematic, ilfd_core extracted |
+| Margin by which one array code locks the whole range of the band nearest 6.4 GHz, vctrl 0 V to vdd (MHz) | at least 0 | 39.83 | 7.924 | 26.04 |  | met | bench.py ilfd | schematic, ilfd_core extracted |
+| Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in vco, vcobuf and ilfd_core, vctrl 0 V to vdd on the lock band and bands 0 and 31 (V) | at most 1.65 | 1.506 | 1.37 | 1.61 |  | met | bench.py vco | schematic, ilfd_core extracted |
+| Static phase offset, the size of the real reference-to-feedback skew at zero net pump charge (ps) | at most 10 | 0.3303 | 2.252 | 1.561 |  | met | bench.py spur | schematic, ilfd_core extracted |
+| Static phase offset under mismatch, every sample (ps) | at most 10 |  |  |  | 5.11 of 10 | met | bench.py spur | schematic, ilfd_core extracted |
+| Pump charge per unit skew about the zero-charge skew, over Icp measured in the same run | 0.8 to 1.2 | 0.9982 | 0.987 | 0.9617 |  | met | bench.py spur | schematic, ilfd_core extracted |
+| Pump charge gain over Icp under mismatch, every sample | 0.8 to 1.2 |  |  |  | 0.9727 of 10 | met | bench.py spur | schematic, ilfd_core extracted |
+| Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any device in vcobuf and ilfd_core at the ILFD bench's drive (V) | at most 1.65 | 1.263 | 1.195 | 1.313 |  | met | bench.py ilfd | schematic, ilfd_core extracted |
+| Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in vco, vcobuf and ilfd_core over the transistor loop run (V) | at most 1.65 | 1.46 | 1.339 | 1.553 |  | met | bench.py loop | schematic, ilfd_core extracted |
+| Least differential peak-to-peak swing into 200 fF a side at 6.25, 6.4 and 6.55 GHz, from vcobuf at the VCO swing (V) | at least 0.8 | 1.682 | 0.8462 | 2.354 |  | met | bench.py outbuf | schematic, ilfd_core extracted |
+| outbuf's own supply power, the highest of the three points, against its share of the power budget (mW) | at most 8.4 | 8.143 |  |  |  | met | bench.py outbuf | schematic, ilfd_core extracted |
 | Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in outbuf at the three points (V) | at most 1.65 | 1.106 | 0.9639 | 1.247 |  | met | bench.py outbuf | schematic, ilfd_core extracted |
-| VCO range covered by its bands, lower end of the contiguous span holding 6.4 GHz (GHz) | at most 6.25 | 5.865 | 5.641 | 6.107 |  | met | bench.py vco | schematic, ilfd_core extracted |
-| VCO range covered by its bands, upper end of the contiguous span holding 6.4 GHz (GHz) | at least 6.55 | 6.922 | 6.703 | 7.15 |  | met | bench.py vco | schematic, ilfd_core extracted |
-| Least overlap of adjacent bands, in band steps (steps) | at least 0.3334 | 2.432 | 1.805 | 3.13 |  | met | bench.py vco | schematic, ilfd_core extracted |
-| ILFD input range locked by some array code, lower end of the contiguous span holding 6.4 GHz (GHz) | at most 6.25 | 5.637 | 5.468 | 5.865 |  | met | bench.py ilfd | schematic, ilfd_core extracted |
-| ILFD input range locked by some array code, upper end of the contiguous span holding 6.4 GHz (GHz) | at least 6.55 | 6.894 | 6.655 | 7.124 |  | met | bench.py ilfd | schematic, ilfd_core extracted |
+| VCO range covered by its bands, lower end of the contiguous span holding 6.4 GHz (GHz) | at most 6.25 | 5.865 | 5.64 | 6.106 |  | met | bench.py vco | schematic, ilfd_core extracted |
+| VCO range covered by its bands, upper end of the contiguous span holding 6.4 GHz (GHz) | at least 6.55 | 6.922 | 6.705 | 7.142 |  | met | bench.py vco | schematic, ilfd_core extracted |
+| Least overlap of adjacent bands, in band steps (steps) | at least 0.3334 | 2.427 | 1.857 | 3.095 |  | met | bench.py vco | schematic, ilfd_core extracted |
+| ILFD input range locked by some array code, lower end of the contiguous span holding 6.4 GHz (GHz) | at most 6.25 | 5.637 | 5.484 | 5.846 |  | met | bench.py ilfd | schematic, ilfd_core extracted |
+| ILFD input range locked by some array code, upper end of the contiguous span holding 6.4 GHz (GHz) | at least 6.55 | 6.895 | 6.661 | 7.133 |  | met | bench.py ilfd | schematic, ilfd_core extracted |
 | Transistor loop at typical, VCO cycles between the feedback edges after the first and last reference edges of the run, less 32 for each reference cycle (cycles) | 0 | 0 |  |  |  | met | bench.py loop | schematic, ilfd_core extracted |
 | Transistor loop at typical, sign of the first correction (1 is right) | at least 1 | 1 |  |  |  | met | bench.py loop | schematic, ilfd_core extracted |
 | Transistor loop, VCO cycles between the feedback edges after the first and last reference edges of the run, less 32 for each reference cycle (cycles) | 0 | 0 | 0 | 0 |  | met | bench.py loop | schematic, ilfd_core extracted |
 | Transistor loop, sign of the first correction (1 is right) | at least 1 | 1 | 1 | 1 |  | met | bench.py loop | schematic, ilfd_core extracted |
 | Model settling run, VCO cycles between the feedback edges after the first and last of its final 40 reference edges, less 1280 (cycles) | 0 | 0 | 0 | 0 |  | met | bench.py model | model |
-| Model settling run, peak phase error about its final value over the last 20 reference cycles (ps) | at most 10 | 0.1508 | 0.1278 | 0.08528 |  | met | bench.py model | model |
-| Model against transistors on the 200 ps phase-step response, peak difference as a share of the step (%) | at most 20 | 3.334 | 4.782 | 3.644 |  | met | bench.py loop | model against schematic |
-| Loop bandwidth (open-loop unity-gain frequency) (MHz) | 2.8 to 5.2 | 4.216 | 4.244 | 4.837 |  | met | bench.py model | model |
-| Phase margin (deg) | at least 55 | 61.05 | 60.34 | 60.12 |  | met | bench.py model | model |
-| Integrated jitter 10 kHz to 100 MHz, estimated from device noise and sensitivities (ps) | at most 1.5 | 0.2393 |  |  |  | met | bench.py noise | schematic, ilfd_core extracted |
-| Power-on to lock, with band search and array calibration, read from the phase error (us) | at most 60 | 36.58 | 39.77 | 36.58 |  | met | bench.py coldstart | model |
-| Reference spur from the detector and pump bench with the VCO gain (dBc) | at most -40 | -72.3 | -67.94 | -73.18 |  | met | bench.py spur | schematic, ilfd_core extracted |
-| Reference spur under mismatch, every sample (dBc) | at most -40 |  |  |  | -70.13 of 10 | met | bench.py spur | schematic, ilfd_core extracted |
-| Reference spur at typical, stretch (dBc) | at most -45 (stretch) | -72.3 |  |  |  | stretch, met on the schematic | bench.py spur | schematic, ilfd_core extracted |
-| Power of the analog blocks in the transistor loop run (mW) | at most 35 | 18.07 |  |  |  | met | bench.py loop | schematic, ilfd_core extracted |
-| Power of the routed logic at 100 MHz (mW) | at most 35 | 1.648 |  |  |  | met | flow_bench.py | routed layout, extracted |
+| Model settling run, peak phase error about its final value over the last 20 reference cycles (ps) | at most 10 | 0.04617 | 0.2148 | 0.09717 |  | met | bench.py model | model |
+| Model against transistors on the 200 ps phase-step response, peak difference as a share of the step (%) | at most 20 | 2.338 | 2.842 | 3.093 |  | met | bench.py loop | model against schematic |
+| Loop bandwidth (open-loop unity-gain frequency) (MHz) | 2.8 to 5.2 | 4.242 | 4.427 | 4.754 |  | met | bench.py model | model |
+| Phase margin (deg) | at least 55 | 60.46 | 58.85 | 59.91 |  | met | bench.py model | model |
+| Integrated jitter 10 kHz to 100 MHz, estimated from device noise and sensitivities (ps) | at most 1.5 | 0.2452 |  |  |  | met | bench.py noise | schematic, ilfd_core extracted |
+| Power-on to lock, with band search and array calibration, read from the phase error (us) | at most 60 | 36.58 | 39.69 | 36.58 |  | met | bench.py coldstart | model |
+| Reference spur from the detector and pump bench with the VCO gain (dBc) | at most -40 | -72.11 | -66.7 | -73.33 |  | met | bench.py spur | schematic, ilfd_core extracted |
+| Reference spur under mismatch, every sample (dBc) | at most -40 |  |  |  | -71.13 of 10 | met | bench.py spur | schematic, ilfd_core extracted |
+| Reference spur at typical, stretch (dBc) | at most -45 (stretch) | -72.11 |  |  |  | stretch, met on the schematic | bench.py spur | schematic, ilfd_core extracted |
+| Power of the analog blocks in the transistor loop run (mW) | at most 35 | 18.35 |  |  |  | met | bench.py loop | schematic, ilfd_core extracted |
+| Power of the routed logic at 100 MHz (mW) | at most 35 | 1.747 |  |  |  | met | flow_bench.py | routed layout, extracted |
 | Failed checks of the self-checking logic bench, calibration-failure case included | at most 0 | 0 |  |  |  | met | bench.py logic | model |
-| Scenarios run by the logic bench | at least 6 | 10 |  |  |  | met | bench.py logic | model |
+| Scenarios run by the logic bench | at least 6 | 25 |  |  |  | met | bench.py logic | model |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  |  |  | met | bench.py logic | model |
 | Violations left after detailed routing | at most 0 | 0 |  |  |  | met | flow_bench.py | routed layout, extracted |
-| Worst setup slack, slow corner, 5 % derate (ns) | at least 0 | 2.44 |  |  |  | met | flow_bench.py | routed layout, extracted |
-| Worst hold slack, slow corner, 5 % derate (ns) | at least 0 | 0.3206 |  |  |  | met | flow_bench.py | routed layout, extracted |
-| Worst setup slack, fast corner, 5 % derate (ns) | at least 0 | 2.768 |  |  |  | met | flow_bench.py | routed layout, extracted |
-| Worst hold slack, fast corner, 5 % derate (ns) | at least 0 | 0.0927 |  |  |  | met | flow_bench.py | routed layout, extracted |
-| Least distance by which the contiguous input span that holds 6.4 GHz, locked by some array code, reaches beyond 6.25 GHz below and 6.55 GHz above (MHz) | at least 0 | 349.3 | 104 | 400.6 |  | met | bench.py ilfd_core | extracted layout |
+| Worst setup slack, slow corner, 5 % derate (ns) | at least 0 | 2.478 |  |  |  | met | flow_bench.py | routed layout, extracted |
+| Worst hold slack, slow corner, 5 % derate (ns) | at least 0 | 0.3439 |  |  |  | met | flow_bench.py | routed layout, extracted |
+| Worst setup slack, fast corner, 5 % derate (ns) | at least 0 | 2.782 |  |  |  | met | flow_bench.py | routed layout, extracted |
+| Worst hold slack, fast corner, 5 % derate (ns) | at least 0 | 0.1117 |  |  |  | met | flow_bench.py | routed layout, extracted |
+| Least distance by which the contiguous input span that holds 6.4 GHz, locked by some array code, reaches beyond 6.25 GHz below and 6.55 GHz above (MHz) | at least 0 | 350.8 | 104.5 | 420.6 |  | met | bench.py ilfd_core | extracted layout |
 <!-- end of results table -->
 
 The table is written by `make records` (or `make results` alone) from the folders that the last
@@ -113,8 +113,8 @@ junction areas and estimated wire loads), from the schematic with the extraction
 that the run's `netlists/` folder holds in place of their schematics, from a drawn and extracted
 layout, or from the behavioural model fitted at that corner. Mismatch rows give the sample nearest
 its limit. Rows that are not met, or whose bench or layout is not built yet, are listed in
-`signoff/pending` with their best figure. The clean-clone CI run of commit 407fea8 took 23 min
-6 s real and 128.6 CPU-minutes on 8 cores with nothing else running, inside the budget of 30
+`signoff/pending` with their best figure. The clean-clone CI run of commit 6dd70d0 took 23 min
+22 s real and 134.5 CPU-minutes on 8 cores with nothing else running, inside the budget of 30
 minutes and 150 CPU-minutes. Earlier runs took up to 163 CPU-minutes (`doc/runs.rst`).
 
 The loop bench runs the whole transistor loop for ten reference cycles after a 200 ps step, from a
@@ -125,20 +125,20 @@ the note "Corner crossings" records the figures with the commands that made them
 
 Jitter and phase noise are estimates, because ngspice has no periodic noise analysis. The noise
 bench takes each block's `.noise` at its operating point and the VCO's impulse sensitivity from a
-kicked transient, and shapes them by the model's loop at the same corner (note "Noise budget and jitter estimate"). In
-the clean-clone CI run of commit 407fea8 the estimate at tt is 0.24 ps rms from 10 kHz to 100 MHz,
-against the specification's 1.5 ps, from the schematic with the extracted ILFD core and the model's
-loop.
+kicked transient, and shapes them by the model's loop at the same corner (note "Noise budget and
+jitter estimate"). In the clean-clone CI run of commit 6dd70d0 the estimate at tt is 0.25 ps rms from
+10 kHz to 100 MHz, against the specification's 1.5 ps, from the schematic with the extracted ILFD
+core and the model's loop.
 
 | Source (estimate, tt) | Jitter (ps rms) |
 |---|---|
-| pump, through the overlap of up and dn (232 ps) | 0.168 |
+| pump, through the overlap of up and dn (242 ps) | 0.171 |
 | reference buffer | 0.142 |
+| bias | 0.061 |
 | loop filter resistor | 0.055 |
 | VCO | 0.048 |
-| bias | 0.045 |
-| ILFD and prescaler | 0.041 |
-| total, root sum of squares | 0.239 |
+| ILFD and prescaler | 0.042 |
+| total, root sum of squares | 0.245 |
 
 ![Tuning curves](doc/plots/tuning_tt.png)
 
