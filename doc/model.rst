@@ -370,7 +370,7 @@ Results
 -------
 
 Every figure below comes from the model fitted at its corner to the schematic with the extracted
-ilfd_core, in the clean-clone CI run of commit 407fea8 (``signoff run signoff/pictil.toml``, the
+ilfd_core, in the clean-clone CI run of commit 6dd70d0 (``signoff run signoff/pictil.toml``, the
 model and coldstart benches).
 The rows are the specification's, except the stress row, whose limit is the plan's reliability
 rule.
@@ -387,38 +387,38 @@ rule.
    * - Lock band, array code, lock vctrl (V)
      -
      - 13, 2, 0.558
-     - 6, 1, 0.465
-     - 21, 4, 0.591
+     - 6, 1, 0.463
+     - 21, 4, 0.602
    * - Icp (uA), R1 (kohm), C1 (pF), C2 with loads (pF)
      -
-     - 302, 12.43, 16.13, 0.53
-     - 270, 13.87, 17.75, 0.53
-     - 339, 11.10, 14.52, 0.50
+     - 303, 12.56, 16.13, 0.57
+     - 271, 13.87, 17.75, 0.57
+     - 339, 11.24, 14.51, 0.54
    * - KVCO at lock, low end, high end (MHz/V)
      -
-     - 233, 225, 217
-     - 237, 236, 211
-     - 225, 200, 266
+     - 232, 223, 217
+     - 247, 248, 223
+     - 219, 185, 259
    * - Bandwidth at lock, low end, high end (MHz)
      -
-     - 4.22, 4.07, 3.96
-     - 4.24, 4.22, 3.83
-     - 4.14, 3.70, 4.84
+     - 4.24, 4.07, 3.99
+     - 4.41, 4.43, 4.04
+     - 4.06, 3.47, 4.75
    * - ``bandwidth_mhz``, farthest from 4 MHz
      - 2.8 to 5.2
-     - 4.22
      - 4.24
-     - 4.84
+     - 4.43
+     - 4.75
    * - Phase margin at lock, low end, high end (deg)
      -
-     - 61.1, 61.3, 61.5
-     - 60.3, 60.4, 61.4
-     - 60.9, 61.0, 60.1
+     - 60.5, 60.8, 60.9
+     - 58.9, 58.8, 60.0
+     - 60.7, 60.8, 59.9
    * - ``phase_margin_deg``, least
      - at least 55
-     - 61.1
-     - 60.3
-     - 60.1
+     - 60.5
+     - 58.8
+     - 59.9
    * - ``settle_count_error`` (cycles)
      - 0
      - 0
@@ -426,19 +426,19 @@ rule.
      - 0
    * - ``settle_residual_ps``
      - at most 10
-     - 0.15
-     - 0.13
-     - 0.09
+     - 0.05
+     - 0.21
+     - 0.10
    * - ``lock_time_us``, worse of lead and lag
      - at most 60
      - 36.58
-     - 39.77
+     - 39.69
      - 36.58
    * - ``stress_v`` of the lock band, 0 V to vdd
      - at most 1.65 (plan)
      - 1.47
-     - 1.37
-     - 1.54
+     - 1.35
+     - 1.56
 
 Every row is met at every corner. The cold start at ss takes one calibration try more than at tt
 and ff, because the code below the mapped one, which calibration tries first, does not hold lock
