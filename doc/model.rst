@@ -347,7 +347,7 @@ the pump, detector, dividers and filter), moves the band so that the model start
 transistor loop's pump-held frequency, steps the reference by the transistor run's own step and
 returns the phase error of each reference cycle. ``model_compare.error_pct`` turns the two
 responses into the share of the step that the model error takes at worst. The loop bench compares
-ten cycles, and ``make loop-long`` compares all 40 (doc/runs.rst).
+ten cycles, and ``make loop-long`` compares all 40 (note "Long runs", section Forty-cycle runs).
 
 Over 40 cycles the two responses are also compared by their decay rates. A type-II loop with
 its filter's pole has the phase-error response

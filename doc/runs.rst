@@ -100,7 +100,7 @@ minutes are the whole command's, the ten-cycle ``make loop`` before it left out.
 The model was run from each transistor run's start (band, array code, vctrl and pump-held
 frequency) and step, fitted at the corner from the same netlist, over the same 41 reference
 edges. The peak difference is the largest distance between the two phase errors over those
-edges, as a share of the step. The decay rate is the σ that doc/model.rst (Comparison with
+edges, as a share of the step. The decay rate is the σ that the model note (section Comparison with
 transistors) defines, per reference cycle, fitted to the 41 phase errors of each.
 
 .. list-table::

@@ -115,7 +115,7 @@ layout, or from the behavioural model fitted at that corner. Mismatch rows give 
 its limit. Rows that are not met, or whose bench or layout is not built yet, are listed in
 `signoff/pending` with their best figure. The clean-clone CI run of commit 6dd70d0 took 23 min
 22 s real and 134.5 CPU-minutes on 8 cores with nothing else running, inside the budget of 30
-minutes and 150 CPU-minutes. Earlier runs took up to 163 CPU-minutes (`doc/runs.rst`).
+minutes and 150 CPU-minutes. Earlier runs took up to 163 CPU-minutes (note "Long runs", section CI time).
 
 The loop bench runs the whole transistor loop for ten reference cycles after a 200 ps step, from a
 start in lock that it finds and checks itself. The forty-cycle run (`make loop-long CORNER=tt`)
@@ -169,7 +169,7 @@ rows. On a clean clone of commit a5fa646 with an empty HOME the two commands too
 loop bench 4.5 minutes of it on one core (8 min 19 s at commit 7c1c4cb on a busier machine).
 `make loop-long CORNER=tt` then runs the same loop for 40 reference cycles on the header and
 netlist that `make loop` left at that corner, and the model from the same start, and prints the
-peak difference between them and the ratio of their decay rates (`doc/runs.rst`).
+peak difference between them and the ratio of their decay rates (note "Long runs", section Forty-cycle runs).
 
 `make check` is the test command that `.ci/run` calls after `.ci/setup`. It builds the kit tables,
 the model's compiled oscillator, the logic (lint, synthesis, co-simulation library) and the ILFD
