@@ -907,7 +907,7 @@ the limit and the number of samples, at tt.
 .. figure:: plots/lock_tt.png
 
    Whole transistor loop at tt from the schematic, 40 reference cycles after a 200 ps step, from
-   ``make loop-long CORNER=tt`` on the tree of commit 655f770 (Long runs note, Forty-cycle runs),
+   ``make loop-long CORNER=tt`` on commit 6dd70d0 (Long runs note, Forty-cycle runs),
    drawn by ``python/pictil/plots.py --only lock``. The top trace is the feedback edge less its
    reference edge. The vertical line marks the end of the pump hold.
 

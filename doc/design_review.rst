@@ -272,8 +272,8 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - Medium
      - CI keeps the ten-cycle comparison. make loop-long compares the model with the transistors
        over all 40 cycles and prints the ratio of their fitted decay rates.
-     - Forty-cycle runs at tt, ss and ff in the runs note (peak difference 3.37, 4.91 and 3.64 %,
-       decay ratio 1.013, 1.058 and 1.020, on the circuits of commit 407fea8), and the decay-rate
+     - Forty-cycle runs at tt, ss and ff in the runs note (peak difference 2.34, 3.45 and 3.09 %,
+       decay ratio 0.995, 0.948 and 1.008, on commit 6dd70d0), and the decay-rate
        tests in tests/test_model_run.py.
    * - R29
      - The detector's reset was a gate chain whose shortest pulses (233, 329 and 165 ps at tt, ss
@@ -349,4 +349,5 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - High
      - make loop runs signoff's own loop bench at the corner, and make loop-long takes the header
        and netlist that it leaves.
-     - make loop CORNER=tt on a clean clone with an empty HOME (every loop row met, 4 min 41 s).
+     - make loop CORNER=tt on a clean clone of commit 6dd70d0 with an empty HOME (every loop row
+       met, 5 min 54 s).

@@ -45,6 +45,89 @@ phase error of every reference cycle.
 Forty-cycle runs
 ----------------
 
+The runs below were made with ``make loop-long CORNER=<corner>`` at tt, ss and ff side by side, in
+the clone of commit 6dd70d0 whose CI run the README's table gives, so on the matched pump and
+detector and with the bias cell in every deck. Each took the header and netlist that ``make loop``
+had just left at the same corner (signoff's loop bench, with the ILFD core extracted from its
+layout and the rest from the schematic), and ran the model from the same start and step over the
+same 41 reference edges. The CPU minutes are the whole command's, the ten-cycle ``make loop``
+before it included. Two noise runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - count_error
+     - correction_sign
+     - Band, array
+     - Step (ps)
+     - Phase error after 10 cycles (ps)
+     - Phase error after 40 cycles (ps)
+     - Model after 10 cycles (ps)
+     - Model after 40 cycles (ps)
+     - Peak difference (% of step)
+     - Decay rate, transistors
+     - Decay rate, model
+     - Decay ratio (transistors over model)
+     - Power (mW)
+     - start_error_mhz
+     - CPU minutes
+   * - tt
+     - 0
+     - 1
+     - 13, 2
+     - 198.8
+     - 33.9
+     - -25.0
+     - 34.5
+     - -23.9
+     - 2.34
+     - 0.0668
+     - 0.0672
+     - 0.995
+     - 18.30
+     - 0.29
+     - 13.3
+   * - ss
+     - 0
+     - 1
+     - 7, 1
+     - 201.2
+     - 63.8
+     - -27.0
+     - 58.1
+     - -25.8
+     - 3.45
+     - 0.0558
+     - 0.0589
+     - 0.948
+     - 14.32
+     - 0.06
+     - 12.7
+   * - ff
+     - 0
+     - 1
+     - 21, 4
+     - 198.5
+     - 24.0
+     - -26.6
+     - 25.4
+     - -25.0
+     - 3.09
+     - 0.0697
+     - 0.0691
+     - 1.008
+     - 22.49
+     - 0.54
+     - 13.8
+
+The model follows the transistors within 3.5 % of the step over all 40 cycles at every corner, and
+its decay rate is within 6 % of theirs, so the model's bandwidth agrees with the transistor loop's
+to about that share.
+
+Forty-cycle runs before the pump's matching
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
 The runs below were made with ``make loop-long CORNER=<corner>``, tt and ss at commit c839a2e and
 ff at commit 7c1c4cb. The circuits, benches and layout of both commits are those of commit
 407fea8, so these are runs of the pump and detector before their matching (commit d40a246). Each run
@@ -156,10 +239,10 @@ runs before it (failure note loop-comparison-kick-history), with peak difference
 and 3.64 %, and at tt and ss the decay rates of an earlier fit, two modes fitted from the third
 cycle on, whose rate drifted with the cycles it left out.
 
-The lock-transient plot (``doc/plots/lock_tt.png``) is still drawn from the earlier tt run below,
-made on the tree of commit 655f770 with the circuits of commit 57551e4 (the reworked pump and
-detector, the low-band varactor parked at vss) and the schematic ILFD core. It took 24.5
-CPU-minutes.
+The lock-transient plot (``doc/plots/lock_tt.png``) is drawn from the tt run on commit 6dd70d0
+above. The earlier tt run below, made on the tree of commit 655f770 with the circuits of commit
+57551e4 (the reworked pump and detector, the low-band varactor parked at vss) and the schematic
+ILFD core, took 24.5 CPU-minutes.
 
 .. list-table::
    :header-rows: 1

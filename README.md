@@ -165,8 +165,9 @@ bash .ci/run                            # the tests and signoff on every configu
 `make loop` builds the model, the logic and the ILFD core's GDS and runs the signoff loop bench
 at the corner (`signoff sim signoff/pictil.toml loop --corner tt`), so the loop runs on signoff's
 header and netlist, with the ILFD core extracted from the GDS, and prints the bench's figures and
-rows. On a clean clone of commit a5fa646 with an empty HOME the two commands took 4 min 41 s, the
-loop bench 4.5 minutes of it on one core (8 min 19 s at commit 7c1c4cb on a busier machine).
+rows. On a clean clone of commit 6dd70d0 with an empty HOME the first line took 5 min 54 s, the
+loop bench 5.6 minutes of it on one core, and printed count_error 0, correction_sign 1 and
+18.35 mW with every loop row met. The second line is the CI run that the results table gives.
 `make loop-long CORNER=tt` then runs the same loop for 40 reference cycles on the header and
 netlist that `make loop` left at that corner, and the model from the same start, and prints the
 peak difference between them and the ratio of their decay rates (note "Long runs", section Forty-cycle runs).
