@@ -852,15 +852,16 @@ The spec check of the whole IP took 819 s and its faults 291 s, and the ILFD cor
 Release runs
 ------------
 
-Both configurations were run once with the release bars, on a clean clone of commit 407fea8
-after its CI run, one after the other, with ``signoff run signoff/ilfd.toml --release`` and
-``signoff run signoff/pictil.toml --release``. Their last lines were:
+Both configurations were run once with the release bars, on a clean clone of commit 6dd70d0 with
+an empty HOME after its CI run, one after the other, with ``signoff run signoff/ilfd.toml
+--release`` and ``signoff run signoff/pictil.toml --release``. Their last lines were:
 
 - ``SIGNOFF PASS ilfd: 6 passed; not applicable: lef, rebuilt, goals``
-- ``SIGNOFF FAIL pictil (not signed off): 3 passed; failed: spec; not applicable: logic,
-  liberty, arcs, reference, rebuilt``
+- ``SIGNOFF PASS pictil: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt``
 
-The whole IP fails its release because the release bars allow no open item, and the spec check
-still holds spur_offset_mismatch (two of the ten mismatch samples beyond 10 ps), which
-signoff/pending lists.
+Every specification row of both configurations is met. The rows that signoff/pending still lists
+are the project's own (the detector's reset window, the calibration's check at both band ends,
+and three misses at the corner crossings), which the release bars do not judge.
 
+The release runs of commit 407fea8 ended ``SIGNOFF PASS`` for ilfd and ``SIGNOFF FAIL`` for pictil,
+on spur_offset_mismatch (two of the ten mismatch samples beyond 10 ps).
