@@ -112,6 +112,15 @@ cell is the one that was run. The other files changed since these commits (the l
 not hold. Of the other block benches only refbuf's loads its block with the detector, so refbuf
 ran again on 44c6c4f at all nine corners after the pump and detector rework.
 
+The pump and detector were changed again after these runs, in commit d40a246 (sources at twice W
+and L, a four-unit replica, the reset through an rppd and cap_cmim section, and the bias cell in
+the cp and pfd decks). The pfd and cp tables below are of the earlier cells. The new cells' pfd
+and cp decks were run at all nine corners on d40a246, and those figures are in the failure note
+"pfd: reset pulse outside 160 to 200 ps over corners" (shortest pulses of 179 to 332 ps, each
+longer than the pump's turn-on, and the missing-reference guard met at every corner) and in
+signoff/pending (the cp bench's current bound missed by 0.3 % at ff_hot_low). refbuf was not run
+again with the new detector.
+
 CPU minutes are user plus system time of the whole command, the signoff sim command for the tt,
 ss and ff columns of vco, ilfd and outbuf load. The machine was shared with other simulations,
 so they read high against a quiet core. The runs with the bias cell shared it with seven others

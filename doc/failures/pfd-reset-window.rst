@@ -40,6 +40,20 @@ with half the present gate delay. The cell keeps the RC reset, which narrows the
 to 1.85 and meets the window at ff. The figures above are from the schematic, ``python3 -m
 pictil.spice benches/pfd.sp --corner CORNER`` with the pump fed from the bias cell.
 
+The cell of commit d40a246 at the crossings, with the same command and ``--corner`` set to each
+(schematic, case 0 for the pulse and the turn-on, case 1 for the missing-reference guard):
+
+=================================  ====  ====  ====  =======  ==========  ======  ======  ======  ======
+Figure                             tt    ss    ff    ss_cold  ff_hot_low  tt_wcs  tt_bcs  ss_bcs  ff_wcs
+=================================  ====  ====  ====  =======  ==========  ======  ======  ======  ======
+Shortest pulse (ps)                242   332   179   324      216         250     234     313     193
+Pump turn-on (ps)                  115   158   84    152      106         116     115     156     86
+=================================  ====  ====  ====  =======  ==========  ======  ======  ======  ======
+
+The guard held the pump 0.21 to 0.42 ns after the second lone fb edge at every one of the nine
+corners, leaked 0.27 to 0.35 uA while holding, and let go 0.31 to 0.59 ns after the reference
+returned.
+
 Third attempt: a delay that falls with heat
 -------------------------------------------
 
