@@ -40,17 +40,13 @@ def netlist_kinds(path):
 
 def status_of(row, report):
     """What the run's report says of a row."""
-    spec = report["checks"]["spec"]
-    items = {item["name"]: item for item in spec["items"]}
+    try:
+        words, items = results.report_item(row, "the run", report)
+    except ResultsError as exc:
+        raise DatasheetError(str(exc)) from exc
+    if words:
+        return words
     name = row["name"]
-    if row.get("stretch"):
-        for note in spec.get("notes", []):
-            found = re.match(rf"stretch row {re.escape(name)}, ([^:]+):", note)
-            if found:
-                return f"stretch, {found.group(1)}"
-        raise DatasheetError(f"the report has no note on the stretch row {name}")
-    if name not in items:
-        raise DatasheetError(f"the report has no item for row {name}")
     status = items[name]["status"]
     if status == "pass":
         return "met"

@@ -203,20 +203,29 @@ def pending_reason(pending, config, row_name):
     return None
 
 
-def state_of(row, config, report, pending):
-    """met, open with its pending reason, or miss, from the run's report and the pending list.
-    A stretch row gates nothing and gives the report's own words."""
+def report_item(row, config, report):
+    """The run's words on a stretch row, or else its spec items by name with the row's present."""
     spec = report["checks"]["spec"]
     name = row["name"]
     if row.get("stretch"):
         for note in spec.get("notes", []):
             found = re.match(rf"stretch row {re.escape(name)}, ([^:]+):", note)
             if found:
-                return f"stretch, {found.group(1)}"
+                return f"stretch, {found.group(1)}", None
         raise ResultsError(f"the report of {config} has no note on the stretch row {name}")
     items = {item.get("name"): item for item in spec["items"]}
     if name not in items:
         raise ResultsError(f"the report of {config} has no item for row {name}")
+    return None, items
+
+
+def state_of(row, config, report, pending):
+    """met, open with its pending reason, or miss, from the run's report and the pending list.
+    A stretch row gates nothing and gives the report's own words."""
+    words, items = report_item(row, config, report)
+    if words:
+        return words
+    name = row["name"]
     if items[name].get("status") == "pass":
         return "met"
     reason = pending_reason(pending, config, name)
