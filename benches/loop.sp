@@ -77,7 +77,7 @@ vholdn sholdn 0 pwl(0 0 {hold} 0 {hold+50p} {vdd})
 xhold cp_hold sholdn aux 0 sg13g2_inv_1
 
 * PICTIL
-xdut ref_in lo_p lo_n fbclk en band4 band3 band2 band1 band0 array2 array1 array0
+xdut ref_in lo_p lo_n fbclk en vdd band4 band3 band2 band1 band0 array2 array1 array0
 + icp2 icp1 icp0 cp_hold pre vdd 0 pictil
 
 * LOADS

@@ -59,7 +59,7 @@ va0 array0 0 {vdd*(array - 2*floor(array/2))}
 * each block fed from the bias output named after it.
 .subckt osc outp outn dp dn vctrl band4 band3 band2 band1 band0 array2 array1 array0
 + ibias_vco ibias_buf ibias_ilfd ibias_out vdd aux
-xvco outp outn vctrl band4 band3 band2 band1 band0 ibias_vco lp ln vdd 0 vco
+xvco outp outn vctrl band4 band3 band2 band1 band0 ibias_vco vdd lp ln vdd 0 vco
 xcoil lp ln vdd 0 vco_coil
 xbuf outp outn buf_p buf_n ibias_buf aux 0 vcobuf
 xilfd buf_p buf_n dp dn sp sn ilfd_tail array2 array1 array0 ibias_ilfd aux 0 ilfd_core

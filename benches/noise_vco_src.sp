@@ -30,7 +30,7 @@ xlout ibias_out ibias_out 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
 * nodes and the tail are held at the levels of each point of the cycle, and the
 * noise is the current into the tail, where both halves of the pair and the
 * tail source meet.
-xvco outp outn vctrl band4 band3 band2 band1 band0 ibias_vco lp ln vdd 0 vco
+xvco outp outn vctrl band4 band3 band2 band1 band0 ibias_vco vdd lp ln vdd 0 vco
 vtank_p outp 0 dc {vdd} ac 1
 vtank_n outn 0 dc {vdd}
 vtail xvco.tail 0 dc 0.3

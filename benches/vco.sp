@@ -19,6 +19,10 @@ PICTIL vco: LC VCO with its coil, loaded by vcobuf and its loads as in the loop
 .param calibrate = 1
 .param target = 6.4            ; GHz, aim of a band search
 .param array = {floor(band/4)}
+.param fall = 1u               ; vco_en falls here in an enable run, beyond every other run
+.param off = 20n
+.param on = 60n
+.param noise = 1u              ; A for 100 ps at vco_en's rise
 
 .csparam vdd_bench = {vdd}
 .csparam sweep_bench = {sweep}
@@ -33,14 +37,24 @@ PICTIL vco: LC VCO with its coil, loaded by vcobuf and its loads as in the loop
 .csparam kick_bench = {kick}
 .csparam calibrate_bench = {calibrate}
 .csparam target_bench = {target}
+.csparam fall_bench = {fall}
+.csparam off_bench = {off}
+.csparam on_bench = {on}
 
 * SUPPLIES
 vsup vdd 0 {vdd}
 vaux aux 0 {vdd}
 
 * VCO AND COIL
-xvco outp outn vctrl band4 band3 band2 band1 band0 ibias_vco lp ln vdd 0 vco
+xvco outp outn vctrl band4 band3 band2 band1 band0 ibias_vco vco_en lp ln vdd 0 vco
 xcoil lp ln vdd 0 vco_coil
+
+* VCO ENABLE
+* vco_en comes from a kit inverter, as the register of the logic drives it, and
+* is high unless an enable run moves its input.
+ven_b vco_en_b 0 pwl(0 0 {fall} 0 {fall+100p} {vdd} {fall+off} {vdd} {fall+off+100p} 0)
+xinv_en vco_en vco_en_b aux 0 sg13g2_inv_1
+xcw_en vco_en 0 cparasitic c=5f
 
 * BIAS
 * The bias cell feeds the VCO and vcobuf's loads as in the loop. It sits on aux, so
@@ -99,6 +113,13 @@ xrpre_n pre_out_n pre_in_n 0 rppd w=0.5u l=40u b=0
 * takes about 2 ns to grow and the frequency follows it.
 ikick outp 0 pulse(0 {kick} 20p 20p 20p 40p 1)
 
+* NOISE STAND-IN
+* A tank that has decayed to its exact balanced state would never start again,
+* where a real one starts from its own noise. At vco_en's rise a differential
+* 0.1 fC (1 uA for 100 ps) stands in for that noise, the size of sqrt(kT/C) on
+* about 1 pF of tank. A larger kick would shorten the restart falsely.
+inoise outp outn pulse(0 {noise} {fall+off} 10p 10p 90p 1)
+
 * SOLVER
 * KLU runs the deck with the bias cell in it about a fifth faster than Sparse. It is
 * a card, since an option set in the control block is lost at every reset.
@@ -108,6 +129,23 @@ ikick outp 0 pulse(0 {kick} 20p 20p 20p 40p 1)
 set noaskquit
 option method=trap
 let supply = vdd_bench
+
+* ENABLE RUN
+* vco_en falls once the swing has settled after the start-up kick, stays low for
+* off and is high again for on. The bench script measures the written run.
+if sweep_bench = 3
+  save v(outp) v(outn) v(buf_p) v(buf_n) v(vco_en) v(ibias_vco) i(vsup)
+  let t_stop = fall_bench + off_bench + on_bench
+  tran 3p $&t_stop 0 3p
+  let t_end = time[length(time) - 1]
+  if t_end < t_stop - 1p
+    echo "error: the enable run stopped at $&t_end s"
+    quit 1
+  end
+  write vco_enable.raw
+  echo wrote_enable = 1
+  quit 0
+end
 
 * SINGLE POINT
 * The swing still falls after the kick, so amp_v comes from the first peaks after

@@ -1,6 +1,6 @@
 * PICTIL top level: leaf cells, coils and the wire loads between them
 
-.subckt pictil ref_in lo_p lo_n fbclk en band4 band3 band2 band1 band0 array2 array1 array0
+.subckt pictil ref_in lo_p lo_n fbclk en vco_en band4 band3 band2 band1 band0 array2 array1 array0
 + icp2 icp1 icp0 cp_hold pre vdd vss
 
 * REFERENCE, DETECTOR, PUMP, FILTER
@@ -10,7 +10,7 @@ xcp up upb dn dnb hold ibias_cp icp2 icp1 icp0 cp_hold pre vmid vctrl vdd vss cp
 xlpf vctrl vdd vss lpf
 
 * OSCILLATOR AND BUFFERS
-xvco vco_p vco_n vctrl band4 band3 band2 band1 band0 ibias_vco lp ln vdd vss vco
+xvco vco_p vco_n vctrl band4 band3 band2 band1 band0 ibias_vco vco_en lp ln vdd vss vco
 xcoil lp ln vdd vss vco_coil
 xvcobuf vco_p vco_n buf_p buf_n ibias_buf vdd vss vcobuf
 xout buf_p buf_n lo_p lo_n ibias_out vdd vss outbuf

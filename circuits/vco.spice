@@ -1,4 +1,4 @@
-.subckt vco outp outn vctrl band4 band3 band2 band1 band0 ibias lp ln vdd vss
+.subckt vco outp outn vctrl band4 band3 band2 band1 band0 ibias en lp ln vdd vss
 
 * FEED LINES
 * The coil ends and the tank nodes are separate ports, so they are joined by the
@@ -15,6 +15,15 @@ xcore_n outn outp tail vss sg13_lv_nmos w=40u l=0.13u ng=20
 xref ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1         ; gm/ID 7, L 0.5: 25 uA/um, 50 uA in
 xtail tail ibias vss vss sg13_lv_nmos w=112u l=0.5u ng=56      ; ratio 56, 2.8 mA within the 3.6 mW budget
 xctail tail vss cap_cmim w=25u l=25u                           ; 0.94 pF, shorts the tail at 2f
+
+* ENABLE
+* With en low the switch pulls the mirror's gate line to vss, so the reference
+* diode and the tail are both off and the bias cell's 50 uA flows into the switch.
+* Nothing is placed in series with the tail's gate, because a series switch would
+* add its thermal noise to the gate line and a drop to the mirror. Off, the switch
+* adds only its junction and leakage (under 0.1 % of the 50 uA at ff and 125 C).
+xinv_en enb en vdd vss sg13g2_inv_1
+xoff ibias enb vss vss sg13_lv_nmos w=4u l=0.13u ng=2          ; L 0.13, vgs 1.2: 208 uA/um at 0.3 V (ss), 18 mV at 50 uA
 
 * FIXED TANK CAPACITANCE
 xcfix outp outn cap_cmim w=14.45u l=14.45u                     ; places band 0 near 6.94 GHz at tt
@@ -110,6 +119,7 @@ xrb4_n bn4 bandb4 vss rppd w=0.5u l=20u
 
 * WIRE LOADS
 xcw_tail tail vss cparasitic c=5f
+xcw_enb enb vss cparasitic c=2f
 xcw_var_hp var_hp vss cparasitic c=3f
 xcw_var_hn var_hn vss cparasitic c=3f
 xcw_var_lp var_lp vss cparasitic c=2f
