@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pictil import spice, vco_bench
+from pictil import measure, spice, vco_bench
 from pictil.measure import MeasureError
 from pictil.spice import SimError
 
@@ -186,3 +186,95 @@ def test_stress_deck_saves_every_device_net(tmp_path):
     for net in ("v(xvco.tail)", "v(xilfd.gp)", "v(outp)", "v(vctrl)"):
         assert net in saves
     assert text.count("\n.control\n") == 1
+
+
+# ENABLE
+
+def enable_waves(off_tau=0.5e-9, on_delay=3e-9, on_tau=1e-9, freq_step=20e6, freq_tau=3e-9,
+                 fall=4e-9, rise=24e-9, stop=74e-9, step=3e-12, amp=0.7, off_ua=1.5):
+    """An enable run with known envelopes: the swing decays from the fall with off_tau, starts
+    on_delay after the rise and grows with on_tau, while the frequency starts freq_step high at
+    the rise and relaxes with freq_tau. vcobuf gives 0.7 of the tank."""
+    t = np.arange(0, stop + step / 2, step)
+    envelope = np.full(t.size, amp)
+    after_fall = t > fall
+    envelope[after_fall] = amp * np.exp(-(t[after_fall] - fall) / off_tau)
+    after_rise = t > rise
+    envelope[after_rise] = 0.0
+    grown = t > rise + on_delay
+    envelope[grown] = amp * (1 - np.exp(-(t[grown] - rise - on_delay) / on_tau))
+    freq = np.full(t.size, 6.4e9)
+    freq[after_rise] += freq_step * np.exp(-(t[after_rise] - rise) / freq_tau)
+    tank = envelope * np.sin(2 * np.pi * np.cumsum(freq) * step)
+    enable = np.interp(t, [fall - 50e-12, fall + 50e-12, rise - 50e-12, rise + 50e-12],
+                       [1.2, 0.0, 0.0, 1.2])
+    current = np.where((t > fall) & (t < rise), off_ua * 1e-6, 2.8e-3)
+    current = current + 5e-6 * np.sin(2 * np.pi * 3.2e9 * t)
+    return {"time": t, "outp": 1.2 + tank / 2, "outn": 1.2 - tank / 2,
+            "buf_p": 0.9 + 0.35 * tank, "buf_n": 0.9 - 0.35 * tank,
+            "vco_en": enable, "i(vsup)": -current}
+
+
+def test_enable_times_of_known_envelopes():
+    found = vco_bench.enable_times(enable_waves(), 1.2)
+    assert found["off_ns"] == pytest.approx(0.5 * np.log(100), abs=0.1)
+    # the frequency, averaged over 8 cycles and placed at their end, settles last
+    assert 9.0 <= found["on_ns"] <= 9.8
+    assert found["off_current_ua"] == pytest.approx(1.5, abs=0.3)
+
+
+def test_enable_on_time_takes_the_later_of_amplitude_and_frequency():
+    slow_amplitude = vco_bench.enable_times(enable_waves(on_tau=2.5e-9, freq_tau=1e-9), 1.2)
+    assert slow_amplitude["on_ns"] == pytest.approx(3 + 2.5 * np.log(50), abs=0.3)
+    slow_frequency = vco_bench.enable_times(enable_waves(on_tau=0.5e-9, freq_tau=4e-9), 1.2)
+    assert slow_frequency["on_ns"] == pytest.approx(4 * np.log(20 * 1.17), abs=0.4)
+
+
+def test_enable_off_time_follows_the_decay():
+    slow = vco_bench.enable_times(enable_waves(off_tau=1e-9), 1.2)
+    assert slow["off_ns"] == pytest.approx(np.log(100), abs=0.1)
+
+
+def test_enable_run_that_does_not_settle_fails():
+    with pytest.raises(MeasureError):
+        vco_bench.enable_times(enable_waves(off_tau=4e-9), 1.2)
+    with pytest.raises(MeasureError):
+        vco_bench.enable_times(enable_waves(on_tau=15e-9), 1.2)
+
+
+def test_garbled_enable_run_fails():
+    waves = enable_waves()
+    waves["outp"][5000] = np.nan
+    with pytest.raises(MeasureError):
+        vco_bench.enable_times(waves, 1.2)
+    waves = enable_waves()
+    waves["vco_en"] = np.full(waves["time"].size, 1.2)
+    with pytest.raises(MeasureError):
+        vco_bench.enable_times(waves, 1.2)
+    waves = enable_waves()
+    del waves["buf_n"]
+    with pytest.raises(SimError):
+        vco_bench.enable_times(waves, 1.2)
+
+
+def test_quiet_after_takes_the_last_burst():
+    t = np.linspace(0, 10, 10001)
+    v = np.where(((t > 2) & (t < 3)) | ((t > 6) & (t < 6.5)), 1.0, 0.001)
+    assert measure.quiet_after(t, v, 1.0, 10.0, 0.01, 1.0) == pytest.approx(5.5, abs=2e-3)
+    v = np.where(((t > 2) & (t < 2.5)) | ((t > 6) & (t < 7)), 1.0, 0.001)
+    assert measure.quiet_after(t, v, 1.0, 10.0, 0.01, 1.0) == pytest.approx(6.0, abs=2e-3)
+    assert measure.quiet_after(t, v, 7.5, 10.0, 0.01, 1.0) == 0.0
+    with pytest.raises(MeasureError):
+        measure.quiet_after(t, v, 1.0, 7.5, 0.01, 1.0)
+    with pytest.raises(MeasureError):
+        measure.quiet_after(t, v, 1.0, 10.0, float("nan"), 1.0)
+
+
+def test_average_of_known_waves():
+    t = np.linspace(0, 4, 4001)
+    assert measure.average(t, 3 * t, 1.0, 3.0) == pytest.approx(6.0)
+    assert measure.average(t, 2 + np.sin(2 * np.pi * t), 0.5, 3.5) == pytest.approx(2.0, abs=1e-5)
+    with pytest.raises(MeasureError):
+        measure.average(t, 3 * t, 3.0, 5.0)
+    with pytest.raises(MeasureError):
+        measure.average(t, np.where(t > 2, np.nan, 1.0), 1.0, 3.0)

@@ -65,6 +65,99 @@ def duty(t, v, level, start=None, stop=None):
     return float(np.mean(high))
 
 
+# SETTLING
+
+def swing(t, v, start, stop):
+    """Half the peak-to-peak of v inside [start, stop]."""
+    t, v = _arrays(t, v)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points from {start:.4g} to {stop:.4g} s")
+    return float(np.ptp(v[inside]) / 2)
+
+
+def average(t, v, start, stop):
+    """Time average of v over [start, stop], by the trapezoid rule on the simulator's points."""
+    t, v = _arrays(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    grid = np.concatenate([[start], t[(t > start) & (t < stop)], [stop]])
+    values = np.interp(grid, t, v)
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+def quiet_after(t, v, start, stop, limit, hold):
+    """Time from start after which |v| stays below limit up to stop.
+
+    The quiet span must last at least hold, or v has not settled inside the window and
+    there is no figure."""
+    t, v = _arrays(t, v)
+    if not (math.isfinite(limit) and limit > 0 and hold > 0):
+        raise MeasureError(f"limit {limit} and hold {hold} must be positive")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    inside = (t >= start) & (t <= stop)
+    loud = np.nonzero(inside & (np.abs(v) >= limit))[0]
+    settled = start
+    if loud.size:
+        last = loud[-1]
+        if last + 1 == t.size:
+            raise MeasureError(f"|v| is at or above {limit:.3g} at the end of the waveform")
+        high, low = abs(v[last]), abs(v[last + 1])
+        settled = t[last + 1]
+        if low < limit:
+            settled = t[last] + (high - limit) / (high - low) * (t[last + 1] - t[last])
+    if stop - settled < hold:
+        raise MeasureError(f"|v| is still at or above {limit:.3g} within {hold:.3g} s of the "
+                           f"window's end")
+    return float(settled - start)
+
+
+def cycle_track(t, v, start, stop, periods):
+    """Each whole cycle of v between rising zero crossings in [start, stop]: arrays of its end
+    time, its half peak-to-peak, and the mean frequency of the `periods` cycles that end with
+    it (NaN for the first periods - 1 cycles)."""
+    t, v = _arrays(t, v)
+    if periods < 1:
+        raise MeasureError("a frequency needs one or more periods")
+    rises = crossings(t, v, 0.0, "rise", start, stop)
+    if rises.size < periods + 1:
+        raise MeasureError(f"only {rises.size} rising crossings from {start:.4g} to {stop:.4g} s")
+    ends = rises[1:]
+    index = np.searchsorted(t, rises)
+    amplitude = np.array([np.ptp(v[first:last + 1]) / 2
+                          for first, last in zip(index[:-1], index[1:])])
+    freq = np.full(ends.size, np.nan)
+    freq[periods - 1:] = periods / (rises[periods:] - rises[:-periods])
+    return ends, amplitude, freq
+
+
+def settle_to_end(t, v, start, stop, window, amplitude_share, frequency_band, periods=8):
+    """Time from start until the amplitude of each cycle stays within amplitude_share of, and
+    the frequency over `periods` cycles within frequency_band (Hz) of, their means over the
+    final window before stop.
+
+    A cycle is placed at its end, and the first periods - 1 cycles, which have no frequency yet,
+    count as unsettled. A cycle outside the bands inside the final window means the run has
+    not settled and there is no figure."""
+    if not (amplitude_share > 0 and frequency_band > 0 and 0 < window < stop - start):
+        raise MeasureError("the bands and the final window must be positive and fit the run")
+    ends, amplitude, freq = cycle_track(t, v, start, stop, periods)
+    final = ends >= stop - window
+    if np.count_nonzero(final & np.isfinite(freq)) < periods:
+        raise MeasureError(f"fewer than {periods} cycles in the final window")
+    amplitude_end = float(np.mean(amplitude[final]))
+    freq_end = float(np.mean(freq[final]))
+    known = np.isfinite(freq)
+    outside = ~known | (np.abs(amplitude - amplitude_end) > amplitude_share * amplitude_end)
+    outside[known] |= np.abs(freq[known] - freq_end) > frequency_band
+    if np.any(outside & final):
+        raise MeasureError("the oscillation is not settled in the final window")
+    if not np.any(outside):
+        return float(ends[0] - start)
+    return float(ends[np.nonzero(outside)[0][-1]] - start)
+
+
 # COUNTS BETWEEN FEEDBACK EDGES
 
 def following(edges, after):

@@ -35,6 +35,23 @@ LEVELS = Timing()
 # deck's 0.8 to 1.1 ns swing reading.
 QUICK = Timing(lead=0.3e-9, dwell=0.9e-9, settle=0.35e-9)
 
+# ENABLE RUN
+# vco_en falls at ENABLE_FALL, is low for ENABLE_OFF and high for ENABLE_ON. The logic counts
+# 160 ns after the fall and 320 ns after the rise, so both spans only need to show the
+# settling and a quiet stretch after it.
+ENABLE_FALL = 4e-9
+ENABLE_OFF = 20e-9
+ENABLE_ON = 50e-9
+OFF_SHARE = 0.01
+OFF_HOLD = 5e-9
+ON_AMPLITUDE_SHARE = 0.02
+ON_FREQUENCY_BAND = 1e6
+ON_WINDOW = 10e-9
+ON_PERIODS = 8
+ON_SWING_SPAN = 2e-9      # the swing before the fall that the off limit is a share of
+OFF_CURRENT_SPAN = 5e-9
+NOISE_KICKS = (1e-6, 1e-7)  # A for 100 ps, the noise stand-in and a tenth of it
+
 CURVE_STEP = 0.1
 KICK_A = 0.02              # start-up kick before calibration
 STRESS_PATHS = ("xvco", "xbuf", "xilfd")
@@ -204,6 +221,54 @@ def search_result(tried):
     return min((low, high), key=lambda c: abs(tried[c] - TARGET_GHZ))
 
 
+# ENABLE
+
+def enable_edges(waves, vdd):
+    """Fall and rise of vco_en at vdd/2 in an enable run: exactly one of each, in that order."""
+    falls = measure.crossings(waves["time"], waves["vco_en"], vdd / 2, "fall")
+    rises = measure.crossings(waves["time"], waves["vco_en"], vdd / 2, "rise")
+    if falls.size != 1 or rises.size != 1 or rises[0] <= falls[0]:
+        raise MeasureError(f"vco_en must fall once and then rise once, not {falls.size} falls "
+                           f"and {rises.size} rises")
+    return float(falls[0]), float(rises[0])
+
+
+def enable_times(waves, vdd):
+    """off_ns, on_ns and off_current_ua of one enable run.
+
+    off_ns ends when vcobuf's differential output stays below OFF_SHARE of its swing before the
+    fall. on_ns ends when the tank's amplitude and frequency stay near the run's settled end.
+    The supply current is the mean over OFF_CURRENT_SPAN before the rise, which holds many
+    cycles of the free-running divider's ripple."""
+    missing = [name for name in ("time", "outp", "outn", "buf_p", "buf_n", "vco_en", "i(vsup)")
+               if name not in waves]
+    if missing:
+        raise SimError(f"the enable run wrote no {', '.join(missing)}")
+    t = waves["time"]
+    fall, rise = enable_edges(waves, vdd)
+    buffer = waves["buf_p"] - waves["buf_n"]
+    tank = waves["outp"] - waves["outn"]
+    limit = OFF_SHARE * measure.swing(t, buffer, fall - ON_SWING_SPAN, fall)
+    off = measure.quiet_after(t, buffer, fall, rise, limit, OFF_HOLD)
+    on = measure.settle_to_end(t, tank, rise, t[-1], ON_WINDOW, ON_AMPLITUDE_SHARE,
+                               ON_FREQUENCY_BAND, ON_PERIODS)
+    current = -measure.average(t, waves["i(vsup)"], rise - OFF_CURRENT_SPAN, rise - 0.2e-9)
+    return {"off_ns": 1e9 * off, "on_ns": 1e9 * on, "off_current_ua": 1e6 * current}
+
+
+def enable_run(bench, band, noise):
+    """One enable run on a band at vctrl vdd/2, with the given noise stand-in (A for 100 ps)."""
+    key = (str(bench.dir), bench.temp)
+    params = {"sweep": 3, "band": band, "vctrl": f"{bench.vdd / 2:.6g}",
+              "kick": f"{_kicks.get(key, KICK_A):.5g}", "noise": f"{noise:.4g}",
+              "fall": f"{ENABLE_FALL:.4g}", "off": f"{ENABLE_OFF:.4g}", "on": f"{ENABLE_ON:.4g}"}
+    bench.figures("vco.sp", params, ["wrote_enable"], "vco_enable")
+    path = bench.dir / "vco_enable.raw"
+    waves = stress.read_raw(path)
+    path.rename(bench.dir / f"vco_enable_{bench.runs}.raw")
+    return enable_times(waves, bench.vdd)
+
+
 # GAIN
 
 def slopes(curve):
@@ -361,6 +426,16 @@ def run(bench):
     low, high, least, most = gain_window(curve, bands[band][1], error)
     out["window_low_v"], out["window_high_v"] = low, high
     out["kvco_min_mhz_per_v"], out["kvco_max_mhz_per_v"] = least / 1e6, most / 1e6
+
+    # enable, with the noise stand-in and a tenth of it
+    # The tank decays while the tail comes up, so the restart depends on the kick's size.
+    # Both sizes are printed and the longer restart is on_ns.
+    for noise in NOISE_KICKS:
+        found = enable_run(bench, band, noise)
+        name = f"{round(noise * 1e9)}na"
+        for key, value in found.items():
+            out[f"{key}_kick_{name}"] = value
+            out[key] = max(out.get(key, -math.inf), value)
 
     # band chosen here, locked at the other temperature end
     reserve = math.inf
