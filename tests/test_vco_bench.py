@@ -191,10 +191,11 @@ def test_stress_deck_saves_every_device_net(tmp_path):
 # ENABLE
 
 def enable_waves(off_tau=0.5e-9, on_delay=3e-9, on_tau=1e-9, freq_step=20e6, freq_tau=3e-9,
-                 fall=4e-9, rise=24e-9, stop=74e-9, step=3e-12, amp=0.7, off_ua=1.5):
+                 fall=4e-9, rise=24e-9, stop=74e-9, step=3e-12, amp=0.7, off_ua=1.5, floor=0.0):
     """An enable run with known envelopes: the swing decays from the fall with off_tau, starts
     on_delay after the rise and grows with on_tau, while the frequency starts freq_step high at
-    the rise and relaxes with freq_tau. vcobuf gives 0.7 of the tank."""
+    the rise and relaxes with freq_tau. vcobuf gives 0.7 of the tank, and while off a 3.3 GHz
+    residual of floor times its on swing."""
     t = np.arange(0, stop + step / 2, step)
     envelope = np.full(t.size, amp)
     after_fall = t > fall
@@ -210,8 +211,10 @@ def enable_waves(off_tau=0.5e-9, on_delay=3e-9, on_tau=1e-9, freq_step=20e6, fre
                        [1.2, 0.0, 0.0, 1.2])
     current = np.where((t > fall) & (t < rise), off_ua * 1e-6, 2.8e-3)
     current = current + 5e-6 * np.sin(2 * np.pi * 3.2e9 * t)
+    residual = np.where((t > fall) & (t < rise), floor * 0.7 * amp, 0.0)
+    buffer = 0.7 * tank + residual * np.sin(2 * np.pi * 3.3e9 * t)
     return {"time": t, "outp": 1.2 + tank / 2, "outn": 1.2 - tank / 2,
-            "buf_p": 0.9 + 0.35 * tank, "buf_n": 0.9 - 0.35 * tank,
+            "buf_p": 0.9 + buffer / 2, "buf_n": 0.9 - buffer / 2,
             "vco_en": enable, "i(vsup)": -current}
 
 
@@ -221,6 +224,17 @@ def test_enable_times_of_known_envelopes():
     # the frequency, averaged over 8 cycles and placed at their end, settles last
     assert 9.0 <= found["on_ns"] <= 9.8
     assert found["off_current_ua"] == pytest.approx(1.5, abs=0.3)
+    assert found["off_floor_pct"] < 1e-3
+
+
+def test_enable_floor_of_the_free_running_divider():
+    found = vco_bench.enable_times(enable_waves(floor=0.005), 1.2)
+    assert found["off_floor_pct"] == pytest.approx(0.5, abs=0.01)
+    # the residual adds to or takes from the decaying swing, so the envelope falls to between
+    # 1.5 % and 0.5 % of the swing
+    assert 0.5 * np.log(100 / 1.5) <= found["off_ns"] <= 0.5 * np.log(100 / 0.5)
+    with pytest.raises(MeasureError):
+        vco_bench.enable_times(enable_waves(floor=0.015), 1.2)
 
 
 def test_enable_on_time_takes_the_later_of_amplitude_and_frequency():

@@ -237,7 +237,8 @@ def enable_times(waves, vdd):
     """off_ns, on_ns and off_current_ua of one enable run.
 
     off_ns ends when vcobuf's differential output stays below OFF_SHARE of its swing before the
-    fall. on_ns ends when the tank's amplitude and frequency stay near the run's settled end.
+    fall, and off_floor_pct is what the free-running divider leaves there before the rise.
+    on_ns ends when the tank's amplitude and frequency stay near the run's settled end.
     The supply current is the mean over OFF_CURRENT_SPAN before the rise, which holds many
     cycles of the free-running divider's ripple."""
     missing = [name for name in ("time", "outp", "outn", "buf_p", "buf_n", "vco_en", "i(vsup)")
@@ -248,12 +249,14 @@ def enable_times(waves, vdd):
     fall, rise = enable_edges(waves, vdd)
     buffer = waves["buf_p"] - waves["buf_n"]
     tank = waves["outp"] - waves["outn"]
-    limit = OFF_SHARE * measure.swing(t, buffer, fall - ON_SWING_SPAN, fall)
-    off = measure.quiet_after(t, buffer, fall, rise, limit, OFF_HOLD)
+    on_swing = measure.swing(t, buffer, fall - ON_SWING_SPAN, fall)
+    off = measure.quiet_after(t, buffer, fall, rise, OFF_SHARE * on_swing, OFF_HOLD)
+    floor = measure.swing(t, buffer, rise - OFF_HOLD, rise - 0.2e-9) / on_swing
     on = measure.settle_to_end(t, tank, rise, t[-1], ON_WINDOW, ON_AMPLITUDE_SHARE,
                                ON_FREQUENCY_BAND, ON_PERIODS)
     current = -measure.average(t, waves["i(vsup)"], rise - OFF_CURRENT_SPAN, rise - 0.2e-9)
-    return {"off_ns": 1e9 * off, "on_ns": 1e9 * on, "off_current_ua": 1e6 * current}
+    return {"off_ns": 1e9 * off, "on_ns": 1e9 * on, "off_floor_pct": 100 * floor,
+            "off_current_ua": 1e6 * current}
 
 
 def enable_run(bench, band, noise):
