@@ -57,7 +57,7 @@ Block diagram
        (cap_cmim)
    * - vco
      - NMOS cross-coupled pair with a tail source, an sg13_lv_nmos varactor (rfmode=1) and a
-       5-bit binary bank of cap_cmim, on a 1.0 nH coil
+       5-bit binary bank of cap_cmim, on a 1.0 nH coil, with an enable that turns the tail off
    * - vcobuf
      - Differential pair with rppd loads, driving the ILFD's quad and outbuf
    * - ilfd_core
@@ -124,6 +124,10 @@ leaf cells, the two coils and the wire loads between them.
    * - en
      - in
      - Analog enable into bias, from pictil_ctrl
+   * - vco_en
+     - in
+     - VCO enable, from pictil_ctrl. Low turns the VCO's tail off while the bias and the
+       other blocks keep running.
    * - band4 to band0
      - in
      - VCO band code, a higher code adds capacitance and lowers the frequency
@@ -146,6 +150,59 @@ leaf cells, the two coils and the wire loads between them.
 Note that the top level does not bring out the buffered reference (refbuf's ``ref``), which is
 pictil_ctrl's ref_clk. The two are joined in the behavioural model only, whose subcircuit
 ``pictil_model`` has a ref_clk output.
+
+vco_en turns the VCO off on its own, so that the logic can count each array code's free-running
+divider with no injection while en keeps the bias and the other blocks running. Low on vco_en
+switches the VCO's mirror gate line to vss through an NMOS of 4 um by 0.13 um, which turns off the
+reference diode and the tail, and the bias cell's 50 uA then flows in that switch. Nothing is
+placed in series with the tail's gate, so the enable adds no noise or offset while the VCO runs.
+The vco bench's other rows at tt, ss and ff (the runs of the table below) and the noise bench's
+jitter estimate at tt (commit fb72609) gave the same figures as the clean-clone CI run of commit
+6dd70d0, to the digits that the results table prints.
+
+The logic waits 16 clk cycles (160 ns) after vco_en falls before its first count, and 32 cycles
+(320 ns) after it rises before the band search counts. The vco bench drives vco_en from a kit
+inverter on the lock band at vctrl vdd/2 and measures both times under the rows vco_off_time and
+vco_on_time. The off time ends when vcobuf's differential output stays below 1 % of its swing
+before the fall. The on time ends when the tank's amplitude per cycle stays within 2 % and its
+frequency over eight cycles within 1 MHz of the run's settled end.
+
+A simulated tank that has decayed to rest would never start again, so the bench adds a
+differential 0.1 fC at vco_en's rise in place of the tank's noise, and repeats the run with a
+tenth of it. The free-running divider couples back through vcobuf and leaves 11 uV (tt) and
+12 uV (ff) on the tank while the VCO is off, which seeds the restart, so the two kicks gave the
+same on time to within 0.001 ns at tt, ss and ff.
+
+.. list-table:: VCO enable, vco bench, ``signoff sim signoff/pictil.toml vco --corner CORNER``
+   on commit f96ce38, schematic with the extracted ilfd_core
+   :header-rows: 1
+   :widths: 46 18 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Off time, vco_en's fall to vcobuf's swing below 1 % (ns)
+     - at most 160
+     - 2.21
+     - 2.22
+     - 2.22
+   * - On time, vco_en's rise to amplitude within 2 % and frequency within 1 MHz (ns)
+     - at most 320
+     - 12.6
+     - 20.5
+     - 9.48
+   * - Divider's residual at vcobuf's output while off, share of the swing before the fall (%)
+     -
+     - 0.30
+     - 0.27
+     - 0.33
+   * - VCO supply current with vco_en low (uA)
+     -
+     - 1.36
+     - 2.46
+     - 0.71
 
 .. list-table:: Control logic, pictil_ctrl
    :header-rows: 1

@@ -234,7 +234,7 @@ def enable_edges(waves, vdd):
 
 
 def enable_times(waves, vdd):
-    """off_ns, on_ns and off_current_ua of one enable run.
+    """off_ns, on_ns, off_floor_pct and off_current_ua of one enable run.
 
     off_ns ends when vcobuf's differential output stays below OFF_SHARE of its swing before the
     fall, and off_floor_pct is what the free-running divider leaves there before the rise.
@@ -431,8 +431,9 @@ def run(bench):
     out["kvco_min_mhz_per_v"], out["kvco_max_mhz_per_v"] = least / 1e6, most / 1e6
 
     # enable, with the noise stand-in and a tenth of it
-    # The tank decays while the tail comes up, so the restart depends on the kick's size.
-    # Both sizes are printed and the longer restart is on_ns.
+    # The free-running divider's pull on the tank seeds the restart ahead of either kick today.
+    # Both sizes still run, because a quieter divider would leave the restart to the kick, and
+    # on_ns is the longer restart.
     for noise in NOISE_KICKS:
         found = enable_run(bench, band, noise)
         name = f"{round(noise * 1e9)}na"
