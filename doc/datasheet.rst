@@ -156,9 +156,11 @@ divider with no injection while en keeps the bias and the other blocks running. 
 switches the VCO's mirror gate line to vss through an NMOS of 4 um by 0.13 um, which turns off the
 reference diode and the tail, and the bias cell's 50 uA then flows in that switch. Nothing is
 placed in series with the tail's gate, so the enable adds no noise or offset while the VCO runs.
-The vco bench's other rows at tt, ss and ff (the runs of the table below) and the noise bench's
-jitter estimate at tt (commit fb72609) gave the same figures as the clean-clone CI run of commit
-6dd70d0, to the digits that the results table prints.
+Against the same benches run on commit cd67bcf, before the enable, the vco bench's reach and
+drift reserve at tt, ss and ff (the runs of the table below) moved by at most 0.005 MHz, either
+way, and its stress by at most 0.00001 V. The noise bench's jitter estimate at tt (commit
+fb72609) stayed at 0.245 ps, and the transistor loop at tt (commit fb72609) kept a count error of
+0, a correction sign of 1 and 18.35 mW.
 
 The logic waits 16 clk cycles (160 ns) after vco_en falls before its first count, and 32 cycles
 (320 ns) after it rises before the band search counts. The vco bench drives vco_en from a kit
