@@ -21,7 +21,7 @@ PICTIL vco: LC VCO with its coil, loaded by vcobuf and its loads as in the loop
 .param array = {floor(band/4)}
 .param fall = 1u               ; vco_en falls here in an enable run, beyond every other run
 .param off = 20n
-.param on = 60n
+.param on = 50n
 .param noise = 1u              ; A for 100 ps at vco_en's rise
 
 .csparam vdd_bench = {vdd}
@@ -134,7 +134,7 @@ let supply = vdd_bench
 * vco_en falls once the swing has settled after the start-up kick, stays low for
 * off and is high again for on. The bench script measures the written run.
 if sweep_bench = 3
-  save v(outp) v(outn) v(buf_p) v(buf_n) v(vco_en) v(ibias_vco) i(vsup)
+  save v(outp) v(outn) v(buf_p) v(buf_n) v(vco_en) i(vsup)
   let t_stop = fall_bench + off_bench + on_bench
   tran 3p $&t_stop 0 3p
   let t_end = time[length(time) - 1]

@@ -23,7 +23,7 @@ xctail tail vss cap_cmim w=25u l=25u                           ; 0.94 pF, shorts
 * add its thermal noise to the gate line and a drop to the mirror. Off, the switch
 * adds only its junction and leakage (under 0.1 % of the 50 uA at ff and 125 C).
 xinv_en enb en vdd vss sg13g2_inv_1
-xoff ibias enb vss vss sg13_lv_nmos w=4u l=0.13u ng=2          ; L 0.13, vgs 1.2: 208 uA/um at 0.3 V (ss), 18 mV at 50 uA
+xoff ibias enb vss vss sg13_lv_nmos w=4u l=0.13u ng=2          ; L 0.13, vgs 1.2: 208 uA/um at 0.3 V (ss), under 20 mV at 50 uA
 
 * FIXED TANK CAPACITANCE
 xcfix outp outn cap_cmim w=14.45u l=14.45u                     ; places band 0 near 6.94 GHz at tt
