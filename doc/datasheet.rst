@@ -175,8 +175,12 @@ tenth of it. The free-running divider couples back through vcobuf and leaves 11 
 12 uV (ff) on the tank while the VCO is off, which seeds the restart, so the two kicks gave the
 same on time to within 0.001 ns at tt, ss and ff.
 
+At the crossings ss_cold and ff_hot_low, with the schematic ilfd_core (``python3
+python/pictil/bench.py vco --corner CORNER`` on commit 146e174), the off time was 2.35 and
+2.07 ns and the on time 15.9 and 16.5 ns, and the two kicks differed by at most 0.002 ns.
+
 .. list-table:: VCO enable, vco bench, ``signoff sim signoff/pictil.toml vco --corner CORNER``
-   on commit f96ce38, schematic with the extracted ilfd_core
+   on commit 146e174, schematic with the extracted ilfd_core
    :header-rows: 1
    :widths: 46 18 12 12 12
 
@@ -200,7 +204,7 @@ same on time to within 0.001 ns at tt, ss and ff.
      - 0.30
      - 0.27
      - 0.33
-   * - VCO supply current with vco_en low (uA)
+   * - VCO supply current with vco_en low, mean of the last 5 ns of 20 ns off (uA)
      -
      - 1.36
      - 2.46
