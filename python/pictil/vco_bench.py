@@ -50,7 +50,7 @@ ON_WINDOW = 10e-9
 ON_PERIODS = 8
 ON_SWING_SPAN = 2e-9      # the swing before the fall that the off limit is a share of
 OFF_CURRENT_SPAN = 5e-9
-NOISE_KICKS = (1e-6, 1e-7)  # A for 100 ps, the noise stand-in and a tenth of it
+NOISE_KICKS = (1e-7,)       # A for 100 ps, a tenth of the thermal-noise stand-in
 
 CURVE_STEP = 0.1
 KICK_A = 0.02              # start-up kick before calibration
@@ -430,10 +430,10 @@ def run(bench):
     out["window_low_v"], out["window_high_v"] = low, high
     out["kvco_min_mhz_per_v"], out["kvco_max_mhz_per_v"] = least / 1e6, most / 1e6
 
-    # enable, with the noise stand-in and a tenth of it
-    # The free-running divider's pull on the tank seeds the restart ahead of either kick today.
-    # Both sizes still run, because a quieter divider would leave the restart to the kick, and
-    # on_ns is the longer restart.
+    # enable
+    # The kick is a tenth of the tank's thermal noise charge, so that the restart is not
+    # shortened by it. The free-running divider's pull on the tank seeds the restart first: runs
+    # at 1 uA and 0.1 uA gave the same on_ns within 1 ps at tt, ss and ff (commit 146e174).
     for noise in NOISE_KICKS:
         found = enable_run(bench, band, noise)
         name = f"{round(noise * 1e9)}na"
