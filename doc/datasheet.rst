@@ -170,10 +170,11 @@ before the fall. The on time ends when the tank's amplitude per cycle stays with
 frequency over eight cycles within 1 MHz of the run's settled end.
 
 A simulated tank that has decayed to rest would never start again, so the bench adds a
-differential 0.1 fC at vco_en's rise in place of the tank's noise, and repeats the run with a
-tenth of it. The free-running divider couples back through vcobuf and leaves 11 uV (tt) and
-12 uV (ff) on the tank while the VCO is off, which seeds the restart, so the two kicks gave the
-same on time to within 0.001 ns at tt, ss and ff.
+differential 0.01 fC at vco_en's rise, a tenth of the tank's thermal noise charge, in place of
+the noise. The free-running divider couples back through vcobuf and leaves 11 uV (tt) and 12 uV
+(ff) on the tank while the VCO is off, which seeds the restart. Runs on commit 146e174 with
+0.1 fC and with 0.01 fC gave the same on time to within 0.001 ns at tt, ss and ff, so CI runs the
+smaller kick alone.
 
 At the crossings ss_cold and ff_hot_low, with the schematic ilfd_core (``python3
 python/pictil/bench.py vco --corner CORNER`` on commit 146e174), the off time was 2.35 and
