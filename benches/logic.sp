@@ -28,14 +28,14 @@ astim [rst_n ref_gate sel write addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wd
 
 * LOOP
 xloop ref_in ref_clk fbclk band4 band3 band2 band1 band0 array2 array1 array0 icp2 icp1 icp0
-+ cp_hold vctrl_pre en vctrl fb osc pictil_model foffset={foffset} fjump={fjump} tjump={tjump}
-+ ilfd_shift={ilfd_shift} ilfd_scale={ilfd_scale}
++ cp_hold vctrl_pre en vco_en vctrl fb osc pictil_model foffset={foffset} fjump={fjump}
++ tjump={tjump} ilfd_shift={ilfd_shift} ilfd_scale={ilfd_scale}
 
 * LOGIC
 xctrl ref_clk fbclk rst_n sel write addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2
 + wdata1 wdata0 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 band4 band3 band2 band1
-+ band0 array2 array1 array0 icp2 icp1 icp0 cp_hold vctrl_pre en lock cal_fail no_lock ref_lost
-+ pictil_ctrl_model
++ band0 array2 array1 array0 icp2 icp1 icp0 cp_hold vctrl_pre en vco_en lock cal_fail no_lock
++ ref_lost read_done fast state2 state1 state0 pictil_ctrl_model
 
 .ic v(vctrl)={fit_vdd / 2} v(xloop.zero)={fit_vdd / 2} v(xloop.x)=-1 v(xloop.y)=0
 .ic v(xloop.a)=1 v(xloop.b)=0

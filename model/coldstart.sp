@@ -25,12 +25,12 @@ aport [rst_n sel write addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdat
 * LOGIC
 xctrl ref_clk fbclk rst_n sel write addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2
 + wdata1 wdata0 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 band4 band3 band2 band1
-+ band0 array2 array1 array0 icp2 icp1 icp0 cp_hold vctrl_pre en lock cal_fail no_lock ref_lost
-+ pictil_ctrl_model
++ band0 array2 array1 array0 icp2 icp1 icp0 cp_hold vctrl_pre en vco_en lock cal_fail no_lock
++ ref_lost read_done fast state2 state1 state0 pictil_ctrl_model
 
 * LOOP
 xloop ref_in ref_clk fbclk band4 band3 band2 band1 band0 array2 array1 array0 icp2 icp1 icp0
-+ cp_hold vctrl_pre en vctrl fb osc pictil_model hstep={tmax}
++ cp_hold vctrl_pre en vco_en vctrl fb osc pictil_model hstep={tmax}
 
 * POWER-ON STATE
 * The filter starts discharged and the resonator at the angle phase0 (pi is its minimum).
@@ -46,7 +46,7 @@ set num_threads=1
 tran $&tmax $&tstop 0 $&tmax uic
 set filetype=binary
 write coldstart.raw v(osc)
-eprvcd ref_clk fb lock cal_fail no_lock cp_hold band4 band3 band2 band1 band0 array2 array1
-+ array0 > coldstart.vcd
+eprvcd ref_clk fb lock cal_fail no_lock cp_hold vco_en band4 band3 band2 band1 band0 array2
++ array1 array0 read_done fast state2 state1 state0 > coldstart.vcd
 .endc
 .end

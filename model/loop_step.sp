@@ -46,13 +46,14 @@ vi0 si0 0 {bit(icp, 0)}
 vhold shold 0 0
 vpre spre 0 0
 ven sen 0 1
-acodes [sb4 sb3 sb2 sb1 sb0 sa2 sa1 sa0 si2 si1 si0 shold spre sen]
-+ [band4 band3 band2 band1 band0 array2 array1 array0 icp2 icp1 icp0 cp_hold vctrl_pre en] level
+acodes [sb4 sb3 sb2 sb1 sb0 sa2 sa1 sa0 si2 si1 si0 shold spre sen sen]
++ [band4 band3 band2 band1 band0 array2 array1 array0 icp2 icp1 icp0 cp_hold vctrl_pre en vco_en]
++ level
 .model level adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 
 * LOOP
 xloop ref_in ref_clk fbclk band4 band3 band2 band1 band0 array2 array1 array0 icp2 icp1 icp0
-+ cp_hold vctrl_pre en vctrl fb osc pictil_model foffset={foffset} hstep={tmax}
++ cp_hold vctrl_pre en vco_en vctrl fb osc pictil_model foffset={foffset} hstep={tmax}
 
 * EDGES FOR THE RECORD
 aedges [fb] [fb_level] edgebridge

@@ -16,7 +16,7 @@
 .param fit_div2_delay = 1e-10
 .param fit_refbuf_delay = 1e-10
 
-.subckt pictil_fit vctrl band array icp fband center half iup idn
+.subckt pictil_fit vctrl band array icp fband center half free iup idn
 
 * VCO BANDS (GHz)
 bfband fband 0 v = pwl(v(vctrl), -1, 6.83, 0, 6.83, 0.05, 6.84, 0.1, 6.85, 0.15, 6.86, 0.2, 6.87,
@@ -39,6 +39,10 @@ bcenter center 0 v = pwl(v(array), 0, 6.89919, 1, 6.76371, 2, 6.62823, 3, 6.4927
 + 6.22177, 6, 6.08629, 7, 5.95081)
 bhalf half 0 v = pwl(v(array), 0, 0.125, 1, 0.125, 2, 0.125, 3, 0.125, 4, 0.125, 5, 0.125, 6, 0.125,
 + 7, 0.125)
+
+* ILFD FREE RUNNING (GHz of VCO)
+bfree free 0 v = pwl(v(array), 0, 6.93669, 1, 6.80121, 2, 6.66573, 3, 6.53024, 4, 6.39476, 5,
++ 6.25927, 6, 6.12379, 7, 5.98831)
 
 * PUMP (uA)
 biup iup 0 v = pwl(v(icp), 0, 75, 1, 150, 2, 225, 3, 300, 4, 375, 5, 450, 6, 525, 7, 600) *

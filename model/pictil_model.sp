@@ -2,12 +2,12 @@
 * The fitted values come from an include that defines the fit_* parameters and pictil_fit.
 
 .subckt pictil_model ref_in ref_clk fbclk band4 band3 band2 band1 band0 array2 array1 array0
-+ icp2 icp1 icp0 cp_hold vctrl_pre en vctrl fb osc
++ icp2 icp1 icp0 cp_hold vctrl_pre en vco_en vctrl fb osc
 + params: foffset=0 fjump=0 tjump=1 ilfd_shift=0 ilfd_scale=1 hstep=0
 
 * CODES
-acodes [band4 band3 band2 band1 band0 array2 array1 array0 icp2 icp1 icp0]
-+ [b4 b3 b2 b1 b0 a2 a1 a0 i2 i1 i0] codebridge
+acodes [band4 band3 band2 band1 band0 array2 array1 array0 icp2 icp1 icp0 vco_en]
++ [b4 b3 b2 b1 b0 a2 a1 a0 i2 i1 i0 vco_on] codebridge
 .model codebridge dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=0 t_rise=10p t_fall=10p)
 rband band 0 1
 gb4 0 band b4 0 16
@@ -25,15 +25,18 @@ gi1 0 icp i1 0 2
 gi0 0 icp i0 0 1
 
 * FITTED TABLES
-xfit vctrl band array icp fband center0 half0 iup idn pictil_fit
+xfit vctrl band array icp fband center0 half0 fdiv iup idn pictil_fit
 
 * VCO AND DIVIDER
 * The offsets are sources in series, which cost nothing in the solver. A jump in the VCO
 * frequency is a PWL source, so that the solver places a point at it.
 voffset foff fband {foffset / 1e9}
 vjump fvco foff pwl(0 0 {tjump} 0 {tjump + 100p} {fjump / 1e9})
-vshift center center0 {ilfd_shift / 1e9}
-ehalf half 0 half0 0 {ilfd_scale}
+* With vco_en low the VCO's tail is off and nothing injects, so the divider runs at its array
+* code's free-running frequency whatever fvco says. The VCO needs no restart of its own when
+* vco_en rises, since the transistor VCO is back in its band within the logic's settling.
+bcenter center 0 v = {ilfd_shift / 1e9} + v(vco_on) * v(center0) + (1 - v(vco_on)) * v(fdiv)
+bhalf half 0 v = {ilfd_scale} * v(vco_on) * v(half0)
 nosc oscp oscn fvco center half x y a b oscmodel
 .model oscmodel pictil_osc ratio={fit_ratio} vcm={fit_vdd / 2} hstep={hstep}
 eosc osc 0 oscp oscn 1

@@ -62,12 +62,27 @@ def test_render_fails_without_every_band():
         model_deck.render(fit, "test")
 
 
+def test_free_running_table_follows_the_array_code():
+    fit = model_fit.nominal()
+    fit.free = {code: 6.9 - 0.125 * code for code in range(8)}
+    text = model_deck.render(fit, "test")
+    line = text[text.index("bfree free 0 v ="):text.index("* PUMP")]
+    body = " ".join(line.split("=", 1)[1].replace("\n+", " ").split())
+    points = [float(word) for word in body[body.index(",") + 1:body.rindex(")")].split(",")]
+    assert points[0::2] == [0, 1, 2, 3, 4, 5, 6, 7]
+    assert points[1::2] == pytest.approx([6.9 - 0.125 * code for code in range(8)])
+    del fit.free[5]
+    with pytest.raises(MeasureError):
+        model_deck.render(fit, "test")
+
+
 def nudged(fit, share):
     """The fit with every number moved by a share of itself."""
     out = model_fit.nominal(fit.vdd)
     out.bands = {band: (volts, ghz * (1 + share)) for band, (volts, ghz) in fit.bands.items()}
     out.ilfd = {code: (low * (1 + share), high * (1 + share))
                 for code, (low, high) in fit.ilfd.items()}
+    out.free = {code: value * (1 + share) for code, value in fit.free.items()}
     out.iup_ua = [value * (1 + share) for value in fit.iup_ua]
     out.idn_ua = [value * (1 + share) for value in fit.idn_ua]
     for key in ("r1", "c1", "c2", "rpre", "up_delay", "dn_delay", "up_width", "dn_width",

@@ -84,17 +84,44 @@ def test_counts_known_answer():
 
 def test_search_keeps_the_band_nearest_the_target():
     mids = {code: 6.95 - 0.034 * code for code in range(32)}
-    assert model_fit.search_band(mids.get) == 16
-    shifted = {code: mid - 0.011 for code, mid in mids.items()}
-    assert model_fit.search_band(shifted.get) == 16
+    reads, band = model_fit.search_reads(mids.get)
+    assert [(read.band, read.cycles, read.value) for read in reads] == \
+        [(16, 256, 512), (16, 256, 512), (16, 512, 512), (17, 512, 509)]
+    assert band == 16
     shifted = {code: mid - 0.025 for code, mid in mids.items()}
-    assert model_fit.search_band(shifted.get) == 15
+    reads, band = model_fit.search_reads(shifted.get)
+    assert [read.band for read in reads] == [16, 15, 15, 16]
+    assert band == 15
+
+
+def test_search_jumps_by_the_count_error_and_keeps_the_nearer_of_the_pair():
+    # band 16 reads 8 units fast, a jump of three bands; band 19 is 2 MHz slow and band 18
+    # 32 MHz fast, and the pair's nearer band is kept whichever side it lies on
+    mids = {code: 6.5 - 0.034 * (code - 16) for code in range(32)}
+    reads, band = model_fit.search_reads(mids.get)
+    assert [read.band for read in reads] == [16, 19, 18, 19]
+    assert [read.fast for read in reads] == [True, False, True, False]
+    assert band == 19
 
 
 def test_search_tie_keeps_the_fast_band():
-    # band 9 reads 512 counts over 512 cycles plus a 12.5 MHz count, band 10 one count under
-    mids = {code: 6.4 + 0.0125 * 1.5 - 0.025 * (code - 9) for code in range(32)}
-    assert model_fit.search_band(mids.get) == 9
+    # band 16 reads 513 over 512 cycles and band 17 reads 511, then the pair comes the other
+    # way round, slow band first
+    mids = {16: 6.4 + 0.0125 * 1.5, 17: 6.4 - 0.0125 * 0.5}
+    reads, band = model_fit.search_reads(lambda code: mids.get(code, 6.4 - 0.034 * (code - 16)))
+    assert [(read.band, read.value) for read in reads][-2:] == [(16, 513), (17, 511)]
+    assert band == 16
+    mids = {16: 6.4 - 0.0125 * 0.5, 15: 6.4 + 0.0125 * 1.5}
+    reads, band = model_fit.search_reads(lambda code: mids.get(code, 6.4 - 0.034 * (code - 16)))
+    assert [(read.band, read.value) for read in reads][-2:] == [(15, 513), (16, 511)]
+    assert band == 15
+
+
+def test_search_keeps_the_last_band_after_five_long_reads():
+    reads, band = model_fit.search_reads(lambda code: 6.5 - 0.002 * (code - 16))
+    assert [read.band for read in reads] == [16, 19, 21, 22, 23, 24, 25]
+    assert all(read.fast for read in reads)
+    assert band == 25
 
 
 def test_search_at_the_ends_of_the_bank():
@@ -109,11 +136,42 @@ def test_search_error_uses_the_larger_step():
         model_fit.search_error_ghz({14: 6.41}, 14)
 
 
-def test_calibration_order_below_then_home_then_above():
-    assert model_fit.calibration_codes(13) == [2, 3, 4]
-    assert model_fit.calibration_codes(2) == [0, 1]
-    assert model_fit.calibration_codes(31) == [6, 7]
-    assert model_fit.calibration_codes(13, offset=-1) == [1, 2, 3]
+def test_mapped_codes_below_then_home_then_above():
+    assert model_fit.mapped_codes(13) == [2, 3, 4]
+    assert model_fit.mapped_codes(2) == [0, 1]
+    assert model_fit.mapped_codes(31) == [6, 7]
+    assert model_fit.mapped_codes(13, offset=-1) == [1, 2, 3]
+
+
+def test_calibration_tries_the_nearest_codes_after_the_pull():
+    free = {code: 6.95 - 0.135 * code for code in range(8)}
+    # 6.41 GHz: code 4 runs free at 6.41, so 37.5 MHz above its injected centre, and code 3
+    # (6.545, 97.5 MHz above) is nearer than code 5 (6.275, 172.5 MHz below)
+    assert model_fit.calibration_codes(free, 6.41) == [4, 3, 5]
+    assert model_fit.calibration_codes(free, 6.41, pull_ghz=0.0) == [4, 3, 5]
+    # at 6.46 GHz the pull turns the order: code 3 is 47.5 MHz away and code 4 87.5 MHz
+    assert model_fit.calibration_codes(free, 6.46) == [3, 4, 2]
+    assert model_fit.calibration_codes(free, 6.46, pull_ghz=0.0) == [4, 3, 5]
+    # a tie goes to the lower code, whichever order the codes come in
+    tied = {code: 7.0 - 0.125 * code for code in range(8)}
+    assert model_fit.calibration_codes(tied, 6.5625, pull_ghz=0.0) == [3, 4, 2]
+    backwards = dict(reversed(list(tied.items())))
+    assert model_fit.calibration_codes(backwards, 6.5625, pull_ghz=0.0) == [3, 4, 2]
+
+
+def test_calibration_refuses_a_missing_or_garbled_code():
+    free = {code: 6.95 - 0.135 * code for code in range(8)}
+    with pytest.raises(MeasureError):
+        model_fit.calibration_codes({code: free[code] for code in range(7)}, 6.41)
+    with pytest.raises(MeasureError):
+        model_fit.calibration_codes({**free, 2: float("nan")}, 6.41)
+    with pytest.raises(MeasureError):
+        model_fit.calibration_codes(free, float("nan"))
+
+
+def test_free_running_from_ranges_adds_the_pull_back():
+    free = model_fit.free_from_ranges({0: (6.3, 6.5), 1: (6.1, 6.4)})
+    assert free[0] == pytest.approx(6.4375) and free[1] == pytest.approx(6.2875)
 
 
 def test_ilfd_pole_known_answer_and_edge():

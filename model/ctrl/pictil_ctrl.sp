@@ -1,10 +1,13 @@
 * d_cosim loads the library by its path from the working folder, so a deck that includes this
 * file runs where build/ctrl/pictil_ctrl_model.so is linked in as ./pictil_ctrl_model.so.
 * The outputs change 100 ps after the input edge that moves them, about a flop's clock to Q.
+* The last five ports are probes into the logic for the testbenches, not pins of the IP:
+* read_done is high in the clk cycle that ends a band search read, fast is the logic's judgement
+* of that read (at or above 6.4 GHz), and state2 .. state0 is the sequencer state.
 .subckt pictil_ctrl_model ref_clk fbclk rst_n sel write addr2 addr1 addr0 wdata7 wdata6 wdata5
 + wdata4 wdata3 wdata2 wdata1 wdata0 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
-+ band4 band3 band2 band1 band0 array2 array1 array0 icp2 icp1 icp0 cp_hold vctrl_pre en lock
-+ cal_fail no_lock ref_lost
++ band4 band3 band2 band1 band0 array2 array1 array0 icp2 icp1 icp0 cp_hold vctrl_pre en vco_en
++ lock cal_fail no_lock ref_lost read_done fast state2 state1 state0
 
 * POWER-ON WAKE
 * d_cosim runs the logic only on an input edge, so this pulse at 20 ps puts the reset into the
@@ -16,7 +19,7 @@ awake [wake_level] [wake] wakebridge
 * LOGIC
 acosim [wake ref_clk fbclk rst_n sel write addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3
 + wdata2 wdata1 wdata0] [rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 band4 band3 band2
-+ band1 band0 array2 array1 array0 icp2 icp1 icp0 cp_hold vctrl_pre en lock cal_fail no_lock
-+ ref_lost] ctrl_cosim
++ band1 band0 array2 array1 array0 icp2 icp1 icp0 cp_hold vctrl_pre en vco_en lock cal_fail
++ no_lock ref_lost read_done fast state2 state1 state0] ctrl_cosim
 .model ctrl_cosim d_cosim simulation="./pictil_ctrl_model.so" delay=100p
 .ends

@@ -1,7 +1,7 @@
 // pictil_ctrl behind one input and one output vector for d_cosim.
 module pictil_ctrl_model (
   input  wire [16:0] pins_in,   // wake, then the pins in subcircuit order
-  output wire [25:0] pins_out   // rdata first, ref_lost last
+  output wire [31:0] pins_out   // rdata first, ref_lost, then the probes
 );
 
   // POWER-ON RESET
@@ -30,17 +30,26 @@ module pictil_ctrl_model (
     .write     (pins_in[11]),
     .addr      (pins_in[10:8]),
     .wdata     (pins_in[7:0]),
-    .rdata     (pins_out[25:18]),
-    .band      (pins_out[17:13]),
-    .array     (pins_out[12:10]),
-    .icp       (pins_out[9:7]),
-    .cp_hold   (pins_out[6]),
-    .vctrl_pre (pins_out[5]),
-    .en        (pins_out[4]),
-    .lock      (pins_out[3]),
-    .cal_fail  (pins_out[2]),
-    .no_lock   (pins_out[1]),
-    .ref_lost  (pins_out[0])
+    .rdata     (pins_out[31:24]),
+    .band      (pins_out[23:19]),
+    .array     (pins_out[18:16]),
+    .icp       (pins_out[15:13]),
+    .cp_hold   (pins_out[12]),
+    .vctrl_pre (pins_out[11]),
+    .en        (pins_out[10]),
+    .vco_en    (pins_out[9]),
+    .lock      (pins_out[8]),
+    .cal_fail  (pins_out[7]),
+    .no_lock   (pins_out[6]),
+    .ref_lost  (pins_out[5])
   );
+
+  // PROBES
+  // Not pins of the IP. A search read ends in the clk cycle that read_done is high, and fast
+  // then holds the logic's judgement of the band. The vector stays at 32 bits, the widest that
+  // the d_cosim shim reads.
+  assign pins_out[4]   = ctrl.state == 3'd1 && ctrl.step == 2'd2 && ctrl.window_done;
+  assign pins_out[3]   = ctrl.fast;
+  assign pins_out[2:0] = ctrl.state;
 
 endmodule

@@ -260,7 +260,7 @@ def count_error(vco, ref, fb, cycles):
 def calibrated_array(bench, band, swing):
     """The array code that calibration keeps: the first, in its order of tries, that holds
     the ILFD locked at 6.4 GHz with the real loads."""
-    for code in model_fit.calibration_codes(band):
+    for code in model_fit.mapped_codes(band):
         segments = [ilfd_bench.Segment(ilfd_bench.START_NS, TARGET / 1e9, TARGET / 1e9, code)]
         trace = ilfd_bench.simulate(bench, segments, swing, ilfd_bench.LOADS,
                                     ilfd_bench.FINE_STEP, "ilfd_point")

@@ -291,10 +291,9 @@ def common(bench, fit, vctrl):
     return fit
 
 
-def corner_fit(bench, search_codes=False):
+def corner_fit(bench):
     """Every value the model takes at this corner, with the band that the search keeps, the
-    array code that calibration keeps and the lock vctrl. With search_codes every array code's
-    free-running frequency is measured too."""
+    array code that calibration keeps and the lock vctrl."""
     bands = Bands(bench)
     band = model_fit.search_band(bands.mid)
     for near in (band - 1, band, band + 1):
@@ -307,21 +306,21 @@ def corner_fit(bench, search_codes=False):
     if lock is None:
         raise MeasureError(f"band {band} does not reach {TARGET_GHZ} GHz")
 
-    # divider, from the mapped code outward as calibration tries them
+    # divider, nearest code first as calibration tries them
     divider = Divider(bench, bands.swing[band])
+    free = divider.free_running()
+    order = model_fit.calibration_codes(free, bands.mid(band))
     chosen = pair = None
-    for code in model_fit.calibration_codes(band):
+    for code in order:
         pair = divider.edges(code, TARGET_GHZ)
         if pair is not None:
             chosen = code
             break
     if chosen is None:
-        raise MeasureError(f"no array code that calibration tries for band {band} locks the "
-                           f"ILFD at {TARGET_GHZ} GHz")
-    if search_codes:
-        fit.ilfd = shifted_codes(divider.free_running(), chosen, pair)
-    else:
-        fit.ilfd = ilfd_table({chosen: pair})
+        raise MeasureError(f"no array code that calibration tries for band {band} "
+                           f"({', '.join(map(str, order))}) locks the ILFD at {TARGET_GHZ} GHz")
+    fit.ilfd = shifted_codes(free, chosen, pair)
+    fit.free = dict(free)
     return common(bench, fit, lock), band, chosen, lock, bands
 
 
@@ -347,4 +346,5 @@ def comparison_fit(bench, band, array, vctrl, swing=None):
         raise MeasureError(f"array code {array} does not lock at {TARGET_GHZ} GHz near band "
                            f"{band}")
     fit.ilfd = ilfd_table({array: pair})
+    fit.free = model_fit.free_from_ranges(fit.ilfd)
     return common(bench, fit, vctrl)

@@ -88,7 +88,8 @@ def wrap(text, width=100):
 
 def render(fit, title):
     """Text of the include for one set of values."""
-    if sorted(fit.bands) != list(range(BANDS)) or sorted(fit.ilfd) != list(range(ARRAYS)):
+    if sorted(fit.bands) != list(range(BANDS)) or sorted(fit.ilfd) != list(range(ARRAYS)) or \
+            sorted(fit.free) != list(range(ARRAYS)):
         raise MeasureError("the model needs every band and every array code")
     if len(fit.iup_ua) != 8 or len(fit.idn_ua) != 8:
         raise MeasureError("the model needs the pump current of every icp code")
@@ -104,14 +105,17 @@ def render(fit, title):
     codes = np.arange(ARRAYS)
     lows = np.array([fit.ilfd[code][0] for code in codes])
     highs = np.array([fit.ilfd[code][1] for code in codes])
+    free = np.array([fit.free[code] for code in codes])
     icp = np.arange(8)
     lines = [f"* {title}", ""]
     lines += [f".param {key} = {number(value)}" for key, value in params.items()]
-    lines += ["", ".subckt pictil_fit vctrl band array icp fband center half iup idn", ""]
+    lines += ["", ".subckt pictil_fit vctrl band array icp fband center half free iup idn", ""]
     lines += ["* VCO BANDS (GHz)", wrap(f"bfband fband 0 v = {band_source(fit)}"), ""]
     lines += ["* ILFD LOCK RANGE (GHz of VCO)",
               wrap(f"bcenter center 0 v = {pwl('v(array)', codes, (lows + highs) / 2)}"),
-              wrap(f"bhalf half 0 v = {pwl('v(array)', codes, (highs - lows) / 2)}"), ""]
+              wrap(f"bhalf half 0 v = {pwl('v(array)', codes, (highs - lows) / 2)}"), "",
+              "* ILFD FREE RUNNING (GHz of VCO)",
+              wrap(f"bfree free 0 v = {pwl('v(array)', codes, free)}"), ""]
     lines += ["* PUMP (uA)",
               wrap(f"biup iup 0 v = {pwl('v(icp)', icp, fit.iup_ua)} * "
                    f"{pwl('v(vctrl)', *flat_ends(*fit.up_shape))}"),

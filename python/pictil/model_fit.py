@@ -11,8 +11,11 @@ from pictil.runner import ARRAYS, BANDS, FREF, SEARCH_COUNT_MHZ
 
 RATIO = 32                  # VCO cycles per model oscillator cycle while the ILFD is locked
 NDIV = 32
-SEARCH_CYCLES = 256         # clk cycles of the first five search tries
-BRACKET_CYCLES = 512        # clk cycles of the two bracket tries
+SEARCH_CYCLES = 256         # clk cycles of the first two search reads
+BRACKET_CYCLES = 512        # clk cycles of every later read, and the count unit of the logic
+WALK_READS = 5              # 512-cycle reads before the search keeps the band read last
+PULL_GHZ = -0.0375          # injected divider below its free-running frequency (logic's PULL)
+CANDIDATES = 3              # array codes that calibration tries
 CLK = FREF / 2
 GRID = 0.05                 # V between the points of a band table
 BAND_STEP = -(6.95 - 5.90) / (BANDS - 1)     # GHz per band code in the plan
@@ -23,6 +26,7 @@ class Fit:
     vdd: float
     bands: dict             # code: (volts, GHz) as measured
     ilfd: dict              # array code: (low, high) input lock edges in GHz
+    free: dict              # array code: free-running frequency in GHz, doubled to the VCO's
     iup_ua: list            # up current of each icp code at vmid
     idn_ua: list
     up_shape: tuple         # (volts, current / current at vmid)
@@ -55,10 +59,11 @@ def nominal(vdd=1.2):
     for code in range(ARRAYS):
         centre = 6.95 + BAND_STEP * (4 * code + 1.5)
         ilfd[code] = (centre - 0.125, centre + 0.125)
+    free = free_from_ranges(ilfd)
     levels = [75.0 * (code + 1) for code in range(8)]
     up_shape = (np.array([0.0, vdd - 0.1, vdd]), np.array([1.0, 1.0, 0.0]))
     dn_shape = (np.array([0.0, 0.1, vdd]), np.array([0.0, 1.0, 1.0]))
-    return Fit(vdd=vdd, bands=bands, ilfd=ilfd, iup_ua=levels, idn_ua=list(levels),
+    return Fit(vdd=vdd, bands=bands, ilfd=ilfd, free=free, iup_ua=levels, idn_ua=list(levels),
                up_shape=up_shape, dn_shape=dn_shape, leak_a=0.0, rpre=2e3, r1=14.2e3, c1=14e-12,
                c2=0.7e-12, up_delay=100e-12, dn_delay=100e-12, up_width=150e-12,
                dn_width=150e-12, prescaler_delay=200e-12, div2_delay=100e-12,
@@ -191,21 +196,57 @@ def counts(ghz, cycles):
     return math.floor(ghz * 1e9 / 64 * cycles / CLK)
 
 
+@dataclasses.dataclass
+class Read:
+    band: int
+    cycles: int             # clk cycles of the window
+    value: int              # the count in 512-cycle units
+    fast: bool
+
+
+def search_reads(mid, start=16):
+    """Reads of the sequencer's band search, from a function giving each band's vmid frequency
+    in GHz, with every read counting the VCO itself. Returns the reads and the band kept.
+
+    Two reads of 256 cycles, each moving the band by the count error over the nominal step, a
+    third of 512 cycles, then a walk of one band at a time towards 6.4 GHz, each read over 512
+    cycles, until the judgement turns. Of the last pair the band nearer 6.4 GHz is kept, and a
+    tie keeps the fast band. Without a turn in five 512-cycle reads, or at the end of the bank,
+    the band read last is kept."""
+    band, reads, last = start, [], None
+    while True:
+        cycles = SEARCH_CYCLES if len(reads) < 2 else BRACKET_CYCLES
+        value = counts(mid(band), cycles) * (BRACKET_CYCLES // cycles)
+        read = Read(band, cycles, value, value >= BRACKET_CYCLES)
+        reads.append(read)
+        if len(reads) <= 2:
+            band = secant_band(band, value)
+        elif len(reads) > 3 and read.fast != last.fast:
+            return reads, last.band if nearer_last(last, read) else read.band
+        elif (band == BANDS - 1 if read.fast else band == 0) or len(reads) == 2 + WALK_READS:
+            return reads, band
+        else:
+            band += 1 if read.fast else -1
+        last = read
+
+
+def secant_band(band, value):
+    """Band of the next read after one of the first two: the count error over the nominal
+    step of 2.5 units a band, as the logic rounds it (13/32 of a band a unit)."""
+    jump = ((value - BRACKET_CYCLES) * 13 + 16) >> 5
+    return min(max(band + min(max(jump, -31), 31), 0), BANDS - 1)
+
+
+def nearer_last(last, read):
+    """Whether the first read of a pair is the nearer 6.4 GHz, a tie going to the fast one."""
+    miss_last = abs(last.value - BRACKET_CYCLES)
+    miss_now = abs(read.value - BRACKET_CYCLES)
+    return miss_last <= miss_now if last.fast else miss_last < miss_now
+
+
 def search_band(mid):
-    """The band the sequencer's search keeps, from a function giving each band's vmid frequency
-    in GHz: five tries of 256 cycles from band 16, where a fast band keeps its bit, then the
-    fast band of the bracket and the next one over 512 cycles, a tie keeping the fast band."""
-    sar = 0
-    band = 16
-    for attempt in range(5):
-        if counts(mid(band), SEARCH_CYCLES) >= SEARCH_CYCLES:
-            sar = band
-        if attempt < 4:
-            band = sar | (16 >> (attempt + 1))
-    fast = 30 if sar == 31 else sar
-    miss_fast = abs(counts(mid(fast), BRACKET_CYCLES) - BRACKET_CYCLES)
-    miss_slow = abs(counts(mid(fast + 1), BRACKET_CYCLES) - BRACKET_CYCLES)
-    return fast if miss_fast <= miss_slow else fast + 1
+    """The band the sequencer's search keeps, from each band's vmid frequency in GHz."""
+    return search_reads(mid)[1]
 
 
 def search_error_ghz(mids, band):
@@ -223,11 +264,30 @@ def array_home(band, offset=0):
     return min(max(band // 4 + offset, 0), ARRAYS - 1)
 
 
-def calibration_codes(band, offset=0):
-    """Array codes in the order calibration tries them: one below the mapped code (a higher
-    lock range), the mapped code, one above."""
+def mapped_codes(band, offset=0):
+    """Array codes around the band's mapped code: one below (a higher lock range), the mapped
+    code, one above."""
     home = array_home(band, offset)
     return [code for code in (home - 1, home, home + 1) if 0 <= code < ARRAYS]
+
+
+def calibration_codes(free, vco_ghz, pull_ghz=PULL_GHZ, tries=CANDIDATES):
+    """Array codes in the order calibration tries them: nearest first by the distance of each
+    code's free-running frequency (GHz of VCO) plus the pull from the VCO's frequency at mid
+    vctrl. A tie goes to the lower code, as in the logic's scan."""
+    if sorted(free) != list(range(ARRAYS)):
+        raise MeasureError(f"calibration needs the free-running frequency of all {ARRAYS} codes")
+    values = [float(free[code]) for code in range(ARRAYS)] + [float(vco_ghz)]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a free-running or VCO frequency is not finite")
+    distance = {code: abs(free[code] + pull_ghz - vco_ghz) for code in range(ARRAYS)}
+    return sorted(range(ARRAYS), key=lambda code: (distance[code], code))[:tries]
+
+
+def free_from_ranges(ilfd, pull_ghz=PULL_GHZ):
+    """Free-running frequency of every code where only its lock range is known: the range's
+    middle less the pull."""
+    return {code: (low + high) / 2 - pull_ghz for code, (low, high) in ilfd.items()}
 
 
 def ilfd_pole(fit, code, ghz):
