@@ -4,7 +4,7 @@ import types
 import numpy as np
 import pytest
 
-from pictil import coldstart_bench, model_blocks, model_run
+from pictil import coldstart_bench, model_blocks, model_fit, model_run
 from pictil.measure import MeasureError
 
 
@@ -17,7 +17,7 @@ def test_sign_of_the_closure_error():
         coldstart_bench.sign({"closure_error_ps": float("nan")})
 
 
-@pytest.mark.parametrize("first, expect_long", [(36.6, False), (41.9, True), (46.8, True)])
+@pytest.mark.parametrize("first, expect_long", [(45.6, False), (48.2, True), (52.8, True)])
 def test_a_late_or_missing_lock_is_run_to_the_end(monkeypatch, first, expect_long):
     stops = []
 
@@ -127,30 +127,49 @@ def test_a_scan_finds_the_other_side_where_every_aimed_run_missed():
     assert runs["lead"]["closure_error_ps"] > 1000
 
 
-def cold_start(monkeypatch, tmp_path, lead_us, lag_us):
-    """The bench's run with its fit and its two power-on runs made up."""
+def cold_start(monkeypatch, tmp_path, lead_us, lag_us, wrong=(0, 0, 0)):
+    """The bench's run with its fit and three power-on runs made up, the first two kept as
+    lead and lag; wrong gives each run's search sign errors."""
     for name in ("CTRL_LIBRARY", "CTRL_DECK"):
         path = tmp_path / name.lower()
         path.write_text("")
         monkeypatch.setattr(coldstart_bench, name, path)
     bands = types.SimpleNamespace(stress=1.21)
     monkeypatch.setattr(model_blocks, "corner_fit",
-                        lambda bench, search_codes: (None, 14, 3, 0.61, bands))
+                        lambda bench: (model_fit.nominal(), 14, 3, 0.61, bands))
     monkeypatch.setattr(model_run, "prepare", lambda bench, fit, title: None)
-    runs = {"lead": {"closure_error_ps": 1229.1, "lock_time_us": lead_us},
-            "lag": {"closure_error_ps": -1250.0, "lock_time_us": lag_us}}
-    monkeypatch.setattr(coldstart_bench, "lead_and_lag", lambda run_at: runs)
+    made = [{"closure_error_ps": 1229.1, "lock_time_us": lead_us},
+            {"closure_error_ps": -1250.0, "lock_time_us": lag_us},
+            {"closure_error_ps": 1500.0, "lock_time_us": 45.7}]
+    for figures, errors in zip(made, wrong):
+        figures.update(search_reads=5, search_sign_errors=errors)
+    queue = list(made)
+    monkeypatch.setattr(coldstart_bench, "cold_run", lambda bench, fit, phase, tag: queue.pop(0))
+
+    def lead_and_lag(run_at):
+        lead, lag, _ = (run_at(0.0, tag) for tag in ("a", "b", "c"))
+        return {"lead": lead, "lag": lag}
+
+    monkeypatch.setattr(coldstart_bench, "lead_and_lag", lead_and_lag)
     work = tmp_path / "work"
     work.mkdir()
     return coldstart_bench.run(types.SimpleNamespace(dir=work, corner="tt"))
 
 
-@pytest.mark.parametrize("lead_us, lag_us", [(36.6, 41.9), (41.9, 36.6)])
+@pytest.mark.parametrize("lead_us, lag_us", [(45.6, 50.5), (50.5, 45.6)])
 def test_lock_time_is_the_later_run_in_either_order(monkeypatch, tmp_path, lead_us, lag_us):
     out = cold_start(monkeypatch, tmp_path, lead_us, lag_us)
-    assert out["lock_time_us"] == 41.9
+    assert out["lock_time_us"] == 50.5
     assert out["lead_lock_time_us"] == lead_us and out["lag_lock_time_us"] == lag_us
     assert (out["fit_band"], out["fit_array"], out["stress_v"]) == (14, 3, 1.21)
+    # the nominal bands are 6.95 GHz down in steps of 33.9 MHz, so band 16 is 8.1 MHz high
+    assert out["band_nearest"] == 16
+
+
+def test_sign_errors_of_every_run_made_are_summed(monkeypatch, tmp_path):
+    out = cold_start(monkeypatch, tmp_path, 45.6, 45.6, wrong=(0, 1, 2))
+    assert (out["runs"], out["search_reads"], out["search_sign_errors"]) == (3, 15, 3)
+    assert (out["lead_search_sign_errors"], out["lag_search_sign_errors"]) == (0, 1)
 
 
 @pytest.mark.parametrize("lead_us, lag_us", [(math.nan, 36.6), (36.6, math.nan)])
@@ -166,6 +185,7 @@ def power_on_run(monkeypatch, tmp_path, flag_us, settled_us):
     changes = {"cal_fail": [(0.0, "0")], "no_lock": [(0.0, "0")],
                "cp_hold": [(0.0, "1"), (20e-6, "0")],
                "lock": [(0.0, "0"), (reset + flag_us * 1e-6, "1")]}
+    changes.update(search_changes([(15e-6, 20, 3, "0"), (18e-6, 17, 3, "1")]))
     t = np.linspace(0, coldstart_bench.SHORT, 200001)
     osc = np.sin(2 * math.pi * coldstart_bench.FREF * t + 0.3)
     monkeypatch.setattr(model_run, "run_deck", lambda bench, deck, params, tag: {})
@@ -174,7 +194,8 @@ def power_on_run(monkeypatch, tmp_path, flag_us, settled_us):
     monkeypatch.setattr(model_run, "settled_from", lambda ref, fb, tolerance: (
         reset + settled_us * 1e-6, 0.0, np.full(ref.size, 1e-12)))
     (tmp_path / "coldstart.raw").write_text("")
-    fit = types.SimpleNamespace(prescaler_delay=60e-12, refbuf_delay=40e-12)
+    fit = model_fit.nominal()
+    fit.prescaler_delay, fit.refbuf_delay = 60e-12, 40e-12
     return coldstart_bench.cold_run_to(types.SimpleNamespace(dir=tmp_path), fit, 0.0,
                                        coldstart_bench.SHORT, "run")
 
@@ -187,3 +208,97 @@ def test_one_run_locks_at_the_later_of_flag_and_settling(monkeypatch, tmp_path, 
     assert out["settled_time_us"] == pytest.approx(settled_us)
     assert out["lock_time_us"] == pytest.approx(33.4)
     assert out["closure_error_ps"] == pytest.approx(1.0)
+    # band 20 (6.272 GHz) judged slow is right, band 17 (6.374 GHz) judged fast is wrong
+    assert (out["search_reads"], out["search_sign_errors"], out["searches"]) == (2, 1, 1)
+    assert (out["band_kept"], out["array_kept"]) == (17, 3)
+
+
+def bits(names, value):
+    return {name: "1" if value >> (len(names) - 1 - k) & 1 else "0"
+            for k, name in enumerate(names)}
+
+
+def search_changes(reads, entries=(1e-6,), state_end=40e-6):
+    """Probe and code changes of a run: BAND_SEARCH from each entry, and each read (end time,
+    band, array code, fast) a 10 ns read_done pulse with the codes and fast set before it."""
+    changes = {name: [(0.0, "0")] for name in coldstart_bench.BAND_BITS +
+               coldstart_bench.ARRAY_BITS + coldstart_bench.STATE_BITS + ["read_done", "fast"]}
+    for entry in entries:
+        for name, value in bits(coldstart_bench.STATE_BITS, 6).items():
+            changes[name].append((entry - 0.5e-6, value))
+        for name, value in bits(coldstart_bench.STATE_BITS, 1).items():
+            changes[name].append((entry, value))
+    for time, band, array, fast in reads:
+        for name, value in {**bits(coldstart_bench.BAND_BITS, band),
+                            **bits(coldstart_bench.ARRAY_BITS, array)}.items():
+            changes[name].append((time - 1e-6, value))
+        changes["fast"].append((time, fast))
+        changes["read_done"] += [(time, "1"), (time + 10e-9, "0")]
+    for name, value in bits(coldstart_bench.STATE_BITS, 2).items():
+        changes[name].append((state_end, value))
+    for name in changes:
+        changes[name].sort(key=lambda change: change[0])
+    return changes
+
+
+def test_search_reads_are_indexed_within_each_search():
+    changes = search_changes([(3e-6, 16, 3, "1"), (6e-6, 19, 4, "0"), (12e-6, 18, 4, "1"),
+                              (23e-6, 16, 2, "0"), (26e-6, 15, 2, "1")], entries=(1e-6, 20e-6))
+    reads = coldstart_bench.search_reads(changes)
+    assert [(read.index, read.band, read.array, read.fast) for read in reads] == [
+        (0, 16, 3, True), (1, 19, 4, False), (2, 18, 4, True), (0, 16, 2, False),
+        (1, 15, 2, True)]
+    assert reads[2].time == pytest.approx(12e-6)
+
+
+def test_search_reads_fail_without_the_probes():
+    changes = search_changes([(3e-6, 16, 3, "1")])
+    del changes["read_done"]
+    with pytest.raises(MeasureError):
+        coldstart_bench.search_reads(changes)
+    changes = search_changes([(3e-6, 16, 3, "1")])
+    del changes["state1"]
+    with pytest.raises(MeasureError):
+        coldstart_bench.search_reads(changes)
+    # a read before any BAND_SEARCH
+    with pytest.raises(MeasureError):
+        coldstart_bench.search_reads(search_changes([(3e-6, 16, 3, "1")], entries=(5e-6,)))
+
+
+def read(index, band, fast):
+    return coldstart_bench.SearchRead(1e-6 * (index + 1), index, band, 3, fast)
+
+
+def test_a_sign_error_needs_more_than_one_count_of_its_read():
+    mids = {10: 6.4 + 0.020, 11: 6.4 - 0.030, 12: 6.4 + 0.013, 13: 6.4 - 0.012}
+    # 20 MHz high read over 256 cycles (25 MHz a count) may fall either way, over 512 it may not
+    assert coldstart_bench.sign_errors([read(0, 10, False), read(1, 10, False)], mids) == []
+    assert coldstart_bench.sign_errors([read(2, 10, False)], mids) == [read(2, 10, False)]
+    assert coldstart_bench.sign_errors([read(2, 10, True)], mids) == []
+    # 30 MHz low judged fast is wrong over either window, and right judged slow
+    wrong = coldstart_bench.sign_errors([read(0, 11, True), read(3, 11, True)], mids)
+    assert [item.index for item in wrong] == [0, 3]
+    assert coldstart_bench.sign_errors([read(0, 11, False)], mids) == []
+    # one count of a 512-cycle read is 12.5 MHz
+    assert len(coldstart_bench.sign_errors([read(2, 12, False)], mids)) == 1
+    assert coldstart_bench.sign_errors([read(2, 13, True)], mids) == []
+
+
+def test_sign_errors_fail_on_a_missing_or_garbled_band():
+    with pytest.raises(MeasureError):
+        coldstart_bench.sign_errors([read(0, 9, True)], {10: 6.42})
+    with pytest.raises(MeasureError):
+        coldstart_bench.sign_errors([read(0, 10, True)], {10: float("nan")})
+
+
+def test_nearest_band_known_answer_both_orders_and_garbled():
+    mids = {13: 6.45, 14: 6.41, 15: 6.38}
+    assert coldstart_bench.nearest_band(mids) == 14
+    assert coldstart_bench.nearest_band(dict(reversed(list(mids.items())))) == 14
+    tied = {4: 6.625, 5: 6.375}
+    assert coldstart_bench.nearest_band(tied, target=6.5) == 4
+    assert coldstart_bench.nearest_band(dict(reversed(list(tied.items()))), target=6.5) == 4
+    with pytest.raises(MeasureError):
+        coldstart_bench.nearest_band({})
+    with pytest.raises(MeasureError):
+        coldstart_bench.nearest_band({3: float("nan"), 4: 6.4})

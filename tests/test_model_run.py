@@ -165,6 +165,32 @@ def test_read_vcd_fails_on_missing_or_garbled_files(tmp_path):
         model_run.read_vcd(empty)
 
 
+def test_bus_value_at_a_time_and_its_changes():
+    changes = {"b1": [(0.0, "0"), (2e-9, "1"), (5e-9, "1")],
+               "b0": [(0.0, "1"), (2e-9, "0"), (4e-9, "1")]}
+    assert model_run.value_at(changes, "b0", 3e-9) == "0"
+    assert model_run.value_at(changes, "b0", 4e-9) == "1"
+    assert model_run.bus_at(changes, ["b1", "b0"], 1e-9) == 1
+    assert model_run.bus_at(changes, ["b1", "b0"], 3e-9) == 2
+    assert model_run.bus_at(changes, ["b0", "b1"], 3e-9) == 1
+    assert model_run.bus_changes(changes, ["b1", "b0"]) == [(0.0, 1), (2e-9, 2), (4e-9, 3)]
+
+
+def test_bus_fails_on_a_missing_or_unknown_bit():
+    changes = {"b1": [(0.0, "x"), (2e-9, "1")], "b0": [(1e-9, "0")]}
+    with pytest.raises(MeasureError):
+        model_run.value_at(changes, "b2", 3e-9)
+    with pytest.raises(MeasureError):
+        model_run.bus_at(changes, ["b1", "b0"], 1e-9)
+    with pytest.raises(MeasureError):
+        model_run.value_at(changes, "b0", 0.5e-9)
+    assert model_run.bus_changes(changes, ["b1", "b0"]) == [(2e-9, 2)]
+    with pytest.raises(MeasureError):
+        model_run.bus_changes(changes, ["b1", "b2"])
+    with pytest.raises(MeasureError):
+        model_run.bus_at(changes, [], 1e-9)
+
+
 def test_settled_from_known_answer_and_sign():
     ref = 1e-9 + PERIOD * np.arange(100)
     errors = np.full(100, 3e-12)

@@ -201,6 +201,43 @@ def rises(changes, name):
     return np.asarray(out)
 
 
+def value_at(changes, name, time):
+    """Value of a node at a time: its last change at or before it, '0' or '1'."""
+    if name not in changes:
+        raise MeasureError(f"no node {name} in the record")
+    value = None
+    for moment, level in changes[name]:
+        if moment > time:
+            break
+        value = level
+    if value not in ("0", "1"):
+        raise MeasureError(f"node {name} is {value} at {time:.6g} s")
+    return value
+
+
+def bus_at(changes, names, time):
+    """Value of a bus at a time, from its bits, most significant first."""
+    if not names:
+        raise MeasureError("a bus needs one or more bits")
+    return int("".join(value_at(changes, name, time) for name in names), 2)
+
+
+def bus_changes(changes, names):
+    """Every change of a bus's value, as (time, value), from its bits' changes."""
+    times = sorted({moment for name in names for moment, _ in changes.get(name, [])})
+    out = []
+    for moment in times:
+        try:
+            value = bus_at(changes, names, moment)
+        except MeasureError:
+            continue
+        if not out or out[-1][1] != value:
+            out.append((moment, value))
+    if not out:
+        raise MeasureError(f"the bus {' '.join(names)} never holds a value")
+    return out
+
+
 def final_value(changes, name):
     if name not in changes or not changes[name]:
         raise MeasureError(f"no node {name} in the record")
