@@ -71,6 +71,9 @@ def cold_run_to(bench, fit, phase, stop, tag):
     # band search, judged against the model's own bands
     reads = search_reads(changes)
     wrong = sign_errors(reads, band_mids(fit))
+    print(f"note: {tag}: search reads (band/array code, judgement) "
+          + ", ".join(f"{read.band}/{read.array} {'fast' if read.fast else 'slow'}"
+                      for read in reads), file=sys.stderr)
     for read in wrong:
         print(f"note: {tag}: search read {read.index} on band {read.band}, array code "
               f"{read.array}, judged {'fast' if read.fast else 'slow'} at {read.time * 1e6:.3f} us",
