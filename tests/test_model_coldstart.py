@@ -104,11 +104,27 @@ def test_a_rerun_on_the_other_side_keeps_the_first_run():
     assert runs["lag"]["closure_error_ps"] == pytest.approx(-860.3, abs=1.0)
 
 
+def test_two_paths_that_lag_everywhere_but_near_their_change():
+    # The ss case: the first path runs from about 0.5 to 3.7 rad and the second over the rest
+    # of the circle, and only angles just below 3.7 rad close with the reference leading.
+    def error_at(phase):
+        if 0.5 <= phase < 3.7:
+            return -1099.4 - (phase - coldstart_bench.START_ANGLE) * SLOPE_PS
+        return -253.0 - (phase - 4.1155) * SLOPE_PS
+
+    run_at, tags = closure_runs(error_at)
+    runs = coldstart_bench.lead_and_lag(run_at)
+    assert tags == ["coldstart_a", "coldstart_b", "coldstart_b_nearer", "coldstart_b_nearest",
+                    "coldstart_b_farthest"]
+    assert runs["lag"]["closure_error_ps"] == pytest.approx(-1099.4)
+    assert runs["lead"]["closure_error_ps"] == pytest.approx(65.2, abs=0.5)
+
+
 def test_no_run_on_the_other_side_fails():
     run_at, tags = closure_runs(lambda phase: 800.0 + 100.0 * math.sin(phase))
     with pytest.raises(MeasureError):
         coldstart_bench.lead_and_lag(run_at)
-    assert len(tags) == 4 + coldstart_bench.SCAN - 1
+    assert len(tags) == 5 + coldstart_bench.SCAN - 1
 
 
 def test_a_scan_finds_the_other_side_where_every_aimed_run_missed():
@@ -121,8 +137,9 @@ def test_a_scan_finds_the_other_side_where_every_aimed_run_missed():
 
     run_at, tags = closure_runs(error_at)
     runs = coldstart_bench.lead_and_lag(run_at)
-    assert tags[:4] == ["coldstart_a", "coldstart_b", "coldstart_b_nearer", "coldstart_b_nearest"]
-    assert tags[4:] == [f"coldstart_c{step}" for step in range(1, len(tags) - 3)]
+    assert tags[:5] == ["coldstart_a", "coldstart_b", "coldstart_b_nearer", "coldstart_b_nearest",
+                        "coldstart_b_farthest"]
+    assert tags[5:] == [f"coldstart_c{step}" for step in range(1, len(tags) - 4)]
     assert runs["lag"]["closure_error_ps"] == pytest.approx(-700.0)
     assert runs["lead"]["closure_error_ps"] > 1000
 

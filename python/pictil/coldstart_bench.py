@@ -29,7 +29,7 @@ TMAX = 50e-12
 REF_CROSSING = 0.5e-12    # the reference source crosses vdd/2 halfway up its 1 ps rise
 PERIOD = 1 / FREF
 REACHES = [(PERIOD / 4, "coldstart_b"), (PERIOD / 16, "coldstart_b_nearer"),
-           (PERIOD / 32, "coldstart_b_nearest")]
+           (PERIOD / 32, "coldstart_b_nearest"), (PERIOD / 2 - PERIOD / 32, "coldstart_b_farthest")]
 SCAN = 8                  # evenly spaced start angles, once every aimed run has missed
 BAND_BITS = [f"band{bit}" for bit in range(4, -1, -1)]
 ARRAY_BITS = [f"array{bit}" for bit in range(2, -1, -1)]
@@ -213,7 +213,10 @@ def lead_and_lag(run_at):
     # near a tie between two bands it can change the band kept or when it is kept, and a run on
     # another search path does not close where the angle says. A second run that misses its
     # side is aimed again from the first run, nearer zero, where the search more often takes
-    # the first run's path. A run already made on the other side serves as the second.
+    # the first run's path, and then just short of half a period. Where two paths share the
+    # circle, the other side can lie only near the angle at which the paths change, and the
+    # first path reaches half a period there first. A run already made on the other side
+    # serves as the second.
     start = START_ANGLE
     first = run_at(start, "coldstart_a")
     made = [first]
