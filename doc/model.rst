@@ -32,6 +32,15 @@ averages :math:`f_{vco}/2 \pm \sqrt{(f_c - f_{vco})^2 - f_h^2}/2`, which is what
 counts when a try leaves the lock range. ψ is kept as a phasor of unit length, so that it stays
 bounded while the divider slips.
 
+With ``vco_en`` low the VCO's tail is off and nothing is injected. The model then sets
+:math:`f_h` to zero and :math:`f_c` to the array code's own free-running frequency
+:math:`f_{free}` (in VCO frequency, so twice the divider's output), and the equation above gives
+an output of :math:`f_{free}/2` whatever :math:`f_{vco}` is. This is what the logic counts in its
+survey and in the calibration's recount. With ``vco_en`` high the lock range is as above. Both
+switch over the 10 ps edge of the code bridge. The model VCO has no start-up of its own when
+``vco_en`` rises, because the transistor VCO restarts within 320 ns (the vco bench's enable
+run), which is the 32-cycle settle that the logic allows before it counts.
+
 One quadrature resonator stands for the divider's output divided by 16, that is the feedback
 clock. Its angular frequency is
 
@@ -118,6 +127,9 @@ Ports
    * - en
      - digital
      - Enables the pump and the feedback clock
+   * - vco_en
+     - digital
+     - Enables the VCO. Low, the divider runs at its array code's free-running frequency.
    * - vctrl
      - analog
      - Control voltage
@@ -166,7 +178,7 @@ circuit is read::
    .include nominal.sp
    .include pictil_model.sp
    xloop ref_in ref_clk fbclk band4 band3 band2 band1 band0 array2 array1 array0 icp2 icp1 icp0
-   + cp_hold vctrl_pre en vctrl fb osc pictil_model hstep=50p
+   + cp_hold vctrl_pre en vco_en vctrl fb osc pictil_model hstep=50p
    .control
    pre_osdi pictil_osc.osdi
    ...
@@ -186,13 +198,13 @@ Nominal values
 
 model/nominal.sp is written by ``python3 -m pictil.model_deck`` from the plan's values: bands
 from 6.95 GHz (band 0) down to 5.90 GHz (band 31) at vdd/2 in equal steps of 33.9 MHz, each with
-200 MHz/V from 0 V to vdd; array code ``a`` locking 250 MHz around band ``4a + 1.5``; Icp of
-75 uA x (code + 1), equal up and down, fading to zero over the last 0.1 V before each rail;
-R1 14.2 kohm, C1 14 pF, C2 0.7 pF; a detector reset of 150 ps. These are the plan's first
-loop values, a self-consistent 4 MHz loop at 200 MHz/V. The built filter (R1 12.35 kohm, C1
-16.1 pF, C2 about 0.54 pF with its loads) is scaled for the 230 MHz/V that the VCO gives, and
-only the fitted runs use it. The logic bench, which judges the logic and not the loop, runs on
-the nominal values.
+200 MHz/V from 0 V to vdd; array code ``a`` locking 250 MHz around band ``4a + 1.5`` and running
+free 37.5 MHz above that centre; Icp of 75 uA x (code + 1), equal up and down, fading to zero over
+the last 0.1 V before each rail; R1 14.2 kohm, C1 14 pF, C2 0.7 pF; a detector reset of 150 ps.
+These are the plan's first loop values, a self-consistent 4 MHz loop at 200 MHz/V. The built
+filter (R1 12.35 kohm, C1 16.1 pF, C2 about 0.54 pF with its loads) is scaled for the 230 MHz/V
+that the VCO gives, and only the fitted runs use it. The logic bench, which judges the logic and
+not the loop, runs on the nominal values.
 
 Values at a corner
 ------------------
@@ -208,9 +220,9 @@ themselves, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and share nothing with
      - Run
      - Fit
    * - Band frequencies at vdd/2
-     - vco.sp, one level a band, for the bands that the search tries and the lock band's
+     - vco.sp, one level a band, for the bands that the search reads and the lock band's
        neighbours
-     - The search below picks the lock band from them.
+     - The logic's search, run on them in Python (see Loop gain), picks the lock band.
    * - Lock band from 0 V to vdd
      - vco.sp, 0.1 V levels in one run, which also gives ``stress_v``
      - Monotone cubic (PCHIP) through the points after a least-squares monotone fit, flat beyond
@@ -219,11 +231,17 @@ themselves, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and share nothing with
      - none
      - The lock band's shape, moved to the band's own vdd/2 frequency where that was measured
        and otherwise to one interpolated in code.
+   * - ILFD free-running frequencies
+     - ilfd.sp with its real loads and no input swing, one run through every array code
+     - Each code's output frequency, doubled to the VCO's. The model runs the divider at these
+       with ``vco_en`` low.
    * - ILFD lock range
      - ilfd.sp with its real loads, driven at the lock band's VCO swing at vdd/2, through the
        ilfd bench's ramp and decision runs
-     - The first code in calibration's order (one below the mapped code, the mapped code, one
-       above) that locks at 6.4 GHz. Its edges are the estimates of two ramps that start 5 MHz
+     - The first code in calibration's order that locks at 6.4 GHz. The order is that of the
+       logic: the three codes whose free-running frequency plus the pull (PULL, -3 units or
+       -37.5 MHz) lies nearest the lock band's vdd/2 frequency, nearest first, a tie to the
+       lower code. Its edges are the estimates of two ramps that start 5 MHz
        either side of 6.4 GHz and run to 6.75 and 6.08 GHz. On the extracted core at tt they
        give code 2 6.296 to 6.575 GHz, against 6.296 to 6.576 GHz from the ilfd bench's dwell
        tests (``signoff sim signoff/pictil.toml model --corner tt``). Against edges closed to 6.25 MHz
@@ -231,10 +249,9 @@ themselves, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and share nothing with
        0.24 degrees (60.15 with closed edges, 60.39 with the ramps'). Closing the edges took half
        the model bench's time.
    * - Other array codes
-     - the cold start: one free-running run of every code
+     - the free-running run above
      - The kept code's range, moved by each code's own free-running frequency, so that every
-       code keeps the measured width and its pull below the centre. The model bench moves it
-       by the plan's step of four bands a code instead.
+       code keeps the measured width and its pull below the free-running frequency.
    * - Pump currents
      - cp.sp with ``fit = 1``, the pump fed by the bias cell as in the loop, which runs only the
        sweeps and operating points below
@@ -265,12 +282,18 @@ themselves, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and share nothing with
 Loop gain
 ---------
 
-The band search is the sequencer's: five tries of 256 clk cycles from band 16, a fast band
-keeping its bit, then the fast band of the bracket and the next one over 512 cycles, a tie
-keeping the fast band. It runs on the measured vdd/2 frequencies. The lock vctrl is where the kept
-band reaches 6.4 GHz. The search leaves the band's vdd/2 frequency up to half the larger step to a
-neighbour plus one 512-cycle count (12.5 MHz) from 6.4 GHz, so the loop gain is also taken where
-the band meets its vdd/2 frequency less and plus that error.
+The band search is the sequencer's, with each read counting the VCO itself
+(``model_fit.search_reads``). Read 0 is band 16 over 256 clk cycles. Read 1, also over 256
+cycles, is on the band that the count error of read 0 gives at a nominal 2.5 units a band (13/32
+of a band a unit, rounded as the logic rounds it), and read 2, over 512 cycles, on the band that
+read 1 gives the same way. From there the search walks one band at a time towards 6.4 GHz, each
+read over 512 cycles, until the judgement turns, and of the last pair it keeps the band whose
+count is nearer 512, a tie keeping the fast band. Without a turn in five reads of 512 cycles, or
+at the end of the bank, the band read last is kept. It runs on the measured vdd/2 frequencies.
+The lock vctrl is where the kept band reaches 6.4 GHz. The search leaves the band's vdd/2
+frequency up to half the larger step to a neighbour plus one 512-cycle count (12.5 MHz) from
+6.4 GHz, so the loop gain is also taken where the band meets its vdd/2 frequency less and plus
+that error.
 
 model/phase_ac.sp is the linear loop in the phase domain, broken at the detector:
 
@@ -320,7 +343,11 @@ Cold start
 
 model/coldstart.sp runs the fitted model with pictil_ctrl through d_cosim from power-on: vctrl
 and the filter at 0 V, reset released at 200 ns, the register port idle, a 50 ps maximum step.
-A run goes to 43 µs, and again to 62 µs when it has not held lock for 5 µs by then.
+A run goes to 53 µs, and again to 62 µs when it has not held lock for 5 µs by then. The logic
+first counts every array code free running with ``vco_en`` low, then searches the band, each read
+after the first on the code whose count lies nearest the read's estimate, and calibrates the
+three codes nearest the search's count, nearest first (design note "pictil_ctrl"). With one
+calibration try it locks about 45.4 µs after reset.
 
 The second run starts the resonator at another angle, so that the loop first closes after the
 search with the reference a quarter period on the other side of the first run's error. The angle
@@ -328,15 +355,85 @@ moves every feedback edge, and with them the count windows of the search. Where 
 near a tie, it can change the band that the search keeps, or when it keeps it, and a run that
 takes another path through the search closes elsewhere. A second run that misses its side is
 therefore aimed again from the first run, a sixteenth and then a thirty-second of a period past
-zero, where the search more often takes the first run's path. A first run that closes within an
-eighth of a period of zero is run again a quarter period out on its own side, and a run already
-made on the other side of the one kept serves as the second. The bench prints a note for every
-run and both kept runs' figures under ``lead_`` and ``lag_``.
+zero, where the search more often takes the first run's path, and then just short of half a
+period, which lands next to the angle where two paths change (failure note "coldstart: no run
+closed the loop with the reference leading at ss after the survey"). A first run that closes
+within an eighth of a period of zero is run again a quarter period out on its own side, and a run
+already made on the other side of the one kept serves as the second. The bench prints a note for
+every run and both kept runs' figures under ``lead_`` and ``lag_``.
 
 ``lock_time_us`` is the worse of the two runs, each from the release of reset to the later of the
 lock flag's last rise and the reference edge after which every phase error stays within 10 ps
 of the final one (the median of the last 40 cycles). A run that ends without the lock flag, or
 with an error outside that band, gives its own length, 61.8 µs.
+
+The model of the logic (model/ctrl/pictil_ctrl.sp) carries five probes beside the IP's pins:
+``read_done``, high in the clk cycle that ends a band search read, ``fast``, the logic's
+judgement of that read (at or above 6.4 GHz), and the state on ``state2`` to ``state0``. The
+bench takes every read from them, with the band and array code on the pins at that moment. Each
+read is judged against the model's own band table at vdd/2, which is what the read would count
+through a divider that follows the VCO, since vctrl is precharged to vmid through the search. A
+read is a sign error where its judgement differs from the sign of its band's error from 6.4 GHz
+and that error exceeds one count of the read's window, which is 25 MHz for the first two reads of
+a search (256 cycles) and 12.5 MHz for the later ones (512 cycles). A read within one count of
+6.4 GHz can fall either way even with a perfect divider. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``search_sign_errors``
+     - Sign errors over every power-on run that the bench made, kept for the lock time or not
+       (project row ``coldstart_search_sign``, at most 0)
+   * - ``search_reads``, ``runs``
+     - Reads over those runs, and the number of runs
+   * - ``band_nearest``
+     - The band whose vdd/2 frequency in the model's table is nearest 6.4 GHz
+   * - ``lead_band_kept``, ``lead_array_kept`` (and ``lag_``)
+     - Band and array code on the pins at the end of the run
+   * - ``lead_searches`` (and ``lag_``)
+     - Band searches in the run, more than one after a restart
+   * - ``fit_band``, ``fit_array``
+     - The fit's own choice (section Values at a corner), which the runs need not repeat
+
+The bench also notes every run's reads as band/array code and judgement.
+
+.. list-table:: Cold start of the model fitted to the schematic with the extracted ilfd_core
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``lock_time_us``, lead, lag
+     - 45.39, 45.39
+     - 45.39, 45.39
+     - 45.39, 45.39
+   * - ``search_sign_errors`` of ``search_reads``, runs
+     - 0 of 8, 2
+     - 0 of 20, 5
+     - 0 of 12, 3
+   * - Band kept, band nearest 6.4 GHz, array code kept
+     - 13, 13, 2
+     - 7, 7, 1
+     - 21, 21, 4
+   * - Reads of the lead run (band/code, judgement)
+     - 16/3 slow, 13/2 fast, 14/2 slow, 13/2 fast
+     - 16/3 slow, 6/1 fast, 7/1 fast, 8/1 slow
+     - 16/3 fast, 21/4 fast, 21/4 fast, 22/4 slow
+
+The figures come from ``signoff sim signoff/pictil.toml coldstart --corner CORNER -j 1`` at tt,
+ss and ff on commit a4bc25d. Every run locked with one calibration try, so the lock time is the
+logic's own sequence, and the phase error had settled 36.3 to 36.7 µs after reset, in the
+calibration's closed-loop try. At ss every run closed the loop with the reference lagging until
+the run aimed just short of half a period, which closed with it leading by 2367 ps. The six
+crossings are in the note "Corner crossings", section Cold start. The model bench at tt on the
+same commit (``signoff sim signoff/pictil.toml model --corner tt -j 1``) gave the figures of the
+table in Results below, with the new order of calibration: band 13, code 2, 4.24 MHz,
+60.5 degrees, a residual of 0.05 ps.
 
 Comparison with transistors
 ---------------------------
@@ -442,9 +539,11 @@ rule.
 
 Every row is met at every corner. The cold start at ss takes one calibration try more than at tt
 and ff, because the code below the mapped one, which calibration tries first, does not hold lock
-at 6.4 GHz there. The first cut missed the phase margin at every corner and the
-bandwidth at ff, and the failure notes "model: phase margin under 55 degrees" and "model: bandwidth 5.33 MHz at ff" give the
-share of each part of the loop and the filter change that closed them.
+at 6.4 GHz there. These lock times are of the earlier sequence, a binary search with the array
+code mapped from the band, and the present sequence's are in section Cold start. The first cut
+missed the phase margin at every corner and the bandwidth at ff, and the failure notes "model:
+phase margin under 55 degrees" and "model: bandwidth 5.33 MHz at ff" give the share of each part
+of the loop and the filter change that closed them.
 
 Limits of the model
 -------------------
@@ -453,8 +552,11 @@ Limits of the model
 - VCO cycles are R times the model's cycles only while the divider is locked.
 - The divider follows Adler's equation alone. Its swing, its own delay and any lock range that
   depends on the VCO swing are outside it.
-- Bands that were not measured are interpolated, and the search visits only measured bands.
-  Array codes other than the kept one share its lock width.
+- Bands that were not measured are interpolated. The fit's own search visits only measured
+  bands, but the logic in a cold start can read others. Array codes other than the kept one
+  share its lock width and its pull below the free-running frequency.
+- With ``vco_en`` low the divider runs at its free-running frequency at once. The transistor
+  VCO's decay and restart are not in the model.
 - The pump's switching waveform is a fixed 20 ps ramp, and icp codes other than 3 are scaled.
   The ramp keeps the area of each pulse, so it only delays the charge by half its length and
   leaves the charge gain alone. The pump's own turn-on is slower, 102 ps from the up edge to 90 %
