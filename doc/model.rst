@@ -38,8 +38,10 @@ With ``vco_en`` low the VCO's tail is off and nothing is injected. The model the
 an output of :math:`f_{free}/2` whatever :math:`f_{vco}` is. This is what the logic counts in its
 survey and in the calibration's recount. With ``vco_en`` high the lock range is as above. Both
 switch over the 10 ps edge of the code bridge. The model VCO has no start-up of its own when
-``vco_en`` rises, because the transistor VCO restarts within 320 ns (the vco bench's enable
-run), which is the 32-cycle settle that the logic allows before it counts.
+``vco_en`` rises, because the transistor VCO is back within 2 % of its amplitude and 1 MHz of
+its frequency 9.5 to 20.5 ns after the rise at tt, ss and ff, against the 320 ns (32 clk cycles)
+that the logic waits before it counts (the vco bench's enable run, on commit 146e174, as the
+PICTIL datasheet gives it in section Pins).
 
 One quadrature resonator stands for the divider's output divided by 16, that is the feedback
 clock. Its angular frequency is
