@@ -471,13 +471,15 @@ Met                        yes     yes     yes     yes      yes         yes     
 Every run made at every corner locked with one calibration try, 45.39 us after the release of
 reset, raised neither cal_fail nor no_lock and made no search sign error. The lock time is the
 logic's own sequence, because the phase error had already settled in the calibration's
-closed-loop try, 36.0 to 37.1 us after reset. Every run kept the band nearest 6.4 GHz in the
+closed-loop try, 35.9 to 37.1 us after reset. Every run kept the band nearest 6.4 GHz in the
 model's table but the lag run at ff_wcs, which kept band 5 (6.418 GHz at vdd/2) where band 6
 (6.383 GHz) is 1.3 MHz nearer. Each reads within two counts of 512 over 512 cycles, and a tie
-keeps the faster band, so this is the search's own resolution and not a sign error. The
-band search case of the design review (R36) is closed in the model: at ss_bcs the search now
-keeps band 23 with code 4, and at ff_hot_low it keeps the nearest band and locks with a static
-error of 3.4 ps, where the earlier search ended one band away and locked with 35 ps.
+keeps the faster band, so this is the search's own resolution and not a sign error. The fit's
+own band and code (``fit_band`` and ``fit_array``) were those of the runs at every corner, with
+band 5 at ff_wcs. The band search case of the design review (R36) is closed in the model: at
+ss_bcs the search now keeps band 23 with code 4, and at ff_hot_low it keeps the nearest band and
+locks with a static error of 3.4 ps, where the earlier search ended one band away and locked
+with 35 ps.
 
 The lead run at tt_bcs closed with the reference only 6.7 ps ahead, since the bench takes any
 second run on the other side. At ss and ff_wcs the other side came only from the run aimed just
