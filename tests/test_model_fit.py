@@ -136,13 +136,6 @@ def test_search_error_uses_the_larger_step():
         model_fit.search_error_ghz({14: 6.41}, 14)
 
 
-def test_mapped_codes_below_then_home_then_above():
-    assert model_fit.mapped_codes(13) == [2, 3, 4]
-    assert model_fit.mapped_codes(2) == [0, 1]
-    assert model_fit.mapped_codes(31) == [6, 7]
-    assert model_fit.mapped_codes(13, offset=-1) == [1, 2, 3]
-
-
 def test_calibration_tries_the_nearest_codes_after_the_pull():
     free = {code: 6.95 - 0.135 * code for code in range(8)}
     # 6.41 GHz: code 4 runs free at 6.41, so 37.5 MHz above its injected centre, and code 3

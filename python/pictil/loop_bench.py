@@ -18,7 +18,7 @@ from pictil import ilfd_bench, model_compare, model_fit  # noqa: E402
 from pictil.measure import MeasureError  # noqa: E402
 from pictil.runner import BENCHES, FREF, ROOT, TARGET_GHZ, Bench  # noqa: E402
 from pictil.spice import SimError  # noqa: E402
-from pictil.vco_bench import lock_point  # noqa: E402
+from pictil.vco_bench import gain_at, lock_curve  # noqa: E402
 
 RATIO = 32
 PERIOD = 1 / FREF
@@ -257,10 +257,12 @@ def count_error(vco, ref, fb, cycles):
     return int(round(error))
 
 
-def calibrated_array(bench, band, swing):
-    """The array code that calibration keeps: the first, in its order of tries, that holds
-    the ILFD locked at 6.4 GHz with the real loads."""
-    for code in model_fit.mapped_codes(band):
+def calibrated_array(bench, band, swing, vmid_ghz):
+    """The array code that calibration keeps: the first, in its order of tries (nearest the
+    VCO's frequency at vdd/2 by each code's free-running frequency), that holds the ILFD
+    locked at 6.4 GHz with the real loads."""
+    free = ilfd_bench.free_running(bench)
+    for code in model_fit.calibration_codes(free, vmid_ghz):
         segments = [ilfd_bench.Segment(ilfd_bench.START_NS, TARGET / 1e9, TARGET / 1e9, code)]
         trace = ilfd_bench.simulate(bench, segments, swing, ilfd_bench.LOADS,
                                     ilfd_bench.FINE_STEP, "ilfd_point")
@@ -273,9 +275,11 @@ def calibrated_array(bench, band, swing):
 def transistor_loop(bench, cycles=CYCLES):
     """The whole transistor loop from its held start: a record of the start and of the phase
     error at every reference edge, also written to the run folder."""
-    band, preset, kvco = lock_point(bench)
+    band, curve, preset = lock_curve(bench)
+    kvco = gain_at(curve, preset)
+    vmid_ghz = float(np.interp(bench.vdd / 2, [v for v, _ in curve], [f for _, f in curve]))
     swing = vco_swing(bench, band, preset)
-    array = calibrated_array(bench, band, swing)
+    array = calibrated_array(bench, band, swing, vmid_ghz)
     codes = {"band": band, "array": array}
     held = held_run(bench, codes, {"vc0": preset, "vz0": preset}, HELD_STOP, PRESET_STOP,
                     "loop_held")

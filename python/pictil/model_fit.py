@@ -264,13 +264,6 @@ def array_home(band, offset=0):
     return min(max(band // 4 + offset, 0), ARRAYS - 1)
 
 
-def mapped_codes(band, offset=0):
-    """Array codes around the band's mapped code: one below (a higher lock range), the mapped
-    code, one above."""
-    home = array_home(band, offset)
-    return [code for code in (home - 1, home, home + 1) if 0 <= code < ARRAYS]
-
-
 def calibration_codes(free, vco_ghz, pull_ghz=PULL_GHZ, tries=CANDIDATES):
     """Array codes in the order calibration tries them: nearest first by the distance of each
     code's free-running frequency (GHz of VCO) plus the pull from the VCO's frequency at mid

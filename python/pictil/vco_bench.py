@@ -310,6 +310,12 @@ def find_vctrl(bench, band, target=TARGET_GHZ, curve=None):
 def lock_point(bench):
     """Band of the search, vctrl at the target and gain there in Hz/V, from 0.1 V levels
     within 0.3 V of vdd/2; the whole curve is run only when the target lies outside."""
+    band, curve, vctrl = lock_curve(bench)
+    return band, vctrl, gain_at(curve, vctrl)
+
+
+def lock_curve(bench):
+    """Band of the search, its curve about vdd/2 and vctrl at the target."""
     band = lock_band(bench)
     middle = round(bench.vdd / 2 / CURVE_STEP) * CURVE_STEP
     volts = [round(middle + CURVE_STEP * k, 6) for k in range(-3, 4)]
@@ -319,7 +325,7 @@ def lock_point(bench):
     except MeasureError:
         curve = band_curve(bench, band)
         vctrl = vctrl_at(curve, TARGET_GHZ)
-    return band, vctrl, gain_at(curve, vctrl)
+    return band, curve, vctrl
 
 
 def search_error(bands, band):
