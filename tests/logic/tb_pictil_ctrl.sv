@@ -13,7 +13,7 @@ module tb_pictil_ctrl;
   logic [4:0] band;
   logic [2:0] array;
   logic [2:0] icp;
-  logic       cp_hold, vctrl_pre, en, lock, cal_fail, no_lock, ref_lost;
+  logic       cp_hold, vctrl_pre, en, vco_en, lock, cal_fail, no_lock, ref_lost;
 
   logic       gate_open = 1'b1;      // short gaps, in whole reference cycles
   logic       ref_pin;
@@ -23,35 +23,58 @@ module tb_pictil_ctrl;
   pictil_ctrl dut (.ref_clk(ref_pin), .*);
 
   localparam logic [2:0] STARTUP = 3'd0, BAND_SEARCH = 3'd1, ARRAY_CAL = 3'd2, LOCKING = 3'd3,
-                         LOCKED = 3'd4, FAIL = 3'd5;
+                         LOCKED = 3'd4, FAIL = 3'd5, SURVEY = 3'd6;
+  localparam logic [1:0] COUNT = 2'd2;
 
   // LOOP MODEL
-  // The loop settles at once: closed, it puts the VCO on 6.4 GHz when the band reaches it and
-  // the divider locks there, and otherwise parks it at the end of the band's reach.
+  // The loop settles at once. Closed, it aims the VCO at 6.4 GHz within the band's reach, and
+  // the divider gives 6.4 GHz only where it locks there. Frequencies are in VCO terms.
   real band_top = 6.95e9;          // band 0 at mid vctrl
   real band_step = 33e6;
   real band_shift = 0.0;
   real reach = 60e6;               // each side of mid vctrl
-  real ilfd_half = 130e6;          // lock half range of an array code
-  real ilfd_half_nominal = 130e6;
-  real ilfd_shift = 0.0;
   real jump = 0.0;
   real tune = 0.0;
   real f_vco = 6.4e9;
+  real f_divided = 6.4e9;
   real f_fb = 100e6;
   logic reference_on = 1'b1;
   integer ref_phase = 0;
+
+  // DIVIDER MODEL
+  // Each array code has its own free-running frequency. Injected, the divider locks within
+  // ilfd_half of its centre, which the pull puts below the free-running frequency, and outside
+  // that range its mean rate follows Adler's equation, between the VCO and its own centre.
+  real ilfd_free [8];
+  real ilfd_half = 130e6;          // lock half range of an array code
+  real ilfd_half_nominal = 130e6;
+  real pull = -40e6;
 
   function automatic real band_mid(input logic [4:0] code);
     return band_top - code * band_step + band_shift + jump;
   endfunction
 
+  task automatic place_ilfd(input real shift);
+    for (int code = 0; code < 8; code++)
+      ilfd_free[code] = band_top - (4.0 * code + 1.5) * band_step - pull + shift;
+  endtask
+
   function automatic real array_centre(input logic [2:0] code);
-    return band_top - (4.0 * code + 1.5) * band_step + ilfd_shift;
+    return ilfd_free[code] + pull;
   endfunction
 
   function automatic logic divides(input real f, input logic [2:0] code);
-    return f > array_centre(code) - ilfd_half && f < array_centre(code) + ilfd_half;
+    real apart;
+    apart = array_centre(code) - f;
+    return apart <= ilfd_half && apart >= -ilfd_half;
+  endfunction
+
+  function automatic real divider_rate(input real f, input logic [2:0] code, input logic injected);
+    real apart;
+    if (!injected) return ilfd_free[code];
+    apart = array_centre(code) - f;
+    if (divides(f, code)) return f;
+    return f + (apart > 0.0 ? 1.0 : -1.0) * $sqrt(apart * apart - ilfd_half * ilfd_half);
   endfunction
 
   task automatic settle_loop;
@@ -63,8 +86,37 @@ module tb_pictil_ctrl;
       tune = wanted > reach ? reach : wanted < -reach ? -reach : wanted;
     end
     f_vco = band_mid(band) + tune;
-    f_fb = divides(f_vco, array) ? f_vco / 64.0 : array_centre(array) / 64.0;
+    f_divided = divider_rate(f_vco, array, vco_en);
+    f_fb = f_divided / 64.0;
   endtask
+
+  // NEAREST CODES
+  function automatic logic [4:0] nearest_band;
+    real best;
+    nearest_band = 5'd0;
+    best = 1e12;
+    for (int code = 0; code < 32; code++)
+      if ($abs(band_mid(5'(code)) - 6.4e9) < best) begin
+        best = $abs(band_mid(5'(code)) - 6.4e9);
+        nearest_band = 5'(code);
+      end
+  endfunction
+
+  // One count of a 512-cycle read either way, the finest the search can tell bands apart
+  function automatic logic band_is_nearest(input logic [4:0] code);
+    return $abs(band_mid(code) - 6.4e9) <= $abs(band_mid(nearest_band()) - 6.4e9) + 12.5e6;
+  endfunction
+
+  function automatic logic [2:0] nearest_code(input real f);
+    real best;
+    nearest_code = 3'd0;
+    best = 1e12;
+    for (int code = 0; code < 8; code++)
+      if ($abs(array_centre(3'(code)) - f) < best) begin
+        best = $abs(array_centre(3'(code)) - f);
+        nearest_code = 3'(code);
+      end
+  endfunction
 
   // CLOCKS
   always begin
@@ -77,9 +129,9 @@ module tb_pictil_ctrl;
   end
 
   always begin
-    if (!en) begin
+    if (en !== 1'b1) begin
       fbclk = 1'b0;
-      wait (en);
+      wait (en === 1'b1);
     end
     settle_loop();
     #(0.5e12 / f_fb) fbclk = ~fbclk;
@@ -108,17 +160,70 @@ module tb_pictil_ctrl;
   // STATE WATCH
   logic [2:0] state;
   logic       searched;            // entered BAND_SEARCH since cleared
+  logic       surveyed;            // entered SURVEY since cleared
   logic [4:0] band_first;          // first band set since cleared
   logic       band_moved;
 
   assign state = dut.state;
 
   always @(state) if (state == BAND_SEARCH) searched = 1'b1;
+  always @(state) if (state == SURVEY) surveyed = 1'b1;
   always @(band) if (!band_moved) begin band_first = band; band_moved = 1'b1; end
 
   task automatic clear_watch;
     searched = 1'b0;
+    surveyed = 1'b0;
     band_moved = 1'b0;
+  endtask
+
+  // SEARCH READS
+  // Each read is judged against the band's own error at mid vctrl. A read within one count of
+  // its window (25 MHz over 256 cycles, 12.5 MHz over 512) may fall either way.
+  integer search_reads = 0;
+  integer sign_errors = 0;
+  integer unlocked_reads = 0;
+  logic   first_unlocked = 1'b0;
+  logic   trace_reads = 1'b0;
+  logic   vco_on_in_survey = 1'b0;
+
+  always @(state)
+    if (trace_reads)
+      $display("  %.2f us: state %0d, band %0d, array %0d", $realtime / 1e6, state, band, array);
+
+  always @(posedge dut.clk)
+    if (state == BAND_SEARCH && dut.step == COUNT && dut.window_done) begin : judge_read
+      real error, resolution;
+      logic locked;
+      error = band_mid(band) - 6.4e9;
+      resolution = dut.reads < 3'd2 ? 25e6 : 12.5e6;
+      locked = divides(band_mid(band), array);
+      if ($abs(error) > resolution && (error > 0.0) != dut.fast) sign_errors = sign_errors + 1;
+      if (!locked) unlocked_reads = unlocked_reads + 1;
+      if (dut.reads == 3'd0) first_unlocked = !locked;
+      search_reads = search_reads + 1;
+      if (trace_reads)
+        $display("  read %0d: band %0d (%.1f MHz off) on code %0d %s, value %0d, %s", dut.reads,
+                 band, error / 1e6, array, locked ? "locked" : "free", dut.value,
+                 dut.fast ? "fast" : "slow");
+    end
+
+  integer survey_windows = 0;       // survey counts ended since cleared
+
+  always @(posedge dut.clk)
+    if (state == SURVEY && dut.step == COUNT && dut.timer == 11'd127)
+      survey_windows = survey_windows + 1;
+
+  always @(posedge dut.clk)
+    if ((state == SURVEY || (state == ARRAY_CAL && dut.phase == 2'd1)) && dut.step == COUNT &&
+        vco_en)
+      vco_on_in_survey = 1'b1;
+
+  task automatic clear_reads;
+    search_reads = 0;
+    sign_errors = 0;
+    unlocked_reads = 0;
+    first_unlocked = 1'b0;
+    vco_on_in_survey = 1'b0;
   endtask
 
   // CASE RESULTS
@@ -135,11 +240,12 @@ module tb_pictil_ctrl;
     rst_n = 1'b0;
     reference_on = 1'b0;
     band_shift = 0.0;
-    ilfd_shift = 0.0;
+    place_ilfd(0.0);
     ilfd_half = ilfd_half_nominal;
     jump = 0.0;
     gate_open = 1'b1;
     ref_phase = phase;
+    clear_reads();
     #20000;
     reference_on = with_reference;
     #20000 rst_n = 1'b1;
@@ -200,7 +306,7 @@ module tb_pictil_ctrl;
     end
     case (where)
       BAND_SEARCH: begin
-        wait (band != 5'd16);
+        wait (dut.reads != 3'd0);
         #1000000;
       end
       ARRAY_CAL: #1000000;
@@ -214,24 +320,19 @@ module tb_pictil_ctrl;
 
     if (where == LOCKING || where == LOCKED) begin
       wait_for(FAIL, 15.0, waited);
-      if (searched || fail_seen) problem = "searched again";
+      if (surveyed || searched || fail_seen) problem = "searched again";
       else if (!lock) problem = "no lock 15 us after the gap";
       else if (band != band_at || array != array_at) problem = "codes moved";
       else if (tolerated && relocking && where == LOCKED) problem = "lock dropped";
       else if (!tolerated && !sticky_lost()) problem = "sticky ref_lost clear";
       else if (!tolerated && where == LOCKED && !relocking) problem = "LOCKING not resumed";
-    end else if (where == BAND_SEARCH) begin
-      #1500000;
-      if (tolerated && (band == 5'd16 || sticky_lost())) problem = "search restarted";
-      else if (!tolerated && (band != 5'd16 || !sticky_lost())) problem = "search not restarted";
-      wait_for(LOCKED, 60.0, waited);
-      if (problem == "" && !(state == LOCKED && (band == 16 || band == 17)))
-        problem = $sformatf("state %0d on band %0d at the end", state, band);
     end else begin
-      wait_for(LOCKED, 60.0, waited);
-      if (tolerated && (searched || sticky_lost())) problem = "search restarted";
-      else if (!tolerated && !(searched && sticky_lost())) problem = "search not restarted";
+      wait_for(LOCKED, 80.0, waited);
+      if (tolerated && (surveyed || sticky_lost())) problem = "search restarted";
+      else if (!tolerated && !(surveyed && searched && sticky_lost()))
+        problem = "search not restarted";
       else if (state != LOCKED) problem = "no lock";
+      else if (!band_is_nearest(band)) problem = $sformatf("locked on band %0d", band);
     end
   endtask
 
@@ -263,39 +364,48 @@ module tb_pictil_ctrl;
 
   initial begin
     if ($value$plusargs("group=%s", group)) ;
+    if ($test$plusargs("reads")) trace_reads = 1'b1;
     if (runs("base")) base_cases();
     if (runs("sweep")) sweep_cases();
     if (runs("repairs")) repair_cases();
+    if (runs("sequence")) sequence_cases();
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish;
   end
 
+  // A cold start that ends in lock on the nearest band and the code nearest the VCO
+  function automatic logic locked_nearest;
+    return state == LOCKED && lock && !cp_hold && !vctrl_pre && vco_en && band_is_nearest(band) &&
+           array == nearest_code(f_vco) && !cal_fail && !no_lock;
+  endfunction
+
   task automatic base_cases;
     // Cold start, reference leading and lagging
     for (int lag = 0; lag < 2; lag++) begin
       power_on(lag ? 7300 : 0, 1'b1);
       wait_for(LOCKED, 60.0, took);
-      ok = state == LOCKED && lock && !cp_hold && !vctrl_pre && (band == 16 || band == 17) &&
-           array == 3'd3 && !cal_fail && !no_lock;
+      ok = locked_nearest() && !vco_on_in_survey && sign_errors == 0;
       report(lag ? "cold_start_lagging" : "cold_start_leading", ok,
-             $sformatf("lock %.2f us band %0d array %0d", took, band, array));
+             $sformatf("lock %.2f us band %0d array %0d, %0d reads", took, band, array,
+                       search_reads));
     end
 
     // Every array code divides only far above the band
     power_on(0, 1'b1);
-    ilfd_shift = 1e9;
-    wait_for(FAIL, 60.0, took);
+    place_ilfd(1e9);
+    wait_for(FAIL, 80.0, took);
     #5000000;
     ok = state == FAIL && cal_fail && !no_lock && cp_hold && !lock;
     report("array_cal_fail", ok, $sformatf("FAIL after %.2f us", took));
 
-    // No band reaches 6.4 GHz, 20 MHz short at the end of the fastest band
+    // No band reaches 6.4 GHz, 20 MHz short at the end of the fastest band, and the divider
+    // moved with the VCO
     power_on(0, 1'b1);
     band_shift = 6.38e9 - band_top - reach;
-    write_register(3'd5, 8'h04);
-    wait_for(FAIL, 200.0, took);
+    place_ilfd(band_shift);
+    wait_for(FAIL, 250.0, took);
     ok = state == FAIL && no_lock && !cal_fail && cp_hold && !lock;
     report("vco_out_of_range", ok, $sformatf("FAIL after %.2f us", took));
 
@@ -312,14 +422,14 @@ module tb_pictil_ctrl;
     wait_for(LOCKING, 1.0, took);
     wait_for(LOCKED, 20.0, took);
     read_register(3'd4, value);
-    ok = ok && state == LOCKED && !searched && !band_moved && band == band_was &&
+    ok = ok && state == LOCKED && !surveyed && !searched && !band_moved && band == band_was &&
          array == array_was && !ref_lost && value[4];
     report("ref_lost_locked", ok, $sformatf("lock again %.2f us after return", took));
 
     // Reference lost during the band search
     power_on(0, 1'b1);
-    wait_for(BAND_SEARCH, 5.0, took);
-    wait (band != 5'd16);
+    wait_for(BAND_SEARCH, 20.0, took);
+    wait (dut.reads != 3'd0);
     #1500000;
     read_register(3'd6, count_was);
     clear_watch();
@@ -328,9 +438,9 @@ module tb_pictil_ctrl;
     reference_on = 1'b1;
     #300000;
     read_register(3'd6, value);
-    ok = value == count_was && band_moved && band_first == 5'd16;
-    wait_for(LOCKED, 60.0, took);
-    ok = ok && state == LOCKED && (band == 16 || band == 17);
+    ok = value == count_was && state == SURVEY && band == 5'd16;
+    wait_for(LOCKED, 80.0, took);
+    ok = ok && locked_nearest() && surveyed;
     report("ref_lost_search", ok, $sformatf("count kept %0d, lock %.2f us after return", count_was, took));
 
     // No reference at power-on
@@ -353,11 +463,11 @@ module tb_pictil_ctrl;
     band_was = band;
     clear_watch();
     jump = -80e6;
-    wait_for(BAND_SEARCH, 10.0, took);
+    wait_for(SURVEY, 10.0, took);
     read_register(3'd4, value);
     ok = value[1] && !lock;
-    wait_for(LOCKED, 60.0, took);
-    ok = ok && state == LOCKED && band != band_was && searched;
+    wait_for(LOCKED, 80.0, took);
+    ok = ok && locked_nearest() && band != band_was && searched;
     report("frequency_jump", ok, $sformatf("band %0d to %0d", band_was, band));
 
     // Manual codes and pump override
@@ -368,19 +478,19 @@ module tb_pictil_ctrl;
     clear_watch();
     write_register(3'd0, 8'h0f);
     #100000;
-    ok = band == 5'd17 && array == 3'd4 && icp == 3'd5;
+    ok = band == 5'd17 && array == 3'd4 && icp == 3'd5 && vco_en;
     for (int where = 0; where < 4; where++) begin
       read_register(3'(where), value);
       ok = ok && value == (where == 0 ? 8'h0d : where == 1 ? 8'd17 : where == 2 ? 8'd4 : 8'd5);
     end
     wait_for(LOCKED, 20.0, took);
-    ok = ok && state == LOCKED && !searched && band == 5'd17;
+    ok = ok && state == LOCKED && !surveyed && !searched && band == 5'd17;
     write_register(3'd0, 8'h03);
     #100000;
     read_register(3'd7, value);
     ok = ok && icp == 3'd3 && value == 8'h64;
-    wait_for(LOCKED, 60.0, took);
-    ok = ok && searched;
+    wait_for(LOCKED, 80.0, took);
+    ok = ok && surveyed && searched;
     report("manual_codes", ok, $sformatf("band %0d array %0d icp %0d", band, array, icp));
   endtask
 
@@ -397,8 +507,8 @@ module tb_pictil_ctrl;
     for (int loss = 0; loss < 4; loss++) begin
       if (loss == 2) #700000000;
       jump = loss % 2 ? 0.0 : -80e6;
-      wait_for(BAND_SEARCH, 10.0, took);
-      wait_for(LOCKED, 60.0, took);
+      wait_for(SURVEY, 10.0, took);
+      wait_for(LOCKED, 80.0, took);
     end
     ok = state == LOCKED && !no_lock && dut.restarts == 2'd2;
     report("restart_count_hold", ok, $sformatf("state %0d, restart count %0d", state, dut.restarts));
@@ -406,10 +516,10 @@ module tb_pictil_ctrl;
     // Best band 4.5 MHz short: the lock test passes and each watch window must catch it
     power_on(0, 1'b1);
     band_shift = 6.3955e9 - band_top - reach;
-    write_register(3'd5, 8'h04);
-    wait_for(LOCKED, 60.0, took);
+    place_ilfd(band_shift);
+    wait_for(LOCKED, 80.0, took);
     band_was = band;
-    wait_for(BAND_SEARCH, 90.0, took);
+    wait_for(SURVEY, 90.0, took);
     read_register(3'd4, value);
     ok = value[1] && took < 82.0;
     wait_for(FAIL, 400.0, took);
@@ -435,7 +545,7 @@ module tb_pictil_ctrl;
     // Best band 12 MHz short, inside the lock test's resolution
     power_on(0, 1'b1);
     band_shift = 6.388e9 - band_top - reach;
-    write_register(3'd5, 8'h04);
+    place_ilfd(band_shift);
     clear_events();
     lock_rises = 0;
     fork
@@ -461,6 +571,7 @@ module tb_pictil_ctrl;
     // Every code divides somewhere, none at 6.4 GHz
     power_on(0, 1'b1);
     ilfd_half = 20e6;
+    place_ilfd(6.4e9 + 66e6 - array_centre(3'd3));
     wait_for(ARRAY_CAL, 60.0, took);
     clear_events();
     wait_for(FAIL, 30.0, took);
@@ -468,10 +579,10 @@ module tb_pictil_ctrl;
     ok = state == FAIL && cal_fail && !no_lock && cp_hold && !lock && !relocking;
     report("array_cal_three_tries", ok, $sformatf("FAIL %.2f us after calibration began", took));
 
-    // Reference lost in the second search try, with every band divided
+    // Reference lost in the third search read, with every band divided
     power_on(0, 1'b1);
-    wait_for(BAND_SEARCH, 5.0, took);
-    wait (band != 5'd16);
+    wait_for(BAND_SEARCH, 20.0, took);
+    wait (dut.reads == 3'd2);
     band_was = band;
     #1000000;
     clear_events();
@@ -479,10 +590,85 @@ module tb_pictil_ctrl;
     #1000000;
     reference_on = 1'b1;
     #1500000;
-    ok = band == 5'd16 && band_moved && band_first == 5'd16 && state == BAND_SEARCH;
-    wait_for(LOCKED, 60.0, took);
-    ok = ok && state == LOCKED && (band == 16 || band == 17);
+    ok = band == 5'd16 && state == SURVEY;
+    wait_for(LOCKED, 80.0, took);
+    ok = ok && locked_nearest() && surveyed;
     report("ref_lost_search_divided", ok, $sformatf("from band %0d, lock %.2f us after return", band_was, took));
+  endtask
+
+  // SEQUENCE CASES
+  real ilfd_move = -270e6;         // search_code_unlocked, the divider against the VCO
+  real edge_move = 17.5e6;         // cal_keeps_nearest, code 3 near its edge
+  real gap_half = 35e6;            // cal_fail_no_code, lock half range
+
+  task automatic sequence_cases;
+    integer     tried;               // loop closings in calibration
+    logic       edge_locks;
+    real        edge_margin, middle_margin;
+
+    if ($value$plusargs("ilfd_move=%g", ilfd_move)) ;
+    if ($value$plusargs("gap_half=%g", gap_half)) ;
+
+    // The first read and a later one on codes that do not lock their bands. With the codes 270 MHz
+    // below the VCO, code 3 misses band 16 by 48 MHz beyond its lock range, the first read lands
+    // 10 units slow and the search starts four bands low, where code 2 does not lock either. The
+    // search passes from -280 to -260 MHz, and other moves are listed in the design note.
+    power_on(0, 1'b1);
+    place_ilfd(ilfd_move);
+    wait_for(LOCKED, 80.0, took);
+    ok = locked_nearest() && first_unlocked && unlocked_reads >= 2 && sign_errors == 0;
+    report("search_code_unlocked", ok,
+           $sformatf({"ILFD moved %.0f MHz: %0d of %0d reads unlocked, %0d sign errors beyond ",
+                      "one count, band %0d array %0d, lock %.2f us"}, ilfd_move / 1e6,
+                     unlocked_reads, search_reads, sign_errors, band, array, took));
+
+    // Codes 3 and 4 both lock 6.4 GHz, code 3 near its edge
+    power_on(0, 1'b1);
+    place_ilfd(edge_move);
+    edge_margin = ilfd_half - $abs(array_centre(3'd3) - 6.4e9);
+    middle_margin = ilfd_half - $abs(array_centre(3'd4) - 6.4e9);
+    edge_locks = divides(6.4e9, 3'd3) && divides(6.4e9, 3'd4);
+    tried = 0;
+    wait_for(ARRAY_CAL, 60.0, took);
+    fork
+      wait_for(LOCKED, 20.0, took);
+      forever @(negedge cp_hold) tried = tried + 1;
+    join_any
+    disable fork;
+    ok = edge_locks && locked_nearest() && array == 3'd4 && tried == 1;
+    report("cal_keeps_nearest", ok,
+           $sformatf("codes 3 and 4 lock 6.4 GHz by %.1f and %.1f MHz, %0d tried, kept %0d",
+                     edge_margin / 1e6, middle_margin / 1e6, tried, array));
+
+    // 6.4 GHz between two codes' lock ranges
+    power_on(0, 1'b1);
+    ilfd_half = gap_half;
+    place_ilfd(6.4e9 + 66e6 - array_centre(3'd3));
+    clear_events();
+    wait_for(FAIL, 80.0, took);
+    #2000000;
+    ok = state == FAIL && cal_fail && !no_lock && cp_hold && !lock && !relocking &&
+         !divides(6.4e9, 3'd3) && !divides(6.4e9, 3'd4);
+    report("cal_fail_no_code", ok,
+           $sformatf("state %0d cal_fail %0d after %.2f us", state, cal_fail, took));
+
+    // Reference lost in the survey
+    power_on(0, 1'b1);
+    wait_for(SURVEY, 20.0, took);
+    #5000000;
+    array_was = array;
+    clear_watch();
+    reference_on = 1'b0;
+    #1000000;
+    ok = ref_lost && cp_hold && state == SURVEY;
+    survey_windows = 0;
+    reference_on = 1'b1;
+    #500000;
+    ok = ok && state == SURVEY && array == 3'd0;
+    wait_for(LOCKED, 80.0, took);
+    ok = ok && locked_nearest() && survey_windows == 8;
+    report("survey_reference_lost", ok,
+           $sformatf("survey left at code %0d, lock %.2f us after the return", array_was, took));
   endtask
 
 endmodule

@@ -19,7 +19,7 @@ module tb_ref_loss_sweep;
   logic [4:0] band;
   logic [2:0] array;
   logic [2:0] icp;
-  logic       cp_hold, vctrl_pre, en, lock, cal_fail, no_lock, ref_lost;
+  logic       cp_hold, vctrl_pre, en, vco_en, lock, cal_fail, no_lock, ref_lost;
 
   pictil_ctrl dut (.*);
 

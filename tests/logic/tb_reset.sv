@@ -13,7 +13,7 @@ module tb_reset;
   logic [4:0] band;
   logic [2:0] array;
   logic [2:0] icp;
-  logic       cp_hold, vctrl_pre, en, lock, cal_fail, no_lock, ref_lost;
+  logic       cp_hold, vctrl_pre, en, vco_en, lock, cal_fail, no_lock, ref_lost;
   logic       clocks = 1'b0;
 
   pictil_ctrl dut (.*);
@@ -27,7 +27,8 @@ module tb_reset;
 
   task automatic look;
     logic [39:0] outputs;
-    outputs = {rdata, band, array, icp, cp_hold, vctrl_pre, en, lock, cal_fail, no_lock, ref_lost, 8'h00};
+    outputs = {rdata, band, array, icp, cp_hold, vctrl_pre, en, vco_en, lock, cal_fail, no_lock,
+               ref_lost, 8'h00};
     for (int i = 0; i < 40; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
   endtask
 
