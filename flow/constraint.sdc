@@ -23,7 +23,7 @@ set register_inputs [get_ports {sel write addr[*] wdata[*]}]
 set_input_delay -max 2.0 -clock clk $register_inputs
 set_input_delay -min 0.0 -clock clk $register_inputs
 
-set clk_outputs [get_ports {rdata[*] band[*] array[*] icp[*] cp_hold vctrl_pre en lock cal_fail no_lock}]
+set clk_outputs [get_ports {rdata[*] band[*] array[*] icp[*] cp_hold vctrl_pre en vco_en lock cal_fail no_lock}]
 set_output_delay -max 2.0 -clock clk $clk_outputs
 set_output_delay -min 0.0 -clock clk $clk_outputs
 set_output_delay -max 2.0 -clock fbclk [get_ports ref_lost]

@@ -10,11 +10,12 @@ module tb_activity;
   logic [4:0] band;
   logic [2:0] array;
   logic [2:0] icp;
-  logic       cp_hold, vctrl_pre, en, lock, cal_fail, no_lock, ref_lost;
+  logic       cp_hold, vctrl_pre, en, vco_en, lock, cal_fail, no_lock, ref_lost;
 
   pictil_ctrl dut (
     .ref_clk, .fbclk, .rst_n, .sel(1'b0), .write(1'b0), .addr(3'd4), .wdata(8'h00),
-    .rdata, .band, .array, .icp, .cp_hold, .vctrl_pre, .en, .lock, .cal_fail, .no_lock, .ref_lost
+    .rdata, .band, .array, .icp, .cp_hold, .vctrl_pre, .en, .vco_en, .lock, .cal_fail, .no_lock,
+    .ref_lost
   );
 
   // LOOP
