@@ -722,7 +722,8 @@ module pictil_ctrl (
       hold_next      = 1'b1;
       precharge_next = 1'b1;
       if (manual) begin
-        state_next = LOCKING;
+        state_next  = LOCKING;
+        vco_on_next = 1'b1;
       end else begin
         state_next     = SURVEY;
         slot_next      = '0;
