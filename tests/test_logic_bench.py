@@ -42,17 +42,18 @@ def clock(start, stop, period, offset=0.0):
     return found
 
 
-def cold_start(lead=-1 * NS, lock_lost=False):
+def cold_start(lead=-1 * NS, lock_lost=False, survey=True):
     """A synthetic cold start: states through STATUS, lock, and edges round the first closing."""
-    states = [(0.0, lb.STARTUP), (1.3 * US, lb.BAND_SEARCH), (26.6 * US, lb.ARRAY_CAL),
-              (31.5 * US, lb.LOCKING), (36.6 * US, lb.LOCKED)]
-    closing = 26.93 * US
+    states = [(0.0, lb.STARTUP), (1.3 * US, lb.SURVEY if survey else lb.STARTUP),
+              (12.82 * US, lb.BAND_SEARCH),
+              (29.7 * US, lb.ARRAY_CAL), (40.27 * US, lb.LOCKING), (45.4 * US, lb.LOCKED)]
+    closing = 35.71 * US
     signals = {}
     signals.update(bus("rdata", 8, [(t, state << 5) for t, state in states]))
     signals.update(bus("addr", 3, [(0.0, lb.STATUS)]))
-    signals.update(bus("band", 5, [(0.0, 16), (4.2 * US, 24), (26.6 * US, 17)]))
-    signals.update(bus("array", 3, [(0.0, 4)]))
-    lock = [(0.0, "0"), (36.6 * US, "1")] + ([(37.0 * US, "0")] if lock_lost else [])
+    signals.update(bus("band", 5, [(0.0, 16), (15.7 * US, 17), (29.7 * US, 17)]))
+    signals.update(bus("array", 3, [(0.0, 3), (1.3 * US, 0), (12.82 * US, 3), (15.7 * US, 4)]))
+    lock = [(0.0, "0"), (45.4 * US, "1")] + ([(45.8 * US, "0")] if lock_lost else [])
     signals.update({
         "lock": lock, "cal_fail": [(0.0, "0")], "no_lock": [(0.0, "0")],
         "cp_hold": [(0.0, "1"), (closing, "0")], "vctrl_pre": [(0.0, "1"), (closing, "0")],
@@ -60,7 +61,7 @@ def cold_start(lead=-1 * NS, lock_lost=False):
         "ref_clk": clock(closing - 20 * NS, closing + 20 * NS, 5 * NS, 2.6 * NS),
         "fb": clock(closing - 20 * NS, closing + 20 * NS, 5 * NS, 2.6 * NS + lead),
     })
-    return lb.Trace(vcd(signals, 38 * US))
+    return lb.Trace(vcd(signals, 47 * US))
 
 
 # TRACE
@@ -180,9 +181,16 @@ def test_cold_start_fails_on_the_wrong_side_or_a_lost_lock():
 
 
 def test_cold_start_fails_past_the_lock_limit():
-    ok, detail = lb.judge_cold_start(cold_start(-1 * NS), {"release": -30 * US, "leading": False})
+    ok, detail = lb.judge_cold_start(cold_start(-1 * NS), {"release": -20 * US, "leading": False})
     assert not ok
     assert "lock" in detail
+
+
+def test_cold_start_fails_without_the_survey():
+    ok, detail = lb.judge_cold_start(cold_start(-1 * NS, survey=False),
+                                     {"release": 0.0, "leading": False})
+    assert not ok
+    assert "states" in detail
 
 
 def test_shortfall_from_feedback_edges():
@@ -197,46 +205,52 @@ def test_shortfall_from_feedback_edges():
         lb.shortfall(trace, lb.LOCKED)
 
 
-def search_trace(second_band, count_after):
-    """A search that loses its reference at 6 us and restarts at 7.3 us."""
+def search_trace(move, count_after, survey=True):
+    """A search from 0 that loses its reference at 6 us and starts its survey at 7.1 us. The band
+    leaves 16 at move."""
+    again = lb.SURVEY if survey else lb.BAND_SEARCH
     signals = {}
-    states = [(0.0, lb.BAND_SEARCH)]
-    signals.update(bus("rdata", 8, [(t, s << 5) for t, s in states] +
-                       [(5.6 * US, 38), (5.7 * US, lb.BAND_SEARCH << 5),
-                        (8.0 * US, count_after), (8.1 * US, lb.BAND_SEARCH << 5)]))
+    signals.update(bus("rdata", 8, [(0.0, lb.BAND_SEARCH << 5), (5.6 * US, 38),
+                                    (5.7 * US, lb.BAND_SEARCH << 5), (7.1 * US, again << 5),
+                                    (8.0 * US, count_after), (8.1 * US, again << 5),
+                                    (18.62 * US, lb.BAND_SEARCH << 5)]))
     signals.update(bus("addr", 3, [(0.0, lb.STATUS), (5.6 * US, lb.COUNT), (5.7 * US, lb.STATUS),
                                    (8.0 * US, lb.COUNT), (8.1 * US, lb.STATUS)]))
-    signals.update(bus("band", 5, [(0.0, 16), (3.0 * US, 24), (7.3 * US, 16),
-                                   (10.3 * US, second_band)]))
-    signals["ref_lost"] = [(0.0, "0"), (6.2 * US, "1"), (7.1 * US, "0")]
-    return lb.Trace(vcd(signals, 11 * US))
+    signals.update(bus("band", 5, [(0.0, 16), (3.0 * US, 24), (7.1 * US, 16), (move, 20)]))
+    signals["ref_lost"] = [(0.0, "0"), (6.2 * US, "1"), (7.05 * US, "0")]
+    return lb.Trace(vcd(signals, 23 * US))
 
 
-def test_search_loss_passes_a_fresh_search():
-    facts = {"stop": 6 * US, "back": 7 * US, "read_before": 5.65 * US, "read_after": 8.05 * US}
-    ok, detail = lb.judge_ref_lost_search(search_trace(24, 38), facts)
+SEARCH_FACTS = {"stop": 6 * US, "back": 7 * US, "read_before": 5.65 * US,
+                "read_after": 8.05 * US}
+
+
+def test_search_loss_passes_a_fresh_survey_and_search():
+    ok, detail = lb.judge_ref_lost_search(search_trace(21.6 * US, 38), SEARCH_FACTS)
     assert ok, detail
 
 
-@pytest.mark.parametrize("second_band, count_after", [(20, 38), (24, 41)])
-def test_search_loss_fails_a_kept_try_or_a_counted_window(second_band, count_after):
-    facts = {"stop": 6 * US, "back": 7 * US, "read_before": 5.65 * US, "read_after": 8.05 * US}
-    ok, _ = lb.judge_ref_lost_search(search_trace(second_band, count_after), facts)
+@pytest.mark.parametrize("move, count_after, survey", [
+    (12.0 * US, 38, True), (21.6 * US, 41, True), (21.6 * US, 38, False)])
+def test_search_loss_fails_a_short_first_read_a_counted_window_or_no_survey(move, count_after,
+                                                                           survey):
+    ok, _ = lb.judge_ref_lost_search(search_trace(move, count_after, survey), SEARCH_FACTS)
     assert not ok
 
 
 def jump_trace(lol_bit):
-    """Locked on band 16, a jump at 1 us, lock dropped at 2 us and a new search."""
-    status = [(0.0, (lb.LOCKED << 5) | 0x01), (2 * US, (lb.BAND_SEARCH << 5) | lol_bit)]
+    """Locked on band 16, a jump at 1 us, lock dropped at 2 us and a new survey and search."""
+    status = [(0.0, (lb.LOCKED << 5) | 0x01), (2 * US, (lb.SURVEY << 5) | lol_bit),
+              (13.52 * US, (lb.BAND_SEARCH << 5) | lol_bit)]
     signals = {}
     signals.update(bus("rdata", 8, status))
     signals.update(bus("addr", 3, [(0.0, lb.STATUS)]))
-    signals.update(bus("band", 5, [(0.0, 16), (5.0 * US, 24)]))
+    signals.update(bus("band", 5, [(0.0, 16), (16.5 * US, 24)]))
     signals.update(bus("array", 3, [(0.0, 4)]))
     signals["lock"] = [(0.0, "1"), (2 * US, "0")]
     signals["cp_hold"] = [(0.0, "0"), (2 * US, "1")]
     signals["vctrl_pre"] = [(0.0, "0"), (2 * US, "1")]
-    return lb.Trace(vcd(signals, 6 * US))
+    return lb.Trace(vcd(signals, 17 * US))
 
 
 def test_frequency_jump_needs_the_sticky_lol_bit():

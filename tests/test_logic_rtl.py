@@ -71,14 +71,14 @@ def test_sweep_holds_with_the_fourth_cycle_toggle(tmp_path):
 def test_loop_cases_pass_and_the_calibration_fault_is_seen(tmp_path):
     out = icarus(tmp_path, "tb_pictil_ctrl.sv")
     assert figure(out, "failures") == 0, out
-    assert figure(out, "cases") == 20
+    assert figure(out, "cases") == 25
 
     copy = tmp_path / "copy"
     (copy / "rtl").mkdir(parents=True)
     shutil.copy(RTL, copy / "rtl")
     subprocess.run(["patch", "-p1", "-s", "-i", str(FAULT)], cwd=copy, check=True, timeout=60)
     out = icarus(tmp_path, "tb_pictil_ctrl.sv", copy / "rtl/pictil_ctrl.sv")
-    assert re.search(r"^case array_cal_fail: FAIL", out, re.M), out
+    assert {"array_cal_fail", "cal_fail_no_code"} <= failed_cases(out), out
 
 
 def failed_cases(text):
@@ -123,3 +123,39 @@ def test_stuck_case_sees_a_watch_window_too_short(tmp_path):
                   "localparam int WATCH_CYCLES     = 1024;")
     out = icarus(tmp_path, "tb_pictil_ctrl.sv", rtl, ["+group=sweep"])
     assert "stuck_short_locked" in failed_cases(out), out
+
+
+def test_unlocked_search_case_sees_every_read_on_the_first_code(tmp_path):
+    picking = "                array_seq_next = picked;\n                step_next      = SETTLE;"
+    rtl = changed(tmp_path, picking, "                step_next      = SETTLE;")
+    out = icarus(tmp_path, "tb_pictil_ctrl.sv", rtl, ["+group=sequence"])
+    assert "search_code_unlocked" in failed_cases(out), out
+
+
+def test_unlocked_search_case_counts_sign_errors(tmp_path):
+    out = icarus(tmp_path, "tb_pictil_ctrl.sv", RTL, ["+group=sequence", "+ilfd_move=80e6"])
+    match = re.search(r"^case search_code_unlocked: FAIL .* (\d+) sign errors", out, re.M)
+    assert match and int(match.group(1)) >= 1, out
+
+
+def test_calibration_case_sees_the_lower_code_tried_first(tmp_path):
+    rtl = changed(tmp_path, "assign swap            = second_distance < first_distance;",
+                  "assign swap            = candidate[1] < candidate[0];")
+    out = icarus(tmp_path, "tb_pictil_ctrl.sv", rtl, ["+group=sequence"])
+    assert "cal_keeps_nearest" in failed_cases(out), out
+
+
+def test_survey_loss_case_sees_a_survey_that_is_not_run_again(tmp_path):
+    resume = "        if (state == LOCKING || state == LOCKED) begin\n"
+    rtl = changed(tmp_path, resume + "          state_next     = LOCKING;",
+                  resume.replace("LOCKED)", "LOCKED || state == SURVEY)") +
+                  "          state_next     = LOCKING;")
+    out = icarus(tmp_path, "tb_pictil_ctrl.sv", rtl, ["+group=sequence"])
+    assert "survey_reference_lost" in failed_cases(out), out
+
+
+def test_manual_loss_case_sees_the_vco_left_off(tmp_path):
+    rtl = changed(tmp_path, "        state_next  = LOCKING;\n        vco_on_next = 1'b1;\n",
+                  "        state_next  = LOCKING;\n")
+    out = icarus(tmp_path, "tb_pictil_ctrl.sv", rtl, ["+group=sequence"])
+    assert failed_cases(out) == {"manual_survey_loss"}, out

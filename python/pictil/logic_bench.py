@@ -25,14 +25,16 @@ LINKED = {
 }
 
 # SEQUENCER (rtl/pictil_ctrl.sv)
-STARTUP, BAND_SEARCH, ARRAY_CAL, LOCKING, LOCKED, FAIL = range(6)
-CTRL, BAND, ARRAY, ICP, STATUS, MAP, COUNT, ID = range(8)
+STARTUP, BAND_SEARCH, ARRAY_CAL, LOCKING, LOCKED, FAIL, SURVEY = range(7)
+CTRL, BAND, ARRAY, ICP, STATUS, START, COUNT, ID = range(8)
 ID_CODE = 0x64
 REF = 5e-9
 LOCK_LIMIT = 60e-6               # the specification's power-on to lock
 RESUME_LIMIT = 10e-6             # 200 closing and 512 counted cycles, with margin
 LOSS_LIMIT = 400e-9              # 16 fbclk cycles and both synchronisers, with margin
-TRY = 2.8e-6                     # a search try is 288 cycles
+SURVEY_TIME = 11.52e-6           # eight codes of 144 cycles
+FIRST_READ = 2.88e-6             # settle 32 and count 256 on band 16
+READ = 2.96e-6                   # pick 8, settle 32 and count 256
 
 # PHASE SWEEP
 SETUP_PS = ((390, 240), (240, 390))   # rising and falling data, in both orders
@@ -334,10 +336,14 @@ def case_lines(out, where):
 
 
 def ideal_loop_cases(bench):
-    """Reference gaps of 1 to 32 clk cycles in every state and the long hold, around the
-    testbench's ideal loop."""
-    _, out = icarus(bench, "tb_pictil_ctrl.sv", "ideal_loop", ["+group=sweep"], text=True)
-    return case_lines(out, "the ideal-loop testbench")
+    """Reference gaps of 1 to 32 clk cycles in every state, the long hold and the cases of the
+    survey, the search and calibration, around the testbench's ideal loop and divider."""
+    found = []
+    for group in ("sweep", "sequence"):
+        _, out = icarus(bench, "tb_pictil_ctrl.sv", f"ideal_{group}", [f"+group={group}"],
+                        text=True)
+        found += case_lines(out, f"the ideal-loop testbench, group {group}")
+    return found
 
 
 def reset_test(bench):
@@ -388,7 +394,7 @@ def judge_cold_start(trace, case):
         return False, f"no lock by {trace.end * 1e6:.1f} us"
     if locked - release > LOCK_LIMIT:
         problems.append(f"lock {(locked - release) * 1e6:.2f} us after reset")
-    if visited(trace, release) != [STARTUP, BAND_SEARCH, ARRAY_CAL, LOCKING, LOCKED]:
+    if visited(trace, release) != [STARTUP, SURVEY, BAND_SEARCH, ARRAY_CAL, LOCKING, LOCKED]:
         problems.append(f"states {visited(trace, release)}")
     if not trace.steady("lock", "1", locked, trace.end):
         problems.append("lock lost again")
@@ -499,21 +505,23 @@ def judge_ref_lost_locked(trace, case):
 
 
 def search_restart(trace, start):
-    """Problems with a band search that should begin afresh after start. Its first try holds
-    band 16 for a whole try, and the second try moves to band 8 or 24."""
-    moves = [(t, value) for t, value in trace.bus_changes("band", 5, start, trace.end)[1:]
-             if value != 16]
-    if not moves:
-        return ["no second search try"]
-    second, band = moves[0]
+    """Problems with a search that should begin afresh after start: a whole survey and the first
+    read on band 16, then the band search."""
+    surveys = [t for t, state in trace.states(start) if state == SURVEY]
+    if not surveys:
+        return ["no survey"]
+    survey = surveys[0]
     problems = []
-    if band not in (8, 24):
-        problems.append(f"second try on band {band}")
-    if second - TRY < start or any(
-            value != 16 for _, value in trace.bus_changes("band", 5, second - TRY, second - 1e-12)):
-        problems.append(f"band 16 not held for a whole try before {second * 1e6:.2f} us")
-    if trace.state(second + 50e-9) != BAND_SEARCH:
-        problems.append("not searching")
+    if survey - start > 500e-9:
+        problems.append(f"survey {(survey - start) * 1e6:.2f} us after {start * 1e6:.2f} us")
+    held = survey + SURVEY_TIME + FIRST_READ - 100e-9
+    moves = [(t, value) for t, value in trace.bus_changes("band", 5, survey, trace.end)
+             if value != 16 and t < held]
+    if trace.word("band", 5, survey + 50e-9) != 16 or moves:
+        problems.append(f"band 16 not held through the survey and the first read, {moves[:2]}")
+    if trace.end > survey + SURVEY_TIME + 100e-9 and \
+            trace.state(survey + SURVEY_TIME + 100e-9) != BAND_SEARCH:
+        problems.append("no search after the survey")
     return problems
 
 
@@ -523,8 +531,9 @@ def judge_ref_lost_search(trace, case):
     if trace.state(stop - 50e-9) != BAND_SEARCH:
         return False, "not in the band search when the reference stopped"
     band_before = trace.word("band", 5, stop)
-    if band_before == 16:
-        problems.append("loss fell in the first try")
+    searching = [t for t, state in trace.states(0.0, stop) if state == BAND_SEARCH]
+    if not searching or stop - searching[-1] < FIRST_READ:
+        problems.append("loss fell in the first read")
     count_before = trace.register(COUNT, case["read_before"])
     count_after = trace.register(COUNT, case["read_after"])
     if count_before is None or count_after != count_before:
@@ -535,7 +544,7 @@ def judge_ref_lost_search(trace, case):
     if FAIL in visited(trace, back):
         problems.append("FAIL")
     return not problems, "; ".join(problems) or \
-        f"search restarted at band 16 from band {band_before}, COUNT kept at {count_before}"
+        f"survey and search restarted from band {band_before}, COUNT kept at {count_before}"
 
 
 def judge_no_reference(trace, case):
@@ -552,8 +561,8 @@ def judge_no_reference(trace, case):
         problems.append("ref_lost did not clear within 2 us of the reference")
     if trace.first("en", "1", back) is None:
         problems.append("en stayed low")
-    if trace.state(trace.end) != BAND_SEARCH:
-        problems.append(f"state {trace.state(trace.end)} at the end")
+    if trace.state(trace.end) != BAND_SEARCH or SURVEY not in visited(trace, back):
+        problems.append(f"states {visited(trace, back)} after the reference")
     took = (cleared - back) * 1e6 if cleared is not None else float("nan")
     return not problems, "; ".join(problems) or \
         f"ref_lost held until the reference came and cleared {took:.2f} us later"
@@ -572,14 +581,15 @@ def judge_frequency_jump(trace, case):
     if not any(value is not None and value & 0x02 for value in status):
         problems.append("sticky lol bit not set")
     after = visited(trace, dropped)
-    if after != [BAND_SEARCH]:
+    if after != [SURVEY, BAND_SEARCH]:
         problems.append(f"states after the jump {after}")
     problems += search_restart(trace, dropped)
     for name in ("cp_hold", "vctrl_pre"):
         if trace.at(name, trace.end) != "1":
             problems.append(f"{name} low in the new search")
     return not problems, "; ".join(problems) or \
-        f"lol {(dropped - jump) * 1e6:.2f} us after the jump, new search from band {before[0]}"
+        f"lol {(dropped - jump) * 1e6:.2f} us after the jump, new survey and search from band " \
+        f"{before[0]}"
 
 
 def judge_manual(trace, case):
@@ -619,24 +629,22 @@ def gap_problems(trace, gap, want):
 
 
 def judge_gaps_search(trace, case):
-    """Gaps in the second search try: one cycle keeps the try, longer ones restart the search."""
+    """Gaps in a search read after the first: one cycle keeps the search, longer ones restart it
+    from the survey."""
     problems = []
     for gap in case["gaps"]:
         stop, back, cycles = gap
         problems += gap_problems(trace, gap, BAND_SEARCH)
-        moves = trace.bus_changes("band", 5, stop, back + TRY)[1:]
         if cycles == 1:
-            if not moves or moves[0][1] == 16 or moves[0][0] - stop > TRY:
-                problems.append(f"{cycles} cycles: try not kept, bands {moves[:2]}")
-            continue
-        if not moves or moves[0][1] != 16 or moves[0][0] - back > 500e-9:
-            problems.append(f"{cycles} cycles: no return to band 16")
+            after = visited(trace, stop, back + 1e-6)
+            if SURVEY in after or after[:1] != [BAND_SEARCH]:
+                problems.append(f"{cycles} cycle: search not kept, states {after}")
             continue
         problems += [f"{cycles} cycles: {text}" for text in
-                     search_restart(trace.window(moves[0][0] + 2 * TRY), moves[0][0])]
+                     search_restart(trace.window(back + SURVEY_TIME + 2 * READ), back)]
     return not problems, "; ".join(problems) or \
         f"gaps of {', '.join(str(gap[2]) for gap in case['gaps'])} clk cycles, each longer " \
-        "than one restarted the search at band 16"
+        "than one restarted the survey and the search at band 16"
 
 
 def judge_ref_lost_search_divided(trace, case):
@@ -644,8 +652,9 @@ def judge_ref_lost_search_divided(trace, case):
     search that ends on the lock band."""
     stop, back = case["stop"], case["back"]
     problems = []
-    if trace.state(stop - 20e-9) != BAND_SEARCH or trace.word("band", 5, stop) == 16:
-        return False, "not in a later search try when the reference stopped"
+    searching = [t for t, state in trace.states(0.0, stop) if state == BAND_SEARCH]
+    if trace.state(stop - 20e-9) != BAND_SEARCH or stop - searching[-1] < FIRST_READ:
+        return False, "not in a later search read when the reference stopped"
     count_before = trace.register(COUNT, case["read_before"])
     count_after = trace.register(COUNT, case["read_after"])
     if count_before is None or count_after != count_before:
@@ -653,7 +662,7 @@ def judge_ref_lost_search_divided(trace, case):
     lost = trace.first("ref_lost", "1", stop)
     if lost is None or lost > back:
         problems.append("no ref_lost")
-    problems += search_restart(trace.window(back + 2 * TRY), back)
+    problems += search_restart(trace.window(back + SURVEY_TIME + 2 * READ), back)
     calibrating = [t for t, state in trace.states(back) if state == ARRAY_CAL]
     chosen = trace.word("band", 5, calibrating[0] + 50e-9) if calibrating else None
     if chosen not in (16, 17):
@@ -668,16 +677,12 @@ def judge_gaps_cal(trace, case):
     problems = []
     stop, back, cycles = case["loss"]
     problems += gap_problems(trace, case["loss"], ARRAY_CAL)
-    searching = [t for t, state in trace.states(stop) if state == BAND_SEARCH]
-    if not searching or searching[0] - back > 500e-9:
-        problems.append(f"{cycles} cycles: search not restarted")
-    else:
-        problems += [f"{cycles} cycles: {text}" for text in
-                     search_restart(trace.window(searching[0] + 2 * TRY), searching[0])]
+    problems += [f"{cycles} cycles: {text}" for text in
+                 search_restart(trace.window(back + SURVEY_TIME + 2 * READ), back)]
     stop, back, cycles = case["tolerated"]
     problems += gap_problems(trace, case["tolerated"], ARRAY_CAL)
     after = visited(trace, stop)
-    if BAND_SEARCH in after or LOCKING not in after:
+    if SURVEY in after or BAND_SEARCH in after or LOCKING not in after:
         problems.append(f"{cycles} cycle: states after the gap {after}")
     return not problems, "; ".join(problems) or \
         f"{case['loss'][2]} cycles restarted the search, {case['tolerated'][2]} cycle kept the try"
@@ -691,7 +696,7 @@ def judge_gaps_resume(trace, case):
     problems = []
     before = codes(trace, first)
     after = visited(trace, first, end)
-    if BAND_SEARCH in after or ARRAY_CAL in after or FAIL in after:
+    if {SURVEY, BAND_SEARCH, ARRAY_CAL, FAIL} & set(after):
         problems.append(f"states {after}")
     moved = trace.bus_changes("band", 5, first, end)[1:] + \
         trace.bus_changes("array", 3, first, end)[1:]
@@ -759,7 +764,7 @@ def judge_precharge_loss(trace, case):
         problems.append("vctrl_pre high in lock")
     if trace.at("cp_hold", trace.end) != "0":
         problems.append("cp_hold high in lock")
-    if BAND_SEARCH in visited(trace, stop):
+    if {SURVEY, BAND_SEARCH} & set(visited(trace, stop)):
         problems.append("searched")
     cleared = trace.first("vctrl_pre", "0", back)
     return not problems, "; ".join(problems) or \
@@ -821,19 +826,20 @@ def judge_cal_three(trace, case):
 
 
 # CASE TABLE
-# Times are from the reset release unless named otherwise. A cold start locks about 36.6 us
+# Times are from the reset release unless named otherwise. A cold start locks about 45.4 us
 # after it, so the runs that need lock first reuse one cold start for several cases.
 
 TMAX = "70e-12"                 # 71 steps in a cycle of the model oscillator
 RELEASE = 100e-9
-REF_DELAY_LEADING = 3.5e-9      # puts the reference ahead of feedback when calibration closes
-REF_DELAY_LAGGING = 1.5e-9
+REF_DELAY_LEADING = 1.5e-9      # puts the reference ahead of feedback when calibration closes
+REF_DELAY_LAGGING = 4.5e-9
+REF_DELAY_GAPS = 3.5e-9
 JUMP_HZ = -200e6                # beyond the reach left to the lock band
 SHORT_HZ = -0.6825e9            # band 0 then settles about 21 MHz short of 6.4 GHz
-SHORT_MAP = 5                   # calibration first tries code 4, which divides near 6.4 GHz
+SHORT_ILFD_HZ = -0.5e9          # the divider moved with the VCO, code 0 still divides 6.38 GHz
 FAR_ILFD_HZ = 1e9               # every array code locks only far above the bands
 MANUAL_BAND, MANUAL_ARRAY, MANUAL_ICP = 16, 4, 5
-LOCKED_AT = 36.7e-6             # cold start lock, with margin
+LOCKED_AT = 45.5e-6             # cold start lock, with margin
 
 
 def leading_run():
@@ -847,7 +853,7 @@ def leading_run():
         ("ref_lost_locked", judge_ref_lost_locked, {"stop": stop, "back": back, "until": jump}),
         ("frequency_jump", judge_frequency_jump, {"jump": jump}),
     ]
-    return {"name": "leading", "scenario": scenario, "tstop": jump + 6.0e-6, "cases": cases,
+    return {"name": "leading", "scenario": scenario, "tstop": jump + 18.5e-6, "cases": cases,
             "params": {"fjump": f"{JUMP_HZ:.6g}", "tjump": f"{jump:.9g}"}}
 
 
@@ -872,13 +878,13 @@ def lagging_run():
 
 
 def no_reference_run():
-    """No reference at power-on, a loss in the second search try, then an array that no code
+    """No reference at power-on, a loss in the second search read, then an array that no code
     divides, which ends in cal_fail."""
     scenario = power_on(0.0, RELEASE)
     scenario.set(0.0, ref_gate=0)
     arrive = 3e-6
     scenario.reference(arrive, True)
-    stop, back = arrive + 6.0e-6, arrive + 7.0e-6
+    stop, back = arrive + 17.0e-6, arrive + 18.0e-6
     read_before = scenario.read(stop - 0.4e-6, COUNT)
     read_after = scenario.read(back + 1.0e-6, COUNT)
     scenario.reference(stop, False)
@@ -887,26 +893,25 @@ def no_reference_run():
         ("no_reference_at_power_on", judge_no_reference, {"back": arrive, "until": stop}),
         ("ref_lost_search", judge_ref_lost_search,
          {"stop": stop, "back": back, "read_before": read_before, "read_after": read_after,
-          "until": back + 6.5e-6}),
+          "until": back + SURVEY_TIME + 2 * READ + 1.0e-6}),
         ("array_cal_fail", judge_cal_fail, {"after": back}),
     ]
-    return {"name": "no_reference", "scenario": scenario, "tstop": back + 31.5e-6, "cases": cases,
+    return {"name": "no_reference", "scenario": scenario, "tstop": back + 55e-6, "cases": cases,
             "params": {"ilfd_shift": f"{FAR_ILFD_HZ:.6g}"}}
 
 
 def no_lock_run():
     scenario = power_on(0.0, RELEASE)
-    scenario.write(400e-9, MAP, SHORT_MAP)
-    return {"name": "no_lock", "scenario": scenario, "tstop": 155e-6,
+    return {"name": "no_lock", "scenario": scenario, "tstop": 190e-6,
             "cases": [("vco_out_of_range", judge_no_lock, {})],
-            "params": {"foffset": f"{SHORT_HZ:.6g}"}}
+            "params": {"foffset": f"{SHORT_HZ:.6g}", "ilfd_shift": f"{SHORT_ILFD_HZ:.6g}"}}
 
 
 # Times of the gaps run, from the cold start above. A short gap resumes about 4 clk cycles
 # after it ends, and a detector loss about 12.
-SEARCH_START = 1.404e-6
-SEARCH_TIME = 25.28e-6
-CAL_TRY = 4.88e-6
+SEARCH_START = 12.924e-6        # after the survey
+SEARCH_TIME = 16.88e-6          # four reads
+CAL_TRY = 10.57e-6              # order, recount and one confirm
 LOCK_TEST = 5.12e-6
 CLOSING = 2.0e-6
 SHORT_RESUME = 40e-9
@@ -921,38 +926,39 @@ NARROW_ILFD = 0.25              # each code divides 31 MHz either side of its ce
 def gaps_run():
     """Reference gaps in the search, calibration, LOCKING and LOCKED, then a loss in the
     manual-mode precharge."""
-    scenario = power_on(REF_DELAY_LEADING, RELEASE)
+    scenario = power_on(REF_DELAY_GAPS, RELEASE)
     cases = []
 
     def clear(time):
         """Clear the sticky bits just before a gap, so that each gap shows its own."""
         scenario.write(time - 300e-9, STATUS, 0x12)
 
-    # search: one cycle in the first try, then losses in the second try of each new search
+    # search: one cycle in the first read, then losses in the second read of each new search
     start = SEARCH_START
     clear(start + 1.2e-6)
     gaps = [scenario.gap(start + 1.2e-6, 1) + (1,)]
     for cycles in SEARCH_GAPS:
-        clear(start + TRY + 1.0e-6)
-        stop, back = scenario.gap(start + TRY + 1.0e-6, cycles)
+        clear(start + FIRST_READ + 1.0e-6)
+        stop, back = scenario.gap(start + FIRST_READ + 1.0e-6, cycles)
         gaps.append((stop, back, cycles))
-        start = back + (SHORT_RESUME if cycles < 16 else LOSS_RESUME)
-    cases.append(("gaps_band_search", judge_gaps_search, {"gaps": gaps, "until": start + 2 * TRY}))
+        start = back + (SHORT_RESUME if cycles < 16 else LOSS_RESUME) + SURVEY_TIME
+    cases.append(("gaps_band_search", judge_gaps_search,
+                  {"gaps": gaps, "until": start + 2 * READ}))
 
-    stop = start + TRY + 1.0e-6
+    stop = start + FIRST_READ + 1.0e-6
     read_before = scenario.read(stop - 400e-9, COUNT)
     stop, back = scenario.gap(stop, 50)
-    read_after = scenario.read(back + 2.0e-6, COUNT)    # after the lost try would have ended
-    start = back + LOSS_RESUME
+    read_after = scenario.read(back + 3.0e-6, COUNT)    # after the lost read would have ended
+    start = back + LOSS_RESUME + SURVEY_TIME
     calibrating = start + SEARCH_TIME
     cases.append(("ref_lost_search_divided", judge_ref_lost_search_divided,
                   {"stop": stop, "back": back, "read_before": read_before,
                    "read_after": read_after, "until": calibrating + 0.9e-6}))
 
-    # calibration: a loss in the closing restarts the search, one cycle does not
+    # calibration: a loss in the recount restarts the survey, one cycle does not
     clear(calibrating + 1.0e-6)
     loss = scenario.gap(calibrating + 1.0e-6, 2) + (2,)
-    calibrating = loss[1] + SHORT_RESUME + SEARCH_TIME
+    calibrating = loss[1] + SHORT_RESUME + SURVEY_TIME + SEARCH_TIME
     clear(calibrating + 1.0e-6)
     tolerated = scenario.gap(calibrating + 1.0e-6, 1) + (1,)
     locking = calibrating + CAL_TRY
@@ -1002,15 +1008,14 @@ def gaps_run():
 
 def near_miss_run():
     scenario = power_on(0.0, RELEASE)
-    scenario.write(400e-9, MAP, SHORT_MAP)
-    return {"name": "near_miss", "scenario": scenario, "tstop": 153e-6,
+    return {"name": "near_miss", "scenario": scenario, "tstop": 190e-6,
             "cases": [("vco_near_miss", judge_near_miss, {})],
-            "params": {"foffset": f"{NEAR_HZ:.6g}"}}
+            "params": {"foffset": f"{NEAR_HZ:.6g}", "ilfd_shift": f"{SHORT_ILFD_HZ:.6g}"}}
 
 
 def cal_three_run():
     scenario = power_on(0.0, RELEASE)
-    return {"name": "cal_three", "scenario": scenario, "tstop": 45e-6,
+    return {"name": "cal_three", "scenario": scenario, "tstop": 60e-6,
             "cases": [("array_cal_three_tries", judge_cal_three, {})],
             "params": {"ilfd_scale": f"{NARROW_ILFD:.6g}"}}
 

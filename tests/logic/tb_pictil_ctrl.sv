@@ -669,6 +669,19 @@ module tb_pictil_ctrl;
     ok = ok && locked_nearest() && survey_windows == 8;
     report("survey_reference_lost", ok,
            $sformatf("survey left at code %0d, lock %.2f us after the return", array_was, took));
+
+    // Manual mode set in the survey, then a loss there: LOCKING must have the VCO on
+    power_on(0, 1'b1);
+    wait_for(SURVEY, 20.0, took);
+    #2000000;
+    write_register(3'd0, 8'h05);
+    reference_on = 1'b0;
+    #1000000;
+    reference_on = 1'b1;
+    wait_for(LOCKED, 20.0, took);
+    ok = state == LOCKED && lock && vco_en && band == 5'd16 && array == 3'd4;
+    report("manual_survey_loss", ok,
+           $sformatf("state %0d vco_en %0d, lock %.2f us after the return", state, vco_en, took));
   endtask
 
 endmodule
