@@ -453,9 +453,10 @@ Results
 ~~~~~~~
 
 The figures below come from the routed and extracted layout, from
-``signoff sim signoff/pictil.toml flow -j 1`` (python/pictil/flow_bench.py) on the RTL of commit
-2db1f17 with vco_en constrained as the other clk outputs (commit ad372c1), which holds the survey,
-the new search and the ordered calibration. The RTL before them gave 1553 cells, 20,695 um2,
+``signoff sim signoff/pictil.toml flow -j 2`` (python/pictil/flow_bench.py) on commit 426c0bd,
+whose RTL holds the survey, the new search and the ordered calibration, with vco_en constrained
+as the other clk outputs. A run on the RTL of commit 2db1f17 with the same constraints gave 3615
+cells, 0.439 and 0.307 ns at slow, 2.696 and 0.100 ns at fast, and 3.69 mW. The RTL before them gave 1553 cells, 20,695 um2,
 2.478 and 0.344 ns of setup and hold slack at slow, 2.782 and 0.112 ns at fast, and 1.75 mW
 (commit 751e1ac).
 
@@ -466,25 +467,25 @@ the new search and the ordered calibration. The RTL before them gave 1553 cells,
    * - Figure
      - Value
    * - Cells, fill left out
-     - 3615, 300 of them flops
+     - 3763, 300 of them flops
    * - Cell area
-     - 46,915 um2
+     - 48,024 um2
    * - Violations after detailed routing (DRC markers and antenna nets)
      - 0
    * - Worst setup slack, slow
-     - 0.439 ns
+     - 0.504 ns
    * - Worst hold slack, slow
-     - 0.307 ns
+     - 0.314 ns
    * - Worst setup slack, fast
-     - 2.696 ns
+     - 2.641 ns
    * - Worst hold slack, fast
-     - 0.100 ns
+     - 0.102 ns
    * - Slew, capacitance and fanout violations, slow and fast
      - 0, 0
    * - Power at typical (1.20 V, 25 C)
-     - 3.69 mW
+     - 3.73 mW
    * - CPU time of the bench (user and system), real time
-     - 11.4 min, 6.2 min
+     - 10.7 min, 5.8 min
 
 The worst setup path at slow runs from delta through the read's count (count_step and value), the
 secant step (miss times 13) and the clamped band to the new estimate, about 9 ns of adders and a
@@ -499,13 +500,13 @@ loop is ideal. With the loop open each band sits 33 MHz below the one before, wi
 bands 15 and 16, whatever the array code and vco_en, and with the loop closed the VCO sits on
 6.4 GHz. The VCD annotates every pin of the netlist. The gate-level run has no delays, so glitches
 are not counted. That matters little here, because 95 % of the power is in the flops and the
-clock tree (1.75 mW in the flops, 1.75 mW in the clock tree and 0.19 mW in the other cells). In
+clock tree (1.75 mW in the flops, 1.78 mW in the clock tree and 0.20 mW in the other cells). In
 the run of commit 407fea8, OpenSTA's default activity (0.1 transitions a cycle at the inputs,
 carried through the logic) gave 2.58 mW on the netlist of that time, most of the difference in
 logic cells that the cold start hardly moves.
 
 Together with the 18.35 mW of the analog blocks in the transistor loop run at tt (clean-clone CI
-run of commit 6dd70d0), the IP takes 22.0 mW against the specification's 35 mW.
+run of commit 6dd70d0), the IP takes 22.1 mW against the specification's 35 mW.
 
 Co-simulation
 ~~~~~~~~~~~~~
