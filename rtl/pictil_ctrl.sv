@@ -251,7 +251,8 @@ module pictil_ctrl (
   logic [2:0]  array_seq, array_seq_next;
   logic [9:0]  count, count_next;
   logic [7:0][7:0]  free, free_next;       // survey counts over 128 cycles
-  logic [1:0][10:0] recount, recount_next; // the two nearest codes again, in 512-cycle units
+  logic [13:0] recount, recount_next;      // distance of the nearest code by its recount
+  logic        swap, swap_next;            // the second code is nearer by the recount
   logic [CANDIDATES-1:0][2:0] candidate, candidate_next;
   logic signed [13:0] estimate, estimate_next;   // sought frequency, in half units
   logic [2:0]  best, best_next;
@@ -351,18 +352,12 @@ module pictil_ctrl (
 
   // RECOUNTED CODES
   // The two nearest codes are counted again over 256 cycles, and the nearer of them is tried
-  // first.
-  logic signed [13:0] first_apart;
-  logic signed [13:0] second_apart;
-  logic [13:0]        first_distance;
-  logic [13:0]        second_distance;
-  logic               swap;
+  // first. Each recount's distance is taken as it ends, so that one subtractor serves both.
+  logic signed [13:0] recount_apart;
+  logic [13:0]        recount_distance;
 
-  assign first_apart     = $signed({2'b00, recount[0], 1'b0}) + 14'sd2 * 14'(PULL) - estimate;
-  assign second_apart    = $signed({2'b00, recount[1], 1'b0}) + 14'sd2 * 14'(PULL) - estimate;
-  assign first_distance  = first_apart < 0 ? 14'(-first_apart) : 14'(first_apart);
-  assign second_distance = second_apart < 0 ? 14'(-second_apart) : 14'(second_apart);
-  assign swap            = second_distance < first_distance;
+  assign recount_apart    = $signed({2'b00, count_step, 2'b00}) + 14'sd2 * 14'(PULL) - estimate;
+  assign recount_distance = recount_apart < 0 ? 14'(-recount_apart) : 14'(recount_apart);
 
   // BRACKET CHOICE
   // The band of the pair whose count is nearer 512 is kept, and a tie keeps the faster band.
@@ -407,6 +402,7 @@ module pictil_ctrl (
     count_next         = count;
     free_next          = free;
     recount_next       = recount;
+    swap_next          = swap;
     candidate_next     = candidate;
     estimate_next      = estimate;
     best_next          = best;
@@ -586,7 +582,8 @@ module pictil_ctrl (
               end else begin
                 count_next = count_step;
                 if (timer == 11'(RECOUNT_CYCLES - 1)) begin
-                  recount_next[slot[0]] = {count_step, 1'b0};
+                  if (slot == 3'd0) recount_next = recount_distance;
+                  else              swap_next    = recount_distance < recount;
                   step_next  = SETTLE;
                   timer_next = '0;
                   if (slot == 3'd1) begin
@@ -748,6 +745,7 @@ module pictil_ctrl (
       count         <= '0;
       free          <= '0;
       recount       <= '0;
+      swap          <= 1'b0;
       candidate     <= '0;
       estimate      <= '0;
       best          <= '0;
@@ -780,6 +778,7 @@ module pictil_ctrl (
       count         <= count_next;
       free          <= free_next;
       recount       <= recount_next;
+      swap          <= swap_next;
       candidate     <= candidate_next;
       estimate      <= estimate_next;
       best          <= best_next;

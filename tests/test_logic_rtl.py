@@ -139,8 +139,8 @@ def test_unlocked_search_case_counts_sign_errors(tmp_path):
 
 
 def test_calibration_case_sees_the_lower_code_tried_first(tmp_path):
-    rtl = changed(tmp_path, "assign swap            = second_distance < first_distance;",
-                  "assign swap            = candidate[1] < candidate[0];")
+    rtl = changed(tmp_path, "swap_next    = recount_distance < recount;",
+                  "swap_next    = candidate[1] < candidate[0];")
     out = icarus(tmp_path, "tb_pictil_ctrl.sv", rtl, ["+group=sequence"])
     assert "cal_keeps_nearest" in failed_cases(out), out
 
