@@ -175,8 +175,9 @@ The calibration reference is the mean of the kept pair's two reads, with the oth
 one band, held within 512 +- 2.5 units. Three 8-cycle passes over the survey's centres pick the
 nearest code, the next nearest and the third, each pass skipping the codes taken before. The VCO
 then goes off again, and the two nearest codes are counted free running over 256 cycles each
-(16 settling cycles before each), which resolves 2 units instead of the survey's 4. The nearer of
-the two by this recount goes first, and a tie keeps the survey's order. The VCO comes back on and
+(16 settling cycles before each), which resolves 2 units instead of the survey's 4. Each
+recount's distance from the reference is taken as it ends, and the nearer of the two goes first.
+A tie keeps the survey's order. The VCO comes back on and
 each candidate is tried in order.
 
 Each try precharges vctrl for 32 cycles, closes the loop for 200 cycles without judging it, and
@@ -355,8 +356,9 @@ Implementation
 
 ``make -C rtl`` lints the RTL with ``verilator --lint-only -Wall`` (clean), synthesises it with
 Yosys on the typical sg13g2_stdcell Liberty and builds the co-simulation library. The synthesis
-gives 2736 cells, 300 of them flops, in 38,164 um2 (``make -C rtl synth`` on the RTL of commit
-8b78f1f, Yosys 0.69, cell area only, before placement). The RTL before the survey gave 1126 cells
+gives 2583 cells, 295 of them flops, in 36,421 um2 (``make -C rtl synth`` on commit f074f96,
+Yosys 0.69, cell area only, before placement). Holding the two recounts and comparing them later,
+as commit 8b78f1f did, took 2736 cells and 38,164 um2. The RTL before the survey gave 1126 cells
 and 168 flops in 17,243 um2 (commit 751e1ac).
 
 Place and route
@@ -453,10 +455,11 @@ Results
 ~~~~~~~
 
 The figures below come from the routed and extracted layout, from
-``signoff sim signoff/pictil.toml flow -j 2`` (python/pictil/flow_bench.py) on commit 426c0bd,
+``signoff sim signoff/pictil.toml flow -j 2`` (python/pictil/flow_bench.py) on commit f074f96,
 whose RTL holds the survey, the new search and the ordered calibration, with vco_en constrained
-as the other clk outputs. A run on the RTL of commit 2db1f17 with the same constraints gave 3615
-cells, 0.439 and 0.307 ns at slow, 2.696 and 0.100 ns at fast, and 3.69 mW. The RTL before them gave 1553 cells, 20,695 um2,
+as the other clk outputs. Runs with the same constraints on the RTL of commit 2db1f17 (``-j 1``)
+and of commit 8b78f1f, which held both recounts, gave 3615 and 3763 cells, 0.439 and 0.504 ns of
+setup slack at slow, and 3.69 and 3.73 mW. The RTL before them gave 1553 cells, 20,695 um2,
 2.478 and 0.344 ns of setup and hold slack at slow, 2.782 and 0.112 ns at fast, and 1.75 mW
 (commit 751e1ac).
 
@@ -467,31 +470,31 @@ cells, 0.439 and 0.307 ns at slow, 2.696 and 0.100 ns at fast, and 3.69 mW. The 
    * - Figure
      - Value
    * - Cells, fill left out
-     - 3763, 300 of them flops
+     - 3530, 295 of them flops
    * - Cell area
-     - 48,024 um2
+     - 45,356 um2
    * - Violations after detailed routing (DRC markers and antenna nets)
      - 0
    * - Worst setup slack, slow
-     - 0.504 ns
+     - 0.728 ns
    * - Worst hold slack, slow
-     - 0.314 ns
+     - 0.309 ns
    * - Worst setup slack, fast
-     - 2.641 ns
+     - 2.666 ns
    * - Worst hold slack, fast
-     - 0.102 ns
+     - 0.101 ns
    * - Slew, capacitance and fanout violations, slow and fast
      - 0, 0
    * - Power at typical (1.20 V, 25 C)
-     - 3.73 mW
+     - 3.55 mW
    * - CPU time of the bench (user and system), real time
-     - 10.7 min, 5.8 min
+     - 8.6 min, 4.8 min
 
 The worst setup path at slow runs from delta through the read's count (count_step and value), the
 secant step (miss times 13) and the clamped band to the new estimate, about 9 ns of adders and a
-constant multiplier in one clk cycle. The survey's 64 bits of free counts, the 22 bits of recount
-and the wider estimate and distance registers raise the flops from 168 to 300, and the comparisons
-that pick the nearest code add most of the rest.
+constant multiplier in one clk cycle. The survey's 64 bits of free counts and the wider estimate
+and distance registers raise the flops from 168 to 295, and the comparisons that pick the nearest
+code add most of the rest.
 
 The power is taken with the typical Liberty and nominal wire RC, from a switching activity
 recorded on the routed netlist itself. flow/tb_activity.sv runs that netlist in Icarus with the
@@ -499,14 +502,14 @@ kit's cell models, from reset through a cold start to lock (45.39 us) and then 1
 loop is ideal. With the loop open each band sits 33 MHz below the one before, with 6.4 GHz between
 bands 15 and 16, whatever the array code and vco_en, and with the loop closed the VCO sits on
 6.4 GHz. The VCD annotates every pin of the netlist. The gate-level run has no delays, so glitches
-are not counted. That matters little here, because 95 % of the power is in the flops and the
-clock tree (1.75 mW in the flops, 1.78 mW in the clock tree and 0.20 mW in the other cells). In
+are not counted. That matters little here, because 94 % of the power is in the flops and the
+clock tree (1.73 mW in the flops, 1.62 mW in the clock tree and 0.20 mW in the other cells). In
 the run of commit 407fea8, OpenSTA's default activity (0.1 transitions a cycle at the inputs,
 carried through the logic) gave 2.58 mW on the netlist of that time, most of the difference in
 logic cells that the cold start hardly moves.
 
 Together with the 18.35 mW of the analog blocks in the transistor loop run at tt (clean-clone CI
-run of commit 6dd70d0), the IP takes 22.1 mW against the specification's 35 mW.
+run of commit 6dd70d0), the IP takes 21.9 mW against the specification's 35 mW.
 
 Co-simulation
 ~~~~~~~~~~~~~
@@ -672,7 +675,7 @@ Results
 The table below is from ``signoff sim signoff/pictil.toml logic --corner tt -j 1`` (no corners,
 the model at its nominal values) on the RTL, testbenches and bench of commit 01277fd, run with the
 loop model that gives the divider vco_en and its free-running frequency (model/ and
-benches/logic.sp of commit a4bc25d). All 30 cases passed and the reset test gave no unknown
+benches/logic.sp of commit a4bc25d). The RTL of commit f074f96 gave the same case lines. All 30 cases passed and the reset test gave no unknown
 output bit. The bench took 4.4 minutes of real time on its two workers. With the loop model of
 commit 2db1f17, which has no vco_en, the closed-loop runs cannot pass, because the survey then
 counts the VCO through the divider instead of the divider alone.
