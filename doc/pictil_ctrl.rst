@@ -776,6 +776,9 @@ Note that search_code_unlocked locks after 61.96 us, beyond the specification's 
 its walk takes all five 512-cycle reads (see the cold-start time above). The case does not judge
 the time.
 
-With the array calibration fault applied (tests/faults/array_cal_no_count.patch, the confirm
-takes its first candidate without the count check), the Icarus testbench fails array_cal_fail and
-cal_fail_no_code, where calibration keeps its first code and the sequencer goes on to LOCKING.
+With the array calibration fault applied to a copy of commit f074f96 with the same loop model
+(tests/faults/array_cal_no_count.patch, where the confirm takes its first candidate without the
+count check), ``make -C model/ctrl -B`` and the same bench command gave three failures in 30
+cases: cal_fail_no_code around the ideal loop, and array_cal_fail and array_cal_three_tries on the
+loop model, where calibration kept its first code and the sequencer went on to LOCKING. The
+Icarus testbench's base group fails array_cal_fail as well.
