@@ -430,6 +430,45 @@ bench within 1.5 MHz, except the upper edge at ss (8.7 MHz lower here) and the l
 ss_bcs (3.7 MHz lower here). These runs were not repeated with the bias cell, so the table above
 holds the 50 uA sources, the codes and swings of that commit.
 
+Array codes against the VCO
+---------------------------
+
+The band search reads band 16 first on array code 3, so the search depends on where band 16 falls
+in code 3's lock range. We ran the vco bench and the array code survey of ilfd_codes at every
+corner on commit cd67bcf, before the survey entered the logic, with the drawn core::
+
+   SIGNOFF_NETLIST=EXTRACTED PYTHONPATH=python python3 python/pictil/ilfd_codes.py \
+       --corner CORNER --codes 0,1,2,3,4,5,6,7 --out OUT
+
+The tt, ss and ff band frequencies come from ``signoff sim signoff/pictil.toml vco --corner
+CORNER -j 1`` and those at the crossings from ``python3 python/pictil/bench.py vco --corner
+CORNER`` with the same netlist. The free-running frequencies (GHz of VCO, doubled from the
+divider's output) come from the survey's one free-running run, and the lock range of code 3 from
+its edge runs with the VCO's swing on the lock band. The edge runs at tt_bcs, ss_bcs and ff_wcs
+were stopped after codes 4, 2 and 3 to free the machine, so code 3's range at ss_bcs was not run.
+Band 16 is its frequency at vctrl vdd/2 (schematic VCO), and its distance from code 3's centre is
+the centre of the lock range, not the free-running frequency.
+
+==========  =======  ======  ======  ======  ======  ======  ======  ======  ======  ============  ===================
+Corner      Band 16  Code 0  Code 1  Code 2  Code 3  Code 4  Code 5  Code 6  Code 7  Code 3 range  Band 16 off (MHz)
+==========  =======  ======  ======  ======  ======  ======  ======  ======  ======  ============  ===================
+tt          6.315    6.820   6.661   6.495   6.356   6.188   6.066   5.936   5.828   6.148-6.443   +20
+ss          6.092    6.596   6.430   6.255   6.110   5.939   5.816   5.685   5.577   5.991-6.183   +5
+ff          6.541    7.032   6.880   6.722   6.589   6.432   6.312   6.188   6.081   6.386-6.685   +6
+ss_cold     6.111    6.627   6.461   6.289   6.143   5.975   5.848   5.715   5.605   5.934-6.215   +36
+ff_hot_low  6.537    7.021   6.868   6.707   6.574   6.410   6.293   6.168   6.063   6.433-6.671   -15
+tt_wcs      6.082    6.605   6.439   6.266   6.123   5.951   5.828   5.700   5.590   5.929-6.214   +11
+tt_bcs      6.575    7.053   6.900   6.741   6.607   6.448   6.327   6.200   6.094   6.426-6.690   +17
+ss_bcs      6.593    7.058   6.905   6.744   6.608   6.444   6.322   6.193   6.085   not run       not run
+ff_wcs      6.058    6.592   6.428   6.258   6.116   5.947   5.825   5.695   5.586   5.890-6.217   +4
+==========  =======  ======  ======  ======  ======  ======  ======  ======  ======  ============  ===================
+
+Band 16 lies within 36 MHz of code 3's centre at the eight corners where the range was run, and
+code 3's lock half range is 96 MHz (ss) to 163 MHz (ff_wcs). At ss_bcs band 16 is 15 MHz below
+code 3's free-running frequency, and the other codes' centres there lie 25 to 40 MHz below their
+free-running frequencies. The lock ranges of codes 0 to 2 at ss_bcs are 145, 156 and 180 MHz wide,
+the narrowest of the nine corners.
+
 Cold start
 ----------
 
