@@ -289,7 +289,7 @@ register at all times.
    * - 2
      - ARRAY
      - 2:0 array code
-     - 4
+     - 3
      - As BAND
    * - 3
      - ICP
@@ -302,10 +302,10 @@ register at all times.
      - 0x00
      - Read. Writing 1 clears the sticky bits 1 and 4.
    * - 5
-     - MAP
-     - 3:0 signed array offset
-     - 0
-     - Read and write, read back sign extended
+     - START
+     - 2:0 array code of the first search read
+     - 3
+     - Read and write
    * - 6
      - COUNT
      - 7:0 low byte of the last search count

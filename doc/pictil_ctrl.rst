@@ -280,7 +280,7 @@ register at all times.
    * - 2
      - ARRAY
      - 2:0 array code
-     - 4
+     - 3
      - As BAND
    * - 3
      - ICP
