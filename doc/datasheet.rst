@@ -32,7 +32,7 @@ Block diagram
              |            |                          ^ array<2:0>
              |         [div2]--fbclk 100 MHz--+
              |                                |
-             +--ref_clk------------------>[pictil_ctrl]--> band, array, icp, cp_hold, vctrl_pre, en, status
+             +--ref_clk------------------>[pictil_ctrl]--> band, array, icp, cp_hold, vctrl_pre, en, vco_en, status
 
     [bias] feeds every analog block (ibias_*, vmid). vco_coil and ilfd_xfmr are pi models.
 
@@ -374,30 +374,44 @@ corners below, each pairing the process with a supply, a temperature and a passi
 Start-up and calibration
 ------------------------
 
-After reset the sequencer in pictil_ctrl runs on clk (100 MHz):
+After reset the sequencer in pictil_ctrl runs on clk (100 MHz). Counts are kept as if taken over
+512 cycles, so that 512 is 6.4 GHz at the VCO and one unit is 12.5 MHz.
 
 - STARTUP (128 cycles) raises en, holds the pump, precharges vctrl and sets band 16. It leaves
   only once ref_lost is low.
-- BAND_SEARCH (2528 cycles) opens the loop and searches the band from 16, one bit a try over 256
-  cycles, then counts the two bands that bracket 6.4 GHz again over 512 cycles and keeps the
-  nearer. array follows band as band / 4 plus the signed MAP offset.
-- ARRAY_CAL (488 cycles a try, up to three tries) closes the loop on the array code below the
-  mapped one, then the mapped code, then the one above. A code passes when the cumulative count
-  error stays within +-1 over 256 cycles, and the first that passes is kept. No pass sets
-  cal_fail and parks in FAIL with the pump held.
+- SURVEY (1152 cycles) turns the VCO off with vco_en and counts each array code's free-running
+  divider over 128 cycles, after 16 cycles of settling.
+- BAND_SEARCH (1688 cycles with four reads) reads band 16 on array code START (3 by default),
+  moves the band by the count error over the nominal band step (a secant step), reads again, and
+  then walks one band at a time over 512-cycle reads until the judgement turns. The band of the
+  last pair nearer 512 is kept. Every read after the first is taken on the array code whose
+  free-running count, less the injected divider's pull (37.5 MHz), is nearest the frequency that
+  the read expects, so that the divider locks the band it reads or runs on the band's side of
+  6.4 GHz.
+- ARRAY_CAL (569 cycles, then 488 a try, up to three tries) orders the three codes nearest the
+  VCO's count on the kept band, counts the two nearest again free running over 256 cycles, and
+  tries the codes nearest first with the loop closed. A code passes when the cumulative count
+  error stays within +-1 over 256 cycles. No pass sets cal_fail and parks in FAIL with the pump
+  held.
 - LOCKING (512 to 2048 cycles) sets lock once the count error has stayed within +-1 for 512
-  cycles. A time-out restarts the search.
+  cycles. A time-out restarts from SURVEY.
 - LOCKED watches the change of the count error over windows of 8192 cycles. Beyond +-2 in a
-  window it drops lock, sets the sticky lol bit and restarts the search. The third restart (a
+  window it drops lock, sets the sticky lol bit and restarts from SURVEY. The third restart (a
   time-out or a loss of lock) without 65,536 cycles of LOCKED in between sets no_lock and parks
   in FAIL.
 
-A cold start therefore takes 3656 cycles with one calibration try and 4632 with three, against
-the specification's 60 us. The reference-loss detector runs on fbclk and raises ref_lost and
+A cold start with four search reads and one calibration try therefore takes 4539 cycles from
+the release of reset (45.4 us), 50.3 us with two tries and 55.2 us with three, against the
+specification's 60 us. Each walk read past the fourth adds 5.5 us. The search keeps its sign
+while the first read's code holds band 16 or pulls it to the right side. At the nine corners
+band 16 lies within 36 MHz of code 3's centre, against lock half ranges of 96 to 163 MHz (corner
+crossings note, section Array codes against the VCO), and the search made no sign error there.
+Where the divider sits further from the VCO than that, a read can still fall on the wrong side,
+and this stays open as search_sign_margin. The reference-loss detector runs on fbclk and raises ref_lost and
 cp_hold after 16 fbclk cycles without a toggle from the clk domain. A shorter gap of two clk
 cycles or more shows as a count delta of 3 or more in one clk cycle and is taken as the same
 loss, while a gap of one clk cycle is tolerated. A loss in LOCKING or LOCKED resumes LOCKING with
-the parked codes and the precharge off, and a loss in any other state restarts the search.
+the parked codes and the precharge off, and a loss in any other state restarts from SURVEY.
 
 .. figure:: plots/coldstart_tt.png
 

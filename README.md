@@ -17,7 +17,7 @@ through the transformer at low current.
           |            |                          ^ array<2:0>
           |         [div2]--fbclk 100 MHz--+
           |                                |
-          +--ref_clk------------------>[pictil_ctrl]--> band, array, icp, cp_hold, vctrl_pre, en, status
+          +--ref_clk------------------>[pictil_ctrl]--> band, array, icp, cp_hold, vctrl_pre, en, vco_en, status
  [bias] feeds every analog block; coils are pi models outside the cells
 ```
 
