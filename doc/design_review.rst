@@ -305,7 +305,12 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - More lock range at the weakest corner, and a calibration that counts each code's
        free-running frequency with the VCO off, keeps the nearest code and confirms it with the
        closed-loop count check.
-     - Not yet covered. The check at both band ends is listed as array_cal_band_ends.
+     - The calibration part is covered. The logic counts every code free running with the VCO
+       off (SURVEY), counts the two nearest again and tries them nearest first, and the logic
+       bench's case cal_keeps_nearest keeps the nearer of two codes that both lock where a
+       first-passing order would keep its neighbour. The ilfd bench keeps the code in the same
+       order, so that its band lock margin is the margin of the code that calibration keeps. The
+       larger lock range is not yet covered.
    * - R32
      - In the quadrature mode only the I core carries the prescaler, which detunes it about 14 MHz
        from the Q core, about 6 degrees of I/Q error at tt and 9 at ss_bcs.
@@ -342,7 +347,13 @@ it gives a wrong figure or a hang that a user can see, and low where it costs ti
      - High
      - Every search decision keeps the sign of the VCO's error whether or not the divider locks,
        for example from each code's free-running count taken with the VCO off.
-     - Not yet covered. The VCO enable and the free-running counts are not built.
+     - The coldstart bench prints search_sign_errors, the reads judged on the wrong side of
+       6.4 GHz by more than one count, under the row coldstart_search_sign (0 at tt, ss and ff),
+       and the corner crossings note gives 0 at the six crossings with lock at 45.39 us. The
+       logic bench's case search_code_unlocked moves the divider 270 MHz against the VCO, so
+       that the first read and three later reads are on codes that do not lock. Reads on a code
+       that does not lock can still err where the divider sits further from the VCO than at any
+       corner, which stays open as search_sign_margin.
    * - R37
      - The README's main job stopped after about 3 minutes with "timestep too small", because
        outside signoff the loop bench built its own header and took the schematic ILFD core.
