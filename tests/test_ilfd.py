@@ -210,3 +210,143 @@ def test_nearest_band_from_an_earlier_search_reuses_its_runs():
 
 def test_a_band_table_that_never_reaches_the_target_stops_at_its_end():
     assert ilfd.nearest_band(Table(top=9.0), {}, 6.4) == 31
+
+
+# CALIBRATION CHOICE
+
+CENTRES = {0: 6.80, 1: 6.62, 2: 6.45, 3: 6.28, 4: 6.11, 5: 5.95, 6: 5.80, 7: 5.66}
+
+
+def test_calibration_order_of_known_codes():
+    assert ilfd.calibration_order(CENTRES, 6.36) == [2, 3, 1]
+    assert ilfd.calibration_order(CENTRES, 6.31) == [3, 2, 4]
+    assert ilfd.calibration_order(CENTRES, 6.36, pull=0.0375) == [3, 2, 4]
+    assert ilfd.calibration_order(CENTRES, 6.31, pull=-0.075) == [2, 3, 1]
+    assert ilfd.calibration_order(CENTRES, 5.0) == [7, 6, 5]
+    assert len(ilfd.calibration_order(CENTRES, 6.4, count=8)) == 8
+
+
+def test_calibration_order_does_not_depend_on_the_order_given():
+    backwards = dict(reversed(list(CENTRES.items())))
+    for target in (6.31, 6.36, 6.52):
+        assert ilfd.calibration_order(backwards, target) == ilfd.calibration_order(CENTRES,
+                                                                                   target)
+
+
+def test_a_tie_goes_to_the_lower_code():
+    centres = {4: 6.5, 5: 7.0}
+    assert ilfd.calibration_order(centres, 6.5, pull=-0.25) == [4, 5]
+    assert ilfd.calibration_order({5: 7.0, 4: 6.5}, 6.5, pull=-0.25) == [4, 5]
+
+
+@pytest.mark.parametrize("centres, target", [
+    ({}, 6.4),
+    ({0: 6.5, 1: float("nan")}, 6.4),
+    ({0: 6.5, 1: None}, 6.4),
+    (CENTRES, float("nan")),
+])
+def test_calibration_order_without_inputs_fails(centres, target):
+    with pytest.raises(MeasureError):
+        ilfd.calibration_order(centres, target)
+
+
+def test_calibration_keeps_the_first_code_that_locks():
+    calls = []
+
+    def locks(code):
+        calls.append(code)
+        return code != 2
+
+    assert ilfd.calibration_code([2, 3, 1], locks) == (3, [2, 3])
+    assert calls == [2, 3]
+    assert ilfd.calibration_code([3, 2, 1], locks) == (3, [3])
+
+
+def test_calibration_fails_when_no_code_locks():
+    with pytest.raises(MeasureError):
+        ilfd.calibration_code([2, 3, 1], lambda code: False)
+    with pytest.raises(MeasureError):
+        ilfd.calibration_code([], lambda code: True)
+
+
+def test_band_margin_is_the_nearer_edge():
+    assert ilfd.band_margin(6.20, 6.55, 6.30, 6.50) == pytest.approx(0.05)
+    assert ilfd.band_margin(6.28, 6.60, 6.30, 6.50) == pytest.approx(0.02)
+    assert ilfd.band_margin(6.35, 6.60, 6.30, 6.50) == pytest.approx(-0.05)
+    assert ilfd.band_margin(6.20, 6.45, 6.30, 6.50) == pytest.approx(-0.05)
+
+
+@pytest.mark.parametrize("values", [
+    (None, 6.6, 6.3, 6.5),
+    (6.2, float("nan"), 6.3, 6.5),
+    (6.6, 6.2, 6.3, 6.5),
+    (6.2, 6.6, 6.5, 6.3),
+])
+def test_band_margin_without_good_inputs_fails(values):
+    with pytest.raises(MeasureError):
+        ilfd.band_margin(*values)
+
+
+class Stub:
+    vdd = 1.2
+
+
+def stub_run(monkeypatch, starting, edges):
+    """Run the bench over stand-ins: lock band 6.33 to 6.49 GHz (6.41 at mid vctrl), the
+    codes of CENTRES, codes in `starting` acquire lock at 6.4 GHz, and `edges` gives each
+    code's lock range."""
+    band = {0.0: 6.33, 0.6: 6.41, 1.2: 6.49}
+    measured = []
+
+    def searches(code):
+        low = EdgeSearch(code, -1, 6.4, edges[code][0])
+        high = EdgeSearch(code, 1, 6.4, edges[code][1])
+        low.edge, high.edge = edges[code]
+        return low, high
+
+    def walk(bench, swing, centres, home, loads, runs):
+        low, high = searches(home)
+        return {1: ([high, searches(0)[1]], None, 0), -1: ([low, searches(7)[0]], None, 7)}
+
+    def lock_edges(bench, code, swing, inside, loads, runs=None):
+        measured.append(code)
+        return edges[code]
+
+    monkeypatch.setattr(ilfd, "lock_band", lambda bench: 13)
+    monkeypatch.setattr(ilfd, "vco_point",
+                        lambda bench, band_code, vctrl, seen: (band[round(vctrl, 1)], 0.4))
+    def free_running(bench, loads, runs):
+        runs.append({"stress_v": 1.1})
+        return dict(CENTRES)
+
+    monkeypatch.setattr(ilfd, "free_running", free_running)
+    monkeypatch.setattr(ilfd, "acquires",
+                        lambda bench, code, freq, swing, loads, runs: code in starting)
+    monkeypatch.setattr(ilfd, "chain_walk", walk)
+    monkeypatch.setattr(ilfd, "decide", lambda *args: None)
+    monkeypatch.setattr(ilfd, "lock_edges", lock_edges)
+    return ilfd.run(Stub()), measured
+
+
+EDGES = {code: (centre - 0.18, centre + 0.12) for code, centre in CENTRES.items()}
+
+
+def test_run_keeps_the_nearest_code_that_locks(monkeypatch):
+    out, measured = stub_run(monkeypatch, {1, 2, 3}, EDGES)
+    assert out["band_array"] == 2
+    assert [out[f"band_candidate{rank}"] for rank in (1, 2, 3)] == [2, 3, 1]
+    assert out["band_tries"] == 1
+    assert out["band_lock_margin_mhz"] == pytest.approx(60.0)
+    assert measured == []
+
+
+def test_run_takes_no_better_neighbour(monkeypatch):
+    out, measured = stub_run(monkeypatch, {1, 3}, EDGES)
+    assert out["band_array"] == 3
+    assert out["band_tries"] == 2
+    assert measured == [3]
+    assert (out["band_array_low_ghz"], out["band_array_high_ghz"]) == EDGES[3]
+    assert out["band_lock_margin_mhz"] == pytest.approx(1000 * (6.40 - 6.49))
+    assert out["cover_low_ghz"] == EDGES[7][0]
+    assert out["cover_high_ghz"] == EDGES[0][1]
+    assert out["stress_v"] == 1.1

@@ -49,6 +49,8 @@ SETTLE_GHZ = 0.0125        # decisions start this far inside their first frequen
 RELOCK_GHZ = 0.05          # after locking this much further inside, clear of the band near the
                            # lower edge where the divider holds lock but does not acquire it
 MAX_RUNS = 6               # decision runs for a set of edges
+CAL_PULL_GHZ = -0.0375     # the logic's PULL, 3 units of 12.5 MHz below the free-running count
+CAL_CANDIDATES = 3         # codes the calibration orders and tries
 DRIVE_MARK = "* PROGRAMMED DRIVE\n"
 STRESS_MARK = "* STRESS NODES\n"
 STRESS_SKIP = 5e-9         # the start-up kick is left out of the stress peaks
@@ -482,6 +484,37 @@ def lock_array(bench, swing, loads=LOADS):
     return fallback
 
 
+# CALIBRATION CHOICE
+
+def calibration_order(centres, target, pull=CAL_PULL_GHZ, count=CAL_CANDIDATES):
+    """The `count` array codes whose free-running input plus the pull lies nearest the target
+    (GHz), nearest first. A tie goes to the lower code, as in the logic's scan."""
+    if not centres or not math.isfinite(target):
+        raise MeasureError("calibration order needs free-running inputs and a finite target")
+    for code, centre in centres.items():
+        if centre is None or not math.isfinite(centre):
+            raise MeasureError(f"array code {code} has no free-running input")
+    return sorted(centres, key=lambda code: (abs(centres[code] + pull - target), code))[:count]
+
+
+def acquires(bench, code, freq, swing, loads=LOADS, runs=None, source=None):
+    """True when the code acquires lock from a start at freq (GHz)."""
+    segments = [Segment(START_NS, freq, freq, code)]
+    trace = simulate(bench, segments, swing, loads, FINE_STEP, f"ilfd_start{code}", runs, source)
+    return held(trace, ends(segments)[0])
+
+
+def calibration_code(order, locks):
+    """First code of `order` for which locks(code) is true, and the codes tried up to it."""
+    tried = []
+    for code in order:
+        tried.append(code)
+        if locks(code):
+            return code, tried
+    raise MeasureError(f"no array code of {', '.join(map(str, order))} acquires lock at "
+                       f"{TARGET_GHZ} GHz, so calibration would fail")
+
+
 # LOCKED SPAN OF THE ARRAY
 
 def chain_walk(bench, swing, centres, home, loads=LOADS, runs=None, source=None,
@@ -605,6 +638,17 @@ def nearest_band(bench, seen, target=TARGET_GHZ, extra=None):
     raise MeasureError(f"no VCO band brackets {target} GHz")
 
 
+def band_margin(low, high, fmin, fmax):
+    """Least distance (GHz) from a code's lock edges out to the band's ends, negative where
+    the band reaches past an edge."""
+    values = (low, high, fmin, fmax)
+    if any(value is None or not math.isfinite(value) for value in values):
+        raise MeasureError("band margin needs finite lock edges and band ends")
+    if low > high or fmin > fmax:
+        raise MeasureError("band margin needs edges and band ends in rising order")
+    return min(fmin - low, high - fmax)
+
+
 def run(bench):
     out, runs, seen = {}, [], {}
 
@@ -617,8 +661,20 @@ def run(bench):
     out["lock_band"], out["lock_band_min_ghz"], out["lock_band_max_ghz"] = band, fmin, fmax
     out["vco_swing_v"] = swing
 
-    # ARRAY WALK FROM THE CODE FOR THE LOCK BAND
+    # CALIBRATION'S CODE
+    # The logic orders the codes by counts of 25 to 50 MHz resolution, and we order them by the
+    # exact frequencies of the free-running run and the lock band at mid vctrl instead.
     centres = free_running(bench, LOADS, runs)
+    order = calibration_order(centres, freqs[1])
+    kept, tried = calibration_code(
+        order, lambda code: acquires(bench, code, TARGET_GHZ, swing, LOADS, runs))
+    print(f"note: calibration order {', '.join(map(str, order))}, tried "
+          f"{', '.join(map(str, tried))}, kept {kept}", file=sys.stderr)
+    for rank, code in enumerate(order, 1):
+        out[f"band_candidate{rank}"] = code
+    out["band_tries"] = len(tried)
+
+    # ARRAY WALK FROM THE CODE FOR THE LOCK BAND
     middle = (fmin + fmax) / 2
     home = min(centres, key=lambda code: abs(centres[code] + PULL_GHZ - middle))
     walk = chain_walk(bench, swing, centres, home, LOADS, runs)
@@ -631,18 +687,12 @@ def run(bench):
     decide(bench, unique, swing, LOADS, runs)
 
     # LOCK BAND MARGIN
-    # Where the band sits so far to one side of home's range that a neighbour would do
-    # better, the neighbour is measured too.
-    low, high = band_searches[0].edge, band_searches[1].edge
-    below, above = fmin - low, high - fmax
-    best = (min(below, above), home, low, high)
-    step = abs(centres[max(home - 1, 0)] - centres[min(home + 1, ARRAYS - 1)]) / 2
-    neighbour = home - 1 if above < below else home + 1
-    if abs(below - above) > step and 0 <= neighbour < ARRAYS:
-        edges = lock_edges(bench, neighbour, swing, centres[neighbour], LOADS, runs=runs)
-        best = max(best, (min(fmin - edges[0], edges[1] - fmax), neighbour) + tuple(edges))
-    out["band_array"], out["band_array_low_ghz"], out["band_array_high_ghz"] = best[1:]
-    out["band_lock_margin_mhz"] = 1000 * best[0]
+    if kept == home:
+        low, high = band_searches[0].edge, band_searches[1].edge
+    else:
+        low, high = lock_edges(bench, kept, swing, centres[kept], LOADS, runs=runs)
+    out["band_array"], out["band_array_low_ghz"], out["band_array_high_ghz"] = kept, low, high
+    out["band_lock_margin_mhz"] = 1000 * band_margin(low, high, fmin, fmax)
 
     # COVERED SPAN
     span = {}

@@ -21,14 +21,6 @@ def band_points(bench, band):
     return [freq for freq, _ in points], min(amp for _, amp in points)
 
 
-def starts(bench, code, freq, swing):
-    """True when the code acquires lock from a start at freq, as calibration's count needs."""
-    segments = [ilfd_bench.Segment(ilfd_bench.START_NS, freq, freq, code)]
-    trace = ilfd_bench.simulate(bench, segments, swing, ilfd_bench.LOADS,
-                                ilfd_bench.FINE_STEP, f"ilfd_start{code}")
-    return ilfd_bench.held(trace, ilfd_bench.ends(segments)[0])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="schematic run at this corner (else signoff's netlist)")
@@ -55,7 +47,7 @@ def main(argv=None):
         sys.stdout.flush()
 
         for code in codes:
-            started = starts(bench, code, mid, swing)
+            started = ilfd_bench.acquires(bench, code, mid, swing)
             inside = mid if started else centres[code]
             edges = ilfd_bench.lock_edges(bench, code, swing, inside)
             below, above = low - edges[0], edges[1] - high
