@@ -289,6 +289,13 @@ Each edge is the outermost locked frequency of a bracket of at most 6.25 MHz, so
 up to 6.25 MHz better than the table gives but never worse. The margins are the bench's own and
 set the verdict.
 
+The bench now keeps the array code in the calibration's order, nearest the VCO's frequency at
+vdd/2 by each code's free-running frequency less 37.5 MHz of pull, the first that acquires lock
+at 6.4 GHz (commit c38070a). Run again on that commit at all nine corners (tt, ss and ff through
+signoff, the crossings with ``python3 python/pictil/bench.py ilfd --corner CORNER`` and the same
+netlist as below), it kept the code of the table below on its first try at every corner, with the
+same margins, cover and stress.
+
 ======================  =====  =====  =====  =======  ==========  ======  ======  ======  ======
 Figure                  tt     ss     ff     ss_cold  ff_hot_low  tt_wcs  tt_bcs  ss_bcs  ff_wcs
 ======================  =====  =====  =====  =======  ==========  ======  ======  ======  ======

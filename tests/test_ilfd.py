@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from pictil import ilfd_bench as ilfd
+from pictil import model_fit
 from pictil.ilfd_bench import EdgeSearch, Segment, Trace
 from pictil.measure import MeasureError
 
@@ -218,36 +219,40 @@ CENTRES = {0: 6.80, 1: 6.62, 2: 6.45, 3: 6.28, 4: 6.11, 5: 5.95, 6: 5.80, 7: 5.6
 
 
 def test_calibration_order_of_known_codes():
-    assert ilfd.calibration_order(CENTRES, 6.36) == [2, 3, 1]
-    assert ilfd.calibration_order(CENTRES, 6.31) == [3, 2, 4]
-    assert ilfd.calibration_order(CENTRES, 6.36, pull=0.0375) == [3, 2, 4]
-    assert ilfd.calibration_order(CENTRES, 6.31, pull=-0.075) == [2, 3, 1]
-    assert ilfd.calibration_order(CENTRES, 5.0) == [7, 6, 5]
-    assert len(ilfd.calibration_order(CENTRES, 6.4, count=8)) == 8
+    order = model_fit.calibration_codes
+    assert order(CENTRES, 6.36) == [2, 3, 1]
+    assert order(CENTRES, 6.31) == [3, 2, 4]
+    assert order(CENTRES, 6.36, pull_ghz=0.0375) == [3, 2, 4]
+    assert order(CENTRES, 6.31, pull_ghz=-0.075) == [2, 3, 1]
+    assert order(CENTRES, 5.0) == [7, 6, 5]
+    assert len(order(CENTRES, 6.4, tries=8)) == 8
 
 
 def test_calibration_order_does_not_depend_on_the_order_given():
     backwards = dict(reversed(list(CENTRES.items())))
     for target in (6.31, 6.36, 6.52):
-        assert ilfd.calibration_order(backwards, target) == ilfd.calibration_order(CENTRES,
-                                                                                   target)
+        assert (model_fit.calibration_codes(backwards, target) ==
+                model_fit.calibration_codes(CENTRES, target))
 
 
 def test_a_tie_goes_to_the_lower_code():
-    centres = {4: 6.5, 5: 7.0}
-    assert ilfd.calibration_order(centres, 6.5, pull=-0.25) == [4, 5]
-    assert ilfd.calibration_order({5: 7.0, 4: 6.5}, 6.5, pull=-0.25) == [4, 5]
+    centres = {code: 8.0 + code for code in range(8)}
+    centres[4], centres[5] = 6.5, 7.0
+    assert model_fit.calibration_codes(centres, 6.5, pull_ghz=-0.25)[:2] == [4, 5]
+    flipped = dict(reversed(list(centres.items())))
+    assert model_fit.calibration_codes(flipped, 6.5, pull_ghz=-0.25)[:2] == [4, 5]
 
 
 @pytest.mark.parametrize("centres, target", [
     ({}, 6.4),
-    ({0: 6.5, 1: float("nan")}, 6.4),
-    ({0: 6.5, 1: None}, 6.4),
+    ({code: CENTRES[code] for code in range(7)}, 6.4),
+    ({**CENTRES, 1: float("nan")}, 6.4),
+    ({**CENTRES, 1: None}, 6.4),
     (CENTRES, float("nan")),
 ])
 def test_calibration_order_without_inputs_fails(centres, target):
     with pytest.raises(MeasureError):
-        ilfd.calibration_order(centres, target)
+        model_fit.calibration_codes(centres, target)
 
 
 def test_calibration_keeps_the_first_code_that_locks():

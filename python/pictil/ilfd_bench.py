@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from pictil import measure, stress
+from pictil import measure, model_fit, stress
 from pictil.measure import MeasureError
 from pictil.runner import ARRAYS, BANDS, BENCHES, TARGET_GHZ
 from pictil.vco_bench import lock_band
@@ -49,8 +49,6 @@ SETTLE_GHZ = 0.0125        # decisions start this far inside their first frequen
 RELOCK_GHZ = 0.05          # after locking this much further inside, clear of the band near the
                            # lower edge where the divider holds lock but does not acquire it
 MAX_RUNS = 6               # decision runs for a set of edges
-CAL_PULL_GHZ = -0.0375     # the logic's PULL, 3 units of 12.5 MHz below the free-running count
-CAL_CANDIDATES = 3         # codes the calibration orders and tries
 DRIVE_MARK = "* PROGRAMMED DRIVE\n"
 STRESS_MARK = "* STRESS NODES\n"
 STRESS_SKIP = 5e-9         # the start-up kick is left out of the stress peaks
@@ -486,17 +484,6 @@ def lock_array(bench, swing, loads=LOADS):
 
 # CALIBRATION CHOICE
 
-def calibration_order(centres, target, pull=CAL_PULL_GHZ, count=CAL_CANDIDATES):
-    """The `count` array codes whose free-running input plus the pull lies nearest the target
-    (GHz), nearest first. A tie goes to the lower code, as in the logic's scan."""
-    if not centres or not math.isfinite(target):
-        raise MeasureError("calibration order needs free-running inputs and a finite target")
-    for code, centre in centres.items():
-        if centre is None or not math.isfinite(centre):
-            raise MeasureError(f"array code {code} has no free-running input")
-    return sorted(centres, key=lambda code: (abs(centres[code] + pull - target), code))[:count]
-
-
 def acquires(bench, code, freq, swing, loads=LOADS, runs=None, source=None):
     """True when the code acquires lock from a start at freq (GHz)."""
     segments = [Segment(START_NS, freq, freq, code)]
@@ -665,7 +652,7 @@ def run(bench):
     # The logic orders the codes by counts of 25 to 50 MHz resolution, and we order them by the
     # exact frequencies of the free-running run and the lock band at mid vctrl instead.
     centres = free_running(bench, LOADS, runs)
-    order = calibration_order(centres, freqs[1])
+    order = model_fit.calibration_codes(centres, freqs[1])
     kept, tried = calibration_code(
         order, lambda code: acquires(bench, code, TARGET_GHZ, swing, LOADS, runs))
     print(f"note: calibration order {', '.join(map(str, order))}, tried "

@@ -270,8 +270,8 @@ def calibration_codes(free, vco_ghz, pull_ghz=PULL_GHZ, tries=CANDIDATES):
     vctrl. A tie goes to the lower code, as in the logic's scan."""
     if sorted(free) != list(range(ARRAYS)):
         raise MeasureError(f"calibration needs the free-running frequency of all {ARRAYS} codes")
-    values = [float(free[code]) for code in range(ARRAYS)] + [float(vco_ghz)]
-    if not all(math.isfinite(value) for value in values):
+    values = [free[code] for code in range(ARRAYS)] + [vco_ghz]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
         raise MeasureError("a free-running or VCO frequency is not finite")
     distance = {code: abs(free[code] + pull_ghz - vco_ghz) for code in range(ARRAYS)}
     return sorted(range(ARRAYS), key=lambda code: (distance[code], code))[:tries]
