@@ -289,7 +289,7 @@ register at all times.
    * - 2
      - ARRAY
      - 2:0 array code
-     - 3
+     - 4
      - As BAND
    * - 3
      - ICP

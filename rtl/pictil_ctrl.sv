@@ -214,7 +214,7 @@ module pictil_ctrl (
       icp_override <= 1'b0;
       restart      <= 1'b0;
       band_manual  <= 5'd16;
-      array_manual <= 3'd3;
+      array_manual <= 3'd4;
       icp_manual   <= ICP_DEFAULT;
       start_code   <= 3'd3;
       lol          <= 1'b0;
@@ -741,7 +741,7 @@ module pictil_ctrl (
       slot          <= '0;
       reads         <= '0;
       band_seq      <= 5'd16;
-      array_seq     <= 3'd3;
+      array_seq     <= 3'd4;
       count         <= '0;
       free          <= '0;
       recount       <= '0;

@@ -679,7 +679,7 @@ module tb_pictil_ctrl;
     #1000000;
     reference_on = 1'b1;
     wait_for(LOCKED, 20.0, took);
-    ok = state == LOCKED && lock && vco_en && band == 5'd16 && array == 3'd3;
+    ok = state == LOCKED && lock && vco_en && band == 5'd16 && array == 3'd4;
     report("manual_survey_loss", ok,
            $sformatf("state %0d vco_en %0d, lock %.2f us after the return", state, vco_en, took));
   endtask
