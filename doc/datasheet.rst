@@ -289,8 +289,8 @@ register at all times.
    * - 2
      - ARRAY
      - 2:0 array code
-     - 4
-     - As BAND
+     - 3
+     - As BAND. The manual code resets to 4.
    * - 3
      - ICP
      - 2:0 pump code

@@ -741,7 +741,7 @@ module pictil_ctrl (
       slot          <= '0;
       reads         <= '0;
       band_seq      <= 5'd16;
-      array_seq     <= 3'd4;
+      array_seq     <= 3'd3;
       count         <= '0;
       free          <= '0;
       recount       <= '0;
