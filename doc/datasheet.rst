@@ -205,7 +205,7 @@ python/pictil/bench.py vco --corner CORNER`` on commit 146e174), the off time wa
      - 0.30
      - 0.27
      - 0.33
-   * - VCO supply current with vco_en low, mean of the last 5 ns of 20 ns off (uA)
+   * - VCO supply current with vco_en low, mean of the last 5 ns of 10 ns off (uA)
      -
      - 1.36
      - 2.46
