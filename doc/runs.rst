@@ -20,7 +20,10 @@ Start in lock
 -------------
 
 - The band, the vctrl that puts it at 6.4 GHz and the gain there (KVCO) come from the VCO bench's
-  lock point, and the array code from the ILFD bench's lock check at the VCO's swing.
+  lock point. The array code is the calibration's: the codes are ordered by the distance of
+  their free-running frequency (one free-running ILFD run), less the 37.5 MHz pull, from the
+  band's frequency at vctrl vdd/2, and the first that holds the ILFD locked at 6.4 GHz at the
+  VCO's swing is kept.
 - A loop run with the pump held for 12.5 ns at the preset gives the held frequency (counted from
   1.5 to 5 ns), the pull-up of vctrl as the VCO starts, refbuf's first edges and the feedback
   edges up to and past the step.
