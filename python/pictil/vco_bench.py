@@ -41,7 +41,7 @@ QUICK = Timing(lead=0.3e-9, dwell=0.9e-9, settle=0.35e-9)
 # settling and a quiet stretch after it.
 ENABLE_FALL = 4e-9
 ENABLE_OFF = 10e-9
-ENABLE_ON = 35e-9
+ENABLE_ON = 50e-9
 OFF_SHARE = 0.01
 OFF_HOLD = 5e-9
 ON_AMPLITUDE_SHARE = 0.02
