@@ -123,6 +123,9 @@ def phase_noise(corner, work, out, run):
 
 COLD_NODES = ("ref_clk", "fb", "lock", "cp_hold", "band4", "band3", "band2", "band1", "band0",
               "array2", "array1", "array0")
+STATE_NODES = ("state2", "state1", "state0")
+STATE_NAMES = {0: "start", 6: "survey", 1: "search", 2: "calibration", 3: "locking", 4: "locked",
+               5: "fail"}
 FEEDBACK_RATIO = 32        # VCO cycles a feedback cycle
 AVERAGED = 16              # feedback cycles in each point of the frequency trace
 
@@ -163,9 +166,22 @@ def read_coldstart(work):
     locked = locks.size and model_run.final_value(changes, "lock") == "1"
     band_steps, bands = code_steps(changes, COLD_NODES[4:9])
     array_steps, arrays = code_steps(changes, COLD_NODES[9:])
+    state_steps, states = code_steps(changes, STATE_NODES) if all(
+        name in changes for name in STATE_NODES) else (np.array([]), np.array([]))
     return {"tag": tag, "ref": ref, "fb": fb, "band": (band_steps - release, bands),
-            "array": (array_steps - release, arrays), "closed": closed[0] if closed else None,
+            "array": (array_steps - release, arrays), "state": (state_steps - release, states),
+            "closed": closed[0] if closed else None,
             "lock": float(locks[-1]) if locked else None}
+
+
+def state_marks(steps, states):
+    """The first time after reset of each new state of the sequencer, with its name."""
+    marks = []
+    for time, state in zip(steps, states):
+        name = STATE_NAMES.get(int(state))
+        if time >= 0 and name and (not marks or marks[-1][1] != name):
+            marks.append((max(float(time), 0.0), name))
+    return marks
 
 
 def feedback_ghz(fb):
@@ -212,10 +228,12 @@ def coldstart(corner, work, out, run):
     bottom.set_ylabel("fb - ref (ns)")
     bottom.set_xlabel("time from the release of power-on reset (us)")
 
-    # phases of the start, between the loop's closing and the lock flag
-    marks = [(0.0, "band search"), (record["closed"], "calibration, locking"),
-             (record["lock"], "locked")]
-    marks = [(time, words) for time, words in marks if time is not None]
+    # phases of the start, from the logic's state where the run recorded it
+    marks = state_marks(*record["state"])
+    if not marks:
+        marks = [(0.0, "band search"), (record["closed"], "calibration, locking"),
+                 (record["lock"], "locked")]
+        marks = [(time, words) for time, words in marks if time is not None]
     for (time, words), (after, _) in zip(marks, marks[1:] + [(end, "")]):
         top.text(1e6 * (time + after) / 2, 0.04, words, transform=top.get_xaxis_transform(),
                  ha="center", fontsize=7, color="0.3")
