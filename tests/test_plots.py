@@ -172,3 +172,11 @@ def test_the_layout_plot_names_its_run(tmp_path):
                               "make layout at commit 1234567")
     assert "make layout at commit 1234567" in figure.axes[0].get_title()
     assert "10.0 um by 4.0 um" in figure.axes[0].get_title()
+
+
+def test_state_marks_name_each_new_state_once():
+    steps = np.array([-1e-6, 0.0, 1.3e-6, 12.8e-6, 12.9e-6, 30e-6])
+    states = np.array([0, 0, 6, 1, 1, 2])
+    assert plots.state_marks(steps, states) == [(0.0, "start"), (1.3e-6, "survey"),
+                                                (12.8e-6, "search"), (30e-6, "calibration")]
+    assert plots.state_marks(np.array([]), np.array([])) == []
