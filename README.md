@@ -30,7 +30,7 @@ transistor blocks at each corner (note "Behavioural loop model").
 
 <!-- least swing: written by python/pictil/records.py from the last signoff run -->
 The output buffer drives a mixer input of 200 fF on each side with at least 0.846 Vpp differential
-at every corner from 6.25 to 6.55 GHz, the least at ss, in the clean-clone CI run of commit 6dd70d0
+at every corner from 6.25 to 6.55 GHz, the least at ss, in the clean-clone CI run of commit 16eea38
 (note "Output buffer").
 <!-- end of least swing -->
 
@@ -53,24 +53,27 @@ what is not met. Its tables are written by `make datasheet` from the last signof
 ## Results
 
 <!-- results table: written by python/pictil/results.py from the last signoff run -->
-Figures of the clean-clone CI run of commit 6dd70d0.
+Figures of the clean-clone CI run of commit 16eea38.
 
 | Figure | Limit | tt | ss | ff | Samples, worst | State | Run | Source |
 |---|---|---|---|---|---|---|---|---|
-| Least reach of any band below its mid-vctrl frequency, at vctrl 0.3 V (MHz) | at least 40 | 51.49 | 45.78 | 49.64 |  | met | bench.py vco | schematic, ilfd_core extracted |
+| Least reach of any band below its mid-vctrl frequency, at vctrl 0.3 V (MHz) | at least 40 | 51.5 | 45.78 | 49.64 |  | met | bench.py vco | schematic, ilfd_core extracted |
 | Least reach of any band above its mid-vctrl frequency, at vctrl vdd - 0.3 V (MHz) | at least 40 | 55.64 | 45.97 | 69.48 |  | met | bench.py vco | schematic, ilfd_core extracted |
-| Reach left at the other temperature end for a band chosen at this corner's temperature with the worst search error (MHz) | at least 0 | 23.04 | 10.31 | 29.34 |  | met | bench.py vco | schematic, ilfd_core extracted |
-| Margin by which one array code locks the whole range of the band nearest 6.4 GHz, vctrl 0 V to vdd (MHz) | at least 0 | 39.83 | 7.924 | 26.04 |  | met | bench.py ilfd | schematic, ilfd_core extracted |
+| Reach left at the other temperature end for a band chosen at this corner's temperature with the worst search error (MHz) | at least 0 | 23.04 | 10.32 | 29.34 |  | met | bench.py vco | schematic, ilfd_core extracted |
+| Time from vco_en's fall until vcobuf's differential output stays below 1 % of its swing before the fall, lock band at vctrl vdd/2 (ns) | at most 160 | 2.213 | 2.216 | 2.223 |  | met | bench.py vco | schematic, ilfd_core extracted |
+| Time from vco_en's rise until the tank's amplitude stays within 2 % and its frequency within 1 MHz of the run's settled end, with a kick of a tenth of the thermal-noise charge (ns) | at most 320 | 12.14 | 20.78 | 9.549 |  | met | bench.py vco | schematic, ilfd_core extracted |
+| Margin by which one array code locks the whole range of the band nearest 6.4 GHz, vctrl 0 V to vdd (MHz) | at least 0 | 39.82 | 7.917 | 26.04 |  | met | bench.py ilfd | schematic, ilfd_core extracted |
 | Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in vco, vcobuf and ilfd_core, vctrl 0 V to vdd on the lock band and bands 0 and 31 (V) | at most 1.65 | 1.506 | 1.37 | 1.61 |  | met | bench.py vco | schematic, ilfd_core extracted |
 | Static phase offset, the size of the real reference-to-feedback skew at zero net pump charge (ps) | at most 10 | 0.3303 | 2.252 | 1.561 |  | met | bench.py spur | schematic, ilfd_core extracted |
-| Static phase offset under mismatch, every sample (ps) | at most 10 |  |  |  | 5.11 of 10 | met | bench.py spur | schematic, ilfd_core extracted |
+| Static phase offset under mismatch, every sample (ps) | at most 10 |  |  |  | 5.106 of 10 | met | bench.py spur | schematic, ilfd_core extracted |
 | Pump charge per unit skew about the zero-charge skew, over Icp measured in the same run | 0.8 to 1.2 | 0.9982 | 0.987 | 0.9617 |  | met | bench.py spur | schematic, ilfd_core extracted |
-| Pump charge gain over Icp under mismatch, every sample | 0.8 to 1.2 |  |  |  | 0.9727 of 10 | met | bench.py spur | schematic, ilfd_core extracted |
+| Pump charge gain over Icp under mismatch, every sample | 0.8 to 1.2 |  |  |  | 0.9734 of 10 | met | bench.py spur | schematic, ilfd_core extracted |
 | Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any device in vcobuf and ilfd_core at the ILFD bench's drive (V) | at most 1.65 | 1.263 | 1.195 | 1.313 |  | met | bench.py ilfd | schematic, ilfd_core extracted |
 | Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in vco, vcobuf and ilfd_core over the transistor loop run (V) | at most 1.65 | 1.46 | 1.339 | 1.553 |  | met | bench.py loop | schematic, ilfd_core extracted |
 | Least differential peak-to-peak swing into 200 fF a side at 6.25, 6.4 and 6.55 GHz, from vcobuf at the VCO swing (V) | at least 0.8 | 1.682 | 0.8462 | 2.354 |  | met | bench.py outbuf | schematic, ilfd_core extracted |
 | outbuf's own supply power, the highest of the three points, against its share of the power budget (mW) | at most 8.4 | 8.143 |  |  |  | met | bench.py outbuf | schematic, ilfd_core extracted |
 | Worst peak \|VGS\|, \|VGD\| or \|VDS\| of any MOS device in outbuf at the three points (V) | at most 1.65 | 1.106 | 0.9639 | 1.247 |  | met | bench.py outbuf | schematic, ilfd_core extracted |
+| Band search reads of every cold start run judged on the other side of 6.4 GHz from the band's error at mid vctrl in the model's band table, counted where that error exceeds one count of the read (25 MHz over 256 cycles, 12.5 MHz over 512) | at most 0 | 0 | 0 | 0 |  | met | bench.py coldstart | model |
 | VCO range covered by its bands, lower end of the contiguous span holding 6.4 GHz (GHz) | at most 6.25 | 5.865 | 5.64 | 6.106 |  | met | bench.py vco | schematic, ilfd_core extracted |
 | VCO range covered by its bands, upper end of the contiguous span holding 6.4 GHz (GHz) | at least 6.55 | 6.922 | 6.705 | 7.142 |  | met | bench.py vco | schematic, ilfd_core extracted |
 | Least overlap of adjacent bands, in band steps (steps) | at least 0.3334 | 2.427 | 1.857 | 3.095 |  | met | bench.py vco | schematic, ilfd_core extracted |
@@ -81,25 +84,25 @@ Figures of the clean-clone CI run of commit 6dd70d0.
 | Transistor loop, VCO cycles between the feedback edges after the first and last reference edges of the run, less 32 for each reference cycle (cycles) | 0 | 0 | 0 | 0 |  | met | bench.py loop | schematic, ilfd_core extracted |
 | Transistor loop, sign of the first correction (1 is right) | at least 1 | 1 | 1 | 1 |  | met | bench.py loop | schematic, ilfd_core extracted |
 | Model settling run, VCO cycles between the feedback edges after the first and last of its final 40 reference edges, less 1280 (cycles) | 0 | 0 | 0 | 0 |  | met | bench.py model | model |
-| Model settling run, peak phase error about its final value over the last 20 reference cycles (ps) | at most 10 | 0.04617 | 0.2148 | 0.09717 |  | met | bench.py model | model |
-| Model against transistors on the 200 ps phase-step response, peak difference as a share of the step (%) | at most 20 | 2.338 | 2.842 | 3.093 |  | met | bench.py loop | model against schematic |
-| Loop bandwidth (open-loop unity-gain frequency) (MHz) | 2.8 to 5.2 | 4.242 | 4.427 | 4.754 |  | met | bench.py model | model |
-| Phase margin (deg) | at least 55 | 60.46 | 58.85 | 59.91 |  | met | bench.py model | model |
+| Model settling run, peak phase error about its final value over the last 20 reference cycles (ps) | at most 10 | 0.04617 | 0.2384 | 0.1082 |  | met | bench.py model | model |
+| Model against transistors on the 200 ps phase-step response, peak difference as a share of the step (%) | at most 20 | 2.327 | 2.843 | 3.097 |  | met | bench.py loop | model against schematic |
+| Loop bandwidth (open-loop unity-gain frequency) (MHz) | 2.8 to 5.2 | 4.242 | 4.35 | 4.754 |  | met | bench.py model | model |
+| Phase margin (deg) | at least 55 | 60.46 | 59.08 | 59.91 |  | met | bench.py model | model |
 | Integrated jitter 10 kHz to 100 MHz, estimated from device noise and sensitivities (ps) | at most 1.5 | 0.2452 |  |  |  | met | bench.py noise | schematic, ilfd_core extracted |
-| Power-on to lock, with band search and array calibration, read from the phase error (us) | at most 60 | 36.58 | 39.69 | 36.58 |  | met | bench.py coldstart | model |
+| Power-on to lock, with band search and array calibration, read from the phase error (us) | at most 60 | 45.39 | 45.39 | 45.39 |  | met | bench.py coldstart | model |
 | Reference spur from the detector and pump bench with the VCO gain (dBc) | at most -40 | -72.11 | -66.7 | -73.33 |  | met | bench.py spur | schematic, ilfd_core extracted |
-| Reference spur under mismatch, every sample (dBc) | at most -40 |  |  |  | -71.13 of 10 | met | bench.py spur | schematic, ilfd_core extracted |
+| Reference spur under mismatch, every sample (dBc) | at most -40 |  |  |  | -70.98 of 10 | met | bench.py spur | schematic, ilfd_core extracted |
 | Reference spur at typical, stretch (dBc) | at most -45 (stretch) | -72.11 |  |  |  | stretch, met on the schematic | bench.py spur | schematic, ilfd_core extracted |
 | Power of the analog blocks in the transistor loop run (mW) | at most 35 | 18.35 |  |  |  | met | bench.py loop | schematic, ilfd_core extracted |
-| Power of the routed logic at 100 MHz (mW) | at most 35 | 1.747 |  |  |  | met | flow_bench.py | routed layout, extracted |
+| Power of the routed logic at 100 MHz (mW) | at most 35 | 3.548 |  |  |  | met | flow_bench.py | routed layout, extracted |
 | Failed checks of the self-checking logic bench, calibration-failure case included | at most 0 | 0 |  |  |  | met | bench.py logic | model |
-| Scenarios run by the logic bench | at least 6 | 25 |  |  |  | met | bench.py logic | model |
+| Scenarios run by the logic bench | at least 6 | 30 |  |  |  | met | bench.py logic | model |
 | Outputs that are unknown after reset in Icarus | at most 0 | 0 |  |  |  | met | bench.py logic | model |
 | Violations left after detailed routing | at most 0 | 0 |  |  |  | met | flow_bench.py | routed layout, extracted |
-| Worst setup slack, slow corner, 5 % derate (ns) | at least 0 | 2.478 |  |  |  | met | flow_bench.py | routed layout, extracted |
-| Worst hold slack, slow corner, 5 % derate (ns) | at least 0 | 0.3439 |  |  |  | met | flow_bench.py | routed layout, extracted |
-| Worst setup slack, fast corner, 5 % derate (ns) | at least 0 | 2.782 |  |  |  | met | flow_bench.py | routed layout, extracted |
-| Worst hold slack, fast corner, 5 % derate (ns) | at least 0 | 0.1117 |  |  |  | met | flow_bench.py | routed layout, extracted |
+| Worst setup slack, slow corner, 5 % derate (ns) | at least 0 | 0.7276 |  |  |  | met | flow_bench.py | routed layout, extracted |
+| Worst hold slack, slow corner, 5 % derate (ns) | at least 0 | 0.3087 |  |  |  | met | flow_bench.py | routed layout, extracted |
+| Worst setup slack, fast corner, 5 % derate (ns) | at least 0 | 2.666 |  |  |  | met | flow_bench.py | routed layout, extracted |
+| Worst hold slack, fast corner, 5 % derate (ns) | at least 0 | 0.1011 |  |  |  | met | flow_bench.py | routed layout, extracted |
 | Least distance by which the contiguous input span that holds 6.4 GHz, locked by some array code, reaches beyond 6.25 GHz below and 6.55 GHz above (MHz) | at least 0 | 350.8 | 104.5 | 420.6 |  | met | bench.py ilfd_core | extracted layout |
 <!-- end of results table -->
 
