@@ -499,14 +499,14 @@ minutes are the bench's wall time on the shared machine.
 =========================  ======  ======  ======  =======  ==========  ======  ======  ======  ======
 Figure                     tt      ss      ff      ss_cold  ff_hot_low  tt_wcs  tt_bcs  ss_bcs  ff_wcs
 =========================  ======  ======  ======  =======  ==========  ======  ======  ======  ======
-Lock time, lead (us)       45.39   45.39   45.39   45.39    45.39       45.39   45.39   45.39   45.39
-Lock time, lag (us)        45.39   45.39   45.39   45.39    45.39       45.39   45.39   45.39   45.39
-Closure, lead (ps)         784     2367    1625    2359     1219        338     7       1331    1944
-Closure, lag (ps)          -1999   -1099   -1604   -2196    -1903       -2143   -1395   -2348   -366
+Lock time, leading (us)    45.39   45.39   45.39   45.39    45.39       45.39   45.39   45.39   45.39
+Lock time, lagging (us)    45.39   45.39   45.39   45.39    45.39       45.39   45.39   45.39   45.39
+Closure, leading (ps)      784     2367    1625    2359     1219        338     7       1331    1944
+Closure, lagging (ps)      -1999   -1099   -1604   -2196    -1903       -2143   -1395   -2348   -366
 Search sign errors         0       0       0       0        0           0       0       0       0
 Search reads               8       20      12      12       8           8       8       8       20
 Runs                       2       5       3       3        2           2       2       2       5
-Band kept, lead and lag    13, 13  7, 7    21, 21  7, 7     21, 21      6, 6    22, 22  23, 23  6, 5
+Band kept, both runs       13, 13  7, 7    21, 21  7, 7     21, 21      6, 6    22, 22  23, 23  6, 5
 Band nearest 6.4 GHz       13      7       21      7        21          6       22      23      6
 Array code kept            2       1       4       1        4           1       4       4       1
 Static error, worse (ps)   -2.04   -0.46   -4.57   0.07     -3.43       -3.92   -2.50   -0.64   -2.31
@@ -514,7 +514,8 @@ Minutes                    2.7     4.5     3.4     3.5      3.0         2.9     
 Met                        yes     yes     yes     yes      yes         yes     yes     yes     yes
 =========================  ======  ======  ======  =======  ==========  ======  ======  ======  ======
 
-Every run made at every corner locked with one calibration try, 45.39 us after the release of
+The band kept is given for the run with the reference leading, then lagging. Every run made at
+every corner locked with one calibration try, 45.39 us after the release of
 reset, raised neither cal_fail nor no_lock and made no search sign error. The lock time is the
 logic's own sequence, because the phase error had already settled in the calibration's
 closed-loop try, 35.9 to 37.1 us after reset. Every run kept the band nearest 6.4 GHz in the
@@ -527,7 +528,7 @@ ss_bcs the search now keeps band 23 with code 4, and at ff_hot_low it keeps the 
 locks with a static error of 3.4 ps, where the earlier search ended one band away and locked
 with 35 ps.
 
-The lead run at tt_bcs closed with the reference only 6.7 ps ahead, since the bench takes any
+The run with the reference leading at tt_bcs closed with the reference only 6.7 ps ahead, since the bench takes any
 second run on the other side. At ss and ff_wcs the other side came only from the run aimed just
 short of half a period (failure note "coldstart: no run closed the loop with the reference
 leading at ss after the survey"). At ff_wcs the start angle also chose between bands 5 and 6,
@@ -535,19 +536,19 @@ so the closure error did not follow the angle.
 
 The search reads of the runs kept, as band/array code and judgement, were:
 
-- tt, lead: 16/3 slow, 13/2 fast, 14/2 slow, 13/2 fast. Lag: 16/3 slow, 14/2 slow, 13/2 fast,
+- tt, leading: 16/3 slow, 13/2 fast, 14/2 slow, 13/2 fast. Lagging: 16/3 slow, 14/2 slow, 13/2 fast,
   14/3 slow.
 - ss, both: 16/3 slow, 6/1 fast, 7/1 fast, 8/1 slow.
-- ff, lead: 16/3 fast, 21/4 fast, 21/4 fast, 22/4 slow. Lag: 16/3 fast, 20/4 fast, 22/4 slow,
+- ff, leading: 16/3 fast, 21/4 fast, 21/4 fast, 22/4 slow. Lagging: 16/3 fast, 20/4 fast, 22/4 slow,
   21/4 fast.
-- ss_cold, lead: 16/3 slow, 7/1 fast, 7/1 fast, 8/1 slow. Lag: 16/3 slow, 7/1 fast, 8/1 slow,
+- ss_cold, leading: 16/3 slow, 7/1 fast, 7/1 fast, 8/1 slow. Lagging: 16/3 slow, 7/1 fast, 8/1 slow,
   7/1 fast.
 - ff_hot_low, both: 16/3 fast, 20/4 fast, 21/4 fast, 22/4 slow.
-- tt_wcs, lead: 16/3 slow, 5/1 fast, 7/1 slow, 6/1 fast. Lag: 16/3 slow, 6/1 fast, 6/1 fast,
+- tt_wcs, leading: 16/3 slow, 5/1 fast, 7/1 slow, 6/1 fast. Lagging: 16/3 slow, 6/1 fast, 6/1 fast,
   7/1 slow.
-- tt_bcs, lead: 16/3 fast, 22/4 fast, 23/4 slow, 22/4 fast. Lag: 16/3 fast, 22/4 fast, 22/4 fast,
+- tt_bcs, leading: 16/3 fast, 22/4 fast, 23/4 slow, 22/4 fast. Lagging: 16/3 fast, 22/4 fast, 22/4 fast,
   23/4 slow.
-- ss_bcs, lead: 16/3 fast, 23/4 fast, 23/4 fast, 24/4 slow. Lag: 16/3 fast, 22/4 fast, 23/4 fast,
+- ss_bcs, leading: 16/3 fast, 23/4 fast, 23/4 fast, 24/4 slow. Lagging: 16/3 fast, 22/4 fast, 23/4 fast,
   24/4 slow.
 - ff_wcs, both: 16/3 slow, 5/1 fast, 6/1 slow, 5/1 fast.
 

@@ -410,7 +410,7 @@ The bench also notes every run's reads as band/array code and judgement.
      - tt
      - ss
      - ff
-   * - ``lock_time_us``, lead, lag
+   * - ``lock_time_us``, leading, lagging
      - 45.39, 45.39
      - 45.39, 45.39
      - 45.39, 45.39
@@ -422,7 +422,7 @@ The bench also notes every run's reads as band/array code and judgement.
      - 13, 13, 2
      - 7, 7, 1
      - 21, 21, 4
-   * - Reads of the lead run (band/code, judgement)
+   * - Reads of the run with the reference leading (band/code, judgement)
      - 16/3 slow, 13/2 fast, 14/2 slow, 13/2 fast
      - 16/3 slow, 6/1 fast, 7/1 fast, 8/1 slow
      - 16/3 fast, 21/4 fast, 21/4 fast, 22/4 slow
@@ -528,7 +528,7 @@ rule.
      - 0.05
      - 0.21
      - 0.10
-   * - ``lock_time_us``, worse of lead and lag
+   * - ``lock_time_us``, worse of the leading and lagging runs
      - at most 60
      - 36.58
      - 39.69
